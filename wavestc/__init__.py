@@ -1,0 +1,1 @@
+"""IBIS and switching time coefficient models of standard cells."""
