@@ -1,0 +1,15 @@
+PYTHON ?= python3
+
+.PHONY: models test bench signoff
+
+models:
+	$(PYTHON) -m wavestc models
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+bench: models
+	$(PYTHON) -m wavestc bench
+
+signoff:
+	signoff run signoff/wavestc.toml

@@ -1,0 +1,20 @@
+* arc {{arc}}: I-V, C_comp and V-t instances
+xdchigh{{k}} {{dc_high_ports}} {{cell}}
+vdchigh{{k}} dchigh{{k}} sweep dc 0
+xdclow{{k}} {{dc_low_ports}} {{cell}}
+vdclow{{k}} dclow{{k}} sweep dc 0
+vacin{{k}} acin{{k}} 0 dc 0
+xac{{k}} {{ac_ports}} {{cell}}
+vacout{{k}} acout{{k}} 0 dc {vdd/2} ac 1
+xrise{{k}}vdd {{rise_vdd_ports}} {{cell}}
+rrise{{k}}vdd o{{k}}risevdd vpwr 1k
+xrise{{k}}gnd {{rise_gnd_ports}} {{cell}}
+rrise{{k}}gnd o{{k}}risegnd 0 1k
+xrise{{k}}mid {{rise_mid_ports}} {{cell}}
+rrise{{k}}mid o{{k}}risemid mid 1k
+xfall{{k}}vdd {{fall_vdd_ports}} {{cell}}
+rfall{{k}}vdd o{{k}}fallvdd vpwr 1k
+xfall{{k}}gnd {{fall_gnd_ports}} {{cell}}
+rfall{{k}}gnd o{{k}}fallgnd 0 1k
+xfall{{k}}mid {{fall_mid_ports}} {{cell}}
+rfall{{k}}mid o{{k}}fallmid mid 1k

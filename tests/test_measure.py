@@ -1,0 +1,200 @@
+import math
+
+import numpy as np
+import pytest
+
+from wavestc.measure import (
+    MeasureError,
+    Score,
+    Thresholds,
+    crossing,
+    delay,
+    ratio,
+    score,
+    slew,
+    worst,
+)
+
+PS = 1e-12
+VDD = 1.8
+TH = Thresholds.from_pct(50, 20, 80)
+
+# 10 ps steps: the input crosses 0.9 V at 15 ps, the output falls through 1.44 V
+# at 14.5 ps, 0.9 V at 21.25 ps and 0.36 V at 28 ps.
+TIME = np.array([0, 10, 20, 30]) * PS
+V_IN = np.array([0.0, 0.6, 1.2, 1.8])
+V_OUT = np.array([1.8, 1.8, 1.0, 0.2])
+
+
+# crossings
+
+def test_crossing_interpolates_between_samples():
+    assert crossing(TIME, V_IN, 0.9, "rise") == pytest.approx(15 * PS)
+    assert crossing(TIME, V_OUT, 0.9, "fall") == pytest.approx(21.25 * PS)
+
+
+def test_crossing_in_the_last_interval():
+    assert crossing(TIME, V_IN, 1.5, "rise") == pytest.approx(25 * PS)
+
+
+def test_crossing_wrong_direction_is_none():
+    assert crossing(TIME, V_IN, 0.9, "fall") is None
+
+
+def test_crossing_start_just_inside_and_just_outside():
+    t = crossing(TIME, V_IN, 0.9, "rise")
+    assert crossing(TIME, V_IN, 0.9, "rise", start=t) == t
+    assert crossing(TIME, V_IN, 0.9, "rise", start=t * (1 - 1e-9)) == t
+    assert crossing(TIME, V_IN, 0.9, "rise", start=t * (1 + 1e-9)) is None
+
+
+def test_crossing_after_start_skips_an_earlier_one():
+    time = np.array([0, 10, 20, 30, 40]) * PS
+    voltage = np.array([0.0, 1.8, 0.0, 1.8, 1.8])
+    assert crossing(time, voltage, 0.9, "rise") == pytest.approx(5 * PS)
+    assert crossing(time, voltage, 0.9, "rise", start=6 * PS) == pytest.approx(25 * PS)
+
+
+def test_no_crossing_is_none():
+    flat = np.full(4, 0.3)
+    assert crossing(TIME, flat, 0.9, "rise") is None
+
+
+@pytest.mark.parametrize(
+    "time, voltage",
+    [
+        (TIME, V_IN[:3]),
+        (TIME[:1], V_IN[:1]),
+        (np.array([0, 10, 10, 30]) * PS, V_IN),
+        (np.array([0, 20, 10, 30]) * PS, V_IN),
+        (TIME, np.array([0.0, math.nan, 1.2, 1.8])),
+        (np.array([0, math.nan, 20, 30]) * PS, V_IN),
+    ],
+)
+def test_garbled_waveform_raises(time, voltage):
+    with pytest.raises(MeasureError):
+        crossing(time, voltage, 0.9, "rise")
+
+
+def test_bad_direction_and_level_raise():
+    with pytest.raises(MeasureError):
+        crossing(TIME, V_IN, 0.9, "up")
+    with pytest.raises(MeasureError):
+        crossing(TIME, V_IN, math.nan, "rise")
+
+
+# thresholds
+
+def test_thresholds_from_pct():
+    assert TH == Thresholds(delay=0.5, slew_low=0.2, slew_high=0.8)
+
+
+@pytest.mark.parametrize("pct", [(50, 80, 20), (50, 20, 100), (0, 20, 80), (50, math.nan, 80)])
+def test_garbled_thresholds_raise(pct):
+    with pytest.raises(MeasureError):
+        Thresholds.from_pct(*pct)
+
+
+# delay and slew
+
+def test_delay_against_hand_calculation():
+    assert delay(TIME, V_IN, V_OUT, VDD, "rise", "fall", TH) == pytest.approx(6.25 * PS)
+
+
+def test_delay_can_be_negative():
+    early = np.array([1.8, 1.0, 0.2, 0.2])
+    # output crosses 0.9 V at 11.25 ps, before the input's 15 ps
+    assert delay(TIME, V_IN, early, VDD, "rise", "fall", TH) == pytest.approx(-3.75 * PS)
+
+
+def test_delay_output_missing_is_none():
+    assert delay(TIME, V_IN, np.full(4, 1.8), VDD, "rise", "fall", TH) is None
+
+
+def test_delay_input_missing_raises():
+    with pytest.raises(MeasureError):
+        delay(TIME, np.zeros(4), V_OUT, VDD, "rise", "fall", TH)
+
+
+def test_slew_fall_against_hand_calculation():
+    assert slew(TIME, V_OUT, VDD, "fall", TH) == pytest.approx(13.5 * PS)
+
+
+def test_slew_rise_against_hand_calculation():
+    # 0.36 V at 6 ps, 1.44 V at 24 ps
+    assert slew(TIME, V_IN, VDD, "rise", TH) == pytest.approx(18 * PS)
+
+
+def test_slew_missing_second_crossing_is_none():
+    stalled = np.array([1.8, 1.8, 1.0, 0.5])
+    assert slew(TIME, stalled, VDD, "fall", TH) is None
+
+
+def test_slew_bad_vdd_raises():
+    with pytest.raises(MeasureError):
+        slew(TIME, V_OUT, 0.0, "fall", TH)
+
+
+# ratio and score
+
+def test_ratio_at_bound_and_just_past():
+    assert ratio(105 * PS, 100 * PS) == pytest.approx(1.0)
+    assert ratio(105.01 * PS, 100 * PS) > 1.0
+    assert ratio(104.99 * PS, 100 * PS) < 1.0
+
+
+def test_ratio_negative_reference_uses_magnitude():
+    assert ratio(-95 * PS, -100 * PS) == pytest.approx(1.0)
+    assert ratio(-105.01 * PS, -100 * PS) > 1.0
+    assert ratio(-104.99 * PS, -100 * PS) < 1.0
+
+
+def test_ratio_floor_just_inside_and_just_outside():
+    # 0.05 * 10 ps = 0.5 ps, so the 2 ps floor sets the bound
+    assert ratio(12 * PS, 10 * PS) == pytest.approx(1.0)
+    assert ratio(11.99 * PS, 10 * PS) < 1.0
+    assert ratio(12.01 * PS, 10 * PS) > 1.0
+
+
+def test_ratio_garbled_input_raises():
+    with pytest.raises(MeasureError):
+        ratio(math.nan, 10 * PS)
+    with pytest.raises(MeasureError):
+        ratio(10 * PS, None)
+    with pytest.raises(MeasureError):
+        ratio(10 * PS, 10 * PS, floor=0.0)
+
+
+def test_score_present():
+    assert score(105 * PS, 100 * PS, 1000 * PS) == Score(pytest.approx(1.0), False)
+
+
+def test_score_missing_model_charges_window_end():
+    result = score(None, 100 * PS, 300 * PS)
+    assert result.missing
+    assert result.ratio == pytest.approx(200 / 5)
+
+
+def test_score_missing_reference_raises():
+    with pytest.raises(MeasureError):
+        score(100 * PS, None, 300 * PS)
+
+
+def test_score_window_before_reference_raises():
+    with pytest.raises(MeasureError):
+        score(None, 100 * PS, 99 * PS)
+
+
+# worst
+
+def test_worst_unequal_values_in_both_orders():
+    assert worst({"a": 0.4, "b": 1.3}) == ("b", 1.3)
+    assert worst({"b": 1.3, "a": 0.4}) == ("b", 1.3)
+    assert worst({"a": 1.3, "b": 0.4}) == ("a", 1.3)
+
+
+def test_worst_empty_or_nan_raises():
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"a": 0.4, "b": math.nan})

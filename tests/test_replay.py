@@ -1,0 +1,194 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from wavestc import behavioural, characterise, cli, ibis, measure, replay, spice, stc
+from wavestc.arcs import Arc
+from wavestc.kit import Corner
+from wavestc.replay import BenchError, LeftOut
+
+PS = 1e-12
+VDD = 1.8
+TT = Corner("tt_025C_1v80", "tt", VDD, 25.0, "tt_025C_1v80", True)
+
+PENDING = """\
+# Open items of wavestc: one row each, with its reason.
+left_out:buf_8/A/rise/tt_025C_1v80 Ku does not settle before the ramp
+left_out:buf_8/A/fall/ss_100C_1v60 condition above the limit
+left_out:nor2_8/B/fall/tt_025C_1v80 line load rings past the window
+signoff:buf_8 not a left_out row
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+# Left-out rows
+
+def test_read_left_out_rows(tmp_path):
+    rows = replay.read_left_out(write(tmp_path, PENDING))
+    assert rows == [
+        LeftOut("buf_8", "A", "rise", "tt_025C_1v80", "Ku does not settle before the ramp"),
+        LeftOut("buf_8", "A", "fall", "ss_100C_1v60", "condition above the limit"),
+        LeftOut("nor2_8", "B", "fall", "tt_025C_1v80", "line load rings past the window")]
+
+
+@pytest.mark.parametrize("row, message", [
+    ("left_out:buf_8/A/rise/tt_025C_1v80", "a left_out row is left_out:CELL"),
+    ("left_out:buf_8/A/rise/tt_025C_1v80   ", "a left_out row is left_out:CELL"),
+    ("left_out:buf_8/A/tt_025C_1v80 no edge", "a left_out row is left_out:CELL"),
+    ("left_out:buf_8/A/rise/tt_025C_1v80/x too many parts", "a left_out row is left_out:CELL"),
+    ("left_out:buf_8//rise/tt_025C_1v80 empty arc", "a left_out row is left_out:CELL"),
+    ("left_out:buf_8/A/up/tt_025C_1v80 edge spelt wrong", "edge up is neither rise nor fall"),
+])
+def test_garbled_left_out_row_fails(tmp_path, row, message):
+    path = write(tmp_path, PENDING + row + "\n")
+    with pytest.raises(BenchError, match=f"pending:6: {message}"):
+        replay.read_left_out(path)
+
+
+def test_missing_pending_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="pending: missing"):
+        replay.read_left_out(tmp_path / "pending")
+
+
+def test_left_out_set_filters_cell_and_corner(tmp_path):
+    path = write(tmp_path, PENDING)
+    assert replay.left_out_set("buf_8", "tt_025C_1v80", path) == {("A", "rise")}
+    assert replay.left_out_set("buf_8", "ss_100C_1v60", path) == {("A", "fall")}
+    assert replay.left_out_set("nor2_8", "tt_025C_1v80", path) == {("B", "fall")}
+    assert replay.left_out_set("nor2_8", "ss_100C_1v60", path) == set()
+
+
+# Left-out arcs in the build of the behavioural decks
+
+def smooth_step(time, start, width):
+    x = np.clip((time - start) / width, 0, 1)
+    return 0.5 - 0.5 * np.cos(np.pi * x)
+
+
+def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0):
+    """buf_8 with linear tables and fixture waveforms of known Ku and Kd, C_comp 0."""
+    time = np.linspace(characterise.RAMP_START - characterise.LEAD_IN, 500 * PS, 600)
+    time = time - characterise.INPUT_MIDPOINT
+    on = smooth_step(time, -15 * PS, 150 * PS)
+    coefficients = {"rise": (on, 1 - on), "fall": (1 - on, on)}
+    waveforms = {}
+    for edge, (ku, kd) in coefficients.items():
+        waveforms[edge] = {}
+        for fixture, v_fixture in (("vdd", VDD), ("gnd", 0.0), ("mid", VDD / 2)):
+            waveforms[edge][fixture] = ((ku * VDD / r_up + v_fixture / r_fix)
+                                        / (ku / r_up + kd / r_down + 1 / r_fix))
+    v = np.linspace(-VDD, 2 * VDD, 10)
+    arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate",
+              "A", (0, 1))
+    arc_data = characterise.ArcData(arc, (v, (VDD - v) / r_up), (v, -v / r_down), r_fix,
+                                    0.0, 0.0, waveforms)
+    return characterise.CellData("sky130_fd_sc_hd__buf_8", TT, time, [arc_data],
+                                 {"A": 2e-15}, run=None)
+
+
+@pytest.fixture
+def built(tmp_path, monkeypatch):
+    # The characterisation run is replaced by the fake data; the rest of the build is real
+    monkeypatch.setattr(characterise, "characterise", lambda cell, corner, root, kit:
+                        fake_cell_data())
+
+    def build(pending_text):
+        lines = cli.build_cell("buf_8", TT, tmp_path, None, write(tmp_path, pending_text))
+        index = json.loads(replay.index_path(tmp_path, TT.name, "buf_8").read_text())
+        return lines, index
+
+    return build
+
+
+def test_listed_arc_goes_to_the_left_out_library(built, tmp_path):
+    lines, index = built(PENDING)
+    rise = behavioural.subckt_name("buf_8", "A", "rise", "two_pair")
+    fall = behavioural.subckt_name("buf_8", "A", "fall", "two_pair")
+    assert index["A"]["rise"]["left_out"] and not index["A"]["fall"]["left_out"]
+    assert index["A"]["rise"]["extractable"] and index["A"]["fall"]["extractable"]
+
+    kept = replay.behavioural_path(tmp_path, TT.name, "buf_8").read_text()
+    listed = replay.behavioural_path(tmp_path, TT.name, "buf_8", left_out=True).read_text()
+    assert f".subckt {fall} " in kept and rise not in kept
+    assert f".subckt {rise} " in listed and fall not in listed
+    assert [line.endswith(", left out") for line in lines if " A rise:" in line] == [True]
+    assert [line.endswith(", left out") for line in lines if " A fall:" in line] == [False]
+
+
+def test_stale_left_out_library_is_removed(built, tmp_path):
+    built(PENDING)
+    _, index = built("# nothing left out\n")
+    assert not index["A"]["rise"]["left_out"]
+    assert not replay.behavioural_path(tmp_path, TT.name, "buf_8", left_out=True).exists()
+    kept = replay.behavioural_path(tmp_path, TT.name, "buf_8").read_text()
+    for edge in characterise.EDGES:
+        assert f".subckt {behavioural.subckt_name('buf_8', 'A', edge, 'two_pair')} " in kept
+
+
+def test_build_fails_without_pending_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", lambda cell, corner, root, kit:
+                        fake_cell_data())
+    with pytest.raises(BenchError, match="missing"):
+        cli.build_cell("buf_8", TT, tmp_path, None, tmp_path / "absent")
+
+
+# Replay delay on a capacitor
+
+R_UP = 1000.0
+R_DOWN = 700.0
+C_LOAD = 1e-12
+C_COMP = 0.5e-12
+TD = 0.2e-9
+SWITCH = 1 * PS
+
+
+def linear_model():
+    v = np.array([-VDD, 0.0, 2 * VDD])
+    return ibis.Model(
+        name="buf_8_A", model_type="Output", polarity="Non-Inverting", enable=None,
+        c_comp=C_COMP, vdd=VDD, temperature=25.0,
+        pulldown=(v, v / R_DOWN), pullup=(v, -v / R_UP),
+        ramp={"dv_r": 1.08, "dt_r": 40 * PS, "dv_f": 1.08, "dt_f": 40 * PS},
+        rising=[], falling=[])
+
+
+def switch(edge):
+    # Ku and Kd swap over SWITCH from the input's 50 percent crossing on
+    time = np.array([-60 * PS, 0.0, SWITCH, 100 * PS])
+    on = np.array([0.0, 0.0, 1.0, 1.0])
+    ku, kd = (on, 1 - on) if edge == "rise" else (1 - on, on)
+    return stc.STC("two_pair", edge, time, ku, kd, C_COMP, 1.0, 0.0, True)
+
+
+def test_replay_delay_on_a_capacitor(tmp_path):
+    model = linear_model()
+    subckts = [behavioural.subckt(f"step_{edge}", model, switch(edge)) for edge in characterise.EDGES]
+    deck = "\n".join([
+        "* wavestc replay of a switching linear driver into a capacitor", *subckts,
+        f"vpwr vpwr 0 {VDD}",
+        f"vrise in_rise 0 pwl(0 0 {TD - 20 * PS} 0 {TD + 20 * PS} {VDD})",
+        f"vfall in_fall 0 pwl(0 {VDD} {TD - 20 * PS} {VDD} {TD + 20 * PS} 0)",
+        f"xr pr vpwr 0 step_rise td={TD}", f"cr pr 0 {C_LOAD}",
+        f"xf pf vpwr 0 step_fall td={TD}", f"cf pf 0 {C_LOAD}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        f"tran 1p {TD + 6e-9} 0 5p", "wrdata out.txt v(in_rise) v(in_fall) v(pr) v(pf)",
+        ".endc", ".end"]) + "\n"
+    table = spice.run_here(deck, tmp_path / "rc", ["out.txt"], "rc", tmp_path).table("out.txt")
+    assert table["v(pr)"][0] == pytest.approx(0.0, abs=1e-6)
+    assert table["v(pf)"][0] == pytest.approx(VDD, abs=1e-6)
+
+    # The pin charges through the pull-up's R into C plus C_comp; the linear swap of
+    # Ku and Kd acts as a step at its middle
+    th = measure.Thresholds.from_pct(50, 20, 80)
+    for edge, resistance, in_node in (("rise", R_UP, "in_rise"), ("fall", R_DOWN, "in_fall")):
+        expected = SWITCH / 2 + resistance * (C_LOAD + C_COMP) * math.log(2)
+        found = measure.delay(table["time"], table[f"v({in_node})"], table[f"v(p{edge[0]})"],
+                              VDD, in_node[3:], edge, th)
+        assert found == pytest.approx(expected, rel=0.01), edge

@@ -1,0 +1,125 @@
+"""Command line: models, the two benches, and the speed report."""
+
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from . import behavioural, characterise, ibis, replay, spice, stc
+from .kit import Kit, read_corners
+
+CONFIGURATION = Path("signoff/wavestc.toml")
+LIMITS = Path("signoff/wavestc.limits.toml")
+
+
+def configured_cells(path=CONFIGURATION):
+    with Path(path).open("rb") as handle:
+        cells = tomllib.load(handle)["library"]["cells"]
+    return [characterise.short_name(cell) for cell in cells]
+
+
+def build_cell(cell, corner, root, kit, pending):
+    """Characterise one cell at one corner, write its IBIS file, and build the behavioural decks."""
+    short = characterise.short_name(characterise.full_name(cell))
+    data = characterise.characterise(cell, corner, root, kit)
+    component = characterise.to_component(data)
+    path = replay.ibis_path(root, corner.name, short)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    errors = ibis.write(component, path)
+
+    # Everything below reads the IBIS file back, never the arrays in memory
+    written = ibis.read(path)
+    left_out = replay.left_out_set(short, corner.name, pending)
+    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
+    ramp_corners = (-characterise.RAMP_FULL / 2, characterise.RAMP_FULL / 2)
+    kept, listed, index, lines = [], [], {}, []
+    for arc_data in data.arcs:
+        arc = arc_data.arc
+        model = next(model for model in written.models
+                     if model.name == ibis.model_name(short, arc.name))
+        index[arc.name] = {}
+        for edge in characterise.EDGES:
+            coefficients = stc.two_pair(model, edge, lead_in_end)
+            name = behavioural.subckt_name(short, arc.name, edge, "two_pair")
+            is_left_out = (arc.name, edge) in left_out
+            entry = {"subckt": name if coefficients.extractable else None,
+                     "extractable": coefficients.extractable, "reason": coefficients.reason,
+                     "condition": coefficients.condition, "settling": coefficients.settling,
+                     "left_out": is_left_out, "c_comp": coefficients.c_comp}
+            index[arc.name][edge] = entry
+            if coefficients.extractable:
+                (listed if is_left_out else kept).append(
+                    behavioural.subckt(name, model, coefficients, ramp_corners))
+            lines.append(f"{short} {corner.name} {arc.name} {edge}: condition "
+                         f"{coefficients.condition:.3g}, settling {coefficients.settling:.4f}"
+                         + ("" if coefficients.extractable else f", not extractable: {coefficients.reason}")
+                         + (", left out" if is_left_out else ""))
+        worst = errors[model.name]
+        lines.append(f"{short} {corner.name} {arc.name}: worst resampling error "
+                     + ", ".join(f"{table} {value:.3g}" for table, value in worst.items()))
+
+    library = replay.behavioural_path(root, corner.name, short)
+    library.parent.mkdir(parents=True, exist_ok=True)
+    title = f"wavestc two-pair behavioural models of {data.cell} at {corner.name}, from {path.name}"
+    library.write_text(behavioural.library(title, kept))
+    left_out_library = replay.behavioural_path(root, corner.name, short, left_out=True)
+    if listed:
+        left_out_library.write_text(behavioural.library(title + ", left-out arcs", listed))
+    elif left_out_library.exists():
+        left_out_library.unlink()
+    replay.index_path(root, corner.name, short).write_text(json.dumps(index, indent=1) + "\n")
+    return lines
+
+
+def models(arguments):
+    kit = Kit()
+    corners = [corner for corner in read_corners(LIMITS, kit)
+               if not arguments.corners or corner.name in arguments.corners]
+    cells = arguments.cells or configured_cells()
+    jobs = [(cell, corner) for cell in cells for corner in corners]
+    results = spice.pool_map(lambda job: build_cell(job[0], job[1], arguments.root, kit,
+                                                    arguments.pending), jobs)
+    log = Path(arguments.root) / "characterise.log"
+    text = "\n".join(line for lines in results for line in lines) + "\n"
+    log.write_text(text)
+    sys.stdout.write(text)
+
+
+def bench(arguments):
+    ledger = spice.read_ledger(arguments.root)
+    print(f"{'run':40} {'processes':>9} {'cached':>6} {'cpu s':>8}")
+    totals = {}
+    for entry in ledger:
+        total = totals.setdefault(entry["name"], [0, 0, 0.0])
+        total[0] += 0 if entry["cached"] else 1
+        total[1] += 1 if entry["cached"] else 0
+        total[2] += entry["cpu_seconds"]
+    for name, (started, cached, cpu) in sorted(totals.items()):
+        print(f"{name:40} {started:9d} {cached:6d} {cpu:8.1f}")
+    print(f"{'all':40} {sum(v[0] for v in totals.values()):9d} "
+          f"{sum(v[1] for v in totals.values()):6d} {sum(v[2] for v in totals.values()):8.1f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="wavestc")
+    parser.add_argument("--root", default="build")
+    parser.add_argument("--pending", default=str(replay.PENDING))
+    commands = parser.add_subparsers(dest="command", required=True)
+    build = commands.add_parser("models")
+    build.add_argument("--cells", nargs="*")
+    build.add_argument("--corners", nargs="*")
+    commands.add_parser("arcs").add_argument("cell")
+    commands.add_parser("replay").add_argument("cell")
+    commands.add_parser("bench")
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "models":
+        models(arguments)
+    elif arguments.command == "arcs":
+        replay.arcs_bench(arguments.cell, arguments.root)
+    elif arguments.command == "replay":
+        replay.replay_bench(arguments.cell, arguments.root, arguments.pending)
+    elif arguments.command == "bench":
+        bench(arguments)
+    return 0

@@ -1,0 +1,263 @@
+"""Replay loads from the test set of "Analog SPICE Behavioral Model for Digital I/O Pin
+Based on IBIS Model" (section 3, Fig. 8), scaled to on-chip values."""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq
+
+from wavestc.measure import Thresholds
+
+EDGES = ("rise", "fall")
+KINDS = ("resistor", "rc", "line")
+
+RESISTOR_SCALES = (4, 10)
+RC_RESISTOR_SCALE = 10
+RC_CAPACITANCE_SCALES = (0.25, 1)
+LINE_SCALES = (1, 3)
+
+FAR_MARGIN = 0.05
+STEP_MARGIN = 0.10
+Z0_STEP = 1.1
+Z0_TRIES = 20
+
+RECEIVER = "sky130_fd_sc_hd__inv_2"
+
+
+class LoadError(ValueError):
+    pass
+
+
+def _positive(name: str, value) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise LoadError(f"{name} is not a number: {value!r}") from error
+    if not math.isfinite(number) or number <= 0:
+        raise LoadError(f"{name} must be positive and finite, got {number}")
+    return number
+
+
+def _edge(edge: str) -> str:
+    if edge not in EDGES:
+        raise LoadError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    return edge
+
+
+def _table(name: str, table) -> tuple[np.ndarray, np.ndarray]:
+    try:
+        v_pin, i_out = table
+    except (TypeError, ValueError) as error:
+        raise LoadError(f"{name} table must be a pair (v_pin, i_out)") from error
+    v_pin = np.asarray(v_pin, dtype=float)
+    i_out = np.asarray(i_out, dtype=float)
+    if v_pin.ndim != 1 or i_out.ndim != 1 or v_pin.size != i_out.size:
+        raise LoadError(f"{name} table needs two 1-D arrays of one length")
+    if v_pin.size < 2:
+        raise LoadError(f"{name} table has {v_pin.size} points")
+    if not (np.isfinite(v_pin).all() and np.isfinite(i_out).all()):
+        raise LoadError(f"{name} table contains NaN or an infinite value")
+    if not (np.diff(v_pin) > 0).all():
+        raise LoadError(f"{name} table voltages do not increase")
+    return v_pin, i_out
+
+
+def pin_current(table, v_pin: float) -> float:
+    voltages, currents = _table("I-V", table)
+    if not voltages[0] <= v_pin <= voltages[-1]:
+        raise LoadError(f"{v_pin} V lies outside the I-V table ({voltages[0]} to {voltages[-1]} V)")
+    return float(np.interp(v_pin, voltages, currents))
+
+
+def _root(function, low: float, high: float, what: str) -> float:
+    at_low, at_high = function(low), function(high)
+    if at_low == 0:
+        return low
+    if at_high == 0:
+        return high
+    if (at_low > 0) == (at_high > 0):
+        raise LoadError(f"{what} has no solution between {low} and {high} V")
+    return float(brentq(function, low, high, xtol=1e-12))
+
+
+def r_weak(vdd: float, pullup, pulldown) -> float:
+    vdd = _positive("vdd", vdd)
+    source = pin_current(pullup, vdd / 2)
+    sink = pin_current(pulldown, vdd / 2)
+
+    # Pull-up current leaves the pin and pull-down current enters it, so a sign
+    # the other way round means swapped or mislabelled tables.
+    if source <= 0:
+        raise LoadError(f"pull-up current at VDD/2 is {source} A, expected > 0")
+    if sink >= 0:
+        raise LoadError(f"pull-down current at VDD/2 is {sink} A, expected < 0")
+    return (vdd / 2) / min(abs(source), abs(sink))
+
+
+def settled_level(vdd: float, table, r: float, edge: str) -> float:
+    vdd = _positive("vdd", vdd)
+    r = _positive("r", r)
+    _table("I-V", table)
+
+    def balance(v: float) -> float:
+        return pin_current(table, v) - (v - vdd / 2) / r
+
+    if _edge(edge) == "rise":
+        return _root(balance, vdd / 2, vdd, "settled level")
+    return _root(balance, 0.0, vdd / 2, "settled level")
+
+
+def check_far_threshold(vdd: float, table, r: float, edge: str, thresholds: Thresholds) -> float:
+    level = settled_level(vdd, table, r, edge)
+    if edge == "rise":
+        limit = (thresholds.slew_high + FAR_MARGIN) * vdd
+        passes = level >= limit
+    else:
+        limit = (thresholds.slew_low - FAR_MARGIN) * vdd
+        passes = level <= limit
+    if not passes:
+        raise LoadError(
+            f"{r:.4g} ohm to VDD/2 settles at {level:.4g} V on a {edge}, short of the {limit:.4g} V needed"
+        )
+    return level
+
+
+def far_step(vdd: float, table, z0: float, edge: str) -> float:
+    vdd = _positive("vdd", vdd)
+    z0 = _positive("z0", z0)
+    _table("I-V", table)
+    start = 0.0 if _edge(edge) == "rise" else vdd
+
+    def balance(v: float) -> float:
+        return pin_current(table, v) - (v - start) / z0
+
+    v_launch = _root(balance, 0.0, vdd, "line launch level")
+
+    # open far end doubles the launched step
+    return min(max(start + 2 * (v_launch - start), 0.0), vdd)
+
+
+def step_clears(vdd: float, step: float, thresholds: Thresholds) -> bool:
+    levels = (thresholds.slew_low, thresholds.delay, thresholds.slew_high)
+    return all(abs(step - level * vdd) >= STEP_MARGIN * vdd for level in levels)
+
+
+def line_z0(vdd: float, table, z0: float, edge: str, thresholds: Thresholds) -> tuple[float, float]:
+    z0 = _positive("z0", z0)
+
+    # Z0 search, nearest factors first
+    powers = [0]
+    for k in range(1, Z0_TRIES // 2 + 1):
+        powers += [k, -k]
+    for k in powers:
+        factor = Z0_STEP**k
+        if step_clears(vdd, far_step(vdd, table, z0 * factor, edge), thresholds):
+            return z0 * factor, factor
+    raise LoadError(
+        f"no Z0 within {Z0_STEP}^±{Z0_TRIES // 2} of {z0:.4g} ohm gives a far-end step clear of the thresholds"
+    )
+
+
+def _number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def _tag(scale: float) -> str:
+    return f"{scale:g}".replace(".", "p")
+
+
+@dataclass(frozen=True)
+class Load:
+    kind: str
+    name: str
+    r: float | None = None
+    c: float | None = None
+    z0: float | None = None
+    td: float | None = None
+    v_mid: float | None = None
+    z0_factor: float | None = None
+
+    def __post_init__(self):
+        if self.kind not in KINDS:
+            raise LoadError(f"unknown load kind {self.kind!r}")
+        needed = {
+            "resistor": ("r", "v_mid"),
+            "rc": ("r", "c", "v_mid"),
+            "line": ("z0", "td", "z0_factor"),
+        }[self.kind]
+        for field in ("r", "c", "z0", "td", "v_mid", "z0_factor"):
+            value = getattr(self, field)
+            if field in needed:
+                _positive(f"{self.name} {field}", value)
+            elif value is not None:
+                raise LoadError(f"{self.kind} load {self.name} takes no {field}")
+
+    @property
+    def ltra_l(self) -> float:
+        return self.z0 * self.td
+
+    @property
+    def ltra_c(self) -> float:
+        return self.td / self.z0
+
+    def probe_node(self, pin: str, prefix: str) -> str:
+        return f"{prefix}_far" if self.kind == "line" else pin
+
+    def spice(self, pin: str, vdd_node: str, gnd_node: str, prefix: str) -> str:
+        if self.kind == "line":
+            # LTRA with len=1 takes l and c as the whole line's values.
+            lines = [
+                f"O{prefix} {pin} {gnd_node} {prefix}_far {gnd_node} {prefix}_ltra",
+                f".model {prefix}_ltra ltra r=0 g=0 l={_number(self.ltra_l)} c={_number(self.ltra_c)} len=1",
+                f"X{prefix}_rx {prefix}_far {gnd_node} {gnd_node} {vdd_node} {vdd_node} {prefix}_y {RECEIVER}",
+            ]
+        else:
+            lines = [
+                f"V{prefix}_mid {prefix}_mid {gnd_node} {_number(self.v_mid)}",
+                f"R{prefix} {pin} {prefix}_mid {_number(self.r)}",
+            ]
+            if self.kind == "rc":
+                lines.append(f"C{prefix} {pin} {gnd_node} {_number(self.c)}")
+        return "\n".join(lines) + "\n"
+
+
+def plan_loads(
+    vdd: float,
+    pullup,
+    pulldown,
+    r_fix: float,
+    edge_time: float,
+    max_capacitance: float,
+    thresholds: Thresholds,
+    edge: str,
+) -> list[Load]:
+    vdd = _positive("vdd", vdd)
+    r_fix = _positive("r_fix", r_fix)
+    edge_time = _positive("edge_time", edge_time)
+    max_capacitance = _positive("max_capacitance", max_capacitance)
+    driver = pullup if _edge(edge) == "rise" else pulldown
+    resistance = r_weak(vdd, pullup, pulldown)
+    loads = []
+
+    # resistor to VDD/2
+    for scale in RESISTOR_SCALES:
+        r = scale * resistance
+        check_far_threshold(vdd, driver, r, edge, thresholds)
+        loads.append(Load("resistor", f"resistor_{_tag(scale)}", r=r, v_mid=vdd / 2))
+
+    # R to VDD/2 with C to ground
+    r = RC_RESISTOR_SCALE * resistance
+    check_far_threshold(vdd, driver, r, edge, thresholds)
+    for scale in RC_CAPACITANCE_SCALES:
+        name = f"rc_{_tag(RC_RESISTOR_SCALE)}_{_tag(scale)}"
+        loads.append(Load("rc", name, r=r, c=scale * max_capacitance, v_mid=vdd / 2))
+
+    # line into a receiver
+    for scale in LINE_SCALES:
+        z0, factor = line_z0(vdd, driver, scale * r_fix, edge, thresholds)
+        loads.append(Load("line", f"line_z{_tag(scale)}", z0=z0, td=edge_time, z0_factor=factor))
+
+    return loads
