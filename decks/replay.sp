@@ -17,6 +17,8 @@ option numdgt=10
 * resistor and line loads settle within a few edge times, the rc loads take several R·C
 tran {{tstep}} {{short_stop}} 0 {{short_max}}
 wrdata short.txt {{vectors}}
+* trapezoidal steps stall on the lossless lines over the long window, so gear runs it
+option method=gear
 tran {{tstep}} {{long_stop}} 0 {{long_max}}
 wrdata long.txt {{vectors}}
 .endc

@@ -17,9 +17,8 @@ SWEEP_STEP = 0.002
 
 def ac_lines(vdd):
     """The C_comp lines of the characterisation deck for an output held high."""
-    text = spice.render(characterise.DECKS / "characterise_arc.control", {
-        "arc": "A", "k": 1, "vmid": vdd / 2, "high_input": vdd, "low_input": 0.0,
-        "sweep_start": -vdd, "sweep_stop": 2 * vdd, "sweep_step": characterise.SWEEP_STEP,
+    text = spice.render(characterise.DECKS / "characterise_arc_ac.control", {
+        "arc": "A", "k": 1, "high_input": vdd, "low_input": 0.0,
         "ac_frequency": characterise.AC_FREQUENCY})
     lines = text.splitlines()
     first = lines.index(f"alter vacin1 dc={vdd}")

@@ -3,6 +3,7 @@
 import argparse
 import json
 import sys
+import time
 import tomllib
 from pathlib import Path
 
@@ -72,7 +73,7 @@ def build_cell(cell, corner, root, kit, pending):
     return lines
 
 
-def models(arguments):
+def models(arguments, quiet=False):
     kit = Kit()
     corners = [corner for corner in read_corners(LIMITS, kit)
                if not arguments.corners or corner.name in arguments.corners]
@@ -83,10 +84,12 @@ def models(arguments):
     log = Path(arguments.root) / "characterise.log"
     text = "\n".join(line for lines in results for line in lines) + "\n"
     log.write_text(text)
-    sys.stdout.write(text)
+    if not quiet:
+        sys.stdout.write(text)
 
 
 def bench(arguments):
+    """CPU seconds and processes of every run in the ledger, then a second build that hits the cache."""
     ledger = spice.read_ledger(arguments.root)
     print(f"{'run':40} {'processes':>9} {'cached':>6} {'cpu s':>8}")
     totals = {}
@@ -99,6 +102,14 @@ def bench(arguments):
         print(f"{name:40} {started:9d} {cached:6d} {cpu:8.1f}")
     print(f"{'all':40} {sum(v[0] for v in totals.values()):9d} "
           f"{sum(v[1] for v in totals.values()):6d} {sum(v[2] for v in totals.values()):8.1f}")
+
+    before = len(ledger)
+    start = time.monotonic()
+    arguments.cells, arguments.corners = None, None
+    models(arguments, quiet=True)
+    again = spice.read_ledger(arguments.root)[before:]
+    started = sum(1 for entry in again if not entry["cached"])
+    print(f"second build: {time.monotonic() - start:.1f} s, {len(again)} decks, {started} processes started")
 
 
 def main(argv=None):

@@ -20,7 +20,7 @@ SHORT_WINDOW = 2e-9
 RC_WINDOW_TAUS = 12
 TIME_STEP = 0.1e-12
 MAX_STEP = 1e-12
-LONG_STEPS = 20000
+LONG_STEPS = 5000
 
 
 class BenchError(RuntimeError):

@@ -1,0 +1,46 @@
+# wavestc
+
+wavestc turns sky130_fd_sc_hd cells into IBIS I-V and V-t tables and into SPICE behavioural models built from switching time coefficients, Ku(t)·Ipu(V) + Kd(t)·Ipd(V), as in "Analog SPICE Behavioral Model for Digital I/O Pin Based on IBIS Model" (sections 2.2 and 2.3). It then plays each model back in ngspice against the transistor netlist, on loads that the fit never saw, and reports how far board-style IBIS practice holds for on-chip drivers over the automotive temperature range.
+
+Every number comes from the project's own ngspice runs of the kit netlists with `libs.tech/combined/sky130.lib.spice`.
+
+## Set-up
+
+    pip install ".[test]"
+    make models      # characterise, write IBIS files and behavioural decks under build/
+    make test        # unit tests
+
+`make bench` prints the CPU time and process count of each characterisation and bench run, then repeats the build to time a run that hits the cache. `make signoff` runs the sign-off below.
+
+The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are numpy, scipy, lmfit and pytest, all installed from PyPI by name.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. CI runs
+
+    signoff run signoff/wavestc.toml
+
+whole on what it has just built, and fails when that fails. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+
+The specification part of the configuration, `signoff/wavestc.limits.toml`, is locked: it must equal the project's locked copy, which `signoff run` compares.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `wavestc/` | kit and Liberty reading, arc listing, characterisation, IBIS writer and reader, STC extraction, behavioural decks, loads, measurement, benches |
+| `decks/` | ngspice deck templates |
+| `signoff/` | sign-off configuration, locked limits, pending list |
+| `tests/` | unit tests; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted test bugs |
+| `doc/` | design review and results |
+
+## Flow
+
+| Step | Writes |
+|---|---|
+| characterisation, one ngspice process per cell and corner | `build/cache/KEY/` (I-V, C_comp, V-t) |
+| IBIS writing | `build/ibis/CORNER/CELL.ibs` |
+| two-pair STC from the IBIS file read back | `build/behavioural/CORNER/CELL.sp` and `CELL.json` |
+| arcs and replay benches, under `signoff` | `build/replay/CORNER/CELL.csv` |
+
+The documents in `doc/` describe the method, the design review and the measured results.
