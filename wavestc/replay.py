@@ -1,6 +1,7 @@
 """The arcs and replay benches that signoff runs, one ngspice process per cell and corner."""
 
 import csv
+import fnmatch
 import json
 import os
 from dataclasses import dataclass
@@ -218,6 +219,8 @@ def replay_bench(cell, root="build", pending=PENDING):
     midpoint = characterise.INPUT_MIDPOINT
 
     cases, instances, vectors, settling = [], [], [], {}
+    freeze = [f"alter @vlinerise[pwl] = [ 0 0 1 0 ]",
+              f"alter @vlinefall[pwl] = [ 0 {corner.vdd} 1 {corner.vdd} ]"]
     unextractable = []
     window = 2 * SHORT_WINDOW
     for k, arc in enumerate(arc_list, 1):
@@ -241,7 +244,9 @@ def replay_bench(cell, root="build", pending=PENDING):
                                       (pulldown.v_pin, pulldown.i_out))
             for j, load in enumerate(planned):
                 tag = f"{k}{edge[0]}{j}"
-                ports, direction = _ports(kit, cell, arc, edge, {0: "in_rise", 1: "in_fall"}, f"pt{tag}")
+                sources = ({0: "inline_rise", 1: "inline_fall"} if load.kind == "line"
+                           else {0: "in_rise", 1: "in_fall"})
+                ports, direction = _ports(kit, cell, arc, edge, sources, f"pt{tag}")
                 instances.append(f"xt{tag} {ports} {cell}")
                 instances.append(load.spice(f"pt{tag}", "vpwr", "0", f"lt{tag}").rstrip())
                 instances.append(f"xm{tag} pm{tag} vpwr 0 {entry['subckt']} td={midpoint:.9e}")
@@ -251,6 +256,9 @@ def replay_bench(cell, root="build", pending=PENDING):
                 cases.append((arc, edge, load, direction, probes, listed))
                 if load.kind == "rc":
                     window = max(window, midpoint + RC_WINDOW_TAUS * resistance * load.c)
+                if load.kind == "line":
+                    freeze += [f"alter @v.xm{tag}.vku[pwl] = [ 0 {coefficients.ku[0]:.9e} 1 {coefficients.ku[0]:.9e} ]",
+                               f"alter @v.xm{tag}.vkd[pwl] = [ 0 {coefficients.kd[0]:.9e} 1 {coefficients.kd[0]:.9e} ]"]
 
     if unextractable:
         for line in unextractable:
@@ -267,6 +275,7 @@ def replay_bench(cell, root="build", pending=PENDING):
         "instances": "\n".join(instances), "tstep": TIME_STEP,
         "short_stop": SHORT_WINDOW, "short_max": MAX_STEP,
         "long_stop": window, "long_max": max(MAX_STEP, window / LONG_STEPS),
+        "freeze": "\n".join(freeze),
         "vectors": " ".join(["v(in_rise)", "v(in_fall)"] + vectors)})
     result = spice.run_here(deck, folder, ["short.txt", "long.txt"], f"replay_{short}", root,
                             {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
@@ -346,3 +355,31 @@ def _print_figures(records, delay_ratios, slew_ratios, settling, unextractable):
     print(f"{METHOD}_delay_ratio = {measure.worst(delay_ratios)[1]:.4f}")
     print(f"{METHOD}_slew_ratio = {measure.worst(slew_ratios)[1]:.4f}")
     print(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
+
+
+# Gates that may never stand on the pending list
+
+GATED_FIGURES = ("two_pair_delay", "two_pair_slew", "two_pair_settling", "arc_swing")
+
+
+def gated_rows_on_list(pending, cells, name="wavestc"):
+    """Pending rows that would cover an accuracy or swing row of a built cell at every corner."""
+    path = Path(pending)
+    if not path.is_file():
+        raise BenchError(f"{path}: missing")
+    gated = [f"{cell}_{figure}" for cell in cells for figure in GATED_FIGURES]
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        key, _, reason = text.partition(" ")
+        if not reason.strip():
+            raise BenchError(f"{path}:{number}: row {key} has no reason")
+        parts = key.split(":")
+        if len(parts) < 2 or not fnmatch.fnmatchcase(name, parts[0]) or parts[1] not in ("spec", "*"):
+            continue
+        item = parts[2] if len(parts) > 2 else "*"
+        found += [f"{path}:{number}: {key} covers {row}" for row in gated
+                  if fnmatch.fnmatchcase(row, item)]
+    return found

@@ -1,0 +1,79 @@
+# wavestc design
+
+This note describes the Release 1 chain as it is built, for a colleague who knows IBIS and Liberty. The method is the one of "Analog SPICE Behavioral Model for Digital I/O Pin Based on IBIS Model" (sections 2.2 and 2.3): the current out of the driver pin is Ku(t)·Ipu(V) + Kd(t)·Ipd(V), plus C_comp, and the two-pair method solves Ku and Kd at every time point from two V-t tables of the same edge.
+
+## Cells, arcs and corners
+
+Arcs come from the kit Liberty `function` and `three_state` strings, evaluated over every side state, and are checked against the kit's own timing groups (related pins, senses, enable and disable groups). Release 1 builds sky130_fd_sc_hd__buf_8 (arc A) and sky130_fd_sc_hd__nor2_8 (arcs A with B=0, and B with A=0). The corners are read from `signoff/wavestc.limits.toml`. tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 are checked against their kit Liberty headers. tt_n40C_1v80 and tt_125C_1v80 have no kit Liberty, so their thresholds (50 percent delay, 20 and 80 percent slew) and max_capacitance are taken from tt_025C_1v80.
+
+## Characterisation
+
+Each cell and corner is one ngspice process, rendered from `decks/characterise.sp` and its per-arc parts, with `set num_threads=1` in its own run folder. The deck holds, for every arc:
+
+| Instance | Use |
+|---|---|
+| two DC copies, output high and output low | pull-up and pull-down tables in one sweep of a shared node, -VDD to 2·VDD in 10 mV steps |
+| one AC copy | C_comp = Im(Y)/ω at 1 GHz with the output held at VDD/2, output high and then low |
+| six V-t copies | rising and falling input, each with R_fix to VDD, to ground and to VDD/2 |
+
+All DC copies hang on one swept node through 0 V sources, so one `dc` command gives every table of the cell. Sweeping each table on its own took 240 s of CPU on nor2_8, because every analysis solves every copy in the deck; the shared sweep takes 80 s.
+
+R_fix is (VDD/2) divided by the mean of |Ipu(VDD/2)| and |Ipd(VDD/2)|, rounded to two figures in the deck itself, and `alter` puts it into the six fixtures before the transient runs. The input is a straight ramp with a 50 ps 20 to 80 percent slew, and time zero of every table is its 50 percent crossing. Tables start 20 ps before the ramp does. The transient window starts at 2 ns and doubles, three times at most, until every output over the last tenth of the window stays within 0.1 percent of VDD.
+
+Results are cached under `build/cache/KEY`, where the key hashes the deck, every file it includes other than the kit model library, the `.spiceinit`, the ngspice version line and the kit's `nodeinfo.json`. A changed cell netlist therefore never hits an old entry.
+
+## IBIS files
+
+`build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: V_fixture at VDD, at ground and at VDD/2. The third is a fit fixture for the C_comp comparison and is never a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms).
+
+Release 1 writes the AC value of C_comp, the mean of the high and low states, as the plan says. The third-fixture value is computed for the Release 2 comparison only (see the results).
+
+## Two-pair STC
+
+Everything downstream reads the IBIS file back. At every time point of an edge the 2 by 2 system
+
+    Ku·Ipu(V_k) + Kd·Ipd(V_k) = (V_k - V_fixture,k)/R_fixture + C_comp·dV_k/dt,   k = VDD and ground fixtures
+
+is solved with numpy, with dV/dt from second-order differences on the non-uniform grid. The worst condition number is kept. A matrix that is singular to working precision marks the arc and edge as not extractable with the time where it happened, and the build goes on.
+
+The settling error is the largest distance of Ku and Kd from their rail values over the lead-in and over the last tenth of the table. A lead-in point counts only when the next table point is still at or before the ramp start. On nor2_8 the output moves through the input's gate-drain capacitance the instant the ramp starts, and a derivative taken across the ramp start read that real kick as a 0.16 settling error. It is part of the edge, not of the lead-in.
+
+## Behavioural decks
+
+`build/behavioural/CORNER/CELL.sp` holds one subcircuit per released arc and edge (`decks/behavioural.sp`). The pull-down B-source sinks Kd·Ipd from the pin with the IBIS sign, the pull-up sources Ku·Ipu into the pin from its VDD-referenced table, and both use ngspice's `pwl()`, which extrapolates linearly past the table ends (the tables span -VDD to 2·VDD, past any replay). Ku and Kd are PWL sources delayed so that table time zero lands on `td`, the replay input's 50 percent crossing.
+
+Two details keep the replay solvable. A 1 TΩ resistor from the pin to ground gives the DC solution a path when a line load leaves the pin floating. Knots of Ku and Kd within 0.5 ps of an input ramp corner are dropped, because a knot a few femtoseconds from the replay's own ramp corner makes two breakpoints that ngspice can't step between. The neighbours carry the coefficient across the gap.
+
+## Benches
+
+`signoff` runs two commands for each cell at each corner, with its own model header and kit netlist for the transistor side.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| `arcs_CELL` | every declared arc, both edges, into an inv_2 input | `arc_swing_pct`, the least output swing in percent of VDD, and each arc's swing |
+| `replay_CELL` | transistor cell and behavioural model side by side, each with its own copy of every load | `two_pair_delay_ratio`, `two_pair_slew_ratio`, `two_pair_settling`, and each arc and edge's worst ratios |
+
+The loads are the paper's test set scaled to the cell, as the plan gives them.
+
+| Kind | Values |
+|---|---|
+| resistor to VDD/2 | 4 and 10 times R_weak |
+| R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
+| LTRA lossless line into an inv_2 input | Z0 of 1 and 3 times R_fix (moved by powers of 1.1 until the first far-end step clears every threshold by 10 percent of VDD), TD equal to the driver's own 20 to 80 percent time under R_fix |
+
+R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The resistor and line loads run in a 2 ns transient with a 1 ps step limit. The rc loads run in a second transient of 12 R_weak·C after the edge, with the step limit at 1/5000 of the window, and with gear integration, because trapezoidal steps stalled ("timestep too small") on the transistor side's lossless lines over that window at tt_125C_1v80.
+
+A point's error is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps). A transistor output that never crosses is an error and the bench exits non-zero. A model output that never crosses is charged the rest of the window, and the log says so.
+
+## Left-out arcs
+
+An arc, edge and corner whose two-pair model misses the bound stands in `signoff/pending` as `left_out:CELL/ARC/EDGE/CORNER`, with its measured ratio and the run. `make models` puts such subcircuits in `CELL.left_out.sp` instead of the library, and the replay bench still plays them back and prints their ratios as `left_out_*`, for the record, but judges only the arcs that are not listed.
+
+No `wavestc:spec` row of a built cell may stand in `signoff/pending`. Such a row has no corner, so it would waive the cell's accuracy gate at all five corners. When every arc and edge of a built cell is left out at a corner, the bench prints no two-pair figure there and the row fails CI. A unit test checks the pending list for such rows.
+
+## Rules for parts not built yet
+
+These come from the second review of the plan and bind the later releases.
+
+- Release 3 Liberty. When any edge or side state of a cell misses at a corner, the whole cell is left out of that corner's Liberty file and listed by name. A default arc built from the side states that remain can be faster than the real slowest state, and a missing edge makes OpenSTA drop its paths.
+- ebufn_4. Every ebufn_4 model, for extraction and replay too, uses the capacitance measured with TE_B = 1 as its C_comp, and C_pin stays 0. The Liberty `Z` pin gets the same value. One IBIS C_comp then serves the enabled and the disabled driver.
