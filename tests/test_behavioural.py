@@ -149,33 +149,21 @@ def test_settled_level_on_a_resistor(tmp_path):
     assert table["v(p3)"][0] > VDD / 2
 
 
-# Knots near the ramp corners
+# Coefficient tables
 
 def knots(text, source):
-    match = re.search(rf"^{source} {source[1:]} 0 pwl\((.*?)\)", text, re.M | re.S)
-    numbers = [float(word) for word in match.group(1).replace("\n+", " ").split()]
+    match = re.search(rf"^b{source} {source} 0 v = pwl\(time - \{{[^}}]*\}},(.*?)\)$", text, re.M | re.S)
+    numbers = [float(word) for word in match.group(1).replace("\n+", " ").replace(",", " ").split()]
     return np.array(numbers[0::2]), np.array(numbers[1::2])
 
 
-def test_knots_near_a_ramp_corner_are_dropped():
-    # Corners at -20, 0 and 30 ps; the first knot and the last lie within the gap
-    # of a corner and stay, and the knots at ±0.5 ps from 0 are on the boundary
-    time = np.array([-20.2, -19.8, -19.2, -10, -0.5, -0.3, 0.4999, 0.5, 12, 29.9]) * PS
-    kept = np.array([True, False, True, True, True, False, False, True, True, True])
-    assert behavioural.KNOT_GAP == 0.5 * PS
-    ku = np.linspace(0, 1, len(time)) ** 2
-    coefficients = make_stc(ku, 1 - ku, time=time)
-    text = behavioural.subckt("gap", make_model(), coefficients, corners=(-20 * PS, 0.0, 30 * PS))
-
-    for source, values in (("vku", ku), ("vkd", 1 - ku)):
-        offsets, levels = knots(text, source)
-        np.testing.assert_allclose(offsets + time[0], time[kept], rtol=0, atol=1e-20)
-        np.testing.assert_allclose(levels, values[kept], rtol=1e-8)
-
-
-def test_no_corners_keeps_every_knot():
-    text = behavioural.subckt("gap", make_model(), make_stc(KU_RAMP, 0))
-    assert len(knots(text, "vku")[0]) == len(KNOTS)
+def test_coefficient_table_holds_flat_ends():
+    text = behavioural.subckt("ends", make_model(), make_stc(KU_RAMP, 0))
+    time, value = knots(text, "ku")
+    assert len(time) == len(KNOTS) + 2
+    assert time[0] == pytest.approx(-behavioural.HOLD) and time[-1] == pytest.approx(
+        KNOTS[-1] - KNOTS[0] + behavioural.HOLD)
+    assert value[0] == value[1] and value[-1] == value[-2]
 
 
 def test_unextractable_stc_is_refused():

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from wavestc.loads import (
+    LINE_SECTIONS,
     Load,
     LoadError,
     check_far_threshold,
@@ -234,15 +235,16 @@ def test_plan_table_short_of_mid_rail_raises():
         plan_loads(VDD, short, pulldown(1000), 600.0, EDGE_TIME, MAX_CAP, TH, "rise")
 
 
-def test_ltra_values_match_z0_and_td():
+def test_line_ladder_matches_z0_and_td():
     load = Load("line", "line_z1", z0=612.0, td=37e-12, z0_factor=1.0)
     text = load.spice("y", "vpwr", "vgnd", "ld3")
-    l_value = float(re.search(r" l=(\S+)", text).group(1))
-    c_value = float(re.search(r" c=(\S+)", text).group(1))
-    assert math.sqrt(l_value / c_value) == pytest.approx(612.0, rel=1e-8)
-    assert math.sqrt(l_value * c_value) == pytest.approx(37e-12, rel=1e-8)
-    assert "Old3 y vgnd ld3_far vgnd ld3_ltra" in text
-    assert "r=0 g=0" in text and "len=1" in text
+    inductors = [float(value) for value in re.findall(r"^Lld3_\d+ \S+ \S+ (\S+)$", text, re.M)]
+    capacitors = [float(value) for value in re.findall(r"^Cld3_\d+ \S+ vgnd (\S+)$", text, re.M)]
+    assert len(inductors) == len(capacitors) == LINE_SECTIONS
+    assert math.sqrt(sum(inductors) / sum(capacitors)) == pytest.approx(612.0, rel=1e-8)
+    assert math.sqrt(sum(inductors) * sum(capacitors)) == pytest.approx(37e-12, rel=1e-8)
+    assert text.startswith("Lld3_0 y ld3_1 ")
+    assert f"Cld3_{LINE_SECTIONS - 1} ld3_far vgnd" in text
     assert "Xld3_rx ld3_far vgnd vgnd vpwr vpwr ld3_y sky130_fd_sc_hd__inv_2" in text
     assert load.probe_node("y", "ld3") == "ld3_far"
 

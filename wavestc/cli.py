@@ -20,21 +20,35 @@ def configured_cells(path=CONFIGURATION):
     return [characterise.short_name(cell) for cell in cells]
 
 
-def build_cell(cell, corner, root, kit, pending):
+def fitted_c_comp(path, lead_in_end):
+    """C_comp of each arc that best reproduces its third fixture, from the IBIS file at path."""
+    values = {}
+    for model in ibis.read(path).models:
+        values[model.name] = stc.fit_c_comp(model, lead_in_end, model.c_comp / 4, model.c_comp * 4)
+    return values
+
+
+def build_cell(cell, corner, root, kit, pending, c_comp="ac"):
     """Characterise one cell at one corner, write its IBIS file, and build the behavioural decks."""
     short = characterise.short_name(characterise.full_name(cell))
     data = characterise.characterise(cell, corner, root, kit)
-    component = characterise.to_component(data)
+    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
     path = replay.ibis_path(root, corner.name, short)
     path.parent.mkdir(parents=True, exist_ok=True)
-    errors = ibis.write(component, path)
+    errors = ibis.write(characterise.to_component(data), path)
+    lines = []
+    if c_comp == "fitted":
+        fitted = fitted_c_comp(path, lead_in_end)
+        by_arc = {arc_data.arc.name: fitted[ibis.model_name(short, arc_data.arc.name)]
+                  for arc_data in data.arcs}
+        errors = ibis.write(characterise.to_component(data, by_arc), path)
+        lines += [f"{short} {corner.name} {arc}: C_comp fitted on the third fixture {value * 1e15:.3f} fF"
+                  for arc, value in by_arc.items()]
 
     # Everything below reads the IBIS file back, never the arrays in memory
     written = ibis.read(path)
     left_out = replay.left_out_set(short, corner.name, pending)
-    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
-    ramp_corners = (-characterise.RAMP_FULL / 2, characterise.RAMP_FULL / 2)
-    kept, listed, index, lines = [], [], {}, []
+    kept, listed, index = [], [], {}
     for arc_data in data.arcs:
         arc = arc_data.arc
         model = next(model for model in written.models
@@ -51,7 +65,7 @@ def build_cell(cell, corner, root, kit, pending):
             index[arc.name][edge] = entry
             if coefficients.extractable:
                 (listed if is_left_out else kept).append(
-                    behavioural.subckt(name, model, coefficients, ramp_corners))
+                    behavioural.subckt(name, model, coefficients))
             lines.append(f"{short} {corner.name} {arc.name} {edge}: condition "
                          f"{coefficients.condition:.3g}, settling {coefficients.settling:.4f}"
                          + ("" if coefficients.extractable else f", not extractable: {coefficients.reason}")
@@ -80,7 +94,7 @@ def models(arguments, quiet=False):
     cells = arguments.cells or configured_cells()
     jobs = [(cell, corner) for cell in cells for corner in corners]
     results = spice.pool_map(lambda job: build_cell(job[0], job[1], arguments.root, kit,
-                                                    arguments.pending), jobs)
+                                                    arguments.pending, arguments.c_comp), jobs)
     log = Path(arguments.root) / "characterise.log"
     text = "\n".join(line for lines in results for line in lines) + "\n"
     log.write_text(text)
@@ -105,7 +119,7 @@ def bench(arguments):
 
     before = len(ledger)
     start = time.monotonic()
-    arguments.cells, arguments.corners = None, None
+    arguments.cells, arguments.corners, arguments.c_comp = None, None, "ac"
     models(arguments, quiet=True)
     again = spice.read_ledger(arguments.root)[before:]
     started = sum(1 for entry in again if not entry["cached"])
@@ -120,6 +134,7 @@ def main(argv=None):
     build = commands.add_parser("models")
     build.add_argument("--cells", nargs="*")
     build.add_argument("--corners", nargs="*")
+    build.add_argument("--c-comp", choices=("ac", "fitted"), default="ac")
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("replay").add_argument("cell")
     commands.add_parser("bench")

@@ -18,6 +18,7 @@ RESISTOR_SCALES = (4, 10)
 RC_RESISTOR_SCALE = 10
 RC_CAPACITANCE_SCALES = (0.25, 1)
 LINE_SCALES = (1, 3)
+LINE_SECTIONS = 20
 
 FAR_MARGIN = 0.05
 STEP_MARGIN = 0.10
@@ -208,12 +209,17 @@ class Load:
 
     def spice(self, pin: str, vdd_node: str, gnd_node: str, prefix: str) -> str:
         if self.kind == "line":
-            # LTRA with len=1 takes l and c as the whole line's values.
-            lines = [
-                f"O{prefix} {pin} {gnd_node} {prefix}_far {gnd_node} {prefix}_ltra",
-                f".model {prefix}_ltra ltra r=0 g=0 l={_number(self.ltra_l)} c={_number(self.ltra_c)} len=1",
-                f"X{prefix}_rx {prefix}_far {gnd_node} {gnd_node} {vdd_node} {vdd_node} {prefix}_y {RECEIVER}",
-            ]
+            # ngspice's LTRA and T stalled on these lines ("timestep too small"), so the
+            # lossless line is an LC ladder of LINE_SECTIONS sections, the same on both sides
+            inductance = self.ltra_l / LINE_SECTIONS
+            capacitance = self.ltra_c / LINE_SECTIONS
+            nodes = [pin] + [f"{prefix}_{k}" for k in range(1, LINE_SECTIONS)] + [f"{prefix}_far"]
+            lines = []
+            for k in range(LINE_SECTIONS):
+                lines.append(f"L{prefix}_{k} {nodes[k]} {nodes[k + 1]} {_number(inductance)}")
+                lines.append(f"C{prefix}_{k} {nodes[k + 1]} {gnd_node} {_number(capacitance)}")
+            lines.append(f"X{prefix}_rx {prefix}_far {gnd_node} {gnd_node} {vdd_node} {vdd_node} "
+                         f"{prefix}_y {RECEIVER}")
         else:
             lines = [
                 f"V{prefix}_mid {prefix}_mid {gnd_node} {_number(self.v_mid)}",

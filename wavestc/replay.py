@@ -219,8 +219,6 @@ def replay_bench(cell, root="build", pending=PENDING):
     midpoint = characterise.INPUT_MIDPOINT
 
     cases, instances, vectors, settling = [], [], [], {}
-    freeze = [f"alter @vlinerise[pwl] = [ 0 0 1 0 ]",
-              f"alter @vlinefall[pwl] = [ 0 {corner.vdd} 1 {corner.vdd} ]"]
     unextractable = []
     window = 2 * SHORT_WINDOW
     for k, arc in enumerate(arc_list, 1):
@@ -244,9 +242,7 @@ def replay_bench(cell, root="build", pending=PENDING):
                                       (pulldown.v_pin, pulldown.i_out))
             for j, load in enumerate(planned):
                 tag = f"{k}{edge[0]}{j}"
-                sources = ({0: "inline_rise", 1: "inline_fall"} if load.kind == "line"
-                           else {0: "in_rise", 1: "in_fall"})
-                ports, direction = _ports(kit, cell, arc, edge, sources, f"pt{tag}")
+                ports, direction = _ports(kit, cell, arc, edge, {0: "in_rise", 1: "in_fall"}, f"pt{tag}")
                 instances.append(f"xt{tag} {ports} {cell}")
                 instances.append(load.spice(f"pt{tag}", "vpwr", "0", f"lt{tag}").rstrip())
                 instances.append(f"xm{tag} pm{tag} vpwr 0 {entry['subckt']} td={midpoint:.9e}")
@@ -256,9 +252,6 @@ def replay_bench(cell, root="build", pending=PENDING):
                 cases.append((arc, edge, load, direction, probes, listed))
                 if load.kind == "rc":
                     window = max(window, midpoint + RC_WINDOW_TAUS * resistance * load.c)
-                if load.kind == "line":
-                    freeze += [f"alter @v.xm{tag}.vku[pwl] = [ 0 {coefficients.ku[0]:.9e} 1 {coefficients.ku[0]:.9e} ]",
-                               f"alter @v.xm{tag}.vkd[pwl] = [ 0 {coefficients.kd[0]:.9e} 1 {coefficients.kd[0]:.9e} ]"]
 
     if unextractable:
         for line in unextractable:
@@ -275,11 +268,11 @@ def replay_bench(cell, root="build", pending=PENDING):
         "instances": "\n".join(instances), "tstep": TIME_STEP,
         "short_stop": SHORT_WINDOW, "short_max": MAX_STEP,
         "long_stop": window, "long_max": max(MAX_STEP, window / LONG_STEPS),
-        "freeze": "\n".join(freeze),
         "vectors": " ".join(["v(in_rise)", "v(in_fall)"] + vectors)})
     result = spice.run_here(deck, folder, ["short.txt", "long.txt"], f"replay_{short}", root,
                             {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
-    tables = {"short": result.table("short.txt"), "long": result.table("long.txt")}
+    tables = {"short": _increasing(result.table("short.txt")),
+              "long": _increasing(result.table("long.txt"))}
 
     records = []
     delay_ratios, slew_ratios = {}, {}
@@ -322,6 +315,15 @@ def replay_bench(cell, root="build", pending=PENDING):
     _write_records(records_path(root, corner.name, short), records)
     _print_figures(records, delay_ratios, slew_ratios, settling, unextractable)
     return records
+
+
+def _increasing(table):
+    """Samples with strictly increasing time; ngspice prints steps shorter than its ten digits as repeats."""
+    time = table["time"]
+    if np.any(np.diff(time) < 0):
+        raise BenchError("ngspice wrote a time that goes back")
+    keep = np.append(np.diff(time) > 0, True)
+    return {name: values[keep] for name, values in table.items()}
 
 
 def _write_records(path, records):
