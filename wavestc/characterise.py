@@ -29,6 +29,7 @@ SETTLE_FRACTION = 0.9
 SETTLE_TOLERANCE = 0.001
 
 FIXTURES = ("vdd", "gnd", "mid")
+NETLIST = "cell.spice"
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
 
@@ -161,7 +162,7 @@ def deck(kit, cell, corner, arc_list, netlist_path):
         f"  end" for node in outputs)
     return spice.render(DECKS / "characterise.sp", {
         "cell": cell, "corner": corner.name, "model_library": kit.model_library,
-        "process": corner.process, "netlist": Path(netlist_path).resolve(),
+        "process": corner.process, "netlist": netlist_path,
         "temp": corner.temp, "vdd": vdd,
         "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP_FULL,
         "arcs": "\n".join(arc_netlists), "inputs": "\n".join(input_netlists),
@@ -236,16 +237,12 @@ def characterise(cell, corner, root="build", kit=None):
     liberty = read_liberty(kit, corner, [cell])
     arc_list = combinational_arcs(liberty.cells[cell])
 
-    netlist_folder = Path(root) / "netlist"
-    netlist_folder.mkdir(parents=True, exist_ok=True)
-    netlist_path = netlist_folder / f"{short_name(cell)}.spice"
+    # The netlist goes beside the deck under a fixed name, so the cache key follows its
+    # content and not the folder that a copy of the project lives in
     text = netlist_text(kit, cell)
-    if not netlist_path.exists() or netlist_path.read_text() != text:
-        netlist_path.write_text(text)
-
-    deck_text = deck(kit, cell, corner, arc_list, netlist_path)
-    outputs = ["vt.txt", "iv.txt"]
-    run = spice.run(deck_text, f"{short_name(cell)}__{corner.name}", kit, outputs, root=root)
+    deck_text = deck(kit, cell, corner, arc_list, NETLIST)
+    run = spice.run(deck_text, f"{short_name(cell)}__{corner.name}", kit, ["vt.txt", "iv.txt"],
+                    root=root, extra_files={NETLIST: text})
     return read_run(run, cell, corner, arc_list)
 
 

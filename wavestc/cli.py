@@ -126,6 +126,52 @@ def bench(arguments):
     print(f"second build: {time.monotonic() - start:.1f} s, {len(again)} decks, {started} processes started")
 
 
+def left_out(arguments):
+    """Check the left-out rows against the last replay records, or print the rows they call for."""
+    cells = configured_cells()
+    corners = [corner.name for corner in read_corners(LIMITS)]
+    worst = replay.worst_by_edge(replay.read_records(arguments.root, cells, corners))
+    if arguments.rows:
+        run = f"commit {arguments.rows}, signoff run signoff/wavestc.toml"
+        for key, entry in sorted(replay.misses(worst).items()):
+            print(replay.left_out_row(key, entry, run))
+        return 0
+    problems = replay.left_out_check(worst, replay.read_left_out(arguments.pending))
+    for problem in problems:
+        print(f"left-out check: {problem}")
+    print(f"left-out check: {len(worst)} edges measured, {len(problems)} problems")
+    return 1 if problems else 0
+
+
+def results(arguments):
+    """Markdown tables of the last replay records: judged figures, then every edge."""
+    cells = configured_cells()
+    corners = [corner.name for corner in read_corners(LIMITS)]
+    records = replay.read_records(arguments.root, cells, corners)
+    listed = {(row.cell, row.arc, row.edge, row.corner) for row in replay.read_left_out(arguments.pending)}
+    print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Left out |")
+    print("|---|---|---|---|---|---|")
+    for cell in cells:
+        for corner in corners:
+            index = json.loads(replay.index_path(arguments.root, corner, cell).read_text())
+            judged = [r for r in records if r["cell"] == cell and r["corner"] == corner
+                      and (cell, r["arc"], r["edge"], corner) not in listed]
+            settling = [entry["settling"] for arc, edges in index.items() for edge, entry in edges.items()
+                        if (cell, arc, edge, corner) not in listed]
+            out = sorted(f"{arc} {edge}" for c, arc, edge, k in listed if c == cell and k == corner)
+            figures = (f"{max(r['delay_ratio'] for r in judged):.2f} | {max(r['slew_ratio'] for r in judged):.2f} | "
+                       f"{max(settling):.4f}") if judged else "none judged | none judged | none judged"
+            print(f"| {cell} | {corner} | {figures} | {', '.join(out) or 'none'} |")
+    print()
+    print("| Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |")
+    print("|---|---|---|---|---|---|")
+    for key, entry in sorted(replay.worst_by_edge(records).items()):
+        cell, arc, edge, corner = key
+        print(f"| {cell} | {arc} | {edge} | {corner} | {entry['delay'][0]:.2f} ({entry['delay'][1]}) "
+              f"| {entry['slew'][0]:.2f} ({entry['slew'][1]}) |")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wavestc")
     parser.add_argument("--root", default="build")
@@ -138,6 +184,9 @@ def main(argv=None):
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("replay").add_argument("cell")
     commands.add_parser("bench")
+    commands.add_parser("results")
+    check = commands.add_parser("left-out")
+    check.add_argument("--rows", metavar="COMMIT", help="print the rows that the last records call for")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "models":
@@ -148,4 +197,8 @@ def main(argv=None):
         replay.replay_bench(arguments.cell, arguments.root, arguments.pending)
     elif arguments.command == "bench":
         bench(arguments)
+    elif arguments.command == "results":
+        return results(arguments)
+    elif arguments.command == "left-out":
+        return left_out(arguments)
     return 0

@@ -385,3 +385,63 @@ def gated_rows_on_list(pending, cells, name="wavestc"):
         found += [f"{path}:{number}: {key} covers {row}" for row in gated
                   if fnmatch.fnmatchcase(row, item)]
     return found
+
+
+# Left-out rows against the measured records
+
+def read_records(root, cells, corners):
+    """Replay records of the given cells and corners, as written by the last bench runs."""
+    records = []
+    for corner in corners:
+        for cell in cells:
+            path = records_path(root, corner, cell)
+            if not path.is_file():
+                raise BenchError(f"{path}: missing; the replay bench has not run here")
+            with path.open(newline="") as handle:
+                for number, row in enumerate(csv.DictReader(handle), 2):
+                    try:
+                        row["delay_ratio"] = float(row["delay_ratio"])
+                        row["slew_ratio"] = float(row["slew_ratio"])
+                    except (KeyError, ValueError):
+                        raise BenchError(f"{path}:{number}: garbled record") from None
+                    records.append(row)
+    return records
+
+
+def worst_by_edge(records):
+    """Worst delay and slew ratio of each (cell, arc, edge, corner), with the load that gave it."""
+    worst = {}
+    for record in records:
+        key = (record["cell"], record["arc"], record["edge"], record["corner"])
+        entry = worst.setdefault(key, {"delay": (-1.0, ""), "slew": (-1.0, "")})
+        for what in ("delay", "slew"):
+            value = record[f"{what}_ratio"]
+            if value > entry[what][0]:
+                entry[what] = (value, record["load"])
+    return worst
+
+
+def misses(worst, limit=1.0):
+    """Edges whose worst delay or slew ratio is past the limit."""
+    return {key: entry for key, entry in worst.items()
+            if entry["delay"][0] > limit or entry["slew"][0] > limit}
+
+
+def left_out_check(worst, rows, limit=1.0):
+    """Problems with the left-out rows: a listed edge that now passes, or a miss that is not listed."""
+    listed = {(row.cell, row.arc, row.edge, row.corner) for row in rows}
+    missed = misses(worst, limit)
+    problems = [f"left_out:{'/'.join(key)} now passes; remove its row" for key in sorted(listed)
+                if key in worst and key not in missed]
+    problems += [f"left_out:{'/'.join(key)} was not measured here" for key in sorted(listed)
+                 if key not in worst]
+    problems += [f"{'/'.join(key)} misses but is not listed" for key in sorted(missed)
+                 if key not in listed]
+    return problems
+
+
+def left_out_row(key, entry, run):
+    delay, delay_load = entry["delay"]
+    slew, slew_load = entry["slew"]
+    return (f"left_out:{'/'.join(key)}  worst delay ratio {delay:.2f} ({delay_load}), "
+            f"slew ratio {slew:.2f} ({slew_load}); {run}")
