@@ -88,8 +88,8 @@ Second review of the plan
      - ``doc/results.md``; the ``left_out:buf_8/A/rise`` rows
    * - A cell left out at one corner puts its spec rows, which cover all five corners, on the pending list, and a later regression at another corner passes CI.
      - serious
-     - No spec row of a built cell may stand in ``signoff/pending``. A corner with no released arc prints no two-pair figure, so the row fails CI there.
-     - ``test_project_list_holds_no_gate_of_a_built_cell``, ``test_row_that_waives_a_gate_at_every_corner_is_found``
+     - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. buf_8 is the case now: left out whole at tt_125C_1v80, with its two-pair rows listed and the other four corners judged edge by edge.
+     - ``test_project_list_holds_no_unexplained_gate``, ``test_gate_may_not_stand_when_one_edge_is_out``, ``test_unlisted_miss_is_a_problem``, ``test_listed_edge_that_passes_must_go``
    * - Leaving one side state or edge out of a Liberty file makes the default arc too fast or drops paths in OpenSTA.
      - serious
      - A cell with any edge or side state left out at a corner is left out of that corner's Liberty file whole, and listed by name.

@@ -94,3 +94,14 @@ def test_disagreement(monkeypatch, change, key):
     monkeypatch.setattr(ibis, "read", changed)
     with pytest.raises(IBISCheckError, match=f"small.ibs: {key} read by pyibis-ami"):
         check(CASES / "small.ibs")
+
+
+def test_every_written_file_reads_the_same_in_both_readers():
+    from wavestc import cli
+    from wavestc.kit import read_corners
+
+    corners = [corner.name for corner in read_corners(ROOT / "signoff" / "wavestc.limits.toml")]
+    cells = cli.configured_cells(ROOT / "signoff" / "wavestc.toml")
+    for corner in corners:
+        for cell in cells:
+            check(ROOT / "build" / "ibis" / corner / f"{cell}.ibs")

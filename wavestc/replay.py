@@ -365,7 +365,7 @@ GATED_FIGURES = ("two_pair_delay", "two_pair_slew", "two_pair_settling", "arc_sw
 
 
 def gated_rows_on_list(pending, cells, name="wavestc"):
-    """Pending rows that would cover an accuracy or swing row of a built cell at every corner."""
+    """Pending rows that cover an accuracy or swing row of a built cell, which has no corner."""
     path = Path(pending)
     if not path.is_file():
         raise BenchError(f"{path}: missing")
@@ -445,3 +445,26 @@ def left_out_row(key, entry, run):
     slew, slew_load = entry["slew"]
     return (f"left_out:{'/'.join(key)}  worst delay ratio {delay:.2f} ({delay_load}), "
             f"slew ratio {slew:.2f} ({slew_load}); {run}")
+
+
+def unjustified_gates(pending, arcs_by_cell, corners, name="wavestc"):
+    """Gated rows on the list of a cell that is not left out whole at any corner.
+
+    A spec row has no corner, so it may stand only for a cell whose every arc and edge
+    is left out at some corner, where the bench has nothing to judge. The left-out check
+    goes on judging every other corner edge by edge.
+    """
+    left = {(row.cell, row.arc, row.edge, row.corner) for row in read_left_out(pending)}
+    problems = []
+    for found in gated_rows_on_list(pending, list(arcs_by_cell), name):
+        gated = found.rsplit("covers ", 1)[1]
+        cell = next(cell for cell in arcs_by_cell if gated.startswith(f"{cell}_"))
+        if gated.endswith("arc_swing"):
+            problems.append(f"{found}, a transistor-only row that no left-out arc explains")
+            continue
+        whole = [corner for corner in corners
+                 if all((cell, arc, edge, corner) in left
+                        for arc in arcs_by_cell[cell] for edge in characterise.EDGES)]
+        if not whole:
+            problems.append(f"{found}, but {cell} is not left out whole at any corner")
+    return problems

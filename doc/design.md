@@ -69,7 +69,7 @@ A point's error is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps). A
 
 An arc, edge and corner whose two-pair model misses the bound stands in `signoff/pending` as `left_out:CELL/ARC/EDGE/CORNER`, with its measured ratio and the run. `make models` puts such subcircuits in `CELL.left_out.sp` instead of the library, and the replay bench still plays them back and prints their ratios as `left_out_*`, for the record, but judges only the arcs that are not listed.
 
-No `wavestc:spec` row of a built cell may stand in `signoff/pending`. Such a row has no corner, so it would waive the cell's accuracy gate at all five corners. When every arc and edge of a built cell is left out at a corner, the bench prints no two-pair figure there and the row fails CI. A unit test checks the pending list for such rows.
+A spec row has no corner, so on the pending list it would waive the cell's gate at all five corners. Two rules close that hole. A `wavestc:spec` row of a built cell may stand in `signoff/pending` only while the cell is left out whole at some corner, every arc and edge of it, because the bench there has nothing to judge and prints no two-pair figure. The swing row never stands. And CI runs `python3 -m wavestc left-out` after `signoff`, which reads the bench records of every corner and fails when an edge that is not listed misses, when a listed edge now passes, or when a listed edge was not measured. A regression at tt_025C_1v80 therefore fails CI even while buf_8's rows stand for tt_125C_1v80. Unit tests check both rules on cases of their own.
 
 ## Rules for parts not built yet
 
