@@ -254,4 +254,4 @@ def test_jobs(monkeypatch):
     monkeypatch.setenv("WAVESTC_JOBS", "1")
     assert spice.jobs() == 1
     monkeypatch.delenv("WAVESTC_JOBS")
-    assert spice.jobs() == os.cpu_count()
+    assert spice.jobs() == len(os.sched_getaffinity(0))

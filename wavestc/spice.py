@@ -387,9 +387,9 @@ def run_here(deck_text, folder, outputs, name, root="build", extra_files=None):
 def jobs():
     text = os.environ.get("WAVESTC_JOBS")
     if text is None:
-        count = os.cpu_count()
+        count = len(os.sched_getaffinity(0))
         if count is None:
-            raise SpiceError("os.cpu_count() is unknown and WAVESTC_JOBS is not set")
+            raise SpiceError("no core is available to this process and WAVESTC_JOBS is not set")
         return count
     if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
         raise SpiceError(f"WAVESTC_JOBS={text!r} is not a positive integer")
