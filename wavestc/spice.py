@@ -387,10 +387,7 @@ def run_here(deck_text, folder, outputs, name, root="build", extra_files=None):
 def jobs():
     text = os.environ.get("WAVESTC_JOBS")
     if text is None:
-        count = len(os.sched_getaffinity(0))
-        if count is None:
-            raise SpiceError("no core is available to this process and WAVESTC_JOBS is not set")
-        return count
+        return len(os.sched_getaffinity(0))
     if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
         raise SpiceError(f"WAVESTC_JOBS={text!r} is not a positive integer")
     return int(text)
