@@ -40,9 +40,9 @@ The settling error is the largest distance of Ku and Kd from their rail values o
 
 ## Behavioural decks
 
-`build/behavioural/CORNER/CELL.sp` holds one subcircuit per released arc and edge (`decks/behavioural.sp`). The pull-down B-source sinks Kd·Ipd from the pin with the IBIS sign, the pull-up sources Ku·Ipu into the pin from its VDD-referenced table, and both use ngspice's `pwl()`, which extrapolates linearly past the table ends (the tables span -VDD to 2·VDD, past any replay). Ku and Kd are PWL sources delayed so that table time zero lands on `td`, the replay input's 50 percent crossing.
+`build/behavioural/CORNER/CELL.sp` holds one subcircuit per released arc and edge (`decks/behavioural.sp`). The pull-down B-source sinks Kd·Ipd from the pin with the IBIS sign, the pull-up sources Ku·Ipu into the pin from its VDD-referenced table, and both use ngspice's `pwl()`, which extrapolates linearly past the table ends (the tables span -VDD to 2·VDD, past any replay). Ku and Kd are table lookups in time, `pwl(time - ...)` B-sources, placed so that table time zero lands on `td`, the replay input's 50 percent crossing, and held flat outside the table.
 
-Two details keep the replay solvable. A 1 TΩ resistor from the pin to ground gives the DC solution a path when a line load leaves the pin floating. Knots of Ku and Kd within 0.5 ps of an input ramp corner are dropped, because a knot a few femtoseconds from the replay's own ramp corner makes two breakpoints that ngspice can't step between. The neighbours carry the coefficient across the gap.
+The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand knots is a breakpoint, and in a deck with twelve or more models some knot always lands a few femtoseconds from another breakpoint (the input ramp's corner, or a line's delayed edge), where ngspice stops with "timestep too small". The B-source table has no breakpoints of its own, and on buf_8 at tt it gave the same ratios as the PWL sources to within 0.01. A 1 TΩ resistor from the pin to ground gives the DC solution a path when a line load leaves the pin floating.
 
 ## Benches
 
@@ -59,9 +59,11 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 |---|---|
 | resistor to VDD/2 | 4 and 10 times R_weak |
 | R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
-| LTRA lossless line into an inv_2 input | Z0 of 1 and 3 times R_fix (moved by powers of 1.1 until the first far-end step clears every threshold by 10 percent of VDD), TD equal to the driver's own 20 to 80 percent time under R_fix |
+| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times R_fix (moved by powers of 1.1 until the first far-end step clears every threshold by 10 percent of VDD), TD equal to the driver's own 20 to 80 percent time under R_fix |
 
-R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The resistor and line loads run in a 2 ns transient with a 1 ps step limit. The rc loads run in a second transient of 12 R_weak·C after the edge, with the step limit at 1/5000 of the window, and with gear integration, because trapezoidal steps stalled ("timestep too small") on the transistor side's lossless lines over that window at tt_125C_1v80.
+R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The resistor and line loads run in a 2 ns transient with a 1 ps step limit. The rc loads run in a second transient of 12 R_weak·C after the edge, with the step limit at 1/5000 of the window.
+
+The plan named ngspice's LTRA element for the line. In our runs it stalled with "timestep too small" on buf_8 at tt_125C_1v80 and on nor2_8 at ss_100C_1v60, on the transistor side as well as the model side, at times long after the edge (1.5 ns and 2.2 ns, and 0.8 ns), and the `T` element stopped at 37 ps. The line is therefore an LC ladder of 20 sections with the same total L and C, whose cutoff, 20/(π·TD), lies near 320 GHz for a 20 ps line, about ten times above the bandwidth of the fastest edge. Both sides get the same ladder, so the comparison stays fair.
 
 A point's error is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps). A transistor output that never crosses is an error and the bench exits non-zero. A model output that never crosses is charged the rest of the window, and the log says so.
 
