@@ -63,3 +63,19 @@ buf_8 falls within the bound at four corners and rises within it at none. At tt_
 | nor2_8 | B | rise | tt_n40C_1v80 | 1.91 (resistor_4) | 1.16 (resistor_4) |
 
 Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the low-Z0 line, where the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.6 everywhere. The model is late on the misses (for buf_8 A rise at tt, 57.9 ps against 54.3 ps into 4 R_weak), which points at the separable form Ku(t)·Ipu(V) rather than at the numerics: a replay of buf_8 at tt_125C_1v80 with reltol 1e-4 and a 0.25 ps step gave the same ratios to 0.01.
+
+## C_comp by AC and by the third fixture
+
+The plan writes the AC value of C_comp, the mean of Im(Y)/ω with the output high and low, and computes a second value for which the two-pair solution best reproduces the third fixture (R_fix to VDD/2) in a least-squares sense. On buf_8 at tt_025C_1v80 the two disagree by more than a factor of two, and the replay is worse with the fitted one on both edges.
+
+| C_comp | Value | A rise delay, slew ratio | A fall delay, slew ratio |
+|---|---|---|---|
+| AC (written in Release 1) | 7.62 fF (10.14 low, 5.10 high) | 1.30, 1.70 | 0.71, 0.30 |
+| fitted on the third fixture | 17.34 fF | 3.02, 6.52 | 1.92, 3.02 |
+
+The fitted row was made at commit 1784997 with
+
+    python3 -m wavestc --root build/fitted models --cells buf_8 --corners tt_025C_1v80 --c-comp fitted
+    python3 -m wavestc --root build/fitted --pending tests/cases/pending/clean replay buf_8
+
+with the `SIGNOFF_*` variables set to signoff's tt_025C_1v80 header and netlist by hand. The fit chooses a large C_comp because the third fixture's waveform error barely depends on it (about 7 mV RMS for anything from 1 to 16 fF), so it can't pin the capacitance that the light loads need. Release 1 keeps the AC value, and the Release 2 study takes up the comparison at every corner.
