@@ -171,7 +171,8 @@ def arcs_bench(cell, root="build"):
         "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL,
         "instances": "\n".join(instances), "tstop": SHORT_WINDOW, "tstep": TIME_STEP,
         "tmax": MAX_STEP, "vectors": " ".join(vectors)})
-    result = spice.run_here(deck, folder, ["arcs.txt"], f"arcs_{characterise.short_name(cell)}",
+    name = f"arcs_{characterise.short_name(cell)}__{corner.name}"
+    result = spice.run_here(deck, folder, ["arcs.txt"], name,
                             root, {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
     table = result.table("arcs.txt")
 
@@ -269,7 +270,7 @@ def replay_bench(cell, root="build", pending=PENDING):
         "short_stop": SHORT_WINDOW, "short_max": MAX_STEP,
         "long_stop": window, "long_max": max(MAX_STEP, window / LONG_STEPS),
         "vectors": " ".join(["v(in_rise)", "v(in_fall)"] + vectors)})
-    result = spice.run_here(deck, folder, ["short.txt", "long.txt"], f"replay_{short}", root,
+    result = spice.run_here(deck, folder, ["short.txt", "long.txt"], f"replay_{short}__{corner.name}", root,
                             {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
     tables = {"short": _increasing(result.table("short.txt")),
               "long": _increasing(result.table("long.txt"))}
