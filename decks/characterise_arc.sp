@@ -10,11 +10,11 @@ xrise{{k}}vdd {{rise_vdd_ports}} {{cell}}
 rrise{{k}}vdd o{{k}}risevdd vpwr 1k
 xrise{{k}}gnd {{rise_gnd_ports}} {{cell}}
 rrise{{k}}gnd o{{k}}risegnd 0 1k
-xrise{{k}}mid {{rise_mid_ports}} {{cell}}
-rrise{{k}}mid o{{k}}risemid mid 1k
+xrise{{k}}light {{rise_light_ports}} {{cell}}
+rrise{{k}}light o{{k}}riselight mid 30k
 xfall{{k}}vdd {{fall_vdd_ports}} {{cell}}
 rfall{{k}}vdd o{{k}}fallvdd vpwr 1k
 xfall{{k}}gnd {{fall_gnd_ports}} {{cell}}
 rfall{{k}}gnd o{{k}}fallgnd 0 1k
-xfall{{k}}mid {{fall_mid_ports}} {{cell}}
-rfall{{k}}mid o{{k}}fallmid mid 1k
+xfall{{k}}light {{fall_light_ports}} {{cell}}
+rfall{{k}}light o{{k}}falllight mid 30k

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the brief and the plan, and later changes were reviewed the same way. Each row below is a failing case that held, with its fix and the test or run that covers it. A row whose part is not built yet names the release that must cover it, and its case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who saw only the brief and the plan. A second review of the plan came with the first issue, and the Release 1 changes had a third, by a reviewer who saw only the brief, the plan and the design note. Each row below is a failing case that held, with its fix and the test or run that covers it. A row whose part is not built yet names the release that must cover it, and its case stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -61,7 +61,7 @@ First review of the plan
    * - One current sign for both B-sources makes the pull-down source 2.1 mA into the pin.
      - minor
      - The pull-down sinks with the IBIS sign, and the pull-up sources its VDD-referenced table into the pin.
-     - ``test_settled_level_on_a_resistor`` (both signs flipped by hand in the test land on the wrong side)
+     - ``test_settled_level_on_a_resistor`` (each sign flipped by editing the rendered deck in the test lands on the wrong side)
    * - C_comp written as Im(Y) is too large by ω.
      - minor
      - C_comp is Im(Y)/ω.
@@ -84,8 +84,8 @@ Second review of the plan
      - Covered by
    * - The AC C_comp misses the slew bound on buf_8 at tt, and the third-fixture value was offered instead.
      - serious
-     - None yet. We measured both. The third-fixture fit gives 17.3 fF against 7.6 fF by AC on buf_8 at tt, and its replay is worse on both edges (see the results), so Release 1 keeps the AC value and buf_8 A rise stands left out at every corner.
-     - ``doc/results.md``; the ``left_out:buf_8/A/rise`` rows
+     - The suggested fixture was measured and failed: fitted on R_fix to VDD/2, C_comp came out at 17.3 fF against 7.6 fF by AC, and the replay got worse on both edges. Release 1 now fits C_comp on a light fixture, 30 R_fix to VDD/2, by its 50 percent and 20 to 80 percent times on both edges (see the third review).
+     - ``doc/results.md`` (both values and their replays on buf_8 at tt); ``test_fit_c_comp_recovers_a_known_value``
    * - A cell left out at one corner puts its spec rows, which cover all five corners, on the pending list, and a later regression at another corner passes CI.
      - serious
      - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. buf_8 is the case now: left out whole at tt_125C_1v80, with its two-pair rows listed and the other four corners judged edge by edge.
@@ -96,5 +96,51 @@ Second review of the plan
      - Release 3; the rule is in ``doc/design.md`` and the case in ``signoff/pending`` (``liberty:whole_cell_left_out``).
    * - ebufn_4's single IBIS C_comp must serve an enabled and a disabled driver.
      - serious
-     - Every ebufn_4 model uses the TE_B = 1 capacitance as C_comp, and C_pin stays 0.
+     - The suggested fix, the TE_B = 1 value in every model, was wrong (third review, first row). Each arc is its own IBIS model, so the A arc keeps its enabled, fitted C_comp, and the driver-off value goes on the TE_B models and the Liberty ``Z`` pin.
      - With ebufn_4; the rule is in ``doc/design.md`` and the case in ``signoff/pending`` (``ebufn_4:c_comp_driver_off``).
+
+Third review, of the Release 1 changes
+--------------------------------------
+
+A reviewer who saw only the brief, the plan and ``doc/design.md`` worked these cases with a replica of the chain in ngspice, at tt only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ebufn_4 with the TE_B = 1 capacitance (5.77 fF) on its A arc model: the replica's worst ratios rise from 1.91 and 2.60 to 2.98 and 6.34, because the enabled driver measures 4.0 fF.
+     - serious
+     - The driver-off value goes on the TE_B models and the Liberty ``Z`` pin, measured at both A levels and the larger taken. The A arc keeps its own fitted C_comp.
+     - With ebufn_4 (``ebufn_4:c_comp_driver_off`` in ``signoff/pending``).
+   * - buf_8 at tt misses on light loads with the AC mean of 7.6 fF, and a fixture of R_fix to VDD/2 is as heavy as the fit fixtures, so its fit follows the model's residual and not C_comp.
+     - serious
+     - C_comp is fitted on a light fixture of 30 R_fix to VDD/2 (the R_fix to VDD/2 copies are gone). On buf_8 at tt it gives 4.58 fF, and both edges then pass.
+     - ``doc/results.md``; ``test_fit_c_comp_recovers_a_known_value``
+   * - nor2_8 B rise misses at every C_comp, its delay and slew errors moving apart, so the Release 3 rule would drop nor2_8 from whole Liberty files and break the timed paths.
+     - serious
+     - None in Release 1, where the edge stands left out by name. Before Release 3 a wider bound for the stacked pull-up class must be claimed with its measured reason, or the model extended, and the Yosys design and timed paths kept off cells that may drop out.
+     - Release 3 (``liberty:whole_cell_left_out`` in ``signoff/pending``).
+   * - The Z0 search moves nor2_8's 1 R_fix line up to 2.6 to 3.1 R_fix, next to the 3 R_fix line, and the falling edge then rings back to 68 to 83 percent of VDD, crossing thresholds again. The check looks at the first step only.
+     - serious
+     - Not fixed in Release 1. The check should hold over the whole far-end waveform, one crossing per threshold and 10 percent clear afterwards.
+     - Open (``loads:line_ringback`` in ``signoff/pending``).
+   * - Characterisation grows with the arcs: about 190 s for a21oi_4 and 250 s for mux2i_2 per corner, 47 CPU minutes for the six cells, against 10 in the plan.
+     - serious
+     - The budget is restated in ``doc/design.md`` from our runs of buf_8 and nor2_8, and CI on 2 cores took 32 minutes for the two cells. The other four cells must be timed before they join CI.
+     - ``make bench``; the CI log
+   * - The settling windows rest on single table rows, because the resampler adds none where the waveform is flat.
+     - minor
+     - Not fixed in Release 1. The resampler should keep a few evenly spaced rows in the lead-in and in the last tenth.
+     - Open (``stc:settling_rows`` in ``signoff/pending``).
+   * - A rule that keeps every spec row of a built cell off the pending list would block the one-pair rows of Release 2.
+     - minor
+     - The rule covers only the two-pair and swing rows.
+     - ``test_one_pair_rows_and_unbuilt_cells_may_stand``
+   * - Left-out rows are never re-checked, so an arc that starts to pass stays out.
+     - minor
+     - ``python3 -m wavestc left-out`` runs in CI after signoff and fails on a listed edge that now passes, and on an unlisted miss.
+     - ``test_listed_edge_that_passes_must_go``, ``test_unlisted_miss_is_a_problem``

@@ -81,9 +81,10 @@ def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0):
     waveforms = {}
     for edge, (ku, kd) in coefficients.items():
         waveforms[edge] = {}
-        for fixture, v_fixture in (("vdd", VDD), ("gnd", 0.0), ("mid", VDD / 2)):
-            waveforms[edge][fixture] = ((ku * VDD / r_up + v_fixture / r_fix)
-                                        / (ku / r_up + kd / r_down + 1 / r_fix))
+        for fixture, v_fixture, r in (("vdd", VDD, r_fix), ("gnd", 0.0, r_fix),
+                                      ("light", VDD / 2, r_fix * characterise.LIGHT_SCALE)):
+            waveforms[edge][fixture] = ((ku * VDD / r_up + v_fixture / r)
+                                        / (ku / r_up + kd / r_down + 1 / r))
     v = np.linspace(-VDD, 2 * VDD, 10)
     arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate",
               "A", (0, 1))
@@ -100,7 +101,7 @@ def built(tmp_path, monkeypatch):
                         fake_cell_data())
 
     def build(pending_text):
-        lines = cli.build_cell("buf_8", TT, tmp_path, None, write(tmp_path, pending_text))
+        lines = cli.build_cell("buf_8", TT, tmp_path, None, write(tmp_path, pending_text), "ac")
         index = json.loads(replay.index_path(tmp_path, TT.name, "buf_8").read_text())
         return lines, index
 

@@ -28,7 +28,8 @@ MAX_STEP = 0.5e-12
 SETTLE_FRACTION = 0.9
 SETTLE_TOLERANCE = 0.001
 
-FIXTURES = ("vdd", "gnd", "mid")
+FIXTURES = ("vdd", "gnd", "light")
+LIGHT_SCALE = 30
 NETLIST = "cell.spice"
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -53,7 +54,10 @@ class ArcData:
         return (self.c_comp_high + self.c_comp_low) / 2
 
     def v_fixture(self, fixture, vdd):
-        return {"vdd": vdd, "gnd": 0.0, "mid": vdd / 2}[fixture]
+        return {"vdd": vdd, "gnd": 0.0, "light": vdd / 2}[fixture]
+
+    def r_fixture(self, fixture):
+        return self.r_fix * (LIGHT_SCALE if fixture == "light" else 1)
 
 
 @dataclass
@@ -116,7 +120,8 @@ def _arc_blocks(kit, cell, arc, k, vdd):
     for key, mapping in nodes.items():
         values[key] = _ports(kit, cell, {**_static(arc), **mapping})
     netlist = spice.render(DECKS / "characterise_arc.sp", values)
-    control = spice.render(DECKS / "characterise_arc.control", {"arc": arc.name, "k": k, "vmid": vdd / 2})
+    control = spice.render(DECKS / "characterise_arc.control",
+                           {"arc": arc.name, "k": k, "vmid": vdd / 2, "light_scale": LIGHT_SCALE})
     ac_control = spice.render(DECKS / "characterise_arc_ac.control", {
         "arc": arc.name, "k": k, "high_input": high * vdd, "low_input": (1 - high) * vdd,
         "ac_frequency": AC_FREQUENCY})
@@ -278,7 +283,7 @@ def to_component(data, c_comp=None):
         arc = arc_data.arc
         waves = {}
         for edge in EDGES:
-            waves[edge] = [ibis.Waveform(arc_data.r_fix, arc_data.v_fixture(fixture, vdd),
+            waves[edge] = [ibis.Waveform(arc_data.r_fixture(fixture), arc_data.v_fixture(fixture, vdd),
                                          data.time, arc_data.waveforms[edge][fixture])
                            for fixture in FIXTURES]
         dv_r, dt_r = edge_ramp(data.time, arc_data.waveforms["rise"]["gnd"])

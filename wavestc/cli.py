@@ -2,6 +2,7 @@
 
 import argparse
 import json
+from concurrent.futures import ProcessPoolExecutor
 import sys
 import time
 import tomllib
@@ -21,16 +22,17 @@ def configured_cells(path=CONFIGURATION):
 
 
 def fitted_c_comp(path, lead_in_end):
-    """C_comp of each arc that best reproduces its third fixture, from the IBIS file at path."""
+    """C_comp of each arc that best reproduces its light fixture, from the IBIS file at path."""
     values = {}
     for model in ibis.read(path).models:
-        values[model.name] = stc.fit_c_comp(model, lead_in_end, model.c_comp / 4, model.c_comp * 4)
+        values[model.name] = stc.fit_c_comp(model, lead_in_end, model.c_comp / 10, model.c_comp * 3)
     return values
 
 
-def build_cell(cell, corner, root, kit, pending, c_comp="ac"):
+def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
     """Characterise one cell at one corner, write its IBIS file, and build the behavioural decks."""
     short = characterise.short_name(characterise.full_name(cell))
+    left_out = replay.left_out_set(short, corner.name, pending)
     data = characterise.characterise(cell, corner, root, kit)
     lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
     path = replay.ibis_path(root, corner.name, short)
@@ -42,12 +44,11 @@ def build_cell(cell, corner, root, kit, pending, c_comp="ac"):
         by_arc = {arc_data.arc.name: fitted[ibis.model_name(short, arc_data.arc.name)]
                   for arc_data in data.arcs}
         errors = ibis.write(characterise.to_component(data, by_arc), path)
-        lines += [f"{short} {corner.name} {arc}: C_comp fitted on the third fixture {value * 1e15:.3f} fF"
+        lines += [f"{short} {corner.name} {arc}: C_comp {value * 1e15:.3f} fF fitted on the light fixture"
                   for arc, value in by_arc.items()]
 
     # Everything below reads the IBIS file back, never the arrays in memory
     written = ibis.read(path)
-    left_out = replay.left_out_set(short, corner.name, pending)
     kept, listed, index = [], [], {}
     for arc_data in data.arcs:
         arc = arc_data.arc
@@ -87,14 +88,22 @@ def build_cell(cell, corner, root, kit, pending, c_comp="ac"):
     return lines
 
 
+def _build_job(job):
+    cell, corner, root, pending, c_comp = job
+    return build_cell(cell, corner, root, Kit(), pending, c_comp)
+
+
 def models(arguments, quiet=False):
     kit = Kit()
     corners = [corner for corner in read_corners(LIMITS, kit)
                if not arguments.corners or corner.name in arguments.corners]
     cells = arguments.cells or configured_cells()
-    jobs = [(cell, corner) for cell in cells for corner in corners]
-    results = spice.pool_map(lambda job: build_cell(job[0], job[1], arguments.root, kit,
-                                                    arguments.pending, arguments.c_comp), jobs)
+    jobs = [(cell, corner, arguments.root, arguments.pending, arguments.c_comp)
+            for cell in cells for corner in corners]
+
+    # Processes, not threads: the C_comp fit is Python and would queue on one interpreter
+    with ProcessPoolExecutor(max_workers=spice.jobs()) as pool:
+        results = list(pool.map(_build_job, jobs))
     log = Path(arguments.root) / "characterise.log"
     text = "\n".join(line for lines in results for line in lines) + "\n"
     log.write_text(text)
@@ -119,7 +128,7 @@ def bench(arguments):
 
     before = len(ledger)
     start = time.monotonic()
-    arguments.cells, arguments.corners, arguments.c_comp = None, None, "ac"
+    arguments.cells, arguments.corners, arguments.c_comp = None, None, "fitted"
     models(arguments, quiet=True)
     again = spice.read_ledger(arguments.root)[before:]
     started = sum(1 for entry in again if not entry["cached"])
@@ -180,7 +189,7 @@ def main(argv=None):
     build = commands.add_parser("models")
     build.add_argument("--cells", nargs="*")
     build.add_argument("--corners", nargs="*")
-    build.add_argument("--c-comp", choices=("ac", "fitted"), default="ac")
+    build.add_argument("--c-comp", choices=("ac", "fitted"), default="fitted")
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("replay").add_argument("cell")
     commands.add_parser("bench")

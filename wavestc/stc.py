@@ -11,6 +11,7 @@ SINGULAR = 1 / np.finfo(float).eps
 SETTLE_TAIL = 0.1
 EDGES = ("rise", "fall")
 TIME_TOLERANCE = 1e-15
+SIMULATION_STEP = 0.5e-12
 
 
 class STCError(ValueError):
@@ -143,29 +144,57 @@ def simulate(stc, model, r_load, v_load, v_start, time=None):
                    - (v[0] - v_load) / r_load)
         return [current / stc.c_comp]
 
-    step = float(np.min(np.diff(stc.time))) * 4
-    result = solve_ivp(slope, (time[0], time[-1]), [v_start], t_eval=time, max_step=step,
+    result = solve_ivp(slope, (time[0], time[-1]), [v_start], t_eval=time, max_step=SIMULATION_STEP,
                        rtol=1e-7, atol=1e-9)
     if not result.success:
         raise STCError(f"{model.name} {stc.edge}: integration failed: {result.message}")
     return result.y[0]
 
 
+def swing_times(time, voltage):
+    """50 percent crossing and 20 to 80 percent time of a waveform, on its own swing."""
+    start, end = float(voltage[0]), float(voltage[-1])
+    swing = end - start
+    if swing == 0:
+        raise STCError("the waveform does not switch")
+    times = []
+    for share in (0.2, 0.5, 0.8):
+        level = start + share * swing
+        above = (voltage - level) * np.sign(swing) >= 0
+        index = int(np.argmax(above))
+        if not above[index] or index == 0:
+            raise STCError(f"the waveform never crosses {share:.0%} of its swing")
+        t0, t1, v0, v1 = time[index - 1], time[index], voltage[index - 1], voltage[index]
+        times.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return times[1], times[2] - times[0]
+
+
 def fit_c_comp(model, lead_in_end, low, high):
-    """C_comp for which the two-pair solution best reproduces the third fixture (R_fix to VDD/2)."""
+    """C_comp for which the two-pair model best reproduces the light fixture (V_fixture VDD/2).
+
+    The fixture is many times R_fix, so its edge is set by the pin capacitance, and the
+    fit matches its 50 percent time and 20 to 80 percent time on both edges.
+    """
+    thirds = {}
+    for edge in EDGES:
+        third = edge_waveforms(model, edge).get(model.vdd / 2)
+        if third is None:
+            raise STCError(f"{model.name} {edge}: no waveform with V_fixture at VDD/2")
+        thirds[edge] = (third, swing_times(third.time, third.voltage))
+
     def error(c_comp):
         total = 0.0
-        for edge in ("rise", "fall"):
-            third = edge_waveforms(model, edge).get(model.vdd / 2)
-            if third is None:
-                raise STCError(f"{model.name} {edge}: no waveform with V_fixture at VDD/2")
+        for edge, (third, (t50, slew)) in thirds.items():
             stc = two_pair(model, edge, lead_in_end, c_comp)
             if not stc.extractable:
                 return np.inf
             v = simulate(stc, model, third.r_fixture, third.v_fixture, third.voltage[0], third.time)
-            total += float(np.mean((v - third.voltage) ** 2))
+            model_t50, model_slew = swing_times(third.time, v)
+            total += (model_t50 - t50) ** 2 + (model_slew - slew) ** 2
         return total
 
     result = minimize_scalar(error, bounds=(low, high), method="bounded",
-                             options={"xatol": 1e-17, "maxiter": 40})
+                             options={"xatol": 2e-17, "maxiter": 40})
+    if not result.success:
+        raise STCError(f"{model.name}: the C_comp fit did not converge: {result.message}")
     return float(result.x)

@@ -78,4 +78,4 @@ The fitted row was made at commit 1784997 with
     python3 -m wavestc --root build/fitted models --cells buf_8 --corners tt_025C_1v80 --c-comp fitted
     python3 -m wavestc --root build/fitted --pending tests/cases/pending/clean replay buf_8
 
-with the `SIGNOFF_*` variables set to signoff's tt_025C_1v80 header and netlist by hand. The fit can't pin the capacitance that the light loads need, because the third fixture's waveform error barely depends on it. In a probe outside the project, which CI doesn't rerun, that RMS error moved only from 8 to 7 mV between 1 and 16 fF. Release 1 keeps the AC value, and the Release 2 study takes up the comparison at every corner.
+with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and netlist that signoff had written. The fit can't pin the capacitance that the light loads need, because the third fixture's waveform error barely depends on it. In a probe outside the project, which CI doesn't rerun, that RMS error moved only from 8 to 7 mV between 1 and 16 fF. Release 1 keeps the AC value, and the Release 2 study takes up the comparison at every corner.
