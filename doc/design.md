@@ -14,19 +14,21 @@ Each cell and corner is one ngspice process, rendered from `decks/characterise.s
 |---|---|
 | two DC copies, output high and output low | pull-up and pull-down tables in one sweep of a shared node, -VDD to 2·VDD in 10 mV steps |
 | one AC copy | C_comp = Im(Y)/ω at 1 GHz with the output held at VDD/2, output high and then low |
-| six V-t copies | rising and falling input, each with R_fix to VDD, to ground and to VDD/2 |
+| six V-t copies | rising and falling input, each with R_fix to VDD, R_fix to ground, and 30 R_fix to VDD/2 (the light fixture) |
 
 All DC copies hang on one swept node through 0 V sources, so one `dc` command gives every table of the cell. Sweeping each table on its own took 240 s of CPU on nor2_8, because every analysis solves every copy in the deck; the shared sweep takes 80 s.
 
-R_fix is (VDD/2) divided by the mean of |Ipu(VDD/2)| and |Ipd(VDD/2)|, rounded to two figures in the deck itself, and `alter` puts it into the six fixtures before the transient runs. The input is a straight ramp with a 50 ps 20 to 80 percent slew, and time zero of every table is its 50 percent crossing. Tables start 20 ps before the ramp does. The transient window starts at 2 ns and doubles, three times at most, until every output over the last tenth of the window stays within 0.1 percent of VDD.
+R_fix is (VDD/2) divided by the mean of |Ipu(VDD/2)| and |Ipd(VDD/2)|, rounded to two figures in the deck itself, and `alter` puts it, or 30 times it, into the six fixtures before the transient runs. The input is a straight ramp with a 50 ps 20 to 80 percent slew, and time zero of every table is its 50 percent crossing. Tables start 20 ps before the ramp does. The transient window starts at 2 ns and doubles, three times at most, until every output over the last tenth of the window stays within 0.1 percent of VDD.
 
 Results are cached under `build/cache/KEY`, where the key hashes the deck, every file it includes other than the kit model library, the `.spiceinit`, the ngspice version line and the kit's `nodeinfo.json`. A changed cell netlist therefore never hits an old entry.
 
 ## IBIS files
 
-`build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: V_fixture at VDD, at ground and at VDD/2. The third is a fit fixture for the C_comp comparison and is never a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms).
+`build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: R_fix to VDD, R_fix to ground, and the light fixture, 30 R_fix to VDD/2. All three are fit fixtures and none is a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms).
 
-Release 1 writes the AC value of C_comp, the mean of the high and low states, as the plan says. The third-fixture value is computed for the Release 2 comparison only (see the results).
+## C_comp
+
+C_comp is fitted on the light fixture. For each arc we solve the two-pair STC with a trial C_comp, integrate the behavioural model on the light fixture with scipy, and take the C_comp that best matches that fixture's 50 percent time and 20 to 80 percent time, each on its own swing, on both edges (bounded Brent search between a tenth and three times the AC value). The plan wrote the AC mean and offered the fixture of R_fix to VDD/2 for a second value. Both failed on buf_8 at tt: the AC mean, 7.6 fF, misses the light replay loads on the rising edge, and R_fix to VDD/2 is as heavy as the two fit fixtures, so its fit follows the model's own residual and gave 17.3 fF. A load of 30 R_fix is lighter than every replay load (4 and 10 R_weak are 7 and 17 R_fix on buf_8), so its edge is set by the pin's own capacitance, and the fit gives 4.6 fF there. The AC values stay in each IBIS file's notes, and `make models` takes `--c-comp ac` to build with them.
 
 ## Two-pair STC
 
@@ -78,4 +80,19 @@ A spec row has no corner, so on the pending list it would waive the cell's gate 
 These come from the second review of the plan and bind the later releases.
 
 - Release 3 Liberty. When any edge or side state of a cell misses at a corner, the whole cell is left out of that corner's Liberty file and listed by name. A default arc built from the side states that remain can be faster than the real slowest state, and a missing edge makes OpenSTA drop its paths.
-- ebufn_4. Every ebufn_4 model, for extraction and replay too, uses the capacitance measured with TE_B = 1 as its C_comp, and C_pin stays 0. The Liberty `Z` pin gets the same value. One IBIS C_comp then serves the enabled and the disabled driver.
+- ebufn_4. The A arc is its own IBIS model and keeps its fitted, enabled C_comp. The capacitance with TE_B = 1, measured at both levels of A with the larger taken, goes on the TE_B enable and disable models and on the Liberty `Z` pin, which gives the IBIS file its pin capacitance with the driver off. The suggestion to put the driver-off value in every model made the A arc's replay worse in a reviewer's replica (worst slew ratio from 2.60 to 6.34).
+
+## Budget
+
+Measured on this machine, one core each, in the clean-clone CI run of commit cebe11b and, for the fit, the build of commit d0f75d2:
+
+| Work | CPU |
+|---|---|
+| characterisation, buf_8, one corner | 23 to 34 s |
+| characterisation, nor2_8, one corner | 70 to 110 s |
+| C_comp fit, per arc | 20 to 40 s |
+| replay bench, buf_8, one corner | 75 to 100 s |
+| replay bench, nor2_8, one corner | 210 to 280 s |
+| arcs bench, one cell and corner | 1 to 4 s |
+
+`.ci/run` from a clean clone on 2 cores took 32 minutes at cebe11b, before the fit came in, of which sign-off took 25 (spec 15, the fault 10). Characterisation grows with the copies in the deck, nine per arc, so a21oi_4 (5 arcs) and mux2i_2 (6) will cost several times nor2_8 and must be timed before they join CI.
