@@ -193,3 +193,20 @@ def test_replay_delay_on_a_capacitor(tmp_path):
         found = measure.delay(table["time"], table[f"v({in_node})"], table[f"v(p{edge[0]})"],
                               VDD, in_node[3:], edge, th)
         assert found == pytest.approx(expected, rel=0.01), edge
+
+
+def test_failed_c_comp_fit_marks_the_arc_and_the_build_goes_on(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", lambda cell, corner, root, kit:
+                        fake_cell_data())
+
+    def no_fit(model, lead_in_end, low, high):
+        raise stc.STCError("the waveform never crosses 50% of its swing")
+
+    monkeypatch.setattr(stc, "fit_c_comp", no_fit)
+    lines = cli.build_cell("buf_8", TT, tmp_path, None, write(tmp_path, PENDING), "fitted")
+    index = json.loads(replay.index_path(tmp_path, TT.name, "buf_8").read_text())
+    for edge in ("rise", "fall"):
+        assert not index["A"][edge]["extractable"] and index["A"][edge]["subckt"] is None
+        assert "C_comp fit failed" in index["A"][edge]["reason"]
+    assert any("C_comp fit failed" in line for line in lines)
+    assert ".subckt" not in replay.behavioural_path(tmp_path, TT.name, "buf_8").read_text()

@@ -22,10 +22,13 @@ def configured_cells(path=CONFIGURATION):
 
 
 def fitted_c_comp(path, lead_in_end):
-    """C_comp of each arc that best reproduces its light fixture, from the IBIS file at path."""
+    """C_comp of each arc that best reproduces its light fixture, or the reason the fit failed."""
     values = {}
     for model in ibis.read(path).models:
-        values[model.name] = stc.fit_c_comp(model, lead_in_end, model.c_comp / 10, model.c_comp * 3)
+        try:
+            values[model.name] = stc.fit_c_comp(model, lead_in_end, model.c_comp / 10, model.c_comp * 3)
+        except stc.STCError as error:
+            values[model.name] = f"C_comp fit failed: {error}"
     return values
 
 
@@ -40,12 +43,19 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
     errors = ibis.write(characterise.to_component(data), path)
     lines = []
     if c_comp == "fitted":
-        fitted = fitted_c_comp(path, lead_in_end)
-        by_arc = {arc_data.arc.name: fitted[ibis.model_name(short, arc_data.arc.name)]
+        by_model = fitted_c_comp(path, lead_in_end)
+        fitted = {arc_data.arc.name: by_model[ibis.model_name(short, arc_data.arc.name)]
                   for arc_data in data.arcs}
+
+        # An arc whose fit fails keeps its AC value in the file but is built as not extractable
+        failed = {arc: value for arc, value in fitted.items() if isinstance(value, str)}
+        by_arc = {arc: value for arc, value in fitted.items() if arc not in failed}
         errors = ibis.write(characterise.to_component(data, by_arc), path)
         lines += [f"{short} {corner.name} {arc}: C_comp {value * 1e15:.3f} fF fitted on the light fixture"
                   for arc, value in by_arc.items()]
+        lines += [f"{short} {corner.name} {arc}: {reason}" for arc, reason in failed.items()]
+    else:
+        failed = {}
 
     # Everything below reads the IBIS file back, never the arrays in memory
     written = ibis.read(path)
@@ -57,6 +67,8 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
         index[arc.name] = {}
         for edge in characterise.EDGES:
             coefficients = stc.two_pair(model, edge, lead_in_end)
+            if arc.name in failed and coefficients.extractable:
+                coefficients.extractable, coefficients.reason = False, failed[arc.name]
             name = behavioural.subckt_name(short, arc.name, edge, "two_pair")
             is_left_out = (arc.name, edge) in left_out
             entry = {"subckt": name if coefficients.extractable else None,

@@ -227,9 +227,10 @@ def replay_bench(cell, root="build", pending=PENDING):
             entry = index[arc.name][edge]
             listed = (arc.name, edge) in left_out
             model, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
-            if not coefficients.extractable:
+            if not coefficients.extractable or not entry["extractable"]:
                 if not listed:
-                    unextractable.append(f"{arc.name} {edge}: {coefficients.reason}")
+                    reason = coefficients.reason if not coefficients.extractable else entry["reason"]
+                    unextractable.append(f"{arc.name} {edge}: {reason}")
                 continue
             if not listed:
                 settling[_figure_name(arc.name, edge)] = coefficients.settling
