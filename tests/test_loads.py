@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from wavestc.loads import (
+    check_unseen,
     LINE_SECTIONS,
     Load,
     LoadError,
@@ -271,3 +272,36 @@ def test_rc_rendering():
 def test_garbled_load_raises(fields):
     with pytest.raises(LoadError):
         Load(**fields)
+
+
+# Replay loads the fit has not seen
+
+def nor2_8_like():
+    # nor2_8 at tt: 0.491 mA up and 2.388 mA down at VDD/2, R_fix 630 ohm
+    pullup = (GRID, 0.491e-3 * (VDD - GRID) / (VDD / 2))
+    pulldown = (GRID, -2.388e-3 * GRID / (VDD / 2))
+    return pullup, pulldown
+
+
+def test_light_fixture_of_30_r_fix_is_a_replay_load_on_a_five_to_one_cell():
+    pullup, pulldown = nor2_8_like()
+    with pytest.raises(LoadError, match="fit fixture"):
+        plan_loads(VDD, pullup, pulldown, 630.0, EDGE_TIME, MAX_CAP, TH, "rise",
+                   [(630.0, VDD), (630.0, 0.0), (30 * 630.0, VDD / 2)])
+
+
+def test_light_fixture_of_30_r_weak_leaves_every_load_unseen():
+    pullup, pulldown = nor2_8_like()
+    weak = r_weak(VDD, pullup, pulldown)
+    loads = plan_loads(VDD, pullup, pulldown, 630.0, EDGE_TIME, MAX_CAP, TH, "rise",
+                       [(630.0, VDD), (630.0, 0.0), (30 * weak, VDD / 2)])
+    assert len(loads) == 6
+
+
+def test_unseen_check_just_inside_and_just_outside():
+    check_unseen(20.0e3, VDD / 2, [(10.0e3, VDD / 2)])
+    check_unseen(5.0e3, VDD / 2, [(10.0e3, VDD / 2)])
+    for r in (20.0e3 * 0.9999, 5.0e3 * 1.0001):
+        with pytest.raises(LoadError):
+            check_unseen(r, VDD / 2, [(10.0e3, VDD / 2)])
+    check_unseen(10.0e3, VDD / 2, [(10.0e3, VDD)])

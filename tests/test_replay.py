@@ -72,7 +72,7 @@ def smooth_step(time, start, width):
     return 0.5 - 0.5 * np.cos(np.pi * x)
 
 
-def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0):
+def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0, r_light=15e3):
     """buf_8 with linear tables and fixture waveforms of known Ku and Kd, C_comp 0."""
     time = np.linspace(characterise.RAMP_START - characterise.LEAD_IN, 500 * PS, 600)
     time = time - characterise.INPUT_MIDPOINT
@@ -82,14 +82,14 @@ def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0):
     for edge, (ku, kd) in coefficients.items():
         waveforms[edge] = {}
         for fixture, v_fixture, r in (("vdd", VDD, r_fix), ("gnd", 0.0, r_fix),
-                                      ("light", VDD / 2, r_fix * characterise.LIGHT_SCALE)):
+                                      ("light", VDD / 2, r_light)):
             waveforms[edge][fixture] = ((ku * VDD / r_up + v_fixture / r)
                                         / (ku / r_up + kd / r_down + 1 / r))
     v = np.linspace(-VDD, 2 * VDD, 10)
     arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate",
               "A", (0, 1))
     arc_data = characterise.ArcData(arc, (v, (VDD - v) / r_up), (v, -v / r_down), r_fix,
-                                    0.0, 0.0, waveforms)
+                                    r_light, 0.0, 0.0, waveforms)
     return characterise.CellData("sky130_fd_sc_hd__buf_8", TT, time, [arc_data],
                                  {"A": 2e-15}, run=None)
 

@@ -29,6 +29,8 @@ SETTLE_FRACTION = 0.9
 SETTLE_TOLERANCE = 0.001
 
 FIXTURES = ("vdd", "gnd", "light")
+
+# The light fixture is LIGHT_SCALE times R_weak to VDD/2, three times the lightest replay load
 LIGHT_SCALE = 30
 NETLIST = "cell.spice"
 EDGES = ("rise", "fall")
@@ -45,6 +47,7 @@ class ArcData:
     pullup: tuple          # (pin voltage, current out of the pin), output high
     pulldown: tuple        # (pin voltage, current out of the pin), output low
     r_fix: float
+    r_light: float
     c_comp_high: float
     c_comp_low: float
     waveforms: dict        # edge -> fixture -> pin voltage on the shared time base
@@ -57,7 +60,7 @@ class ArcData:
         return {"vdd": vdd, "gnd": 0.0, "light": vdd / 2}[fixture]
 
     def r_fixture(self, fixture):
-        return self.r_fix * (LIGHT_SCALE if fixture == "light" else 1)
+        return self.r_light if fixture == "light" else self.r_fix
 
 
 @dataclass
@@ -224,6 +227,7 @@ def read_run(run, cell, corner, arc_list):
         arc_data.append(ArcData(
             arc=arc, pullup=tables["pullup"], pulldown=tables["pulldown"],
             r_fix=_value(values, f"rfix{k}", run),
+            r_light=_value(values, f"rlight{k}", run),
             c_comp_high=_value(values, f"ccomphigh{k}", run),
             c_comp_low=_value(values, f"ccomplow{k}", run),
             waveforms=waveforms))
@@ -308,7 +312,8 @@ def to_component(data, c_comp=None):
              "Time zero of every waveform is the input's 50 percent crossing.",
              f"Input ramp: {RAMP_SLEW * 1e12:.0f} ps from 20 to 80 percent."]
     for arc_data in data.arcs:
-        notes.append(f"Arc {arc_data.arc.name}: R_fix {arc_data.r_fix:.4g} ohm, C_comp by AC "
+        notes.append(f"Arc {arc_data.arc.name}: R_fix {arc_data.r_fix:.4g} ohm, light {arc_data.r_light:.4g} ohm.")
+        notes.append(f"Arc {arc_data.arc.name}: C_comp by AC "
                      f"{arc_data.c_comp_low * 1e15:.3f} fF low and "
                      f"{arc_data.c_comp_high * 1e15:.3f} fF high.")
     return ibis.Component(

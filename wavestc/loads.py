@@ -19,6 +19,7 @@ RC_RESISTOR_SCALE = 10
 RC_CAPACITANCE_SCALES = (0.25, 1)
 LINE_SCALES = (1, 3)
 LINE_SECTIONS = 20
+FIXTURE_CLEARANCE = 2
 
 FAR_MARGIN = 0.05
 STEP_MARGIN = 0.10
@@ -230,6 +231,15 @@ class Load:
         return "\n".join(lines) + "\n"
 
 
+def check_unseen(r: float, v_end: float, fit_fixtures) -> None:
+    """Refuse a replay load within FIXTURE_CLEARANCE of a fit fixture with the same end voltage."""
+    for r_fixture, v_fixture in fit_fixtures:
+        if math.isclose(v_fixture, v_end, abs_tol=1e-9) and (
+                r_fixture / FIXTURE_CLEARANCE < r < r_fixture * FIXTURE_CLEARANCE):
+            raise LoadError(f"{r:.4g} ohm to {v_end:.4g} V lies within a factor of {FIXTURE_CLEARANCE} "
+                            f"of the fit fixture {r_fixture:.4g} ohm, so the fit has seen it")
+
+
 def plan_loads(
     vdd: float,
     pullup,
@@ -239,6 +249,7 @@ def plan_loads(
     max_capacitance: float,
     thresholds: Thresholds,
     edge: str,
+    fit_fixtures=(),
 ) -> list[Load]:
     vdd = _positive("vdd", vdd)
     r_fix = _positive("r_fix", r_fix)
@@ -252,11 +263,13 @@ def plan_loads(
     for scale in RESISTOR_SCALES:
         r = scale * resistance
         check_far_threshold(vdd, driver, r, edge, thresholds)
+        check_unseen(r, vdd / 2, fit_fixtures)
         loads.append(Load("resistor", f"resistor_{_tag(scale)}", r=r, v_mid=vdd / 2))
 
     # R to VDD/2 with C to ground
     r = RC_RESISTOR_SCALE * resistance
     check_far_threshold(vdd, driver, r, edge, thresholds)
+    check_unseen(r, vdd / 2, fit_fixtures)
     for scale in RC_CAPACITANCE_SCALES:
         name = f"rc_{_tag(RC_RESISTOR_SCALE)}_{_tag(scale)}"
         loads.append(Load("rc", name, r=r, c=scale * max_capacitance, v_mid=vdd / 2))

@@ -239,7 +239,8 @@ def replay_bench(cell, root="build", pending=PENDING):
                 corner.vdd, (pullup.v_pin, pullup.i_out), (pulldown.v_pin, pulldown.i_out),
                 model.rising[0].r_fixture,
                 model.ramp["dt_r"] if edge == "rise" else model.ramp["dt_f"],
-                max_capacitance, thresholds(header, edge), edge)
+                max_capacitance, thresholds(header, edge), edge,
+                [(wave.r_fixture, wave.v_fixture) for wave in model.rising + model.falling])
             resistance = loads.r_weak(corner.vdd, (pullup.v_pin, pullup.i_out),
                                       (pulldown.v_pin, pulldown.i_out))
             for j, load in enumerate(planned):
