@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the brief and the plan. A second review of the plan came with the first issue, and the Release 1 changes had a third, by a reviewer who saw only the brief, the plan and the design note. Each row below is a failing case that held, with its fix and the test or run that covers it. A row whose part is not built yet names the release that must cover it, and its case stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who saw only the brief and the plan. A second review of the plan came with the first issue. The Release 1 changes had a third review and their late changes a fourth, each by a reviewer who saw only the brief, the plan and the design note. Each row below is a failing case that held, with its fix and the test or run that covers it. A row whose part is not built yet names the release that must cover it, and its case stands in ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -88,7 +88,7 @@ Second review of the plan
      - ``doc/results.md`` (both values and their replays on buf_8 at tt); ``test_fit_c_comp_recovers_a_known_value``
    * - A cell left out at one corner puts its spec rows, which cover all five corners, on the pending list, and a later regression at another corner passes CI.
      - serious
-     - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. buf_8 is the case now: left out whole at tt_125C_1v80, with its two-pair rows listed and the other four corners judged edge by edge.
+     - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. With C_comp fitted on the light fixture, every built cell keeps at least one edge at every corner, so no such row stands now.
      - ``test_project_list_holds_no_unexplained_gate``, ``test_gate_may_not_stand_when_one_edge_is_out``, ``test_unlisted_miss_is_a_problem``, ``test_listed_edge_that_passes_must_go``
    * - Leaving one side state or edge out of a Liberty file makes the default arc too fast or drops paths in OpenSTA.
      - serious
@@ -118,7 +118,7 @@ A reviewer who saw only the brief, the plan and ``doc/design.md`` worked these c
      - With ebufn_4 (``ebufn_4:c_comp_driver_off`` in ``signoff/pending``).
    * - buf_8 at tt misses on light loads with the AC mean of 7.6 fF, and a fixture of R_fix to VDD/2 is as heavy as the fit fixtures, so its fit follows the model's residual and not C_comp.
      - serious
-     - C_comp is fitted on a light fixture of 30 R_fix to VDD/2 (the R_fix to VDD/2 copies are gone). On buf_8 at tt it gives 4.58 fF, and both edges then pass.
+     - C_comp is fitted on a light fixture to VDD/2 (the R_fix to VDD/2 copies are gone), first 30 R_fix and then 30 R_weak (fourth review). On buf_8 at tt it gives 4.6 fF, and both edges then pass.
      - ``doc/results.md``; ``test_fit_c_comp_recovers_a_known_value``
    * - nor2_8 B rise misses at every C_comp, its delay and slew errors moving apart, so the Release 3 rule would drop nor2_8 from whole Liberty files and break the timed paths.
      - serious
@@ -144,3 +144,35 @@ A reviewer who saw only the brief, the plan and ``doc/design.md`` worked these c
      - minor
      - ``python3 -m wavestc left-out`` runs in CI after signoff and fails on a listed edge that now passes, and on an unlisted miss.
      - ``test_listed_edge_that_passes_must_go``, ``test_unlisted_miss_is_a_problem``
+
+Fourth review, of the late Release 1 changes
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A light fixture of 30 R_fix is a replay load on nor2_8: with the pull-down 4.5 to 6 times the pull-up, it lands within 3 to 5 percent of the 10 R_weak resistor load at three corners, so the fit has seen that point.
+     - serious
+     - The light fixture is 30 R_weak, three times the lightest replay load, and the load generator refuses a replay load within a factor of two of a fit fixture with the same end voltage.
+     - ``test_light_fixture_of_30_r_fix_is_a_replay_load_on_a_five_to_one_cell``, ``test_light_fixture_of_30_r_weak_leaves_every_load_unseen``, ``test_unseen_check_just_inside_and_just_outside``
+   * - The move from the AC mean to a fitted C_comp was made after seeing the AC mean miss on the replay loads, which the plan forbids.
+     - minor
+     - Stated plainly in ``doc/design.md``. The fit itself uses fixture data only, and the AC against fit comparison on the replay loads is reported as a result.
+     - ``doc/results.md``
+   * - ``pwl()`` in a B-source extrapolates in time as well, so Ku and Kd would drift through buf_8's 55 ns rc window.
+     - minor
+     - Already handled in the code, which puts an end knot a second beyond each end of the table with the end value. The design note now says so.
+     - ``test_coefficient_table_holds_flat_ends``
+   * - A two-pair spec row on the pending list is an accuracy gate on the list of unmet figures, which the brief forbids, and the left-out check re-judges ratios that signoff checks.
+     - serious
+     - Not fixed in the rule. The first issue allows the row where the cell is left out whole at a corner, and the locked specification has no per-corner row. After the light-fixture fit no cell is left out whole at any corner, so no two-pair row stands in ``signoff/pending`` and signoff gates both cells at every corner. The rule stays for the case, and the conflict is named in the closing note of the first issue.
+     - ``test_project_list_holds_no_unexplained_gate``; the pending list of commit 49f4e93
+   * - The LC ladder in place of LTRA held: on a 20 ps line of 600 and 1800 Ω into 5 fF, the 50 percent and 20 to 80 percent times agreed with LTRA within 0.02 ps.
+     - none
+     - None needed.
+     - the reviewer's run
