@@ -97,4 +97,4 @@ Measured on this machine, one core each, in the clean-clone CI run of commit ceb
 | replay bench, nor2_8, one corner | 210 to 280 s |
 | arcs bench, one cell and corner | 1 to 4 s |
 
-`.ci/run` from a clean clone on 2 cores took 32 minutes at cebe11b, before the fit came in, of which sign-off took 25 (spec 15, the fault 10). Characterisation grows with the copies in the deck, nine per arc, so a21oi_4 (5 arcs) and mux2i_2 (6) will cost several times nor2_8 and must be timed before they join CI.
+`.ci/run` from a clean clone on 2 cores took 32 minutes at cebe11b, before the C_comp fit came in, and 62 min 55 s at 4cec5bd, over the limit (listed in `signoff/pending`). At cebe11b sign-off took 25 of the 32 minutes (spec 15, the fault 10), and at 4cec5bd spec took 32 and the fault 14, partly in parallel. Characterisation grows with the copies in the deck, nine per arc, so a21oi_4 (5 arcs) and mux2i_2 (6) will cost several times nor2_8 and must be timed before they join CI.
