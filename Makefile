@@ -8,7 +8,7 @@ models:
 test:
 	$(PYTHON) -m pytest -q tests
 
-bench: models
+bench:
 	$(PYTHON) -m wavestc bench
 
 signoff:

@@ -1,8 +1,6 @@
-* wavestc replay of {{cell}} at {{corner}}: transistor cell and behavioural model side by side
-.include "{{header}}"
-.include "{{netlist}}"
-.include "{{receiver}}"
-{{models}}
+* wavestc replay of {{cell}} at {{corner}} on {{load}}: {{half}}
+{{includes}}
+.options reltol={{reltol}}
 
 vpwr vpwr 0 {vdd}
 vrise in_rise 0 pwl(0 0 {{ramp_start}} 0 {{ramp_end}} {vdd})
@@ -14,10 +12,7 @@ vfall in_fall 0 pwl(0 {vdd} {{ramp_start}} {vdd} {{ramp_end}} 0)
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-* resistor and line loads settle within a few edge times, the rc loads take several R·C
-tran {{tstep}} {{short_stop}} 0 {{short_max}}
-wrdata short.txt {{vectors}}
-tran {{tstep}} {{long_stop}} 0 {{long_max}}
-wrdata long.txt {{vectors}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+wrdata replay.txt {{vectors}}
 .endc
 .end

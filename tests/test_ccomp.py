@@ -17,7 +17,7 @@ SWEEP_STEP = 0.002
 
 def ac_lines(vdd):
     """The C_comp lines of the characterisation deck for an output held high."""
-    text = spice.render(characterise.DECKS / "characterise_arc_ac.control", {
+    text = spice.render(characterise.DECKS / "characterise_ac_arc.control", {
         "arc": "A", "k": 1, "high_input": vdd, "low_input": 0.0,
         "ac_frequency": characterise.AC_FREQUENCY})
     lines = text.splitlines()

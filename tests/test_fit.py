@@ -1,3 +1,5 @@
+import time
+
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
@@ -9,6 +11,9 @@ PS = 1e-12
 R_UP, R_DOWN, R_FIX = 900.0, 600.0, 700.0
 C_TRUE = 5e-15
 LEAD_IN_END = -40 * PS
+
+# The characterisation budget is 15 s of CPU per arc and corner
+FIT_CPU_LIMIT = 1.0
 
 
 def coefficient(time):
@@ -50,10 +55,43 @@ def make_model(c_comp):
         rising=waves["rise"], falling=waves["fall"])
 
 
+def linear_drivers():
+    v = np.linspace(-VDD, 2 * VDD, 31)
+    return stc.Drivers(stc.IV(v, (VDD - v) / R_UP), stc.IV(v, -v / R_DOWN))
+
+
+def pulling_up(time):
+    return np.ones((len(time), 1)), np.zeros((len(time), 1))
+
+
+# Fit
+
 def test_fit_c_comp_recovers_a_known_value():
     # Started from a guess 60 percent high, as the AC mean was on buf_8
     fitted = stc.fit_c_comp(make_model(8e-15), LEAD_IN_END, 0.8e-15, 24e-15)
-    assert fitted == pytest.approx(C_TRUE, rel=0.03)
+    assert fitted * 1e15 == pytest.approx(C_TRUE * 1e15, rel=1e-3, abs=0)
+
+
+def test_fit_costs_under_a_second_of_cpu():
+    model = make_model(8e-15)
+    start = time.process_time()
+    stc.fit_c_comp(model, LEAD_IN_END, 0.8e-15, 24e-15)
+    assert time.process_time() - start < FIT_CPU_LIMIT
+
+
+def test_fit_with_the_optimum_at_a_bound_fails():
+    model = make_model(8e-15)
+    with pytest.raises(stc.STCError, match="upper bound"):
+        stc.fit_c_comp(model, LEAD_IN_END, 0.8e-15, 4e-15)
+    with pytest.raises(stc.STCError, match="lower bound"):
+        stc.fit_c_comp(model, LEAD_IN_END, 6e-15, 24e-15)
+
+
+def test_fit_of_a_garbled_fixture_fails():
+    model = make_model(8e-15)
+    model.rising[0].voltage[700] = np.nan
+    with pytest.raises(stc.STCError, match="rise: the waveform with V_fixture 1.8 V is not finite"):
+        stc.fit_c_comp(model, LEAD_IN_END, 0.8e-15, 24e-15)
 
 
 def test_fit_needs_the_light_fixture():
@@ -76,3 +114,47 @@ def test_swing_times_of_a_ramp():
 def test_swing_times_of_a_flat_waveform_fail():
     with pytest.raises(stc.STCError, match="does not switch"):
         stc.swing_times(np.linspace(0, 1e-10, 5), np.full(5, 0.9))
+
+
+# Fast integrator
+
+def test_coefficients_are_linear_in_c_comp():
+    model = make_model(C_TRUE)
+    for edge in stc.EDGES:
+        time, base, per_farad = stc.coefficient_parts(model, edge, LEAD_IN_END)
+        direct = stc.two_pair(model, edge, LEAD_IN_END, 3e-15)
+        np.testing.assert_allclose(base[:, 0] + 3e-15 * per_farad[:, 0], direct.ku, rtol=0, atol=1e-9)
+        np.testing.assert_allclose(base[:, 1] + 3e-15 * per_farad[:, 1], direct.kd, rtol=0, atol=1e-9)
+
+
+def test_pull_up_settles_at_the_divider():
+    time = np.linspace(0, 200 * PS, 201)
+    v_load = 0.5
+    voltages = stc.pin_voltages(time, *pulling_up(time), C_TRUE, linear_drivers(), R_FIX, v_load, 0.0)
+    divider = (VDD / R_UP + v_load / R_FIX) / (1 / R_UP + 1 / R_FIX)
+    assert voltages[-1, 0] == pytest.approx(divider, rel=0, abs=1e-9)
+
+
+def test_rc_step_times():
+    # Rows as fine as the steps, so that the interpolation in swing_times adds little
+    tau = R_UP * C_TRUE
+    time = np.arange(0, 40 * tau, 0.02 * PS)
+    voltages = stc.pin_voltages(time, *pulling_up(time), C_TRUE, linear_drivers(), np.inf, 0.0, 0.0)
+    t50, slew = stc.swing_times(time, voltages[:, 0])
+    assert t50 == pytest.approx(tau * np.log(2), rel=2e-5, abs=0)
+    assert slew == pytest.approx(tau * np.log(4), rel=2e-5, abs=0)
+
+
+def test_fast_integrator_matches_solve_ivp():
+    model = make_model(C_TRUE)
+    drivers = stc.Drivers(stc.pullup_out(model), stc.pulldown_out(model))
+    for edge in stc.EDGES:
+        light = stc.edge_waveforms(model, edge)[VDD / 2]
+        coefficients = stc.two_pair(model, edge, LEAD_IN_END, C_TRUE)
+        reference = stc.simulate(coefficients, model, light.r_fixture, light.v_fixture, light.voltage[0],
+                                 light.time)
+        fast = stc.pin_voltages(light.time, coefficients.ku[:, None], coefficients.kd[:, None], C_TRUE,
+                                drivers, light.r_fixture, light.v_fixture, light.voltage[0])[:, 0]
+        np.testing.assert_allclose(fast, reference, rtol=0, atol=1e-5)
+        np.testing.assert_allclose(stc.swing_times(light.time, fast), stc.swing_times(light.time, reference),
+                                   rtol=0, atol=0.1e-15)

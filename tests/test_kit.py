@@ -280,3 +280,42 @@ def test_unclosed_cell_fails(small_liberty_text, tmp_path):
     broken = small_kit(tmp_path / "broken", unclosed)
     with pytest.raises(KitError, match="not closed"):
         read_liberty(broken, tt, [BUF])
+
+
+# Model section of the library
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_model_section_is_the_library_section(kit, process):
+    library = kit.model_library
+    lines = library.read_text().splitlines()
+    start = lines.index(f".lib {process}")
+    end = lines.index(f".endl {process}")
+    expected = [(library.parent / line.split()[1]).resolve() for line in lines[start + 1:end]
+                if line.startswith(".include")]
+    section = kit.model_section(process)
+    included = [Path(line.split()[1].strip('"')) for line in section.splitlines()
+                if line.startswith(".include")]
+    assert included == expected and len(included) == 13
+    assert all(path.is_file() for path in included)
+    assert f"parameters_fet_{process}.spice" in section and f"corners/{process}.spice" in section
+    assert ".param mismatch_factor=1" in section
+
+
+def test_model_section_of_an_unknown_process_fails(kit):
+    with pytest.raises(KitError, match="no section .lib nokit"):
+        kit.model_section("nokit")
+
+
+def test_model_section_with_a_line_it_does_not_read_fails(tmp_path):
+    library = tmp_path / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    library.parent.mkdir(parents=True)
+    fake = Kit("sky130A", tmp_path)
+    library.write_text(".lib tt\n.option scale=1\n.endl tt\n")
+    with pytest.raises(KitError, match="line we do not read"):
+        fake.model_section("tt")
+    library.write_text(".lib tt\n.include missing.spice\n.endl tt\n")
+    with pytest.raises(KitError, match="missing.spice: missing"):
+        fake.model_section("tt")
+    library.write_text(".lib tt\n.param a=1\n")
+    with pytest.raises(KitError, match="no .endl"):
+        fake.model_section("tt")

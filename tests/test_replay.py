@@ -89,9 +89,8 @@ def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0, r_light=15e3):
     arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate",
               "A", (0, 1))
     arc_data = characterise.ArcData(arc, (v, (VDD - v) / r_up), (v, -v / r_down), r_fix,
-                                    r_light, 0.0, 0.0, waveforms)
-    return characterise.CellData("sky130_fd_sc_hd__buf_8", TT, time, [arc_data],
-                                 {"A": 2e-15}, run=None)
+                                    r_light, 0.0, 0.0, {"rise": time, "fall": time}, waveforms)
+    return characterise.CellData("sky130_fd_sc_hd__buf_8", TT, [arc_data], {"A": 2e-15}, runs=[])
 
 
 @pytest.fixture

@@ -97,6 +97,39 @@ def test_changed_included_file_misses(tmp_path, kit):
     assert mid("r1 top mid 1k\n", "r2 mid 0 4k\n") == pytest.approx(1.44)
 
 
+def test_same_deck_under_two_folders_hits_one_entry(tmp_path, kit):
+    # A fault's copy of the project stages the signoff header and netlist under its own folder
+    keys = []
+    for copy in ("project", "fault_copy"):
+        folder = tmp_path / copy / "bench"
+        folder.mkdir(parents=True)
+        (folder / "header.spice").write_text("r2 mid 0 2k\n")
+        deck = divider(includes=[f'.include "{folder / "header.spice"}"']).replace("r2 mid 0 2k\n", "")
+        keys.append(spice.run(deck, "divider", kit, ["out.txt"], tmp_path / "build"))
+    assert [run.cached for run in keys] == [False, True] and keys[0].key == keys[1].key
+    assert len(entries(tmp_path / "build")) == 1
+
+
+def test_changed_netlist_under_one_path_misses(tmp_path, kit):
+    netlist = tmp_path / "bench" / "cells.spice"
+    netlist.parent.mkdir()
+    deck = divider(includes=[f'.include "{netlist}"']).replace("r2 mid 0 2k\n", "")
+    netlist.write_text("r2 mid 0 2k\n")
+    first = spice.run(deck, "divider", kit, ["out.txt"], tmp_path / "build")
+    netlist.write_text("r2 mid 0 4k\n")
+    second = spice.run(deck, "divider", kit, ["out.txt"], tmp_path / "build")
+    assert not second.cached and second.key != first.key
+    assert second.table("out.txt")["v(mid)"][0] == pytest.approx(1.44, abs=1e-9)
+
+
+def test_kit_files_enter_the_key_by_path(tmp_path, kit):
+    # Two corners differ only in the kit files that they include
+    decks = [divider(includes=[kit.model_section(process)]) for process in ("tt", "ss")]
+    keys = [spice.cache_key(deck, tmp_path, kit) for deck in decks]
+    assert keys[0] != keys[1]
+    assert spice.cache_key(decks[0], tmp_path / "elsewhere", kit) == keys[0]
+
+
 def test_missing_include_fails(tmp_path, kit):
     deck = divider(includes=[".include nosuch.sp"])
     with pytest.raises(SpiceError, match="nosuch.sp does not exist"):

@@ -1,4 +1,4 @@
-"""One ngspice process per cell and corner: I-V sweeps, C_comp, and V-t under R_fix."""
+"""Characterisation of a cell at a corner: one I-V deck, one AC deck, and a V-t deck per arc and edge."""
 
 import re
 from dataclasses import dataclass, field
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import spice
+from . import loads, spice
 from .kit import Kit, read_liberty
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -25,13 +25,11 @@ AC_FREQUENCY = 1e9
 FIRST_WINDOW = 2e-9
 TIME_STEP = 0.1e-12
 MAX_STEP = 0.5e-12
+RELTOL = 1e-4
 SETTLE_FRACTION = 0.9
 SETTLE_TOLERANCE = 0.001
 
 FIXTURES = ("vdd", "gnd", "light")
-
-# The light fixture is LIGHT_SCALE times R_weak to VDD/2, three times the lightest replay load
-LIGHT_SCALE = 30
 NETLIST = "cell.spice"
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
@@ -50,7 +48,8 @@ class ArcData:
     r_light: float
     c_comp_high: float
     c_comp_low: float
-    waveforms: dict        # edge -> fixture -> pin voltage on the shared time base
+    time: dict             # edge -> time, 0 at the input's 50 percent crossing
+    waveforms: dict        # edge -> fixture -> pin voltage on the edge's time base
 
     @property
     def c_comp_ac(self):
@@ -67,10 +66,9 @@ class ArcData:
 class CellData:
     cell: str
     corner: object
-    time: np.ndarray       # 0 at the input's 50 percent crossing
     arcs: list
     inputs: dict           # input pin -> capacitance (F)
-    run: object = field(repr=False)
+    runs: list = field(repr=False)
 
     @property
     def short(self):
@@ -93,94 +91,124 @@ def netlist_text(kit, cell):
     return kit.subckt(cell) + "\n"
 
 
-def _ports(kit, cell, nodes):
-    ports = []
+def ports(kit, cell, nodes):
+    names = []
     for port in kit.subckt_ports(cell):
         if port in SUPPLY_NODES:
-            ports.append(SUPPLY_NODES[port])
+            names.append(SUPPLY_NODES[port])
         elif port in nodes:
-            ports.append(nodes[port])
+            names.append(nodes[port])
         else:
             raise CharacteriseError(f"{cell}: port {port} has no node")
-    return " ".join(ports)
+    return " ".join(names)
 
 
 def _static(arc, vdd_node="vpwr"):
     return {pin: (vdd_node if level else "0") for pin, level in arc.side.items()}
 
 
-def _arc_blocks(kit, cell, arc, k, vdd):
-    high = arcs_module.output_high_input(arc)
-    nodes = {"dc_high_ports": {arc.input: "vpwr" if high else "0", arc.output: f"dchigh{k}"},
-             "dc_low_ports": {arc.input: "0" if high else "vpwr", arc.output: f"dclow{k}"},
-             "ac_ports": {arc.input: f"acin{k}", arc.output: f"acout{k}"}}
-    for edge in EDGES:
-        start = arcs_module.drive_levels(arc, edge)[arc.input][0]
-        source = "in_rise" if start == 0 else "in_fall"
-        for fixture in FIXTURES:
-            nodes[f"{edge}_{fixture}_ports"] = {arc.input: source, arc.output: f"o{k}{edge}{fixture}"}
-    values = {"arc": arc.name, "k": k, "cell": cell}
-    for key, mapping in nodes.items():
-        values[key] = _ports(kit, cell, {**_static(arc), **mapping})
-    netlist = spice.render(DECKS / "characterise_arc.sp", values)
-    control = spice.render(DECKS / "characterise_arc.control",
-                           {"arc": arc.name, "k": k, "vmid": vdd / 2, "light_scale": LIGHT_SCALE})
-    ac_control = spice.render(DECKS / "characterise_arc_ac.control", {
-        "arc": arc.name, "k": k, "high_input": high * vdd, "low_input": (1 - high) * vdd,
-        "ac_frequency": AC_FREQUENCY})
-    return netlist, control, ac_control
+def input_source(arc, edge):
+    """The ramp that drives the arc's input on an edge: start and end level in units of VDD."""
+    start = arcs_module.drive_levels(arc, edge)[arc.input][0]
+    return start, 1 - start
 
 
-def _input_blocks(kit, cell, pin, arc, vdd):
-    ports = _ports(kit, cell, {**_static(arc), pin: f"cin{pin}", arc.output: f"cout{pin}"})
-    netlist = spice.render(DECKS / "characterise_input.sp", {"pin": pin, "ports": ports, "cell": cell})
-    control = spice.render(DECKS / "characterise_input.control",
-                           {"pin": pin, "vdd": vdd, "ac_frequency": AC_FREQUENCY})
-    return netlist, control
+def _header(kit, corner, netlist_path):
+    return {"models": kit.model_section(corner.process), "netlist": netlist_path,
+            "temp": corner.temp, "vdd": corner.vdd, "corner": corner.name}
 
 
-def output_nodes(arc_list):
-    return [f"o{k}{edge}{fixture}" for k in range(1, len(arc_list) + 1)
-            for edge in EDGES for fixture in FIXTURES]
+# I-V: every table of a cell and corner on one swept node
 
-
-def deck(kit, cell, corner, arc_list, netlist_path):
+def iv_deck(kit, cell, corner, arc_list, netlist_path, header=None):
     vdd = corner.vdd
-    arc_netlists, arc_controls, ac_controls = [], [], []
+    instances = []
     for k, arc in enumerate(arc_list, 1):
-        netlist, control, ac_control = _arc_blocks(kit, cell, arc, k, vdd)
-        arc_netlists.append(netlist)
-        arc_controls.append(control)
-        ac_controls.append(ac_control)
+        high = arcs_module.output_high_input(arc)
+        nodes = {"dc_high_ports": {arc.input: "vpwr" if high else "0", arc.output: f"dchigh{k}"},
+                 "dc_low_ports": {arc.input: "0" if high else "vpwr", arc.output: f"dclow{k}"}}
+        values = {"arc": arc.name, "k": k, "cell": cell}
+        for key, mapping in nodes.items():
+            values[key] = ports(kit, cell, {**_static(arc), **mapping})
+        instances.append(spice.render(DECKS / "characterise_iv_arc.sp", values))
+    return spice.render(DECKS / "characterise_iv.sp", {
+        **(header or _header(kit, corner, netlist_path)), "cell": cell,
+        "instances": "\n".join(instances),
+        "sweep_start": -vdd, "sweep_stop": 2 * vdd, "sweep_step": SWEEP_STEP,
+        "vectors": " ".join(f"i(vdchigh{k}) i(vdclow{k})" for k in range(1, len(arc_list) + 1))})
 
-    input_netlists, input_controls = [], []
+
+def read_iv(run, arc_list):
+    """Pull-up and pull-down of each arc as (pin voltage, current out of the pin)."""
+    iv = run.table("iv.txt")
+    sweep = _column(iv, "v-sweep", run, "iv.txt")
+    return [{"pullup": (sweep, _column(iv, f"i(vdchigh{k})", run, "iv.txt")),
+             "pulldown": (sweep, _column(iv, f"i(vdclow{k})", run, "iv.txt"))}
+            for k in range(1, len(arc_list) + 1)]
+
+
+# Capacitances: C_comp of each arc and each input pin
+
+def _input_arcs(arc_list):
     first_arc = {}
     for arc in arc_list:
         first_arc.setdefault(arc.input, arc)
-    for pin, arc in sorted(first_arc.items()):
-        netlist, control = _input_blocks(kit, cell, pin, arc, vdd)
-        input_netlists.append(netlist)
-        input_controls.append(control)
+    return sorted(first_arc.items())
 
-    outputs = output_nodes(arc_list)
-    checks = "\n".join(
-        f"  meas tran late{node} find v({node}) at=$tcheck\n"
-        f"  if abs(v({node})[last] - late{node}) > {SETTLE_TOLERANCE * vdd}\n"
+
+def ac_deck(kit, cell, corner, arc_list, netlist_path):
+    vdd = corner.vdd
+    instances, analyses = [], []
+    for k, arc in enumerate(arc_list, 1):
+        high = arcs_module.output_high_input(arc)
+        instances.append(spice.render(DECKS / "characterise_ac_arc.sp", {
+            "arc": arc.name, "k": k, "cell": cell,
+            "ac_ports": ports(kit, cell, {**_static(arc), arc.input: f"acin{k}", arc.output: f"acout{k}"})}))
+        analyses.append(spice.render(DECKS / "characterise_ac_arc.control", {
+            "arc": arc.name, "k": k, "high_input": high * vdd, "low_input": (1 - high) * vdd,
+            "ac_frequency": AC_FREQUENCY}))
+    for pin, arc in _input_arcs(arc_list):
+        nodes = {**_static(arc), pin: f"cin{pin}", arc.output: f"cout{pin}"}
+        instances.append(spice.render(DECKS / "characterise_ac_input.sp", {
+            "pin": pin, "ports": ports(kit, cell, nodes), "cell": cell}))
+        analyses.append(spice.render(DECKS / "characterise_ac_input.control",
+                                     {"pin": pin, "vdd": vdd, "ac_frequency": AC_FREQUENCY}))
+    return spice.render(DECKS / "characterise_ac.sp", {
+        **_header(kit, corner, netlist_path), "cell": cell,
+        "instances": "\n".join(instances), "analyses": "\n".join(analyses)})
+
+
+# V-t: one small deck for each arc and edge, its three fixtures on one input ramp
+
+def vt_deck(kit, cell, corner, arc, edge, r_fix, r_light, netlist_path, max_step=MAX_STEP, header=None):
+    start, end = input_source(arc, edge)
+    values = {**(header or _header(kit, corner, netlist_path)), "cell": cell, "arc": arc.name,
+              "edge": edge, "reltol": RELTOL,
+              "input_start": "{vdd}" if start else "0", "input_end": "{vdd}" if end else "0",
+              "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP_FULL,
+              "r_fix": f"{r_fix:.6g}", "r_light": f"{r_light:.6g}",
+              "tstop": FIRST_WINDOW, "tstep": min(TIME_STEP, max_step), "tmax": max_step,
+              "settle_fraction": SETTLE_FRACTION}
+    for fixture in FIXTURES:
+        values[f"{fixture}_ports"] = ports(kit, cell, {**_static(arc), arc.input: "in",
+                                                       arc.output: f"o{fixture}"})
+    values["settle_checks"] = "\n".join(
+        f"  meas tran late{fixture} find v(o{fixture}) at=$tcheck\n"
+        f"  if abs(v(o{fixture})[last] - late{fixture}) > {SETTLE_TOLERANCE * corner.vdd}\n"
         f"    set settled = 0\n"
-        f"  end" for node in outputs)
-    return spice.render(DECKS / "characterise.sp", {
-        "cell": cell, "corner": corner.name, "model_library": kit.model_library,
-        "process": corner.process, "netlist": netlist_path,
-        "temp": corner.temp, "vdd": vdd,
-        "ramp_start": RAMP_START, "ramp_end": RAMP_START + RAMP_FULL,
-        "arcs": "\n".join(arc_netlists), "inputs": "\n".join(input_netlists),
-        "sweep_start": -vdd, "sweep_stop": 2 * vdd, "sweep_step": SWEEP_STEP,
-        "iv_vectors": " ".join(f"i(vdchigh{k}) i(vdclow{k})" for k in range(1, len(arc_list) + 1)),
-        "arc_control": "\n".join(arc_controls), "ac_control": "\n".join(ac_controls),
-        "input_control": "\n".join(input_controls),
-        "tstop": FIRST_WINDOW, "tstep": TIME_STEP, "tmax": MAX_STEP,
-        "settle_fraction": SETTLE_FRACTION, "settle_checks": checks,
-        "vt_vectors": " ".join(f"v({node})" for node in outputs)})
+        f"  end" for fixture in FIXTURES)
+    return spice.render(DECKS / "characterise_vt.sp", values)
+
+
+def read_vt(run):
+    """The three fixture waveforms of an edge from the table start on, and their time base."""
+    if "outputs not settled" in run.log_text:
+        raise CharacteriseError(f"{run.folder}: V-t outputs did not settle")
+    vt = run.table("vt.txt")
+    time = _column(vt, "time", run, "vt.txt")
+    keep = time >= RAMP_START - LEAD_IN
+    waves = {fixture: _column(vt, f"v(o{fixture})", run, "vt.txt")[keep] for fixture in FIXTURES}
+    return time[keep] - INPUT_MIDPOINT, waves
 
 
 _PRINTED = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -207,52 +235,60 @@ def _column(table, name, run, file_name):
     return table[name]
 
 
-def read_run(run, cell, corner, arc_list):
-    if "outputs not settled" in run.log_text:
-        raise CharacteriseError(f"{run.folder}: V-t outputs of {cell} at {corner.name} did not settle")
-    values = printed_values(run.log_text)
-    vt = run.table("vt.txt")
-    iv = run.table("iv.txt")
-    time = _column(vt, "time", run, "vt.txt")
-    keep = time >= RAMP_START - LEAD_IN
-    table_time = time[keep] - INPUT_MIDPOINT
-
-    arc_data = []
-    for k, arc in enumerate(arc_list, 1):
-        sweep = _column(iv, "v-sweep", run, "iv.txt")
-        tables = {"pullup": (sweep, _column(iv, f"i(vdchigh{k})", run, "iv.txt")),
-                  "pulldown": (sweep, _column(iv, f"i(vdclow{k})", run, "iv.txt"))}
-        waveforms = {edge: {fixture: _column(vt, f"v(o{k}{edge}{fixture})", run, "vt.txt")[keep]
-                            for fixture in FIXTURES} for edge in EDGES}
-        arc_data.append(ArcData(
-            arc=arc, pullup=tables["pullup"], pulldown=tables["pulldown"],
-            r_fix=_value(values, f"rfix{k}", run),
-            r_light=_value(values, f"rlight{k}", run),
-            c_comp_high=_value(values, f"ccomphigh{k}", run),
-            c_comp_low=_value(values, f"ccomplow{k}", run),
-            waveforms=waveforms))
-
-    inputs = {}
-    for pin in sorted({arc.input for arc in arc_list}):
-        low = _value(values, f"cinlow{pin.lower()}", run)
-        high = _value(values, f"cinhigh{pin.lower()}", run)
-        inputs[pin] = (low + high) / 2
-    return CellData(cell, corner, table_time, arc_data, inputs, run)
-
-
-def characterise(cell, corner, root="build", kit=None):
+def characterise(cell, corner, root="build", kit=None, workers=None):
+    """The I-V deck first, since R_fix comes from it, then the AC deck and the V-t decks."""
     kit = kit or Kit()
     cell = full_name(cell)
+    short = short_name(cell)
     liberty = read_liberty(kit, corner, [cell])
     arc_list = combinational_arcs(liberty.cells[cell])
 
-    # The netlist goes beside the deck under a fixed name, so the cache key follows its
+    # The netlist goes beside each deck under a fixed name, so the cache key follows its
     # content and not the folder that a copy of the project lives in
-    text = netlist_text(kit, cell)
-    deck_text = deck(kit, cell, corner, arc_list, NETLIST)
-    run = spice.run(deck_text, f"{short_name(cell)}__{corner.name}", kit, ["vt.txt", "iv.txt"],
-                    root=root, extra_files={NETLIST: text})
-    return read_run(run, cell, corner, arc_list)
+    netlist = {NETLIST: netlist_text(kit, cell)}
+    iv_run = spice.run(iv_deck(kit, cell, corner, arc_list, NETLIST), f"{short}__{corner.name}__iv",
+                       kit, ["iv.txt"], root=root, extra_files=netlist)
+    tables = read_iv(iv_run, arc_list)
+    fixtures = [loads.fit_fixtures(corner.vdd, table["pullup"], table["pulldown"]) for table in tables]
+
+    jobs = [("ac", None, None)] + [("vt", k, edge) for k in range(len(arc_list)) for edge in EDGES]
+
+    def job(item):
+        kind, k, edge = item
+        if kind == "ac":
+            return spice.run(ac_deck(kit, cell, corner, arc_list, NETLIST), f"{short}__{corner.name}__ac",
+                             kit, [], root=root, extra_files=netlist)
+        arc = arc_list[k]
+        deck_text = vt_deck(kit, cell, corner, arc, edge, *fixtures[k], NETLIST)
+        name = f"{short}__{corner.name}__{arc_file_name(arc.name)}__{edge}__vt"
+        return spice.run(deck_text, name, kit, ["vt.txt"], root=root, extra_files=netlist)
+
+    runs = spice.pool_map(job, jobs, workers)
+    ac_run, vt_runs = runs[0], dict(zip(jobs[1:], runs[1:]))
+    values = printed_values(ac_run.log_text)
+
+    arc_data = []
+    for k, arc in enumerate(arc_list):
+        time, waveforms = {}, {}
+        for edge in EDGES:
+            time[edge], waveforms[edge] = read_vt(vt_runs[("vt", k, edge)])
+        arc_data.append(ArcData(
+            arc=arc, pullup=tables[k]["pullup"], pulldown=tables[k]["pulldown"],
+            r_fix=fixtures[k][0], r_light=fixtures[k][1],
+            c_comp_high=_value(values, f"ccomphigh{k + 1}", ac_run),
+            c_comp_low=_value(values, f"ccomplow{k + 1}", ac_run),
+            time=time, waveforms=waveforms))
+
+    inputs = {}
+    for pin in sorted({arc.input for arc in arc_list}):
+        low = _value(values, f"cinlow{pin.lower()}", ac_run)
+        high = _value(values, f"cinhigh{pin.lower()}", ac_run)
+        inputs[pin] = (low + high) / 2
+    return CellData(cell, corner, arc_data, inputs, [iv_run, *runs])
+
+
+def arc_file_name(arc_name):
+    return arc_name.replace(".", "_").replace("=", "_")
 
 
 def edge_ramp(time, voltage):
@@ -288,10 +324,10 @@ def to_component(data, c_comp=None):
         waves = {}
         for edge in EDGES:
             waves[edge] = [ibis.Waveform(arc_data.r_fixture(fixture), arc_data.v_fixture(fixture, vdd),
-                                         data.time, arc_data.waveforms[edge][fixture])
+                                         arc_data.time[edge], arc_data.waveforms[edge][fixture])
                            for fixture in FIXTURES]
-        dv_r, dt_r = edge_ramp(data.time, arc_data.waveforms["rise"]["gnd"])
-        dv_f, dt_f = edge_ramp(data.time, arc_data.waveforms["fall"]["vdd"])
+        dv_r, dt_r = edge_ramp(arc_data.time["rise"], arc_data.waveforms["rise"]["gnd"])
+        dv_f, dt_f = edge_ramp(arc_data.time["fall"], arc_data.waveforms["fall"]["vdd"])
         pullup_v, pullup_out = arc_data.pullup
         pulldown_v, pulldown_out = arc_data.pulldown
         models.append(ibis.Model(
@@ -308,7 +344,8 @@ def to_component(data, c_comp=None):
     selector = f"{short}_{output}"
     pins = [(pin, pin, f"{short}_{pin}_in") for pin in sorted(data.inputs)]
     pins += [(output, output, selector), ("VPWR", "VPWR", "POWER"), ("VGND", "VGND", "GND")]
-    notes = [f"{data.cell}, one ngspice run of the kit netlist.",
+    notes = [f"{data.cell}, from ngspice runs of the kit netlist.",
+             "One I-V sweep, one AC deck, and one V-t deck for each arc and edge.",
              "Time zero of every waveform is the input's 50 percent crossing.",
              f"Input ramp: {RAMP_SLEW * 1e12:.0f} ps from 20 to 80 percent."]
     for arc_data in data.arcs:

@@ -2,14 +2,15 @@
 
 import argparse
 import json
+import shutil
 from concurrent.futures import ProcessPoolExecutor
 import sys
 import time
 import tomllib
 from pathlib import Path
 
-from . import behavioural, characterise, ibis, replay, spice, stc
-from .kit import Kit, read_corners
+from . import behavioural, characterise, convergence, ibis, loads, replay, spice, stc
+from .kit import Kit, read_corners, read_liberty
 
 CONFIGURATION = Path("signoff/wavestc.toml")
 LIMITS = Path("signoff/wavestc.limits.toml")
@@ -43,7 +44,10 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
     errors = ibis.write(characterise.to_component(data), path)
     lines = []
     if c_comp == "fitted":
+        started, wall = time.process_time(), time.monotonic()
         by_model = fitted_c_comp(path, lead_in_end)
+        spice.record_work(root, f"fit_{short}__{corner.name}", time.process_time() - started,
+                          time.monotonic() - wall)
         fitted = {arc_data.arc.name: by_model[ibis.model_name(short, arc_data.arc.name)]
                   for arc_data in data.arcs}
 
@@ -123,28 +127,157 @@ def models(arguments, quiet=False):
         sys.stdout.write(text)
 
 
-def bench(arguments):
-    """CPU seconds and processes of every run in the ledger, then a second build that hits the cache."""
-    ledger = spice.read_ledger(arguments.root)
-    print(f"{'run':40} {'processes':>9} {'cached':>6} {'cpu s':>8}")
-    totals = {}
-    for entry in ledger:
-        total = totals.setdefault(entry["name"], [0, 0, 0.0])
-        total[0] += 0 if entry["cached"] else 1
-        total[1] += 1 if entry["cached"] else 0
-        total[2] += entry["cpu_seconds"]
-    for name, (started, cached, cpu) in sorted(totals.items()):
-        print(f"{name:40} {started:9d} {cached:6d} {cpu:8.1f}")
-    print(f"{'all':40} {sum(v[0] for v in totals.values()):9d} "
-          f"{sum(v[1] for v in totals.values()):6d} {sum(v[2] for v in totals.values()):8.1f}")
+# Speed report
 
+SIX_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2")
+CI_CORES = 2
+FAULTS = 4
+PARTS = ("iv", "ac", "vt", "fit", "plan", "transistor", "model")
+
+
+def _part(name):
+    """Which part of the work a ledger entry is, and its cell and corner."""
+    kind, _, rest = name.partition("_")
+    if kind not in ("fit", "plan", "replay"):
+        kind, rest = "", name
+    words = rest.split("__")
+    part = kind if kind in ("fit", "plan") else words[-1]
+    return part, words[0], words[1] if len(words) > 1 else ""
+
+
+def kit_bench_files(kit, corner, cell, folder):
+    """A header and netlist like the ones signoff writes, for runs outside signoff."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_{corner.name}.spice"
+    header.write_text(f"* {corner.name}\n{kit.model_section(corner.process)}"
+                      f".options reltol={characterise.RELTOL}\n.temp {corner.temp:g}\n"
+                      f".param vdd={corner.vdd:g}\n")
+    netlist = folder / f"{characterise.short_name(cell)}.spice"
+    netlist.write_text(kit.subckt(cell) + "\n")
+    return header.resolve(), netlist.resolve()
+
+
+def _replays(cells, corners, root, pending, step_scale=1.0):
+    kit = Kit()
+    records = {}
+    for cell in cells:
+        for corner in corners:
+            full = characterise.full_name(cell)
+            header, netlist = kit_bench_files(kit, corner, full, Path(root) / "signoff_stand_in")
+            found, _, _ = replay.replay_points(full, corner, header, netlist, root, pending,
+                                               step_scale, out=lambda line: None)
+            records[(cell, corner.name)] = found
+    return records
+
+
+def _halving(cells, corners, root, pending):
+    """Each cell at one corner, in the order of the corners, at the set step and at half of it."""
+    kit = Kit()
+    changes = []
+    for number, cell in enumerate(cells):
+        corner = corners[number % len(corners)]
+        full = characterise.full_name(cell)
+        liberty = read_liberty(kit, corner, [full])
+        arc_list = characterise.combinational_arcs(liberty.cells[full])
+        netlist = {characterise.NETLIST: characterise.netlist_text(kit, full)}
+        iv_run = spice.run(characterise.iv_deck(kit, full, corner, arc_list, characterise.NETLIST),
+                           f"{cell}__{corner.name}__iv", kit, ["iv.txt"], root, netlist)
+        tables = characterise.read_iv(iv_run, arc_list)
+        first, second = {}, {}
+        for k, arc in enumerate(arc_list):
+            fixtures = loads.fit_fixtures(corner.vdd, tables[k]["pullup"], tables[k]["pulldown"])
+            for edge in characterise.EDGES:
+                for figures, step in ((first, characterise.MAX_STEP), (second, characterise.MAX_STEP / 2)):
+                    deck = characterise.vt_deck(kit, full, corner, arc, edge, *fixtures, characterise.NETLIST,
+                                                max_step=step)
+                    run = spice.run(deck, f"halving_{cell}__{corner.name}__vt", kit, ["vt.txt"], root, netlist)
+                    time_base, waves = characterise.read_vt(run)
+                    figures.update(convergence.table_times(f"{cell} {arc.name} {edge} {corner.name}",
+                                                           time_base, waves))
+        changes.append((cell, corner.name, "V-t table times", convergence.largest_change(first, second)))
+
+        replays = [_replays([cell], [corner], root, pending, scale)[(cell, corner.name)] for scale in (1.0, 0.5)]
+        differences = [convergence.replay_differences(found) for found in replays]
+        changes.append((cell, corner.name, "model minus transistor",
+                        convergence.largest_change(*differences)))
+    return changes
+
+
+def bench(arguments):
+    """CPU of every part for each cell and corner, the cached rerun, the halving and a projection.
+
+    Everything runs afresh under its own root, so the ledger holds this run alone.
+    """
+    kit = Kit()
+    corners = read_corners(LIMITS, kit)
+    cells = configured_cells()
+    root = Path(arguments.root) / "bench"
+    shutil.rmtree(root, ignore_errors=True)
+    arguments.root, arguments.cells, arguments.corners, arguments.c_comp = str(root), None, None, "fitted"
+    start = time.monotonic()
+    models(arguments, quiet=True)
+    _replays(cells, corners, root, arguments.pending)
+    print(f"first build and replay at {len(corners)} corners: {time.monotonic() - start:.1f} s with "
+          f"{spice.jobs()} workers")
+    ledger = spice.read_ledger(root)
+
+    # CPU by part
+    table = {}
+    for entry in ledger:
+        part, cell, corner = _part(entry["name"])
+        if part not in PARTS or cell not in cells:
+            continue
+        row = table.setdefault((cell, corner), {name: 0.0 for name in PARTS} | {"processes": 0})
+        row[part] += entry["cpu_seconds"]
+        row["processes"] += 0 if entry["cached"] or part == "fit" else 1
+    print("CPU seconds of each part, one core each")
+    print(f"{'cell':8} {'corner':14} " + " ".join(f"{name:>10}" for name in PARTS) + f" {'processes':>9}")
+    for (cell, corner), row in sorted(table.items()):
+        print(f"{cell:8} {corner:14} " + " ".join(f"{row[name]:10.1f}" for name in PARTS)
+              + f" {row['processes']:9d}")
+
+    # Cached rerun
     before = len(ledger)
     start = time.monotonic()
-    arguments.cells, arguments.corners, arguments.c_comp = None, None, "fitted"
     models(arguments, quiet=True)
+    _replays(cells, corners, root, arguments.pending)
     again = spice.read_ledger(arguments.root)[before:]
-    started = sum(1 for entry in again if not entry["cached"])
-    print(f"second build: {time.monotonic() - start:.1f} s, {len(again)} decks, {started} processes started")
+    started = sum(1 for entry in again if not entry["cached"] and entry["key"] != "-")
+    print(f"cached rerun: {time.monotonic() - start:.1f} s, {len(again)} entries, {started} ngspice processes started")
+
+    # Halving
+    failed = False
+    for cell, corner, what, change in _halving(cells, corners, root, arguments.pending):
+        verdict = "within" if change.passes else "past"
+        failed |= not change.passes
+        print(f"halving {cell} at {corner}, {what}: largest change {change.change * 1e12:.4f} ps "
+              f"({change.name}), {verdict} the {convergence.LIMIT * 1e12:.2f} ps limit")
+
+    # Six-cell projection
+    arcs_of = {cell: len(characterise.combinational_arcs(
+        read_liberty(kit, corners[0], [characterise.full_name(cell)]).cells[characterise.full_name(cell)]))
+        for cell in SIX_CELLS}
+    per_arc = {"characterisation": 0.0, "replay": 0.0, "model": 0.0}
+    for (cell, corner), row in table.items():
+        count = arcs_of[cell]
+        per_arc["characterisation"] = max(per_arc["characterisation"],
+                                          (row["iv"] + row["ac"] + row["vt"] + row["fit"]) / count)
+        per_arc["replay"] = max(per_arc["replay"], (row["plan"] + row["transistor"] + row["model"]) / count)
+        per_arc["model"] = max(per_arc["model"], row["model"] / count)
+    total_arcs = sum(arcs_of.values())
+    characterisation = per_arc["characterisation"] * total_arcs * len(corners)
+    replays = per_arc["replay"] * total_arcs * len(corners)
+
+    # A fault remakes one cell at one corner and replays only its model halves there
+    faults = FAULTS * max(arcs_of.values()) * (per_arc["characterisation"] + per_arc["model"])
+    print(f"projection for the six cells ({total_arcs} arcs, {len(corners)} corners), from the costliest "
+          f"arc measured here: characterisation {per_arc['characterisation']:.1f} s and replay "
+          f"{per_arc['replay']:.1f} s of CPU per arc and corner")
+    print(f"  characterisation {characterisation / 60:.1f} min, replay {replays / 60:.1f} min, "
+          f"{FAULTS} faults {faults / 60:.1f} min of CPU; about "
+          f"{(characterisation + replays + faults) / CI_CORES / 60:.1f} min on {CI_CORES} cores, before tests")
+    return 1 if failed else 0
 
 
 def left_out(arguments):
@@ -217,7 +350,7 @@ def main(argv=None):
     elif arguments.command == "replay":
         replay.replay_bench(arguments.cell, arguments.root, arguments.pending)
     elif arguments.command == "bench":
-        bench(arguments)
+        return bench(arguments)
     elif arguments.command == "results":
         return results(arguments)
     elif arguments.command == "left-out":

@@ -40,6 +40,43 @@ class Kit:
     def model_library(self):
         return _existing(self.root / "libs.tech" / "combined" / "sky130.lib.spice")
 
+    def model_section(self, process):
+        """The lines of the library's section for a process, with its includes made absolute.
+
+        Loading the section through `.lib` costs about 9 s of CPU in ngspice 45, and the same
+        files included directly cost about 0.5 s, so every deck includes them directly.
+        """
+        path = self.model_library
+        lines = path.read_text().splitlines()
+        start = next((number for number, line in enumerate(lines)
+                      if line.split()[:2] == [".lib", process]), None)
+        if start is None:
+            raise KitError(f"{path}: no section .lib {process}")
+        body = []
+        for number in range(start + 1, len(lines)):
+            words = lines[number].split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword == ".endl":
+                if words[1:2] not in ([], [process]):
+                    raise KitError(f"{path}:{number + 1}: section {process} ends as {words[1]}")
+                return "\n".join(body) + "\n"
+            if keyword == ".param":
+                body.append(lines[number].strip())
+            elif keyword in (".include", ".inc") and len(words) == 2:
+                included = (path.parent / words[1].strip("\"'")).resolve()
+                _existing(included)
+                body.append(f'.include "{included}"')
+            else:
+                raise KitError(f"{path}:{number + 1}: section {process} has a line we do not read: "
+                               f"{lines[number].strip()}")
+        raise KitError(f"{path}:{start + 1}: section {process} has no .endl")
+
+    def holds(self, path):
+        """True for a file of the kit itself, which its version record stands for."""
+        return Path(path).resolve().is_relative_to(self.root.resolve())
+
     @property
     def version_record(self):
         return _existing(self.root / ".config" / "nodeinfo.json").read_text()

@@ -21,6 +21,9 @@ LINE_SCALES = (1, 3)
 LINE_SECTIONS = 20
 FIXTURE_CLEARANCE = 2
 
+# The light fixture is LIGHT_SCALE times R_weak to VDD/2, three times the lightest replay load
+LIGHT_SCALE = 30
+
 FAR_MARGIN = 0.05
 STEP_MARGIN = 0.10
 Z0_STEP = 1.1
@@ -97,6 +100,27 @@ def r_weak(vdd: float, pullup, pulldown) -> float:
     if sink >= 0:
         raise LoadError(f"pull-down current at VDD/2 is {sink} A, expected < 0")
     return (vdd / 2) / min(abs(source), abs(sink))
+
+
+def two_figures(value: float) -> float:
+    """Rounded to two significant figures, as R_fix is written."""
+    value = _positive("resistance", value)
+    digits = 10 ** (math.floor(math.log10(value)) - 1)
+    return digits * math.floor(value / digits + 0.5)
+
+
+def fit_fixtures(vdd: float, pullup, pulldown) -> tuple[float, float]:
+    """R_fix and the light fixture of an arc from its own I-V, currents out of the pin.
+
+    R_fix is VDD/2 over the mean of the two currents at VDD/2, so each fixture settles
+    near mid-rail, and the light fixture is LIGHT_SCALE times R_weak.
+    """
+    vdd = _positive("vdd", vdd)
+    source = abs(pin_current(pullup, vdd / 2))
+    sink = abs(pin_current(pulldown, vdd / 2))
+    r_fix = two_figures((vdd / 2) / ((source + sink) / 2))
+    r_light = two_figures(LIGHT_SCALE * (vdd / 2) / min(source, sink))
+    return r_fix, r_light
 
 
 def settled_level(vdd: float, table, r: float, edge: str) -> float:

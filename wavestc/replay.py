@@ -3,7 +3,9 @@
 import csv
 import fnmatch
 import json
+import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,10 +20,10 @@ RECEIVER = "sky130_fd_sc_hd__inv_2"
 PENDING = Path("signoff/pending")
 METHOD = "two_pair"
 SHORT_WINDOW = 2e-9
-RC_WINDOW_TAUS = 12
+RC_WINDOW_TAUS = 4
 TIME_STEP = 0.1e-12
-MAX_STEP = 1e-12
-LONG_STEPS = 5000
+MAX_STEP = 0.25e-12
+LONG_STEPS = 10000
 
 
 class BenchError(RuntimeError):
@@ -187,7 +189,79 @@ def arcs_bench(cell, root="build"):
     return least
 
 
+# Load plan, from the transistor side alone
+
+@dataclass
+class ArcPlan:
+    """What the loads of an arc are scaled from: the signoff netlist's own I-V and R_fix edge."""
+    pullup: tuple
+    pulldown: tuple
+    r_fix: float
+    r_light: float
+    r_weak: float
+    edge_time: dict        # edge -> 20 to 80 percent time of its own swing under R_fix
+
+
+def signoff_header(header_path, corner):
+    """Deck header values that include the signoff header in place of the kit's model section."""
+    return {"models": f'.include "{header_path}"', "netlist": None, "temp": corner.temp,
+            "vdd": corner.vdd, "corner": corner.name}
+
+
+def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers=None):
+    """DC sweep and R_fix edges of the transistor cell, cached like the transistor halves.
+
+    The model under test is never read here, so a fault in it changes neither the loads
+    nor the transistor halves.
+    """
+    short = characterise.short_name(cell)
+    header = {**signoff_header(header_path, corner), "netlist": str(netlist_path)}
+    iv_run = spice.run(characterise.iv_deck(kit, cell, corner, arc_list, netlist_path, header),
+                       f"plan_{short}__{corner.name}__iv", kit, ["iv.txt"], root=root)
+    tables = characterise.read_iv(iv_run, arc_list)
+    fixtures = [loads.fit_fixtures(corner.vdd, table["pullup"], table["pulldown"]) for table in tables]
+
+    jobs = [(k, edge) for k in range(len(arc_list)) for edge in characterise.EDGES]
+
+    def job(item):
+        k, edge = item
+        arc = arc_list[k]
+        deck = characterise.vt_deck(kit, cell, corner, arc, edge, *fixtures[k], netlist_path, header=header)
+        name = f"plan_{short}__{corner.name}__{characterise.arc_file_name(arc.name)}__{edge}__vt"
+        return spice.run(deck, name, kit, ["vt.txt"], root=root)
+
+    runs = dict(zip(jobs, spice.pool_map(job, jobs, workers)))
+    plans = []
+    for k, arc in enumerate(arc_list):
+        edge_time = {}
+        for edge in characterise.EDGES:
+            time, waves = characterise.read_vt(runs[(k, edge)])
+            fixture = "gnd" if edge == "rise" else "vdd"
+            edge_time[edge] = characterise.edge_ramp(time, waves[fixture])[1]
+        pullup, pulldown = tables[k]["pullup"], tables[k]["pulldown"]
+        plans.append(ArcPlan(pullup, pulldown, *fixtures[k],
+                             loads.r_weak(corner.vdd, pullup, pulldown), edge_time))
+    return plans, [iv_run, *runs.values()]
+
+
+def plan_edge_loads(plan, corner, header, edge, max_capacitance):
+    fit_fixtures = [(plan.r_fix, corner.vdd), (plan.r_fix, 0.0), (plan.r_light, corner.vdd / 2)]
+    return loads.plan_loads(corner.vdd, plan.pullup, plan.pulldown, plan.r_fix, plan.edge_time[edge],
+                            max_capacitance, thresholds(header, edge), edge, fit_fixtures)
+
+
 # Replay bench
+
+@dataclass
+class Case:
+    arc: object
+    edge: str
+    load: object
+    direction: str
+    tag: str
+    listed: bool
+    modelled: bool
+
 
 def _stc_of(component, arc_name, edge, lead_in_end):
     model_name = ibis.model_name(characterise.short_name(component.component), arc_name)
@@ -197,6 +271,173 @@ def _stc_of(component, arc_name, edge, lead_in_end):
     return model, stc.two_pair(model, edge, lead_in_end)
 
 
+def _window(cases, plans_by_arc, load_kind):
+    if load_kind != "rc":
+        return SHORT_WINDOW, MAX_STEP
+    window = 2 * SHORT_WINDOW
+    for case in cases:
+        window = max(window, characterise.INPUT_MIDPOINT
+                     + RC_WINDOW_TAUS * plans_by_arc[case.arc.name].r_weak * case.load.c)
+    return window, max(MAX_STEP, window / LONG_STEPS)
+
+
+def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path, netlist_path,
+                 libraries, index, step_scale=1.0):
+    """The transistor half and the model half of one load: every arc and edge on it, nothing else."""
+    load_kind = cases[0].load.kind
+    window, max_step = _window(cases, plans_by_arc, load_kind)
+    max_step *= step_scale
+    midpoint = characterise.INPUT_MIDPOINT
+    halves = {}
+    for half in ("transistor", "model"):
+        instances, vectors = [], ["v(in_rise)", "v(in_fall)"]
+        for case in cases:
+            if half == "model" and not case.modelled:
+                continue
+            side = half[0]
+            pin, prefix = f"p{side}{case.tag}", f"l{side}{case.tag}"
+            if half == "transistor":
+                ports, _ = _ports(kit, cell, case.arc, case.edge, {0: "in_rise", 1: "in_fall"}, pin)
+                instances.append(f"x{side}{case.tag} {ports} {cell}")
+            else:
+                subckt = index[case.arc.name][case.edge]["subckt"]
+                instances.append(f"x{side}{case.tag} {pin} vpwr 0 {subckt} td={midpoint:.9e}")
+            instances.append(case.load.spice(pin, "vpwr", "0", prefix).rstrip())
+            vectors.append(f"v({case.load.probe_node(pin, prefix)})")
+        includes = []
+        if half == "transistor" or load_kind == "line":
+            includes.append(f'.include "{header_path}"')
+        else:
+            includes.append(f".param vdd={corner.vdd}")
+        if half == "transistor":
+            includes.append(f'.include "{netlist_path}"')
+        else:
+            includes += [f'.include "{library}"' for library in libraries]
+        if load_kind == "line":
+            includes.append('.include "receiver.spice"')
+        halves[half] = spice.render(DECKS / "replay.sp", {
+            "cell": cell, "corner": corner.name, "load": load_name, "half": half,
+            "includes": "\n".join(includes), "reltol": characterise.RELTOL,
+            "ramp_start": characterise.RAMP_START,
+            "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL,
+            "instances": "\n".join(instances), "tstep": min(TIME_STEP, max_step),
+            "tstop": window, "tmax": max_step, "vectors": " ".join(vectors)})
+    return halves
+
+
+def replay_points(cell, corner, header_path, netlist_path, root="build", pending=PENDING,
+                  step_scale=1.0, workers=None, out=print):
+    """Every replay point of a cell at a corner, as records; prints settling before any load is planned."""
+    kit = Kit()
+    cell = characterise.full_name(cell)
+    short = characterise.short_name(cell)
+    liberty = read_liberty(kit, corner, [cell])
+    header = liberty.header
+    arc_list = characterise.combinational_arcs(liberty.cells[cell])
+    max_capacitance = liberty.cells[cell].pins[arc_list[0].output].max_capacitance
+    left_out = left_out_set(short, corner.name, pending)
+
+    # Coefficients from the IBIS file as written, and their settling
+    component = ibis.read(ibis_path(root, corner.name, short))
+    index = json.loads(index_path(root, corner.name, short).read_text())
+    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
+    settling, unextractable, modelled = {}, [], set()
+    for arc in arc_list:
+        for edge in characterise.EDGES:
+            entry = index[arc.name][edge]
+            listed = (arc.name, edge) in left_out
+            _, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
+            if not coefficients.extractable or not entry["extractable"]:
+                if not listed:
+                    reason = coefficients.reason if not coefficients.extractable else entry["reason"]
+                    unextractable.append(f"{arc.name} {edge}: {reason}")
+                continue
+            modelled.add((arc.name, edge))
+            if not listed:
+                settling[_figure_name(arc.name, edge)] = coefficients.settling
+    for line in unextractable:
+        out(f"note: not extractable: {line}")
+    if settling and not unextractable:
+        out(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
+    sys.stdout.flush()
+
+    # Loads, planned from the transistor side
+    plans, plan_runs = plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers)
+    plans_by_arc = {arc.name: plan for arc, plan in zip(arc_list, plans)}
+    by_load = {}
+    for k, arc in enumerate(arc_list, 1):
+        for edge in characterise.EDGES:
+            for j, load in enumerate(plan_edge_loads(plans[k - 1], corner, header, edge, max_capacitance)):
+                _, direction = _ports(kit, cell, arc, edge, {0: "in_rise", 1: "in_fall"}, "probe")
+                by_load.setdefault(load.name, []).append(Case(
+                    arc, edge, load, direction, f"{k}{edge[0]}{j}", (arc.name, edge) in left_out,
+                    (arc.name, edge) in modelled))
+
+    # Two decks for each load
+    libraries = [behavioural_path(root, corner.name, short).resolve()]
+    if left_out and behavioural_path(root, corner.name, short, left_out=True).is_file():
+        libraries.append(behavioural_path(root, corner.name, short, left_out=True).resolve())
+    receiver = {"receiver.spice": kit.subckt(RECEIVER) + "\n"}
+    jobs = []
+    for load_name, cases in by_load.items():
+        halves = replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
+                              netlist_path, libraries, index, step_scale)
+        for half, deck in halves.items():
+            extra = receiver if cases[0].load.kind == "line" else {}
+            name = f"replay_{short}__{corner.name}__{load_name}__{half}"
+            jobs.append((load_name, half, deck, name, extra))
+    runs = spice.pool_map(lambda job: spice.run(job[2], job[3], kit, ["replay.txt"], root, job[4]),
+                          jobs, workers)
+    tables = {(job[0], job[1]): _increasing(run.table("replay.txt")) for job, run in zip(jobs, runs)}
+
+    records = []
+    for load_name, cases in by_load.items():
+        for case in cases:
+            records.append(_score(case, header, corner, short, tables[(load_name, "transistor")],
+                                  tables[(load_name, "model")] if case.modelled else None, out))
+    return records, plan_runs + list(runs), unextractable
+
+
+def _score(case, header, corner, short, transistor, model, out):
+    th = thresholds(header, case.edge)
+    level = th.delay * corner.vdd
+    in_level = input_threshold(header, case.direction) * corner.vdd
+    record = {"method": METHOD, "cell": short, "arc": case.arc.name, "edge": case.edge,
+              "load": case.load.name, "kind": case.load.kind, "r": case.load.r, "c": case.load.c,
+              "z0": case.load.z0, "td": case.load.td, "corner": corner.name, "left_out": case.listed}
+    times = {}
+    for half, table, side in (("transistor", transistor, "t"), ("model", model, "m")):
+        if table is None:
+            times[half] = (None, None, None)
+            continue
+        time = table["time"]
+        t_in = measure.crossing(time, table[f"v(in_{case.direction})"], in_level, case.direction)
+        if t_in is None:
+            raise BenchError(f"input ramp never crossed {in_level} V")
+        wave = table[f"v({case.load.probe_node(f'p{side}{case.tag}', f'l{side}{case.tag}')})"]
+        out_time = measure.crossing(time, wave, level, case.edge)
+        slew = measure.slew(time, wave, corner.vdd, case.edge, th)
+        times[half] = (None if out_time is None else out_time - t_in, slew, (time[-1], t_in))
+    delay_t, slew_t, (end, t_in) = times["transistor"]
+    if delay_t is None or slew_t is None:
+        raise BenchError(f"{short} {case.arc.name} {case.edge} on {case.load.name}: the transistor output "
+                         f"does not cross its thresholds within {end:.3g} s")
+    record.update({"delay_transistor": delay_t, "slew_transistor": slew_t})
+    if not case.modelled:
+        record.update({"delay_model": None, "delay_ratio": math.nan, "slew_model": None, "slew_ratio": math.nan})
+        return record
+    delay_m, slew_m, _ = times["model"]
+    delay_score = measure.score(delay_m, delay_t, end - t_in)
+    slew_score = measure.score(slew_m, slew_t, end)
+    for what, score in (("delay", delay_score), ("slew", slew_score)):
+        if score.missing:
+            out(f"note: {case.arc.name} {case.edge} on {case.load.name}: the model's {what} never crossed; "
+                f"scored to the window end")
+    record.update({"delay_model": delay_m, "delay_ratio": delay_score.ratio,
+                   "slew_model": slew_m, "slew_ratio": slew_score.ratio})
+    return record
+
+
 def replay_bench(cell, root="build", pending=PENDING):
     kit = Kit()
     cell = characterise.full_name(cell)
@@ -204,119 +445,13 @@ def replay_bench(cell, root="build", pending=PENDING):
     corner = corner_from_environment(kit=kit)
     header_path = _signoff_file("SIGNOFF_HEADER")
     netlist_path = _signoff_file("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    liberty = read_liberty(kit, corner, [cell])
-    header = liberty.header
-    max_capacitance = liberty.cells[cell].pins[
-        characterise.combinational_arcs(liberty.cells[cell])[0].output].max_capacitance
-    arc_list = characterise.combinational_arcs(liberty.cells[cell])
-    left_out = left_out_set(short, corner.name, pending)
-
-    component = ibis.read(ibis_path(root, corner.name, short))
-    index = json.loads(index_path(root, corner.name, short).read_text())
-    library = behavioural_path(root, corner.name, short)
-    left_out_library = behavioural_path(root, corner.name, short, left_out=True)
-    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
-    midpoint = characterise.INPUT_MIDPOINT
-
-    cases, instances, vectors, settling = [], [], [], {}
-    unextractable = []
-    window = 2 * SHORT_WINDOW
-    for k, arc in enumerate(arc_list, 1):
-        for edge in characterise.EDGES:
-            entry = index[arc.name][edge]
-            listed = (arc.name, edge) in left_out
-            model, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
-            if not coefficients.extractable or not entry["extractable"]:
-                if not listed:
-                    reason = coefficients.reason if not coefficients.extractable else entry["reason"]
-                    unextractable.append(f"{arc.name} {edge}: {reason}")
-                continue
-            if not listed:
-                settling[_figure_name(arc.name, edge)] = coefficients.settling
-            pullup, pulldown = stc.pullup_out(model), stc.pulldown_out(model)
-            planned = loads.plan_loads(
-                corner.vdd, (pullup.v_pin, pullup.i_out), (pulldown.v_pin, pulldown.i_out),
-                model.rising[0].r_fixture,
-                model.ramp["dt_r"] if edge == "rise" else model.ramp["dt_f"],
-                max_capacitance, thresholds(header, edge), edge,
-                [(wave.r_fixture, wave.v_fixture) for wave in model.rising + model.falling])
-            resistance = loads.r_weak(corner.vdd, (pullup.v_pin, pullup.i_out),
-                                      (pulldown.v_pin, pulldown.i_out))
-            for j, load in enumerate(planned):
-                tag = f"{k}{edge[0]}{j}"
-                ports, direction = _ports(kit, cell, arc, edge, {0: "in_rise", 1: "in_fall"}, f"pt{tag}")
-                instances.append(f"xt{tag} {ports} {cell}")
-                instances.append(load.spice(f"pt{tag}", "vpwr", "0", f"lt{tag}").rstrip())
-                instances.append(f"xm{tag} pm{tag} vpwr 0 {entry['subckt']} td={midpoint:.9e}")
-                instances.append(load.spice(f"pm{tag}", "vpwr", "0", f"lm{tag}").rstrip())
-                probes = (load.probe_node(f"pt{tag}", f"lt{tag}"), load.probe_node(f"pm{tag}", f"lm{tag}"))
-                vectors += [f"v({node})" for node in probes]
-                cases.append((arc, edge, load, direction, probes, listed))
-                if load.kind == "rc":
-                    window = max(window, midpoint + RC_WINDOW_TAUS * resistance * load.c)
-
-    if unextractable:
-        for line in unextractable:
-            print(f"note: not extractable: {line}")
-
-    includes = [f'.include "{library.resolve()}"']
-    if left_out and left_out_library.is_file():
-        includes.append(f'.include "{left_out_library.resolve()}"')
-    deck = spice.render(DECKS / "replay.sp", {
-        "cell": cell, "corner": corner.name, "header": header_path, "netlist": netlist_path,
-        "receiver": "receiver.spice", "models": "\n".join(includes),
-        "ramp_start": characterise.RAMP_START,
-        "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL,
-        "instances": "\n".join(instances), "tstep": TIME_STEP,
-        "short_stop": SHORT_WINDOW, "short_max": MAX_STEP,
-        "long_stop": window, "long_max": max(MAX_STEP, window / LONG_STEPS),
-        "vectors": " ".join(["v(in_rise)", "v(in_fall)"] + vectors)})
-    result = spice.run_here(deck, folder, ["short.txt", "long.txt"], f"replay_{short}__{corner.name}", root,
-                            {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
-    tables = {"short": _increasing(result.table("short.txt")),
-              "long": _increasing(result.table("long.txt"))}
-
-    records = []
-    delay_ratios, slew_ratios = {}, {}
-    for arc, edge, load, direction, (probe_t, probe_m), listed in cases:
-        table = tables["long" if load.kind == "rc" else "short"]
-        time = table["time"]
-        th = thresholds(header, edge)
-        v_in = table[f"v(in_{direction})"]
-        in_level = input_threshold(header, direction) * corner.vdd
-        t_in = measure.crossing(time, v_in, in_level, direction)
-        if t_in is None:
-            raise BenchError(f"input ramp never crossed {in_level} V")
-        level = th.delay * corner.vdd
-        out_t = measure.crossing(time, table[f"v({probe_t})"], level, edge)
-        out_m = measure.crossing(time, table[f"v({probe_m})"], level, edge)
-        slew_t = measure.slew(time, table[f"v({probe_t})"], corner.vdd, edge, th)
-        slew_m = measure.slew(time, table[f"v({probe_m})"], corner.vdd, edge, th)
-        if out_t is None or slew_t is None:
-            raise BenchError(f"{short} {arc.name} {edge} on {load.name}: the transistor output "
-                             f"does not cross its thresholds within {time[-1]:.3g} s")
-        delay_t = out_t - t_in
-        delay_m = None if out_m is None else out_m - t_in
-        delay_score = measure.score(delay_m, delay_t, time[-1] - t_in)
-        slew_score = measure.score(slew_m, slew_t, time[-1])
-        for what, score in (("delay", delay_score), ("slew", slew_score)):
-            if score.missing:
-                print(f"note: {arc.name} {edge} on {load.name}: the model's {what} never crossed; "
-                      f"scored to the window end")
-        name = _figure_name(arc.name, edge)
-        if not listed:
-            delay_ratios[f"{name}_{load.name}"] = delay_score.ratio
-            slew_ratios[f"{name}_{load.name}"] = slew_score.ratio
-        records.append({
-            "method": METHOD, "cell": short, "arc": arc.name, "edge": edge, "load": load.name,
-            "kind": load.kind, "r": load.r, "c": load.c, "z0": load.z0, "td": load.td,
-            "corner": corner.name, "left_out": listed,
-            "delay_transistor": delay_t, "delay_model": delay_m, "delay_ratio": delay_score.ratio,
-            "slew_transistor": slew_t, "slew_model": slew_m, "slew_ratio": slew_score.ratio})
-
-    _write_records(records_path(root, corner.name, short), records)
-    _print_figures(records, delay_ratios, slew_ratios, settling, unextractable)
+    records, runs, unextractable = replay_points(cell, corner, header_path, netlist_path, root, pending)
+    scored = [record for record in records if not math.isnan(record["delay_ratio"])]
+    _write_records(records_path(root, corner.name, short), scored)
+    _print_figures(scored, unextractable)
+    started = [run for run in runs if not run.cached]
+    print(f"note: {len(runs)} ngspice decks, {len(started)} run here, {sum(run.cpu_seconds for run in runs):.1f} s "
+          f"of CPU, {len(runs) - len(started)} from the cache")
     return records
 
 
@@ -337,7 +472,7 @@ def _write_records(path, records):
         writer.writerows(records)
 
 
-def _print_figures(records, delay_ratios, slew_ratios, settling, unextractable):
+def _print_figures(records, unextractable):
     by_arc = {}
     for record in records:
         key = (record["arc"], record["edge"], record["left_out"])
@@ -353,13 +488,15 @@ def _print_figures(records, delay_ratios, slew_ratios, settling, unextractable):
     if unextractable:
         print("note: the two-pair figures are not printed, because an arc is not extractable")
         return
-    if not delay_ratios:
+    judged = [record for record in records if not record["left_out"]]
+    if not judged:
         print("note: every arc of this cell is left out at this corner; the two-pair figures "
               "have no judged point")
         return
+    delay_ratios = {f"{_figure_name(r['arc'], r['edge'])}_{r['load']}": r["delay_ratio"] for r in judged}
+    slew_ratios = {f"{_figure_name(r['arc'], r['edge'])}_{r['load']}": r["slew_ratio"] for r in judged}
     print(f"{METHOD}_delay_ratio = {measure.worst(delay_ratios)[1]:.4f}")
     print(f"{METHOD}_slew_ratio = {measure.worst(slew_ratios)[1]:.4f}")
-    print(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
 
 
 # Gates that may never stand on the pending list

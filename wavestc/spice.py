@@ -117,32 +117,55 @@ def _feed(digest, label, data):
     digest.update(data)
 
 
+def _key_text(text, base, kit, source):
+    """The deck text with the path of every include that is not a kit file replaced by its
+    order, and the files whose content enters the key in its place."""
+    files = []
+    for path in _includes(text, base, source):
+        if not kit.holds(path):
+            files.append(path.resolve())
+    pieces, last, number = [], 0, 0
+    matches = sorted(itertools.chain(_INCLUDE.finditer(text), _LIBRARY.finditer(text)),
+                     key=lambda match: match.start())
+    for match in matches:
+        path = Path(match.group(1).strip("\"'")).expanduser()
+        path = path if path.is_absolute() else Path(base) / path
+        if kit.holds(path):
+            continue
+        number += 1
+        pieces += [text[last:match.start(1)], f"<include {number}>"]
+        last = match.end(1)
+    return "".join(pieces) + text[last:], files
+
+
 def cache_key(deck_text, folder, kit, extra_files=None):
+    """Hash of a run: deck text and included content, not the paths that they lie under.
+
+    Kit files enter by path and by the kit's version record, the rest by content, so the
+    same deck staged under two folders (a fault's copy of the project) hits one entry.
+    """
     folder = Path(folder).resolve()
-    model_library = kit.model_library.resolve()
     digest = hashlib.sha256()
-    _feed(digest, "deck", deck_text)
+    text, files = _key_text(deck_text, folder, kit, "deck")
+    _feed(digest, "deck", text)
     _feed(digest, "spiceinit", SPICEINIT)
     _feed(digest, "ngspice", ngspice_version())
     _feed(digest, "kit", kit.version_record)
-    for name, text in sorted((extra_files or {}).items()):
-        _feed(digest, "extra", f"{name}\n{text}")
+    for name, content in sorted((extra_files or {}).items()):
+        _feed(digest, "extra", f"{name}\n{content}")
 
-    # Walk nested includes too, since ngspice reads those relative to the including file
+    # Nested includes too, since ngspice reads those relative to the including file
     seen = set()
-    pending = [(deck_text, folder, "deck")]
+    pending = list(files)
     while pending:
-        text, base, source = pending.pop(0)
-        for path in _includes(text, base, source):
-            path = path.resolve()
-            if path == model_library or path in seen:
-                continue
-            seen.add(path)
-            name = str(path.relative_to(folder)) if path.is_relative_to(folder) else str(path)
-            content = path.read_bytes()
-            _feed(digest, "include", name)
-            _feed(digest, "content", content)
-            pending.append((content.decode(errors="replace"), path.parent, str(path)))
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        content = path.read_bytes().decode(errors="replace")
+        nested_text, nested = _key_text(content, path.parent, kit, str(path))
+        _feed(digest, "include", nested_text)
+        pending += nested
     return digest.hexdigest()
 
 
@@ -258,6 +281,11 @@ def _record(root, name, key, cached, cpu_seconds, wall_seconds, failed):
         path.parent.mkdir(parents=True, exist_ok=True)
         with path.open("a") as handle:
             handle.write(json.dumps(entry) + "\n")
+
+
+def record_work(root, name, cpu_seconds, wall_seconds):
+    """A ledger entry for work that is not an ngspice run, such as a fit."""
+    _record(root, name, "-", False, cpu_seconds, wall_seconds, False)
 
 
 def read_ledger(root):

@@ -1,31 +1,27 @@
-* wavestc characterisation of {{cell}} at {{corner}}
-.lib "{{model_library}}" {{process}}
+* wavestc V-t of {{cell}} arc {{arc}} {{edge}} at {{corner}}: R_fix to VDD, R_fix to ground and the light fixture
+{{models}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}}
+.options reltol={{reltol}}
 
 vpwr vpwr 0 {vdd}
 vmid mid 0 {vdd/2}
-vsweep sweep 0 dc 0
+vin in 0 pwl(0 {{input_start}} {{ramp_start}} {{input_start}} {{ramp_end}} {{input_end}})
 
-* input ramps shared by every V-t fixture
-vrise in_rise 0 pwl(0 0 {{ramp_start}} 0 {{ramp_end}} {vdd})
-vfall in_fall 0 pwl(0 {vdd} {{ramp_start}} {vdd} {{ramp_end}} 0)
+xvdd {{vdd_ports}} {{cell}}
+rvdd ovdd vpwr {{r_fix}}
+xgnd {{gnd_ports}} {{cell}}
+rgnd ognd 0 {{r_fix}}
+xlight {{light_ports}} {{cell}}
+rlight olight mid {{r_light}}
 
-{{arcs}}
-{{inputs}}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* I-V: every arc's pull-up and pull-down in one sweep
-dc vsweep {{sweep_start}} {{sweep_stop}} {{sweep_step}}
-wrdata iv.txt {{iv_vectors}}
-{{arc_control}}
-{{ac_control}}
-{{input_control}}
-* V-t: the window doubles until every output has settled, three times at most
+* the window doubles until every output has settled, three times at most
 set tstop = {{tstop}}
 set tries = 0
 set settled = 0
@@ -48,6 +44,6 @@ while $settled < 1
   end
 end
 echo window $tstop
-wrdata vt.txt v(in_rise) v(in_fall) {{vt_vectors}}
+wrdata vt.txt v(in) v(ovdd) v(ognd) v(olight)
 .endc
 .end

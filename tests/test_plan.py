@@ -1,0 +1,74 @@
+import pytest
+
+from wavestc import characterise, cli, ibis, loads, replay, spice
+from wavestc.kit import Kit, read_corners, read_liberty
+
+CELL = "sky130_fd_sc_hd__buf_8"
+PS = 1e-12
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit()
+
+
+@pytest.fixture(scope="module")
+def tt(kit):
+    return next(corner for corner in read_corners(kit=kit) if corner.name == "tt_025C_1v80")
+
+
+@pytest.fixture(scope="module")
+def arc_list(kit, tt):
+    return characterise.combinational_arcs(read_liberty(kit, tt, [CELL]).cells[CELL])
+
+
+def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch):
+    # An empty build folder and no IBIS reader: the plan comes from the transistor cell alone
+    def no_model(*arguments):
+        raise AssertionError("the load plan read a model file")
+
+    monkeypatch.setattr(ibis, "read", no_model)
+    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build")
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["cache", "run"]
+    assert len(runs) == 3
+
+    # buf_8 at tt: R_fix of 600 ohm, as the plan computes it by hand from the I-V
+    plan = plans[0]
+    assert plan.r_fix == 600
+    assert plan.r_light == loads.two_figures(loads.LIGHT_SCALE * plan.r_weak)
+    for edge in characterise.EDGES:
+        assert 5 * PS < plan.edge_time[edge] < 100 * PS
+    rise, fall = (replay.plan_edge_loads(plan, tt, read_liberty(kit, tt, [CELL]).header, edge, 0.5e-12)
+                  for edge in characterise.EDGES)
+    assert [load.name for load in rise] == [load.name for load in fall] == [
+        "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3"]
+
+
+def test_changed_model_deck_leaves_the_transistor_entry(tmp_path, kit, tt, arc_list):
+    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    arc = arc_list[0]
+    load = loads.Load("resistor", "resistor_4", r=2400.0, v_mid=0.9)
+    cases = [replay.Case(arc, edge, load, edge, f"1{edge[0]}0", False, True) for edge in characterise.EDGES]
+    index = {arc.name: {edge: {"subckt": f"model_{edge}"} for edge in characterise.EDGES}}
+    keys = []
+    for text in ("* first build\n", "* second build\n"):
+        library = tmp_path / "behavioural" / "buf_8.sp"
+        library.parent.mkdir(exist_ok=True)
+        library.write_text(text)
+        halves = replay.replay_decks(kit, CELL, tt, load.name, cases, {}, header, netlist, [library], index)
+        assert str(library) not in halves["transistor"]
+        keys.append({half: spice.cache_key(deck, tmp_path, kit) for half, deck in halves.items()})
+    assert keys[0]["transistor"] == keys[1]["transistor"]
+    assert keys[0]["model"] != keys[1]["model"]
+
+
+def test_half_step_changes_both_halves(tmp_path, kit, tt, arc_list):
+    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    load = loads.Load("resistor", "resistor_4", r=2400.0, v_mid=0.9)
+    cases = [replay.Case(arc_list[0], "rise", load, "rise", "1r0", False, True)]
+    index = {arc_list[0].name: {"rise": {"subckt": "model_rise"}}}
+    whole, half = (replay.replay_decks(kit, CELL, tt, load.name, cases, {}, header, netlist, [], index, scale)
+                   for scale in (1.0, 0.5))
+    for side in ("transistor", "model"):
+        assert f" 0 {replay.MAX_STEP}" in whole[side] and f" 0 {replay.MAX_STEP / 2}" in half[side]

@@ -8,19 +8,19 @@ Arcs come from the kit Liberty `function` and `three_state` strings, evaluated o
 
 ## Characterisation
 
-Each cell and corner is one ngspice process, rendered from `decks/characterise.sp` and its per-arc parts, with `set num_threads=1` in its own run folder. The deck holds, for every arc:
+Each cell and corner is characterised by small ngspice decks, each its own process with `set num_threads=1` in its own run folder. The model part of every deck is the list of files that the corner's section of `sky130.lib.spice` includes, read from that section by the kit reader and written as `.include` lines. Loading the section through `.lib` costs about 9 s of CPU in ngspice 45, and the same files included directly cost about 0.5 s.
 
-| Instance | Use |
-|---|---|
-| two DC copies, output high and output low | pull-up and pull-down tables in one sweep of a shared node, -VDD to 2·VDD in 10 mV steps |
-| one AC copy | C_comp = Im(Y)/ω at 1 GHz with the output held at VDD/2, output high and then low |
-| six V-t copies | rising and falling input, each with R_fix to VDD, R_fix to ground, and 30 R_weak to VDD/2 (the light fixture) |
+| Deck | Copies of the cell | Gives |
+|---|---|---|
+| `CELL__CORNER__iv` | two per arc, output high and output low, on one swept node | pull-up and pull-down tables, -VDD to 2·VDD in 10 mV steps |
+| `CELL__CORNER__ac` | one per arc and one per input pin | C_comp = Im(Y)/ω at 1 GHz with the output at VDD/2, high and low, and each input's capacitance |
+| `CELL__CORNER__ARC__EDGE__vt` | three, on one input ramp | R_fix to VDD, R_fix to ground, and 30 R_weak to VDD/2 (the light fixture) |
 
-All DC copies hang on one swept node through 0 V sources, so one `dc` command gives every table of the cell. Sweeping each table on its own took 240 s of CPU on nor2_8, because every analysis solves every copy in the deck; the shared sweep takes 80 s.
+All DC copies hang on one swept node through 0 V sources, so one `dc` command gives every table of the cell, with the models loaded once. The V-t and AC decks follow, run by the job pool, and each transient solves only the three copies that it measures.
 
-R_fix is (VDD/2) divided by the mean of |Ipu(VDD/2)| and |Ipd(VDD/2)|, rounded to two figures in the deck itself, and `alter` puts it into four fixtures before the transient runs. The light fixture is 30 R_weak, also rounded to two figures, where R_weak is (VDD/2) over the weaker of the two currents. The input is a straight ramp with a 50 ps 20 to 80 percent slew, and time zero of every table is its 50 percent crossing. Tables start 20 ps before the ramp does. The transient window starts at 2 ns and doubles, three times at most, until every output over the last tenth of the window stays within 0.1 percent of VDD.
+R_fix is (VDD/2) divided by the mean of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and the light fixture is 30 R_weak, where R_weak is (VDD/2) over the weaker of the two currents. Both are taken from the I-V deck in Python and rounded to two figures before the V-t decks are written. The input is a straight ramp with a 50 ps 20 to 80 percent slew, and time zero of every table is its 50 percent crossing. Tables start 20 ps before the ramp does. The transient window starts at 2 ns and doubles, three times at most, until every output over the last tenth of the window stays within 0.1 percent of VDD.
 
-Results are cached under `build/cache/KEY`, where the key hashes the deck, every file it includes other than the kit model library, the `.spiceinit`, the ngspice version line and the kit's `nodeinfo.json`. A changed cell netlist therefore never hits an old entry.
+Every deck is cached under `build/cache/KEY`. The key hashes the deck text with the path of every included file that is not a kit file replaced by its order, the content of those files (nested includes too), the `.spiceinit`, the ngspice version line and the kit's `nodeinfo.json`, which stands for the kit files. A changed cell netlist therefore never hits an old entry, and the same deck staged under two folders hits one.
 
 ## IBIS files
 
@@ -57,6 +57,12 @@ The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand kn
 | `arcs_CELL` | every declared arc, both edges, into an inv_2 input | `arc_swing_pct`, the least output swing in percent of VDD, and each arc's swing |
 | `replay_CELL` | transistor cell and behavioural model side by side, each with its own copy of every load | `two_pair_delay_ratio`, `two_pair_slew_ratio`, `two_pair_settling`, and each arc and edge's worst ratios |
 
+The replay bench works in three steps.
+
+1. It reads the IBIS file back, solves the two-pair STC of every arc and edge, and prints `two_pair_settling` before anything else, so that a unit or waveform fault in the model is reported even if a later step fails.
+2. It plans the loads from the transistor side alone. An I-V deck and one V-t deck per arc and edge, built from the same templates as characterisation but with the `signoff` header and netlist, give R_fix, R_weak, the light fixture and the driver's own 20 to 80 percent time under R_fix. The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
+3. For each load it writes two decks, `replay_CELL__CORNER__LOAD__transistor` and `replay_CELL__CORNER__LOAD__model`, each holding every arc and edge on that load and nothing else, and runs them through the job pool. A model deck on a resistor or rc load holds no transistor, so it loads no device models.
+
 The loads are the paper's test set scaled to the cell, as the plan gives them.
 
 | Kind | Values |
@@ -65,7 +71,21 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 | R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
 | lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times R_fix (moved by powers of 1.1 until the first far-end step clears every threshold by 10 percent of VDD), TD equal to the driver's own 20 to 80 percent time under R_fix |
 
-R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The resistor and line loads run in a 2 ns transient with a 1 ps step limit. The rc loads run in a second transient of 12 R_weak·C after the edge, with the step limit at 1/5000 of the window.
+R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The load generator refuses a replay load within a factor of two of a fit fixture that ends at the same voltage, with the fixtures taken from the transistor side too.
+
+Both halves are cached like characterisation decks. The `signoff` header and netlist lie under each run's own folder, so their paths are left out of the key and their content goes in, and a fault's copy of the project hits the clean entries. A fault that changes only the model reruns only the model halves of the corner that it rebuilt.
+
+## Time step
+
+Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each deck, and in the `[spice]` options of `signoff/wavestc.toml` for the header that `signoff` writes), and a step limit chosen so that halving it moves no table time and no model-minus-transistor time by more than 0.02 ps, one percent of the 2 ps floor of the bound.
+
+| Transient | Window | Step limit |
+|---|---|---|
+| V-t decks | 2 ns, doubled until settled | 0.5 ps |
+| replay on resistor and line loads | 2 ns | 0.25 ps |
+| replay on rc loads | the input's midpoint plus 4 R_weak·C, at least 4 ns | 1/10000 of the window |
+
+The rc window covers the slowest 80 percent crossing with room to spare. On buf_8 at tt the rising edge into 1 max_capacitance crosses 80 percent 1.5 R_weak·C after the input. The first build used 12 R_weak·C and 1/5000 of it, and there halving the step moved buf_8's rc delay by 0.38 ps. `make bench` runs the halving on one corner for each cell and prints the largest change of each kind and where it was (see `doc/results.md`).
 
 The plan named ngspice's LTRA element for the line. In our runs it stalled with "timestep too small" on buf_8 at tt_125C_1v80 and on nor2_8 at ss_100C_1v60, on the transistor side as well as the model side, at times long after the edge (1.5 ns and 2.2 ns, and 0.8 ns), and the `T` element stopped at 37 ps. The line is therefore an LC ladder of 20 sections with the same total L and C, whose cutoff, 20/(π·TD), lies near 320 GHz for a 20 ps line, about ten times above the bandwidth of the fastest edge. Both sides get the same ladder, so the comparison stays fair.
 
