@@ -176,3 +176,67 @@ Fourth review, of the late Release 1 changes
      - none
      - None needed.
      - the reviewer's run
+
+Review of the revised plan (split decks)
+----------------------------------------
+
+The revised sections of the plan (split decks, transistor-half cache, one-corner fault builds, time-step rule, ringback check, budgets, the Release 3 netlist) had one review by a reviewer who saw only the brief and the plan. The split decks issue builds them for buf_8 and nor2_8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ringback rule on the 3 R_fix line, buf_8 falling at tt: the far end rings back through mid-rail (-1.44, +1.19, -0.96 V), so no Z0 in the search passes and every bench would exit non-zero.
+     - serious
+     - The ringback rule is dropped. The first far-end step must clear every threshold by 10 percent of VDD, delay and slew are taken at the first crossings, and the ringback is recorded with the point.
+     - The first-crossing measurement and its tests come with the issue that follows the split decks (``loads:line_ringback`` in ``signoff/pending``). The split benches measure the first crossing of each threshold today.
+   * - The mA fault on nor2_8 at tt: loads planned from the IBIS file under test move R_weak from 2037 to 428 Ω, every line is predicted to ring, and the bench exits before it prints settling.
+     - serious
+     - Loads are planned from the transistor side alone (an I-V deck and the R_fix V-t decks of the ``signoff`` netlist, cached with the transistor halves), and the settling figure is printed before any load is planned.
+     - ``test_load_plan_reads_no_model_file``, ``test_changed_model_deck_leaves_the_transistor_entry``; the mA fault entry comes with the next issue (``fault:pullup_milliamps``).
+   * - Halving the step at ngspice's default reltol moves the figures by 10 to 30 fs whatever the step, so a 0.02 ps halving test passes by chance.
+     - serious
+     - ``reltol=1e-4`` in every transient that feeds a figure, and a step limit for which halving moves no table time and no model-minus-transistor time by more than 0.02 ps. The rc window became 4 R_weak·C at 1/10000 of the window, because 12 R_weak·C at 1/5000 moved buf_8's rc delay by 0.38 ps.
+     - ``make bench`` (halving of buf_8 at tt_025C_1v80 and nor2_8 at ss_100C_1v60, in ``doc/results.md``); ``tests/test_convergence.py``
+   * - The C_comp fit at 20 to 40 s per arc and corner, with the rest of the plan's figures, leaves no room in a 60 minute CI run.
+     - serious
+     - Characterisation is split into small decks with the kit files included directly, and the fit integrates the one-node model with numpy, stepping every trial value at once. Each part has its own CPU figure in ``make bench``.
+     - ``make bench`` and the 2-core ``.ci/run`` timing in ``doc/results.md``; ``test_fit_costs_under_a_second_of_cpu``
+   * - The extracted netlist chosen in Release 3 would become the replay reference while characterisation reads the plain one.
+     - serious
+     - One netlist for the whole chain, the plain kit netlist that ``signoff`` supplies. The load plan already reads the ``signoff`` netlist.
+     - Release 3 (``liberty:release_3`` in ``signoff/pending``).
+   * - The ``signoff`` header lies under each run's own folder, so a key that holds include paths never matches a fault's run.
+     - minor
+     - Include paths other than kit files are left out of the key, and the header and netlist enter it by content. Kit files enter by path, and the kit's version record stands for their content.
+     - ``test_same_deck_under_two_folders_hits_one_entry``, ``test_changed_netlist_under_one_path_misses``, ``test_kit_files_enter_the_key_by_path``
+
+Review of the split decks build
+-------------------------------
+
+A reviewer who saw the brief, the plan and the commit that builds the split decks (44fb51e) worked cases through the code and through ngspice in a scratch copy, on buf_8 and nor2_8. The cache across two folders, the load plan's independence from the model, the replay windows at all five corners and the swapped-waveform fault held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The line check asks only that the predicted first far-end step lie 10 percent of VDD from each threshold, so a step between two thresholds passes. buf_8 A rise on line_z1 at tt_125C_1v80 takes 582 Ω with a predicted step of 0.687 VDD, and its 80 percent crossing comes after a reflection. The prediction ran 0.09 to 0.13 VDD above the simulated step.
+     - serious
+     - Not fixed here, because the fix changes the line loads and belongs with the first-crossing work of the next issue. The step must pass the far slew threshold by 10 percent of VDD, searched upwards in Z0 first, and be checked against the plan's own transistor run.
+     - ``test_line_step_between_thresholds_is_refused``, a listed miss (``loads:line_first_step`` in ``signoff/pending``)
+   * - On 8 cores ``signoff`` started the fault with the spec rows, so the fault's copy held no replay decks and reran the transistor halves of the four untouched corners (about 330 s of CPU).
+     - minor
+     - None. On 2 cores the fault started after the spec rows and took 12 s, and on 8 cores the reruns use cores that are free. Filling the cache through ``signoff sim`` before ``signoff run`` would remove it, at the cost of a second route through the benches in CI.
+     - the 2-core ``.ci/run`` of commit 44fb51e in ``doc/results.md``
+   * - The design note pointed at halving figures that ``doc/results.md`` did not hold, and CI does not run the halving.
+     - minor
+     - The halving figures of ``make bench`` are in ``doc/results.md`` with their run, which says that CI does not run them.
+     - ``doc/results.md``

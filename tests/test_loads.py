@@ -305,3 +305,16 @@ def test_unseen_check_just_inside_and_just_outside():
         with pytest.raises(LoadError):
             check_unseen(r, VDD / 2, [(10.0e3, VDD / 2)])
     check_unseen(10.0e3, VDD / 2, [(10.0e3, VDD)])
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss, loads:line_first_step in signoff/pending: "
+                                       "a step between two thresholds passes the line check")
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_line_step_between_thresholds_is_refused(edge):
+    # A 100 ohm linear driver into 50 ohm launches a third of the swing, so the far end steps
+    # to two thirds of it, between the 50 and 80 percent thresholds and 13 percent of VDD from each
+    table = pullup(100.0) if edge == "rise" else pulldown(100.0)
+    z0, _ = line_z0(VDD, table, 50.0, edge, TH)
+    step = far_step(VDD, table, z0, edge) / VDD
+    beyond = step >= TH.slew_high + 0.1 if edge == "rise" else step <= TH.slew_low - 0.1
+    assert beyond, f"Z0 {z0:.4g} ohm gives a first step at {step:.3f} of VDD"

@@ -33,7 +33,7 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["cache", "run"]
     assert len(runs) == 3
 
-    # buf_8 at tt: R_fix of 600 ohm, as the plan computes it by hand from the I-V
+    # buf_8 at tt: R_fix of 600 ohm, the figure that the plan gives
     plan = plans[0]
     assert plan.r_fix == 600
     assert plan.r_light == loads.two_figures(loads.LIGHT_SCALE * plan.r_weak)

@@ -10,7 +10,7 @@ Every number comes from the project's own ngspice runs of the kit netlists with 
     make models      # characterise, write IBIS files and behavioural decks under build/
     make test        # unit tests
 
-`make bench` prints the CPU time and process count of each characterisation and bench run, then repeats the build to time a run that hits the cache. `make signoff` runs the sign-off below.
+`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. It takes a few minutes on 8 cores. `make signoff` runs the sign-off below.
 
 The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are numpy, scipy, lmfit and pytest, all installed from PyPI by name.
 
@@ -38,9 +38,9 @@ The specification part of the configuration, `signoff/wavestc.limits.toml`, is l
 
 | Step | Writes |
 |---|---|
-| characterisation, one ngspice process per cell and corner | `build/cache/KEY/` (I-V, C_comp, V-t) |
-| IBIS writing | `build/ibis/CORNER/CELL.ibs` |
+| characterisation: one I-V deck and one AC deck per cell and corner, one V-t deck per arc and edge | `build/cache/KEY/` (I-V, C_comp, V-t) |
+| IBIS writing, with C_comp fitted on the light fixture | `build/ibis/CORNER/CELL.ibs` |
 | two-pair STC from the IBIS file read back | `build/behavioural/CORNER/CELL.sp` and `CELL.json` |
-| arcs and replay benches, under `signoff` | `build/replay/CORNER/CELL.csv` |
+| arcs and replay benches, under `signoff`; each replay plans its loads from the transistor cell and runs a transistor deck and a model deck for each load, cached like characterisation | `build/replay/CORNER/CELL.csv` |
 
 The documents in `doc/` describe the method, the design review and the measured results.

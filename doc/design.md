@@ -104,17 +104,20 @@ These come from the second review of the plan and bind the later releases.
 - Release 3 Liberty. When any edge or side state of a cell misses at a corner, the whole cell is left out of that corner's Liberty file and listed by name. A default arc built from the side states that remain can be faster than the real slowest state, and a missing edge makes OpenSTA drop its paths.
 - ebufn_4. The A arc is its own IBIS model and keeps its fitted, enabled C_comp. The capacitance with TE_B = 1, measured at both levels of A with the larger taken, goes on the TE_B enable and disable models and on the Liberty `Z` pin, which gives the IBIS file its pin capacitance with the driver off. The suggestion to put the driver-off value in every model made the A arc's replay worse in a reviewer's replica (worst slew ratio from 2.60 to 6.34).
 
+## Planted faults
+
+A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 (`python3 -m wavestc models --cells nor2_8 --corners tt_025C_1v80` for the swapped V-t tables). `signoff` then runs the named row at all five corners on its copy of the project. At tt_025C_1v80 the copy holds the faulty IBIS file and behavioural decks, so the bench prints the faulty settling figure and the row fails there. At the other corners the copy keeps the clean build products, so their figures pass as in the clean run, and a row fails when any corner fails. The transistor halves and load plan never read the model, so the fault reruns only the model halves at tt_025C_1v80 and takes every other deck from the cache that the copy carries.
+
 ## Budget
 
-Measured on this machine, one core each, in the clean-clone CI run of commit cebe11b and, for the fit, the build of commit d0f75d2:
+The measured figures are in `doc/results.md`, with their runs. In short, at commit 44fb51e:
 
-| Work | CPU |
-|---|---|
-| characterisation, buf_8, one corner | 23 to 34 s |
-| characterisation, nor2_8, one corner | 70 to 110 s |
-| C_comp fit, per arc | 20 to 40 s |
-| replay bench, buf_8, one corner | 75 to 100 s |
-| replay bench, nor2_8, one corner | 210 to 280 s |
-| arcs bench, one cell and corner | 1 to 4 s |
+| Work | CPU per arc and corner | Allowed |
+|---|---|---|
+| characterisation with the C_comp fit | 4.8 to 7.5 s | 15 s |
+| C_comp fit | 0.2 to 0.4 s | none of its own |
+| replay with its load plan | 24 to 43 s | 40 CPU minutes for the six cells at five corners, 56.7 projected (listed as `ci:replay_cpu`) |
 
-`.ci/run` from a clean clone on 2 cores took 32 minutes at cebe11b, before the C_comp fit came in, and 62 min 55 s at 4cec5bd, over the limit (listed in `signoff/pending`). At cebe11b sign-off took 25 of the 32 minutes (spec 15, the fault 10), and at 4cec5bd spec took 32 and the fault 14, partly in parallel. Characterisation grows with the copies in the deck, nine per arc, so a21oi_4 (5 arcs) and mux2i_2 (6) will cost several times nor2_8 and must be timed before they join CI.
+`.ci/run` from a clean clone on 2 cores took 7 min 47 s for buf_8 and nor2_8, against 62 min 55 s for the first build, and the nor2_8 fault took 12 s. `make bench` projects the six cells at about 35.5 minutes on 2 cores before the tests.
+
+`signoff` copies the project for a fault when the fault starts. On 2 cores it started after the spec rows, so the copy carried every transistor half. On 8 cores a reviewer saw the fault start with the spec rows, and its copy then reran the transistor halves of the four untouched corners, about 330 s of CPU on cores that were free anyway.

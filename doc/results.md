@@ -1,70 +1,92 @@
 # Release 1 results
 
-These figures come from one build and sign-off run at commit 49f4e93 on this machine (ngspice 45, sky130A with `libs.tech/combined`):
+The figures below come from the clean-clone CI run of commit 44fb51e on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to two cores:
 
-    make models
-    signoff run signoff/wavestc.toml --only spec
+    git clone ... && cd ... && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
     python3 -m wavestc results
 
-A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
+`.ci/run` runs `make models`, `make test` and `signoff run signoff/wavestc.toml`. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
 
 ## Released arcs
 
 | Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Left out |
 |---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | 0.62 | 0.90 | 0.0017 | none |
+| buf_8 | tt_025C_1v80 | 0.62 | 0.91 | 0.0017 | none |
 | buf_8 | ss_100C_1v60 | 0.60 | 0.26 | 0.0015 | A fall |
-| buf_8 | ff_n40C_1v95 | 0.88 | 0.18 | 0.0025 | A fall |
+| buf_8 | ff_n40C_1v95 | 0.88 | 0.19 | 0.0025 | A fall |
 | buf_8 | tt_n40C_1v80 | 0.64 | 0.35 | 0.0028 | A fall |
-| buf_8 | tt_125C_1v80 | 0.65 | 0.53 | 0.0022 | none |
+| buf_8 | tt_125C_1v80 | 0.65 | 0.52 | 0.0022 | none |
 | nor2_8 | tt_025C_1v80 | 0.28 | 0.08 | 0.0073 | A fall, A rise, B rise |
 | nor2_8 | ss_100C_1v60 | 0.57 | 0.30 | 0.0061 | A fall, A rise, B rise |
-| nor2_8 | ff_n40C_1v95 | 0.13 | 0.36 | 0.0006 | A fall, A rise, B rise |
+| nor2_8 | ff_n40C_1v95 | 0.13 | 0.37 | 0.0006 | A fall, A rise, B rise |
 | nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A rise, B rise |
-| nor2_8 | tt_125C_1v80 | 0.28 | 0.26 | 0.0063 | A fall, A rise, B rise |
+| nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | A fall, A rise, B rise |
 
-The arc swing of both cells is at least 99.99 percent of VDD at every corner.
+The least arc swing is 100.0000 percent of VDD on buf_8 and at least 99.9965 percent on nor2_8, at every corner.
 
-buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. Every built cell therefore has a released edge at every corner, and no two-pair row stands in `signoff/pending`. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.90) and delay at ff_n40C_1v95 (0.88).
+buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. The released and left-out edges are the same as in the first build (commit 49f4e93). The largest moves of a worst ratio are nor2_8 A rise slew at ff_n40C_1v95 (8.88 to 8.69) and at tt_025C_1v80 (1.44 to 1.56, now on line_z3), both left out, and no released figure moved by more than 0.02. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.91) and delay at ff_n40C_1v95 (0.88).
 
 ## Every edge
 
 | Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |
 |---|---|---|---|---|---|
-| buf_8 | A | fall | ff_n40C_1v95 | 0.14 (rc_10_0p25) | 1.02 (resistor_4) |
-| buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.03 (resistor_10) |
-| buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 0.90 (resistor_10) |
-| buf_8 | A | fall | tt_125C_1v80 | 0.09 (resistor_4) | 0.53 (resistor_4) |
-| buf_8 | A | fall | tt_n40C_1v80 | 0.12 (rc_10_0p25) | 1.67 (resistor_4) |
-| buf_8 | A | rise | ff_n40C_1v95 | 0.88 (resistor_4) | 0.18 (resistor_10) |
+| buf_8 | A | fall | ff_n40C_1v95 | 0.14 (rc_10_0p25) | 1.04 (resistor_4) |
+| buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.04 (resistor_10) |
+| buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 0.91 (resistor_10) |
+| buf_8 | A | fall | tt_125C_1v80 | 0.10 (resistor_4) | 0.52 (resistor_4) |
+| buf_8 | A | fall | tt_n40C_1v80 | 0.11 (rc_10_0p25) | 1.69 (resistor_4) |
+| buf_8 | A | rise | ff_n40C_1v95 | 0.88 (resistor_4) | 0.19 (resistor_10) |
 | buf_8 | A | rise | ss_100C_1v60 | 0.60 (resistor_4) | 0.26 (resistor_4) |
 | buf_8 | A | rise | tt_025C_1v80 | 0.62 (resistor_4) | 0.15 (resistor_4) |
-| buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.39 (resistor_4) |
+| buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.38 (resistor_4) |
 | buf_8 | A | rise | tt_n40C_1v80 | 0.64 (resistor_4) | 0.35 (resistor_10) |
 | nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.62 (resistor_4) |
 | nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.06 (resistor_4) |
-| nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.10 (resistor_4) |
-| nor2_8 | A | fall | tt_125C_1v80 | 1.01 (resistor_10) | 1.40 (resistor_4) |
+| nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.11 (resistor_4) |
+| nor2_8 | A | fall | tt_125C_1v80 | 1.02 (resistor_10) | 1.40 (resistor_4) |
 | nor2_8 | A | fall | tt_n40C_1v80 | 0.70 (resistor_10) | 0.84 (resistor_4) |
-| nor2_8 | A | rise | ff_n40C_1v95 | 2.19 (resistor_4) | 8.88 (line_z3) |
-| nor2_8 | A | rise | ss_100C_1v60 | 1.58 (resistor_4) | 1.07 (resistor_4) |
-| nor2_8 | A | rise | tt_025C_1v80 | 1.80 (resistor_4) | 1.44 (resistor_4) |
-| nor2_8 | A | rise | tt_125C_1v80 | 2.32 (resistor_4) | 1.83 (resistor_4) |
-| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 0.97 (resistor_4) |
-| nor2_8 | B | fall | ff_n40C_1v95 | 0.13 (line_z3) | 0.36 (resistor_4) |
-| nor2_8 | B | fall | ss_100C_1v60 | 0.57 (resistor_4) | 0.30 (line_z1) |
+| nor2_8 | A | rise | ff_n40C_1v95 | 2.19 (resistor_4) | 8.69 (line_z3) |
+| nor2_8 | A | rise | ss_100C_1v60 | 1.59 (resistor_4) | 1.08 (resistor_4) |
+| nor2_8 | A | rise | tt_025C_1v80 | 1.80 (resistor_4) | 1.56 (line_z3) |
+| nor2_8 | A | rise | tt_125C_1v80 | 2.34 (resistor_4) | 1.84 (resistor_4) |
+| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 0.98 (resistor_4) |
+| nor2_8 | B | fall | ff_n40C_1v95 | 0.13 (line_z3) | 0.37 (resistor_4) |
+| nor2_8 | B | fall | ss_100C_1v60 | 0.57 (resistor_4) | 0.30 (resistor_4) |
 | nor2_8 | B | fall | tt_025C_1v80 | 0.28 (resistor_10) | 0.08 (line_z3) |
-| nor2_8 | B | fall | tt_125C_1v80 | 0.28 (resistor_4) | 0.26 (resistor_4) |
-| nor2_8 | B | fall | tt_n40C_1v80 | 0.21 (line_z1) | 0.08 (resistor_4) |
-| nor2_8 | B | rise | ff_n40C_1v95 | 1.52 (resistor_4) | 1.79 (resistor_4) |
-| nor2_8 | B | rise | ss_100C_1v60 | 2.02 (resistor_4) | 2.11 (line_z3) |
+| nor2_8 | B | fall | tt_125C_1v80 | 0.28 (resistor_4) | 0.24 (resistor_4) |
+| nor2_8 | B | fall | tt_n40C_1v80 | 0.22 (line_z1) | 0.08 (resistor_4) |
+| nor2_8 | B | rise | ff_n40C_1v95 | 1.52 (resistor_4) | 1.80 (resistor_4) |
+| nor2_8 | B | rise | ss_100C_1v60 | 2.05 (resistor_4) | 2.12 (line_z3) |
 | nor2_8 | B | rise | tt_025C_1v80 | 2.15 (resistor_4) | 1.68 (resistor_4) |
 | nor2_8 | B | rise | tt_125C_1v80 | 2.12 (resistor_4) | 2.41 (resistor_4) |
-| nor2_8 | B | rise | tt_n40C_1v80 | 1.91 (resistor_4) | 1.16 (resistor_4) |
+| nor2_8 | B | rise | tt_n40C_1v80 | 1.90 (resistor_4) | 1.17 (resistor_4) |
 
-Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the low-Z0 line, where the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late. A replay of buf_8 at tt_125C_1v80 with reltol 1e-4 and a 0.25 ps step gave the same ratios to 0.01 as the bench (commit 26c2947), so the misses are the model's, not the simulator's.
+Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the lines, where the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late.
+
+## Time step
+
+`taskset -c 0,1 make bench` at commit 44fb51e halved every step limit on one corner for each cell and compared the figures. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
+
+| Cell | Corner | Largest change of a table time | Largest change of a model-minus-transistor time |
+|---|---|---|---|
+| buf_8 | tt_025C_1v80 | 0.0082 ps (A rise, light fixture, 80 percent) | 0.0086 ps (A fall, rc_10_1, delay) |
+| nor2_8 | ss_100C_1v60 | 0.0055 ps (A fall, light fixture, 80 percent) | 0.0185 ps (B rise, line_z1, delay) |
+
+Before the rc window was cut from 12 to 4 R_weak·C at 1/10000 of the window, the same run moved buf_8's rc_10_1 delay by 0.38 ps. CI does not run the halving.
 
 ## C_comp
+
+Fitted values of the split build (commit 44fb51e, `build/characterise.log` of the CI run) against the first build (commit 3325ac4, `make models`):
+
+| Cell and arc | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_n40C_1v80 | tt_125C_1v80 |
+|---|---|---|---|---|---|
+| buf_8 A | 4.588 fF (-0.09 %) | 4.724 fF (-0.11 %) | 4.671 fF (-0.04 %) | 4.890 fF (-0.08 %) | 4.262 fF (+0.05 %) |
+| nor2_8 A | 8.100 fF (+0.06 %) | 8.293 fF (+0.01 %) | 7.710 fF (-0.04 %) | 7.573 fF (+0.07 %) | 8.955 fF (-0.02 %) |
+| nor2_8 B | 6.506 fF (-0.05 %) | 7.504 fF (0.00 %) | 5.517 fF (-0.18 %) | 6.407 fF (+0.08 %) | 6.341 fF (+0.03 %) |
+
+The largest move is 0.18 percent. The first build's Brent search itself moved by up to 0.2 percent on the flattest arcs when its bounds were moved by 10 percent, so these differences are at the noise of the old fit. On the first build's IBIS files the numpy fit lands within 0.01 percent of a converged reference (trapezoidal steps of 0.01 and 0.005 ps, checked on five arcs against `solve_ivp` at rtol 1e-10 and a 0.05 ps step), a probe outside the project that CI does not rerun.
+
+### Earlier choices of C_comp
 
 Four choices of C_comp on buf_8 at tt_025C_1v80, each with the worst ratios over the six loads:
 
@@ -82,10 +104,28 @@ We moved away from the AC mean after seeing its replay results here, and the des
 
 with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and netlist that signoff had written. That fixture is as heavy as the two fit fixtures, so its fit follows the model's own residual. In a probe outside the project, which CI doesn't rerun, its RMS waveform error moved only from 8 to 7 mV between 1 and 16 fF. The light fixture's edge is set by the pin capacitance, and its fit lands between the AC high and low states.
 
-Fitted values over the corners (commit 49f4e93, `build/characterise.log`):
+## Budget
 
-| Cell and arc | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_n40C_1v80 | tt_125C_1v80 |
-|---|---|---|---|---|---|
-| buf_8 A | 4.59 fF | 4.72 fF | 4.67 fF | 4.90 fF | 4.26 fF |
-| nor2_8 A | 8.10 fF | 8.29 fF | 7.71 fF | 7.58 fF | 8.96 fF |
-| nor2_8 B | 6.51 fF | 7.50 fF | 5.52 fF | 6.41 fF | 6.35 fF |
+CPU seconds of each part at commit 44fb51e, from `taskset -c 0,1 make bench` on a quiet machine (2 workers):
+
+| Cell | Corner | I-V | AC | V-t | Fit | Load plan | Transistor halves | Model halves | Processes |
+|---|---|---|---|---|---|---|---|---|---|
+| buf_8 | ff_n40C_1v95 | 1.0 | 0.4 | 3.2 | 0.2 | 4.8 | 17.2 | 2.1 | 19 |
+| buf_8 | ss_100C_1v60 | 1.0 | 0.5 | 4.7 | 0.2 | 5.5 | 16.8 | 2.6 | 19 |
+| buf_8 | tt_025C_1v80 | 1.0 | 0.5 | 4.8 | 0.4 | 5.5 | 16.8 | 2.6 | 19 |
+| buf_8 | tt_125C_1v80 | 0.8 | 0.3 | 3.5 | 0.2 | 5.8 | 19.3 | 2.8 | 19 |
+| buf_8 | tt_n40C_1v80 | 1.1 | 0.3 | 3.2 | 0.3 | 5.0 | 19.7 | 3.0 | 19 |
+| nor2_8 | ff_n40C_1v95 | 3.5 | 0.7 | 10.5 | 0.4 | 14.6 | 50.6 | 4.7 | 23 |
+| nor2_8 | ss_100C_1v60 | 1.9 | 0.6 | 10.4 | 0.5 | 13.3 | 56.1 | 4.8 | 23 |
+| nor2_8 | tt_025C_1v80 | 2.6 | 0.5 | 9.9 | 0.4 | 12.2 | 51.7 | 5.0 | 23 |
+| nor2_8 | tt_125C_1v80 | 1.9 | 0.6 | 9.5 | 0.7 | 16.5 | 63.2 | 5.3 | 23 |
+| nor2_8 | tt_n40C_1v80 | 3.2 | 0.8 | 10.2 | 0.4 | 15.9 | 59.2 | 5.3 | 23 |
+
+The first build and replay of both cells at five corners took 334 s on the two cores, and a second run of the same build and replays started no ngspice process and took 13.8 s. Characterisation with its fit costs 4.8 to 6.7 s of CPU per arc and corner on buf_8 and 6.3 to 7.5 s on nor2_8, against the 15 s allowed, of which the C_comp fit is 0.2 to 0.4 s. The replay with its load plan costs 24 to 28 s per arc and corner on buf_8 and 35 to 43 s on nor2_8.
+
+| Run | Cores | Time |
+|---|---|---|
+| `.ci/run` at 4cec5bd (first build) | 2, `taskset -c 0,1` | 62 min 55 s |
+| `.ci/run` at 44fb51e (split decks) | 2, `taskset -c 0,1` | 7 min 47 s: models 1 min, tests 1 min, signoff 5 min 24 s (spec 311 s, the nor2_8 fault 12 s) |
+
+The same `make bench` projects the six cells of the brief (16 arcs at five corners) from the costliest arc measured here: 10.1 minutes of CPU for characterisation, 56.7 for the replays and 4.2 for four faults, about 35.5 minutes on 2 cores before the tests, within the 45 minutes that we hold `.ci/run` to. The replays alone are over the plan's 40 CPU minutes, and `signoff/pending` lists it (`ci:replay_cpu`). The projection is an estimate printed by `make bench`, not a test.
