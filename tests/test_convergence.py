@@ -25,13 +25,14 @@ def test_limit_is_a_hundredth_of_the_floor():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_largest_change_is_picked_in_either_order(order):
-    names = ["small", "large", "middle"][::order]
-    moves = {"small": 0.005 * PS, "large": 0.03 * PS, "middle": 0.01 * PS}
+    # The largest change sits between the other two by name, so neither end of the list holds it
+    moves = {"a_small": 0.005 * PS, "b_large": 0.03 * PS, "c_middle": 0.01 * PS}
+    names = list(moves)[::order]
     first = {name: 50 * PS for name in names}
     second = {name: 50 * PS + moves[name] for name in names}
     change = convergence.largest_change(first, second)
-    assert change.name == "large" and not change.passes
-    assert convergence.largest_change(second, first).name == "large"
+    assert change.name == "b_large" and not change.passes
+    assert convergence.largest_change(second, first).name == "b_large"
 
 
 @pytest.mark.parametrize("first, second, message", [
