@@ -232,10 +232,10 @@ A reviewer who saw the brief, the plan and the commit that builds the split deck
      - serious
      - Not fixed here, because the fix changes the line loads and belongs with the first-crossing work of the next issue. The step must pass the far slew threshold by 10 percent of VDD, searched upwards in Z0 first, and be checked against the plan's own transistor run.
      - ``test_line_step_between_thresholds_is_refused``, a listed miss (``loads:line_first_step`` in ``signoff/pending``)
-   * - On 8 cores ``signoff`` started the fault with the spec rows, so the fault's copy held no replay decks and reran the transistor halves of the four untouched corners (about 330 s of CPU).
+   * - In ``signoff run --only faults`` the fault started with the clean spec rows, so the fault's copy held no replay decks and reran the transistor halves of the four untouched corners (about 330 s of CPU), over the 3 minute figure for a fault.
      - minor
-     - None. On 2 cores the fault started after the spec rows and took 12 s, and on 8 cores the reruns use cores that are free. Filling the cache through ``signoff sim`` before ``signoff run`` would remove it, at the cost of a second route through the benches in CI.
-     - the 2-core ``.ci/run`` of commit 44fb51e in ``doc/results.md``
+     - None. In the full ``signoff run`` that CI makes, the fault took 12 s on 2 cores and 10 s on 8 cores, because its copy carried every transistor half. Filling the cache through ``signoff sim`` before a run of the faults alone would remove it.
+     - the ``.ci/run`` logs of commits bc0c3a3 (2 cores) and 80ed4c7 (8 cores)
    * - The design note pointed at halving figures that ``doc/results.md`` did not hold, and CI does not run the halving.
      - minor
      - The halving figures of ``make bench`` are in ``doc/results.md`` with their run, which says that CI does not run them.

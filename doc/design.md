@@ -120,4 +120,4 @@ The measured figures are in `doc/results.md`, with their runs. In short, at comm
 
 `.ci/run` from a clean clone on 2 cores took 7 min 47 s for buf_8 and nor2_8, against 62 min 55 s for the first build, and the nor2_8 fault took 12 s. `make bench` projects the six cells at about 35.5 minutes on 2 cores before the tests.
 
-`signoff` copies the project for a fault when the fault starts. On 2 cores it started after the spec rows, so the copy carried every transistor half. On 8 cores a reviewer saw the fault start with the spec rows, and its copy then reran the transistor halves of the four untouched corners, about 330 s of CPU on cores that were free anyway.
+In the full `signoff run` the fault took 12 s on 2 cores and 10 s on 8 cores, because its copy carried every transistor half. In a reviewer's `signoff run --only faults` the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.
