@@ -202,9 +202,9 @@ class ArcPlan:
     edge_time: dict        # edge -> 20 to 80 percent time of its own swing under R_fix
 
 
-def signoff_header(header_path, corner):
+def signoff_header(header_path, netlist_path, corner):
     """Deck header values that include the signoff header in place of the kit's model section."""
-    return {"models": f'.include "{header_path}"', "netlist": None, "temp": corner.temp,
+    return {"models": f'.include "{header_path}"', "netlist": str(netlist_path), "temp": corner.temp,
             "vdd": corner.vdd, "corner": corner.name}
 
 
@@ -215,7 +215,7 @@ def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, work
     nor the transistor halves.
     """
     short = characterise.short_name(cell)
-    header = {**signoff_header(header_path, corner), "netlist": str(netlist_path)}
+    header = signoff_header(header_path, netlist_path, corner)
     iv_run = spice.run(characterise.iv_deck(kit, cell, corner, arc_list, netlist_path, header),
                        f"plan_{short}__{corner.name}__iv", kit, ["iv.txt"], root=root)
     tables = characterise.read_iv(iv_run, arc_list)

@@ -90,11 +90,12 @@ _INCLUDE = re.compile(r"""^[ \t]*\.(?:include|inc)[ \t]+("[^"]*"|'[^']*'|\S+)"""
 _LIBRARY = re.compile(r"""^[ \t]*\.lib[ \t]+("[^"]*"|'[^']*'|\S+)[ \t]+\S+""", re.I | re.M)
 
 
-def _includes(text, folder, source):
+def _include_matches(text, folder, source):
+    """Each include line with the file that it names, which must exist."""
     folder = Path(folder)
     matches = sorted(itertools.chain(_INCLUDE.finditer(text), _LIBRARY.finditer(text)),
                      key=lambda match: match.start())
-    files = []
+    found = []
     for match in matches:
         path = Path(match.group(1).strip("\"'")).expanduser()
         if not path.is_absolute():
@@ -102,8 +103,12 @@ def _includes(text, folder, source):
         if not path.is_file():
             line = text.count("\n", 0, match.start()) + 1
             raise SpiceError(f"{source}:{line}: included file {path} does not exist")
-        files.append(path)
-    return files
+        found.append((match, path))
+    return found
+
+
+def _includes(text, folder, source):
+    return [path for _, path in _include_matches(text, folder, source)]
 
 
 def included_files(deck_text, folder):
@@ -120,20 +125,12 @@ def _feed(digest, label, data):
 def _key_text(text, base, kit, source):
     """The deck text with the path of every include that is not a kit file replaced by its
     order, and the files whose content enters the key in its place."""
-    files = []
-    for path in _includes(text, base, source):
-        if not kit.holds(path):
-            files.append(path.resolve())
-    pieces, last, number = [], 0, 0
-    matches = sorted(itertools.chain(_INCLUDE.finditer(text), _LIBRARY.finditer(text)),
-                     key=lambda match: match.start())
-    for match in matches:
-        path = Path(match.group(1).strip("\"'")).expanduser()
-        path = path if path.is_absolute() else Path(base) / path
+    pieces, files, last = [], [], 0
+    for match, path in _include_matches(text, base, source):
         if kit.holds(path):
             continue
-        number += 1
-        pieces += [text[last:match.start(1)], f"<include {number}>"]
+        files.append(path.resolve())
+        pieces += [text[last:match.start(1)], f"<include {len(files)}>"]
         last = match.end(1)
     return "".join(pieces) + text[last:], files
 
