@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wavestc import ibis
+from wavestc import ibis, stc
 
 VDD = 1.8
 NAME = "buf_8.ibs"
@@ -307,3 +307,51 @@ def test_writer_refuses_fixtures_on_two_time_bases(tmp_path):
     falling.time = falling.time * 1.001
     with pytest.raises(ValueError, match="one time base"):
         ibis.write(component, tmp_path / NAME)
+
+
+# Settling windows
+
+def _settling_rows(time, lead_in_end):
+    # Counted as the settling figure counts them
+    head = np.sum(time[1:] <= lead_in_end + stc.TIME_TOLERANCE)
+    tail = np.sum(time >= time[-1] - ibis.SETTLE_TAIL * (time[-1] - time[0]) - stc.TIME_TOLERANCE)
+    return int(head), int(tail)
+
+
+def _flat_ends_edge():
+    # 20 ps flat lead-in, a 100 ps edge, and a flat end that the bend search passes over
+    time = np.arange(-60, 1860, 0.5) * 1e-12
+    share = np.clip((time + 40e-12) / 100e-12, 0, 1)
+    return time, 1.8 * share**2 * (3 - 2 * share)
+
+
+def test_resample_edge_keeps_rows_in_both_settling_windows():
+    time, voltage = _flat_ends_edge()
+    lead_in_end = -40e-12
+    plain, _, _ = ibis.resample_edge(time, [voltage], max_rows=200)
+    assert _settling_rows(plain, lead_in_end)[0] < ibis.SETTLE_ROWS
+    assert _settling_rows(plain, lead_in_end)[1] < ibis.SETTLE_ROWS
+
+    kept, _, _ = ibis.resample_edge(time, [voltage], max_rows=200, lead_in_end=lead_in_end)
+    assert len(kept) == 200
+    assert _settling_rows(kept, lead_in_end) >= (ibis.SETTLE_ROWS, ibis.SETTLE_ROWS)
+    assert kept[0] == time[0] and kept[-1] == time[-1]
+
+
+def test_written_waveforms_keep_settling_rows(tmp_path):
+    component = _component()
+    time, voltage = _flat_ends_edge()
+    for model in component.models:
+        for waveform in model.rising + model.falling:
+            waveform.time, waveform.voltage = time, voltage
+    path = tmp_path / NAME
+    ibis.write(component, path, lead_in_end=-40e-12)
+    for model in ibis.read(path).models:
+        for waveform in model.rising + model.falling:
+            assert _settling_rows(waveform.time, -40e-12) >= (ibis.SETTLE_ROWS, ibis.SETTLE_ROWS)
+
+
+def test_settling_window_too_short_fails():
+    time, voltage = _flat_ends_edge()
+    with pytest.raises(ValueError, match="holds 3 samples, fewer than 6"):
+        ibis.resample_edge(time, [voltage], max_rows=200, lead_in_end=time[2])

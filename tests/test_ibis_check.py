@@ -1,4 +1,4 @@
-"""Tests of the pyibis-ami reading of IBIS files."""
+"""Tests of the second reading of IBIS files, by pyibis-ami and eda-ibis-parser."""
 
 import shutil
 import sys
@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "ibis" / "tt_025C_1v80"
 CASES = ROOT / "tests" / "cases" / "ibis"
 SMALL = {"small_A": {"pulldown": 7, "pullup": 6}, "small_A_in": {}}
+SMALL_EDGES = {"small_A": {"Rising Waveform": [6, 6], "Falling Waveform": [6, 6]},
+               "small_A_in": {"Rising Waveform": [], "Falling Waveform": []}}
 
 
 @pytest.mark.parametrize("cell, drivers", [("buf_8", ["A"]), ("nor2_8", ["A", "B"])])
@@ -27,12 +29,15 @@ def test_written_files(cell, drivers):
         rows = result["models"][name]
         assert sorted(rows) == ["pulldown", "pullup"]
         assert all(2 <= count <= ibis.IV_ROWS for count in rows.values())
+        for counts in result["waveforms"][name].values():
+            assert counts and all(2 <= count <= ibis.WAVEFORM_ROWS for count in counts)
 
 
 def test_small_file():
     result = check(CASES / "small.ibs")
     assert result["component"] == "synthetic"
     assert result["models"] == SMALL
+    assert result["waveforms"] == SMALL_EDGES
 
 
 def test_garbled_cell():
@@ -41,7 +46,8 @@ def test_garbled_cell():
 
 
 def test_garbled_waveform(tmp_path):
-    # pyibis-ami skips waveform tables, so our own reader has to refuse this one
+    # pyibis-ami skips waveform tables and eda-ibis-parser keeps rows as text until the
+    # comparison, so our own reader is the first to refuse this one
     path = tmp_path / "small.ibs"
     text = (CASES / "small.ibs").read_text()
     old = "  4.0000000e-10   7.5000000e-01"
@@ -61,6 +67,46 @@ def test_missing_package(monkeypatch):
     monkeypatch.setitem(sys.modules, "pyibisami.ibis.parser", None)
     with pytest.raises(IBISCheckError, match="pyibis-ami is not installed"):
         check(CASES / "small.ibs")
+
+
+def test_missing_waveform_parser(monkeypatch):
+    monkeypatch.setitem(sys.modules, "ibis_parser", None)
+    with pytest.raises(IBISCheckError, match="eda-ibis-parser is not installed"):
+        check(CASES / "small.ibs")
+
+
+# IBIS's kilo is a lower-case k, which eda-ibis-parser 0.1.1 drops as a unit
+@pytest.mark.parametrize("new, message", [
+    ("7.5000000e-04k", r"time and V\(typ\) 4.0000000e-10 7.5000000e-04 by eda-ibis-parser "
+                       r"but 4.0000000e-10 7.5000000e-01 by our reader"),
+    ("+7.5000000e-01", r"eda-ibis-parser cannot read '\+7.5000000e-01'"),
+])
+def test_changed_waveform_row(tmp_path, new, message):
+    path = tmp_path / "small.ibs"
+    text = (CASES / "small.ibs").read_text()
+    old = "  4.0000000e-10   7.5000000e-01"
+    path.write_text(text.replace(old, old.replace("7.5000000e-01", new), 1))
+
+    with pytest.raises(IBISCheckError, match=r"\[Model\] small_A: \[Rising Waveform\] 1 at line 59: "
+                                             r"row 3: " + message):
+        check(path)
+
+
+@pytest.mark.parametrize("keep_rest, message", [
+    (True, r"small\.ibs: eda-ibis-parser: IBISError: Unexpected line '1.0000000e-09   1.5' "
+           r"in \[Rising Waveform\] at line 70 .*\(our reader: .*line 70"),
+    (False, r"small\.ibs: pyibis-ami: .*\[End\]"),
+])
+def test_waveform_cut_short(tmp_path, keep_rest, message):
+    path = tmp_path / "small.ibs"
+    text = (CASES / "small.ibs").read_text()
+    last = "  1.0000000e-09   1.5000000e+00              NA              NA\n"
+    start = text.index(last)
+    rest = text[start + len(last):] if keep_rest else ""
+    path.write_text(text[:start] + last[:21] + "\n" + rest)
+
+    with pytest.raises(IBISCheckError, match=message):
+        check(path)
 
 
 def _fewer_rows(component):
@@ -93,6 +139,44 @@ def test_disagreement(monkeypatch, change, key):
 
     monkeypatch.setattr(ibis, "read", changed)
     with pytest.raises(IBISCheckError, match=f"small.ibs: {key} read by pyibis-ami"):
+        check(CASES / "small.ibs")
+
+
+def _no_falling(component):
+    component.models[0].falling.pop()
+
+
+def _other_fixture(component):
+    component.models[0].rising[1].r_fixture = 500.0
+
+
+def _short_waveform(component):
+    waveform = component.models[0].falling[0]
+    waveform.time, waveform.voltage = waveform.time[:-1], waveform.voltage[:-1]
+
+
+def _later_row(component):
+    component.models[0].rising[0].time[-1] *= 1.0000001
+
+
+@pytest.mark.parametrize("change, message", [
+    (_no_falling, r"small_A: 2 \[Falling Waveform\] tables by eda-ibis-parser but 1"),
+    (_other_fixture, r"\[Rising Waveform\] 2 at line 72: R_fixture 6.0000000e\+02 by "
+                     r"eda-ibis-parser but 5.0000000e\+02"),
+    (_short_waveform, r"\[Falling Waveform\] 1 at line 85: 6 rows by eda-ibis-parser but 5"),
+    (_later_row, r"\[Rising Waveform\] 1 at line 59: row 6: time and V\(typ\) "
+                 r"1.0000000e-09 1.5000000e\+00 by eda-ibis-parser but 1.0000001e-09"),
+])
+def test_waveform_disagreement(monkeypatch, change, message):
+    read = ibis.read
+
+    def changed(path):
+        component = read(path)
+        change(component)
+        return component
+
+    monkeypatch.setattr(ibis, "read", changed)
+    with pytest.raises(IBISCheckError, match=message):
         check(CASES / "small.ibs")
 
 

@@ -15,6 +15,7 @@ from wavestc.loads import (
     pin_current,
     plan_loads,
     r_weak,
+    raised_line,
     settled_level,
     step_clears,
 )
@@ -159,21 +160,35 @@ def _z0_for_fall(far, r_down):
 
 
 def test_far_step_rise_just_inside_and_just_outside():
-    level = (0.8 - 0.1) * VDD
-    inside = far_step(VDD, pullup(1000), _z0_for_rise(level - 1e-4 * VDD, 1000), "rise")
-    outside = far_step(VDD, pullup(1000), _z0_for_rise(level + 1e-4 * VDD, 1000), "rise")
-    assert inside == pytest.approx(level - 1e-4 * VDD)
-    assert step_clears(VDD, inside, TH)
-    assert not step_clears(VDD, outside, TH)
+    # The first step must pass 80 percent of VDD by another 10 percent
+    level = (0.8 + 0.1) * VDD
+    inside = far_step(VDD, pullup(1000), _z0_for_rise(level + 1e-4 * VDD, 1000), "rise")
+    outside = far_step(VDD, pullup(1000), _z0_for_rise(level - 1e-4 * VDD, 1000), "rise")
+    assert inside == pytest.approx(level + 1e-4 * VDD, rel=1e-9)
+    assert step_clears(VDD, inside, TH, "rise")
+    assert not step_clears(VDD, outside, TH, "rise")
 
 
 def test_far_step_fall_just_inside_and_just_outside():
-    level = (0.2 + 0.1) * VDD
-    inside = far_step(VDD, pulldown(1000), _z0_for_fall(level + 1e-4 * VDD, 1000), "fall")
-    outside = far_step(VDD, pulldown(1000), _z0_for_fall(level - 1e-4 * VDD, 1000), "fall")
-    assert inside == pytest.approx(level + 1e-4 * VDD)
-    assert step_clears(VDD, inside, TH)
-    assert not step_clears(VDD, outside, TH)
+    level = (0.2 - 0.1) * VDD
+    inside = far_step(VDD, pulldown(1000), _z0_for_fall(level - 1e-4 * VDD, 1000), "fall")
+    outside = far_step(VDD, pulldown(1000), _z0_for_fall(level + 1e-4 * VDD, 1000), "fall")
+    assert inside == pytest.approx(level - 1e-4 * VDD, rel=1e-9)
+    assert step_clears(VDD, inside, TH, "fall")
+    assert not step_clears(VDD, outside, TH, "fall")
+
+
+def test_step_clears_the_last_threshold_of_its_edge():
+    # A delay threshold above the slew band is the one a rising step must pass
+    high_delay = Thresholds(delay=0.85, slew_low=0.2, slew_high=0.8)
+    assert step_clears(VDD, 0.92 * VDD, TH, "rise")
+    assert not step_clears(VDD, 0.92 * VDD, high_delay, "rise")
+    assert step_clears(VDD, 0.96 * VDD, high_delay, "rise")
+    low_delay = Thresholds(delay=0.15, slew_low=0.2, slew_high=0.8)
+    assert step_clears(VDD, 0.08 * VDD, TH, "fall")
+    assert not step_clears(VDD, 0.08 * VDD, low_delay, "fall")
+    with pytest.raises(LoadError):
+        step_clears(VDD, 0.5 * VDD, TH, "up")
 
 
 def test_far_step_clipped_to_rails():
@@ -181,26 +196,77 @@ def test_far_step_clipped_to_rails():
     assert far_step(VDD, pulldown(1000), 3000, "fall") == 0.0
 
 
-def test_z0_search_moves_off_a_threshold():
-    # Z0 = 2/3 of the driver puts the far step exactly on 0.8 VDD. The factors
-    # 1.1, 1/1.1, 1.21 and 1/1.21 give 0.846, 0.755, 0.893 and 0.711 VDD, all
-    # within 0.1 VDD of it, and 1.331 gives 0.940 VDD.
-    z0, factor = line_z0(VDD, pullup(1000), 2000 / 3, "rise", TH)
-    assert factor == pytest.approx(1.1**3)
-    assert z0 == pytest.approx(2000 / 3 * 1.1**3)
+def test_z0_search_goes_up_to_the_first_clear_step():
+    # Against a linear 1 kohm pull-up the step is 2 Z0 / (Z0 + 1000) of VDD, so 0.9 VDD
+    # needs Z0 of 818.2 ohm. From 2000/3 ohm (0.8 VDD) that is 1.1^3, from 1000/3 (0.5) 1.1^10.
+    for nominal, power in ((2000 / 3, 3), (1000 / 3, 10)):
+        z0, factor = line_z0(VDD, pullup(1000), nominal, "rise", TH)
+        assert factor == pytest.approx(1.1**power, rel=1e-12)
+        assert z0 == pytest.approx(nominal * 1.1**power, rel=1e-12)
+        assert not step_clears(VDD, far_step(VDD, pullup(1000), z0 / 1.1, "rise"), TH, "rise")
 
     loads = plan(1000, 1000, 2000 / 3, "rise")
     line_1, line_3 = loads[4], loads[5]
-    assert (line_1.name, line_1.z0_factor) == ("line_z1", pytest.approx(1.1**3))
-    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(2000))
+    assert (line_1.name, line_1.z0_factor) == ("line_z1", pytest.approx(1.1**3, rel=1e-12))
+    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(2000, rel=1e-12))
 
 
 def test_z0_search_without_a_clear_step_raises():
-    # every threshold within 0.1 VDD of 0.1 to 0.7 VDD, and the search spans
-    # far steps of 0.14 to 0.68 VDD
-    crowded = Thresholds(delay=0.4, slew_low=0.2, slew_high=0.6)
-    with pytest.raises(LoadError):
-        line_z0(VDD, pullup(1000), 200, "rise", crowded)
+    # 0.9 VDD needs 818 ohm, more than 1.1^20 times 100 ohm
+    with pytest.raises(LoadError, match="no Z0 up to"):
+        line_z0(VDD, pullup(1000), 100, "rise", TH)
+    line_z0(VDD, pullup(1000), 130, "rise", TH)
+
+
+# line raised after its transistor run
+
+def _line(z0=1000.0, factor=1.0):
+    return Load("line", "line_z1", z0=z0, td=EDGE_TIME, z0_factor=factor)
+
+
+def test_raised_line_against_a_linear_driver():
+    # A step of 0.6 VDD into 1000 ohm is a 0.3 VDD launch, so R = 2333 ohm and 0.9 VDD
+    # needs Z0 = 2333 * 0.45 / 0.55 = 1909 ohm, 1.1^7 = 1.949 times the line
+    raised = raised_line(VDD, _line(), 0.6 * VDD, "rise", TH)
+    assert raised.z0_factor == pytest.approx(1.1**7, rel=1e-12)
+    assert raised.z0 == pytest.approx(1000 * 1.1**7, rel=1e-12)
+    assert (raised.name, raised.td) == ("line_z1", EDGE_TIME)
+
+    # the same on a fall, from VDD down to 0.4 VDD, on a line already raised once
+    fallen = raised_line(VDD, _line(1100.0, 1.1), 0.4 * VDD, "fall", TH)
+    assert fallen.z0_factor == pytest.approx(1.1**8, rel=1e-12)
+    assert fallen.z0 == pytest.approx(1100 * 1.1**7, rel=1e-12)
+
+
+def test_raised_line_goes_up_at_least_one_factor():
+    just_short = raised_line(VDD, _line(), 0.9 * VDD - 1e-6, "rise", TH)
+    assert just_short.z0_factor == pytest.approx(1.1, rel=1e-12)
+    with pytest.raises(LoadError, match="not short"):
+        raised_line(VDD, _line(), 0.9 * VDD, "rise", TH)
+    with pytest.raises(LoadError, match="not short"):
+        raised_line(VDD, _line(), 0.1 * VDD, "fall", TH)
+
+
+@pytest.mark.parametrize("step, edge, message", [
+    (math.nan, "rise", "not finite"), ("high", "rise", "not a number"), (0.0, "rise", "not short"),
+    (VDD, "fall", "not short"), (-0.1, "rise", "not short"), (VDD + 0.1, "fall", "not short"),
+    (0.5, "up", "edge must be")])
+def test_raised_line_garbled_step_raises(step, edge, message):
+    with pytest.raises(LoadError, match=message):
+        raised_line(VDD, _line(), step, edge, TH)
+
+
+def test_raised_line_limits():
+    with pytest.raises(LoadError, match="is not a line"):
+        raised_line(VDD, Load("resistor", "resistor_4", r=4000.0, v_mid=0.9), 0.6 * VDD, "rise", TH)
+    # 1.1^7 wanted, 1.1^20 at most
+    capped = raised_line(VDD, _line(1000.0 * 1.1**16, 1.1**16), 0.6 * VDD, "rise", TH)
+    assert capped.z0_factor == pytest.approx(1.1**20, rel=1e-12)
+    assert capped.z0 == pytest.approx(1000.0 * 1.1**20, rel=1e-12)
+    assert raised_line(VDD, _line(factor=1.1**19), 0.9 * VDD - 1e-6, "rise", TH).z0_factor == \
+        pytest.approx(1.1**20, rel=1e-12)
+    with pytest.raises(LoadError, match="already 1.1\\^20"):
+        raised_line(VDD, _line(factor=1.1**20), 0.9 * VDD - 1e-6, "rise", TH)
 
 
 # plan and rendering
@@ -307,8 +373,6 @@ def test_unseen_check_just_inside_and_just_outside():
     check_unseen(10.0e3, VDD / 2, [(10.0e3, VDD)])
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss, loads:line_first_step in signoff/pending: "
-                                       "a step between two thresholds passes the line check")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_line_step_between_thresholds_is_refused(edge):
     # A 100 ohm linear driver into 50 ohm launches a third of the swing, so the far end steps

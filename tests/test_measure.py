@@ -9,6 +9,7 @@ from wavestc.measure import (
     Thresholds,
     crossing,
     delay,
+    line_step,
     ratio,
     score,
     slew,
@@ -198,3 +199,72 @@ def test_worst_empty_or_nan_raises():
         worst({})
     with pytest.raises(MeasureError):
         worst({"a": 0.4, "b": math.nan})
+
+
+# first step and ringback at the far end of a line
+
+# TD of 10 ps. The far end rises from 0 at 100 ps to 1.98 V (1.1 VDD) at 110 ps, holds to 120 ps,
+# rings back to 1.26 V (0.7 VDD) at 140 ps, through the 80 percent threshold, and settles at VDD
+# from 160 ps. It leaves 0 V by 2 percent of VDD at 100.18 ps and crosses 0.36, 0.9 and 1.44 V at
+# 101.82, 104.55 and 107.27 ps on its first step, and 1.44 V again at 135 and 146.67 ps.
+TD = 10 * PS
+RING_TIME = np.array([0, 100, 110, 120, 140, 160, 300]) * PS
+RING_RISE = np.array([0.0, 0.0, 1.98, 1.98, 1.26, 1.8, 1.8])
+
+
+def test_ringing_line_gives_the_first_crossings():
+    assert crossing(RING_TIME, RING_RISE, 0.9, "rise") == pytest.approx(104.5454545 * PS, rel=1e-7)
+    assert slew(RING_TIME, RING_RISE, VDD, "rise", TH) == pytest.approx((107.2727273 - 101.8181818) * PS,
+                                                                       rel=1e-7)
+    falling = VDD - RING_RISE
+    assert slew(RING_TIME, falling, VDD, "fall", TH) == pytest.approx((107.2727273 - 101.8181818) * PS,
+                                                                      rel=1e-7)
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_line_step_and_ringback(direction):
+    # The step ends 9.09 ps after 100 ps, where the next 10 ps gain less than 0.18 V; on the
+    # grid of 0.5 ps from the arrival that is 109.18 ps, at 1.818 V
+    wave = RING_RISE if direction == "rise" else VDD - RING_RISE
+    found = line_step(RING_TIME, wave, VDD, direction, TD)
+    arrival = (100 + 0.036 / 0.198) * PS
+    assert found.arrival == pytest.approx(arrival, rel=1e-9)
+    assert found.end == pytest.approx(arrival + 18 * 0.5 * PS, rel=1e-9)
+    share = 0.198 * (found.end / PS - 100) / VDD
+    if direction == "rise":
+        assert found.step / VDD == pytest.approx(share, rel=1e-9)
+        assert found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
+    else:
+        assert 1 - found.step / VDD == pytest.approx(share, rel=1e-9)
+        assert 1 - found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
+
+
+def test_line_step_without_ringback_is_its_own_level():
+    time = np.array([0, 100, 110, 300]) * PS
+    found = line_step(time, np.array([0.0, 0.0, 1.8, 1.8]), VDD, "rise", TD)
+    assert found.ringback == found.step
+
+
+@pytest.mark.parametrize("gain, ends", [(0.0999, True), (0.1001, False)])
+def test_line_step_rate_just_inside_and_just_outside(gain, ends):
+    # a straight ramp that gains `gain` of VDD in every TD
+    time = np.array([0, 100, 400]) * PS
+    wave = np.array([0.0, 0.0, gain * VDD * 30])
+    if ends:
+        found = line_step(time, wave, VDD, "rise", TD)
+        assert found.end == pytest.approx(found.arrival, rel=1e-12)
+    else:
+        with pytest.raises(MeasureError, match="still moving"):
+            line_step(time, wave, VDD, "rise", TD)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"td": 0.0}, "TD must be positive"), ({"td": math.nan}, "not finite"),
+    ({"direction": "up"}, "must be 'rise' or 'fall'"), ({"direction": "fall"}, "never leaves"),
+    ({"time": RING_TIME[:3], "voltage": RING_RISE[:3]}, "still moving"),
+    ({"voltage": RING_RISE[:-1]}, "points"), ({"vdd": -1.0}, "vdd must be positive")])
+def test_line_step_garbled_input_raises(change, message):
+    args = {"time": RING_TIME, "voltage": RING_RISE, "vdd": VDD, "direction": "rise", "td": TD}
+    args.update(change)
+    with pytest.raises(MeasureError, match=message):
+        line_step(**args)

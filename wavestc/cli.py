@@ -41,7 +41,7 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
     lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
     path = replay.ibis_path(root, corner.name, short)
     path.parent.mkdir(parents=True, exist_ok=True)
-    errors = ibis.write(characterise.to_component(data), path)
+    errors = ibis.write(characterise.to_component(data), path, lead_in_end)
     lines = []
     if c_comp == "fitted":
         started, wall = time.process_time(), time.monotonic()
@@ -54,7 +54,7 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
         # An arc whose fit fails keeps its AC value in the file but is built as not extractable
         failed = {arc: value for arc, value in fitted.items() if isinstance(value, str)}
         by_arc = {arc: value for arc, value in fitted.items() if arc not in failed}
-        errors = ibis.write(characterise.to_component(data, by_arc), path)
+        errors = ibis.write(characterise.to_component(data, by_arc), path, lead_in_end)
         lines += [f"{short} {corner.name} {arc}: C_comp {value * 1e15:.3f} fF fitted on the light fixture"
                   for arc, value in by_arc.items()]
         lines += [f"{short} {corner.name} {arc}: {reason}" for arc, reason in failed.items()]

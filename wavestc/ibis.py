@@ -11,6 +11,10 @@ import numpy as np
 
 IV_ROWS = 100
 WAVEFORM_ROWS = 1000
+
+# Settling windows of a waveform table: the lead-in before the input ramp and the last tenth
+SETTLE_TAIL = 0.1
+SETTLE_ROWS = 5
 LINE_LENGTH = 80
 NAME_LENGTH = 40
 PIN_NAME_LENGTH = 5
@@ -178,11 +182,27 @@ def resample_iv(v, i, max_rows: int = IV_ROWS):
     return v_new, i_new, _worst_error(v, [i], v_new, [i_new])
 
 
-def resample_edge(time, voltages: list, max_rows: int = WAVEFORM_ROWS):
+def settling_seeds(time: np.ndarray, lead_in_end: float) -> tuple:
+    """Rows kept in both settling windows, so that the settling figure rests on SETTLE_ROWS rows of each.
+
+    The lead-in gets one row more, because a row counts there only when the next row is in it too.
+    """
+    lead_in = np.flatnonzero(time <= lead_in_end)
+    tail = np.flatnonzero(time >= time[-1] - SETTLE_TAIL * (time[-1] - time[0]))
+    seeds = set()
+    for window, rows in ((lead_in, SETTLE_ROWS + 1), (tail, SETTLE_ROWS)):
+        if len(window) < rows:
+            raise ValueError(f"a settling window holds {len(window)} samples, fewer than {rows}")
+        seeds.update(int(window[round(k)]) for k in np.linspace(0, len(window) - 1, rows))
+    return tuple(sorted(seeds))
+
+
+def resample_edge(time, voltages: list, max_rows: int = WAVEFORM_ROWS, lead_in_end: float | None = None):
     if not voltages:
         raise ValueError("an edge needs at least one waveform")
     time, voltages = _increasing("waveform", time, voltages)
-    kept = _greedy_points(time, voltages, max_rows)
+    seeds = () if lead_in_end is None else settling_seeds(time, lead_in_end)
+    kept = _greedy_points(time, voltages, max_rows, seeds)
     time_new = time[kept]
     voltages_new = [voltage[kept] for voltage in voltages]
     return time_new, voltages_new, _worst_error(time, voltages, time_new, voltages_new)
@@ -271,12 +291,12 @@ def _iv_lines(keyword: str, table: tuple) -> tuple[list[str], float]:
     return lines, _worst_error(v, i, v_new, [i_new])
 
 
-def _edge_lines(keyword: str, waveforms: list[Waveform]) -> tuple[list[str], float]:
+def _edge_lines(keyword: str, waveforms: list[Waveform], lead_in_end) -> tuple[list[str], float]:
     time = np.asarray(waveforms[0].time, dtype=float)
     if any(not np.array_equal(waveform.time, time) for waveform in waveforms):
         raise ValueError(f"[{keyword}]: the fixtures of an edge must share one time base")
     voltages = [np.asarray(waveform.voltage, dtype=float) for waveform in waveforms]
-    time_new, voltages_new, _ = resample_edge(time, voltages)
+    time_new, voltages_new, _ = resample_edge(time, voltages, lead_in_end=lead_in_end)
     time_new = _rounded(time_new)
     voltages_new = [_rounded(voltage) for voltage in voltages_new]
     if np.any(np.diff(time_new) <= 0):
@@ -295,7 +315,7 @@ def _edge_lines(keyword: str, waveforms: list[Waveform]) -> tuple[list[str], flo
     return lines, _worst_error(time, voltages, time_new, voltages_new)
 
 
-def _model_lines(model: Model) -> tuple[list[str], dict]:
+def _model_lines(model: Model, lead_in_end) -> tuple[list[str], dict]:
     if model.model_type not in MODEL_TYPES:
         raise ValueError(f"{model.name}: Model_type {model.model_type!r} is not written")
     if model.polarity not in POLARITIES:
@@ -336,16 +356,18 @@ def _model_lines(model: Model) -> tuple[list[str], dict]:
               f"R_load = {_format(model.rising[0].r_fixture)}"]
     for keyword, key, waveforms in (("Rising Waveform", "rising", model.rising),
                                     ("Falling Waveform", "falling", model.falling)):
-        edge_lines, errors[key] = _edge_lines(keyword, waveforms)
+        edge_lines, errors[key] = _edge_lines(keyword, waveforms, lead_in_end)
         lines += edge_lines
     return lines, errors
 
 
-def write(component: Component, path) -> dict:
+def write(component: Component, path, lead_in_end: float | None = None) -> dict:
     """Write the component; return the worst table error per model and table.
 
     The errors are those of the tables as written, after resampling and
-    rounding to 8 digits, against every input point.
+    rounding to 8 digits, against every input point. With lead_in_end, the
+    time at which the input ramp starts, both settling windows of every
+    waveform keep SETTLE_ROWS rows.
     """
     path = Path(path)
     _check_component(component, path)
@@ -372,7 +394,7 @@ def write(component: Component, path) -> dict:
 
     errors = {}
     for model in component.models:
-        model_lines, errors[model.name] = _model_lines(model)
+        model_lines, errors[model.name] = _model_lines(model, lead_in_end)
         lines += model_lines
 
     corner = component.models[0]

@@ -166,25 +166,66 @@ def far_step(vdd: float, table, z0: float, edge: str) -> float:
     return min(max(start + 2 * (v_launch - start), 0.0), vdd)
 
 
-def step_clears(vdd: float, step: float, thresholds: Thresholds) -> bool:
+def step_clears(vdd: float, step: float, thresholds: Thresholds, edge: str) -> bool:
+    """The first far-end step passes every threshold, the last of them by STEP_MARGIN of VDD."""
     levels = (thresholds.slew_low, thresholds.delay, thresholds.slew_high)
-    return all(abs(step - level * vdd) >= STEP_MARGIN * vdd for level in levels)
+    if _edge(edge) == "rise":
+        return step >= (max(levels) + STEP_MARGIN) * vdd
+    return step <= (min(levels) - STEP_MARGIN) * vdd
 
 
 def line_z0(vdd: float, table, z0: float, edge: str, thresholds: Thresholds) -> tuple[float, float]:
     z0 = _positive("z0", z0)
 
-    # Z0 search, nearest factors first
-    powers = [0]
-    for k in range(1, Z0_TRIES // 2 + 1):
-        powers += [k, -k]
-    for k in powers:
+    # A larger Z0 launches a larger step, so the first factor that clears is the least
+    for k in range(Z0_TRIES + 1):
         factor = Z0_STEP**k
-        if step_clears(vdd, far_step(vdd, table, z0 * factor, edge), thresholds):
+        if step_clears(vdd, far_step(vdd, table, z0 * factor, edge), thresholds, edge):
             return z0 * factor, factor
     raise LoadError(
-        f"no Z0 within {Z0_STEP}^±{Z0_TRIES // 2} of {z0:.4g} ohm gives a far-end step clear of the thresholds"
+        f"no Z0 up to {Z0_STEP}^{Z0_TRIES} times {z0:.4g} ohm gives a far-end step past the thresholds"
     )
+
+
+def raised_line(vdd: float, load: "Load", step: float, edge: str, thresholds: Thresholds) -> "Load":
+    """The line whose transistor run stepped short of the thresholds, with Z0 raised.
+
+    The driver is taken as linear at the strength that the measured step shows, and Z0
+    goes up by whole factors of Z0_STEP, at least one, to where that driver would clear,
+    but never past Z0_STEP^Z0_TRIES of its nominal value.
+    """
+    vdd = _positive("vdd", vdd)
+    if load.kind != "line":
+        raise LoadError(f"{load.name} is not a line")
+    levels = (thresholds.slew_low, thresholds.delay, thresholds.slew_high)
+    if _edge(edge) == "rise":
+        start, target = 0.0, (max(levels) + STEP_MARGIN) * vdd
+    else:
+        start, target = vdd, (min(levels) - STEP_MARGIN) * vdd
+    sign = 1 if edge == "rise" else -1
+    launched = sign * (_finite_step(step) - start) / (2 * vdd)
+    wanted = sign * (target - start) / (2 * vdd)
+    if not 0 < launched < wanted:
+        raise LoadError(f"{load.name}: a first step at {step:.4g} V on a {edge} is not short of {target:.4g} V")
+
+    # launched = Z0 / (Z0 + R) for a linear driver of resistance R
+    needed = (1 - launched) / launched * wanted / (1 - wanted)
+    k = max(1, math.ceil(math.log(needed) / math.log(Z0_STEP) - 1e-9))
+    power = round(math.log(load.z0_factor) / math.log(Z0_STEP))
+    if power >= Z0_TRIES:
+        raise LoadError(f"{load.name}: Z0 is already {Z0_STEP}^{Z0_TRIES} times its nominal value")
+    k = min(k, Z0_TRIES - power)
+    return Load("line", load.name, z0=load.z0 * Z0_STEP**k, td=load.td, z0_factor=load.z0_factor * Z0_STEP**k)
+
+
+def _finite_step(step) -> float:
+    try:
+        number = float(step)
+    except (TypeError, ValueError) as error:
+        raise LoadError(f"first step is not a number: {step!r}") from error
+    if not math.isfinite(number):
+        raise LoadError(f"first step is not finite: {number}")
+    return number
 
 
 def _number(value: float) -> str:

@@ -8,6 +8,9 @@ from dataclasses import dataclass
 import numpy as np
 
 DIRECTIONS = ("rise", "fall")
+DEPARTURE = 0.02
+STEP_RATE = 0.1
+STEP_POINTS = 20
 
 
 class MeasureError(ValueError):
@@ -130,6 +133,47 @@ def slew(time, v_out, vdd: float, out_direction: str, th: Thresholds) -> float |
     if t_second is None:
         return None
     return t_second - t_first
+
+
+@dataclass(frozen=True)
+class LineStep:
+    arrival: float
+    end: float
+    step: float
+    ringback: float
+
+
+def line_step(time, voltage, vdd: float, direction: str, td: float,
+              departure: float = DEPARTURE, rate: float = STEP_RATE) -> LineStep:
+    """First step at the far end of a line and the ringback after it.
+
+    The far end arrives when it first leaves its start by `departure` of VDD. Its first
+    step ends where it first moves less than `rate` of VDD in one TD, and the step is
+    the level there. The ringback is the level farthest back toward the start from then
+    to the end of the window.
+    """
+    time, voltage = _waveform(time, voltage)
+    vdd = _vdd(vdd)
+    _direction("direction", direction)
+    td = _finite("td", td)
+    if td <= 0:
+        raise MeasureError(f"TD must be positive, got {td}")
+    sign = 1 if direction == "rise" else -1
+    arrival = crossing(time, voltage, voltage[0] + sign * departure * vdd, direction)
+    if arrival is None:
+        raise MeasureError(f"the far end never leaves {voltage[0]:.4g} V by {departure:g} of VDD")
+
+    # Progress over one TD, on a grid of TD/STEP_POINTS from the arrival
+    grid = np.arange(arrival, time[-1] - td, td / STEP_POINTS)
+    progress = sign * (np.interp(grid + td, time, voltage) - np.interp(grid, time, voltage))
+    slow = np.flatnonzero(progress < rate * vdd)
+    if len(slow) == 0:
+        raise MeasureError(f"the far end is still moving at the end of the window, {time[-1]:.4g} s")
+    end = grid[slow[0]]
+    step = float(np.interp(end, time, voltage))
+    after = np.append(step, voltage[time > end])
+    ringback = float(after.min() if direction == "rise" else after.max())
+    return LineStep(arrival, end, step, ringback)
 
 
 def ratio(t_model: float, t_ref: float, rel: float = 0.05, floor: float = 2e-12) -> float:

@@ -24,6 +24,8 @@ RC_WINDOW_TAUS = 4
 TIME_STEP = 0.1e-12
 MAX_STEP = 0.25e-12
 LONG_STEPS = 10000
+HALVES = ("transistor", "model")
+LINE_ROUNDS = 4
 
 
 class BenchError(RuntimeError):
@@ -261,6 +263,7 @@ class Case:
     tag: str
     listed: bool
     modelled: bool
+    raises: int = 0
 
 
 def _stc_of(component, arc_name, edge, lead_in_end):
@@ -282,14 +285,14 @@ def _window(cases, plans_by_arc, load_kind):
 
 
 def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path, netlist_path,
-                 libraries, index, step_scale=1.0):
+                 libraries, index, step_scale=1.0, halves=HALVES):
     """The transistor half and the model half of one load: every arc and edge on it, nothing else."""
     load_kind = cases[0].load.kind
     window, max_step = _window(cases, plans_by_arc, load_kind)
     max_step *= step_scale
     midpoint = characterise.INPUT_MIDPOINT
-    halves = {}
-    for half in ("transistor", "model"):
+    decks = {}
+    for half in halves:
         instances, vectors = [], ["v(in_rise)", "v(in_fall)"]
         for case in cases:
             if half == "model" and not case.modelled:
@@ -315,14 +318,14 @@ def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
             includes += [f'.include "{library}"' for library in libraries]
         if load_kind == "line":
             includes.append('.include "receiver.spice"')
-        halves[half] = spice.render(DECKS / "replay.sp", {
+        decks[half] = spice.render(DECKS / "replay.sp", {
             "cell": cell, "corner": corner.name, "load": load_name, "half": half,
             "includes": "\n".join(includes), "reltol": characterise.RELTOL,
             "ramp_start": characterise.RAMP_START,
             "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL,
             "instances": "\n".join(instances), "tstep": min(TIME_STEP, max_step),
             "tstop": window, "tmax": max_step, "vectors": " ".join(vectors)})
-    return halves
+    return decks
 
 
 def replay_points(cell, corner, header_path, netlist_path, root="build", pending=PENDING,
@@ -373,29 +376,89 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
                     arc, edge, load, direction, f"{k}{edge[0]}{j}", (arc.name, edge) in left_out,
                     (arc.name, edge) in modelled))
 
-    # Two decks for each load
+    # Two decks for each load; a line whose transistor step falls short is raised and rerun
     libraries = [behavioural_path(root, corner.name, short).resolve()]
     if left_out and behavioural_path(root, corner.name, short, left_out=True).is_file():
         libraries.append(behavioural_path(root, corner.name, short, left_out=True).resolve())
     receiver = {"receiver.spice": kit.subckt(RECEIVER) + "\n"}
-    jobs = []
-    for load_name, cases in by_load.items():
-        halves = replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
-                              netlist_path, libraries, index, step_scale)
-        for half, deck in halves.items():
-            extra = receiver if cases[0].load.kind == "line" else {}
-            name = f"replay_{short}__{corner.name}__{load_name}__{half}"
-            jobs.append((load_name, half, deck, name, extra))
-    runs = spice.pool_map(lambda job: spice.run(job[2], job[3], kit, ["replay.txt"], root, job[4]),
-                          jobs, workers)
-    tables = {(job[0], job[1]): _increasing(run.table("replay.txt")) for job, run in zip(jobs, runs)}
+
+    def decks(load_name, cases, halves, suffix=""):
+        texts = replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
+                             netlist_path, libraries, index, step_scale, halves)
+        extra = receiver if cases[0].load.kind == "line" else {}
+        return [(cases, half, text, f"replay_{short}__{corner.name}__{load_name}{suffix}__{half}", extra)
+                for half, text in texts.items()]
+
+    def run(jobs):
+        found = spice.pool_map(lambda job: spice.run(job[2], job[3], kit, ["replay.txt"], root, job[4]),
+                               jobs, workers)
+        for (cases, half, *_), result in zip(jobs, found):
+            table = _increasing(result.table("replay.txt"))
+            for case in cases:
+                tables[(case.tag, half)] = table
+        return list(found)
+
+    tables, runs = {}, []
+    lines = {name: cases for name, cases in by_load.items() if cases[0].load.kind == "line"}
+    jobs = [job for name, cases in by_load.items()
+            for job in decks(name, cases, HALVES if name not in lines else ("transistor",))]
+    runs += run(jobs)
+    for attempt in range(1, LINE_ROUNDS + 1):
+        short_steps = {}
+        for name, cases in lines.items():
+            for case in cases:
+                step = line_step(case, tables[(case.tag, "transistor")], header, corner, "t")
+                if not loads.step_clears(corner.vdd, step.step, thresholds(header, case.edge), case.edge):
+                    case.load = loads.raised_line(corner.vdd, case.load, step.step, case.edge,
+                                                  thresholds(header, case.edge))
+                    case.raises += 1
+                    short_steps.setdefault(name, []).append(case)
+        if not short_steps:
+            break
+        if attempt == LINE_ROUNDS:
+            raise BenchError(f"{short} {corner.name}: a line still steps short of the thresholds after "
+                             f"{LINE_ROUNDS} raises of Z0: "
+                             + ", ".join(f"{case.arc.name} {case.edge} {case.load.name}"
+                                         for cases in short_steps.values() for case in cases))
+        runs += run([job for name, cases in short_steps.items()
+                     for job in decks(name, cases, ("transistor",), f"__raised{attempt}")])
+    runs += run([job for name, cases in lines.items() if any(case.modelled for case in cases)
+                 for job in decks(name, cases, ("model",))])
 
     records = []
-    for load_name, cases in by_load.items():
+    for cases in by_load.values():
         for case in cases:
-            records.append(_score(case, header, corner, short, tables[(load_name, "transistor")],
-                                  tables[(load_name, "model")] if case.modelled else None, out))
-    return records, plan_runs + list(runs), unextractable
+            records.append(_score(case, header, corner, short, tables[(case.tag, "transistor")],
+                                  tables[(case.tag, "model")] if case.modelled else None, out))
+    return records, plan_runs + runs, unextractable
+
+
+def _line_levels(case, header, corner, transistor, model):
+    """First step and ringback at the far end of a line, as shares of VDD; the model's may be missing."""
+    levels = {"z0_factor": case.load.z0_factor, "z0_raises": case.raises if case.load.kind == "line" else None}
+    for half, table, side in (("transistor", transistor, "t"), ("model", model, "m")):
+        levels[f"step_{half}"] = levels[f"ringback_{half}"] = None
+        if case.load.kind != "line" or table is None:
+            continue
+        try:
+            step = line_step(case, table, header, corner, side)
+        except BenchError:
+            if half == "transistor":
+                raise
+            continue
+        levels[f"step_{half}"] = step.step / corner.vdd
+        levels[f"ringback_{half}"] = step.ringback / corner.vdd
+    return levels
+
+
+def line_step(case, table, header, corner, side):
+    """First far-end step and ringback of a line case, from one half's table."""
+    time = table["time"]
+    wave = table[f"v({case.load.probe_node(f'p{side}{case.tag}', f'l{side}{case.tag}')})"]
+    try:
+        return measure.line_step(time, wave, corner.vdd, case.edge, case.load.td)
+    except measure.MeasureError as error:
+        raise BenchError(f"{case.arc.name} {case.edge} on {case.load.name}: {error}") from None
 
 
 def _score(case, header, corner, short, transistor, model, out):
@@ -423,6 +486,7 @@ def _score(case, header, corner, short, transistor, model, out):
         raise BenchError(f"{short} {case.arc.name} {case.edge} on {case.load.name}: the transistor output "
                          f"does not cross its thresholds within {end:.3g} s")
     record.update({"delay_transistor": delay_t, "slew_transistor": slew_t})
+    record.update(_line_levels(case, header, corner, transistor, model))
     if not case.modelled:
         record.update({"delay_model": None, "delay_ratio": math.nan, "slew_model": None, "slew_ratio": math.nan})
         return record
@@ -448,6 +512,7 @@ def replay_bench(cell, root="build", pending=PENDING):
     records, runs, unextractable = replay_points(cell, corner, header_path, netlist_path, root, pending)
     scored = [record for record in records if not math.isnan(record["delay_ratio"])]
     _write_records(records_path(root, corner.name, short), scored)
+    _print_lines(records)
     _print_figures(scored, unextractable)
     started = [run for run in runs if not run.cached]
     print(f"note: {len(runs)} ngspice decks, {len(started)} run here, {sum(run.cpu_seconds for run in runs):.1f} s "
@@ -470,6 +535,27 @@ def _write_records(path, records):
         writer = csv.DictWriter(handle, fieldnames=list(records[0]) if records else ["method"])
         writer.writeheader()
         writer.writerows(records)
+
+
+def _print_lines(records):
+    """First far-end step and ringback of the transistor on each line, over its arcs and edges."""
+    by_load = {}
+    for record in records:
+        if record["kind"] == "line":
+            by_load.setdefault(record["load"], []).append(record)
+    for name, found in sorted(by_load.items()):
+        rise = [record for record in found if record["edge"] == "rise"]
+        fall = [record for record in found if record["edge"] == "fall"]
+        parts = []
+        if rise:
+            parts.append(f"rising steps to {min(r['step_transistor'] for r in rise):.3f} of VDD or more, "
+                         f"ringback to {min(r['ringback_transistor'] for r in rise):.3f}")
+        if fall:
+            parts.append(f"falling steps to {max(r['step_transistor'] for r in fall):.3f} or less, "
+                         f"ringback to {max(r['ringback_transistor'] for r in fall):.3f}")
+        raised = sum(1 for record in found if record["z0_raises"])
+        print(f"note: {name}: {'; '.join(parts)}; Z0 raised after the transistor run on "
+              f"{raised} of {len(found)} edges")
 
 
 def _print_figures(records, unextractable):

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import solve_ivp
 
+from .ibis import SETTLE_TAIL
+
 SINGULAR = 1 / np.finfo(float).eps
-SETTLE_TAIL = 0.1
 EDGES = ("rise", "fall")
 TIME_TOLERANCE = 1e-15
 SIMULATION_STEP = 0.5e-12
@@ -106,7 +107,7 @@ def settling_error(edge, time, ku, kd, lead_in_end):
     # A point counts as lead-in only when its derivative stencil ends by the ramp start
     head = np.zeros(len(time), bool)
     head[:-1] = time[1:] <= lead_in_end + TIME_TOLERANCE
-    tail = time >= time[-1] - SETTLE_TAIL * (time[-1] - time[0])
+    tail = time >= time[-1] - SETTLE_TAIL * (time[-1] - time[0]) - TIME_TOLERANCE
     if not head.any() or not tail.any():
         raise STCError(f"{edge}: the table has no lead-in or no tail")
     return float(max(np.max(np.abs(on[head])), np.max(np.abs(off[head] - 1)),

@@ -24,7 +24,9 @@ Every deck is cached under `build/cache/KEY`. The key hashes the deck text with 
 
 ## IBIS files
 
-`build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: R_fix to VDD, R_fix to ground, and the light fixture, 30 R_weak to VDD/2. All three are fit fixtures and none is a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms).
+`build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: R_fix to VDD, R_fix to ground, and the light fixture, 30 R_weak to VDD/2. All three are fit fixtures and none is a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms). The waveform resampler first seeds six evenly spaced rows in the lead-in before the input ramp and five in the last tenth of the table, so that the settling error always rests on at least five rows of each window. Both windows are nearly flat, and without the seeds the bend search left a single row in each.
+
+Each written file is read back by two parsers besides our own, and CI compares what they read. The parser of pyibis-ami reads the component, the models and the I-V tables, but passes over the waveform tables. eda-ibis-parser reads every `[Rising Waveform]` and `[Falling Waveform]` with its `R_fixture` and `V_fixture`, and every row's time and typical voltage must agree with our reader to the eight digits written.
 
 ## C_comp
 
@@ -69,9 +71,18 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 |---|---|
 | resistor to VDD/2 | 4 and 10 times R_weak |
 | R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
-| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times R_fix (moved by powers of 1.1 until the first far-end step clears every threshold by 10 percent of VDD), TD equal to the driver's own 20 to 80 percent time under R_fix |
+| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times R_fix, raised by powers of 1.1 as described below, and TD equal to the driver's own 20 to 80 percent time under R_fix |
 
 R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The load generator refuses a replay load within a factor of two of a fit fixture that ends at the same voltage, with the fixtures taken from the transistor side too.
+
+A line is judged at the receiver input, at the first crossings of each threshold, and its first step at the far end must pass every threshold, the last of them by 10 percent of VDD (0.9 VDD on a rise and 0.1 VDD on a fall with the kit's 20, 50 and 80 percent). A step that stops near a threshold would turn a 1 percent level error into a round-trip delay error. A step that stops between two thresholds is worse, because the far threshold is then crossed only after a reflection. Z0 is set in two stages.
+
+1. The load generator predicts the first step from the transistor I-V, as twice the launch level where the driver's table meets Z0, and raises Z0 by powers of 1.1 from its nominal value until the predicted step clears. A larger Z0 always launches a larger step, so the search only goes up.
+2. The transistor half of each line is run and its far end measured. The far end arrives when it first leaves its start by 2 percent of VDD, and its first step ends where it first moves less than 10 percent of VDD in one TD. The step is the level there. If it falls short, Z0 is raised again, by the powers of 1.1 that a linear driver of the strength the measured step shows would need, at least one and never past 1.1^20 of the nominal value, and the short cases rerun in a deck of their own. After four such rounds the bench stops with an error. The model half then runs with the final Z0 of every case.
+
+The I-V prediction runs high because the driver is still turning on while the line launches. On nor2_8's rising edges it asked for Z0 of 2.6 R_fix where the transistor's step stalled at 0.57 to 0.66 VDD, and the final Z0 of line_z1 lies between 4 and 6.7 R_fix there. Both line loads of a weak pull-up then end near the same Z0.
+
+With Z0 above the driver's own resistance the far end rings back after its first step, through mid-rail on many falling edges (buf_8 at tt on line_z3 falls to -0.71 VDD and comes back to 0.71 VDD). The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of raises. The bench prints the least step and the deepest ringback of each line load as a note.
 
 Both halves are cached like characterisation decks. The `signoff` header and netlist lie under each run's own folder, so their paths are left out of the key and their content goes in, and a fault's copy of the project hits the clean entries. A fault that changes only the model reruns only the model halves of the corner that it rebuilt.
 
@@ -106,7 +117,16 @@ These come from the second review of the plan and bind the later releases.
 
 ## Planted faults
 
-A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 (`python3 -m wavestc models --cells nor2_8 --corners tt_025C_1v80` for the swapped V-t tables). `signoff` then runs the named row at all five corners on its copy of the project. At tt_025C_1v80 the copy holds the faulty IBIS file and behavioural decks, so the bench prints the faulty settling figure and the row fails there. At the other corners the copy keeps the clean build products, so their figures pass as in the clean run, and a row fails when any corner fails. The transistor halves and load plan never read the model, so the fault reruns only the model halves at tt_025C_1v80 and takes every other deck from the cache that the copy carries.
+Each fault of the brief that is built is a patch under `tests/faults/` and a `[[fault]]` entry in `signoff/wavestc.toml`.
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| V-t rise and fall swapped on nor2_8 | the IBIS writer files nor2_8's rising waveforms as falling and the other way round | `spec:nor2_8_two_pair_settling` |
+| pull-up table written in mA but labelled A | the IBIS writer multiplies buf_8's `[Pullup]` currents by 1000 | `spec:buf_8_two_pair_settling` |
+
+With the pull-up a thousand times too strong the two-pair solve gives Ku settling near 0.001 instead of 1, so the settling figure is about 0.999. The loads come from the transistor side, so the bench still plans and runs them.
+
+A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 (for example `python3 -m wavestc models --cells nor2_8 --corners tt_025C_1v80` for the swapped V-t tables). `signoff` then runs the named row at all five corners on its copy of the project. At tt_025C_1v80 the copy holds the faulty IBIS file and behavioural decks, so the bench prints the faulty settling figure and the row fails there. At the other corners the copy keeps the clean build products, so their figures pass as in the clean run, and a row fails when any corner fails. The transistor halves and load plan never read the model, so the fault reruns only the model halves at tt_025C_1v80 and takes every other deck from the cache that the copy carries.
 
 ## Budget
 
