@@ -13,9 +13,12 @@ from wavestc.loads import (
     far_step,
     line_z0,
     pin_current,
+    line_impedances,
+    line_time,
+    longer_line,
     plan_loads,
     r_weak,
-    raised_line,
+    side_resistance,
     settled_level,
     step_clears,
 )
@@ -25,6 +28,7 @@ VDD = 1.8
 TH = Thresholds.from_pct(50, 20, 80)
 GRID = np.linspace(-VDD, 2 * VDD, 541)
 EDGE_TIME = 40e-12
+LINE_TIMES = {"line_z1": 41e-12, "line_z3": 43e-12}
 MAX_CAP = 80e-15
 
 
@@ -36,8 +40,8 @@ def pulldown(r_drive):
     return GRID, -GRID / r_drive
 
 
-def plan(r_up, r_down, r_fix, edge, thresholds=TH):
-    return plan_loads(VDD, pullup(r_up), pulldown(r_down), r_fix, EDGE_TIME, MAX_CAP, thresholds, edge)
+def plan(r_up, r_down, edge, thresholds=TH):
+    return plan_loads(VDD, pullup(r_up), pulldown(r_down), LINE_TIMES, MAX_CAP, thresholds, edge)
 
 
 # table interpolation
@@ -125,9 +129,9 @@ def test_plan_refuses_resistor_short_of_far_threshold():
     # resistor_4 settles at exactly 0.9 VDD against a linear 1 kohm pull-up
     passing = Thresholds(delay=0.5, slew_low=0.2, slew_high=0.849)
     failing = Thresholds(delay=0.5, slew_low=0.2, slew_high=0.851)
-    assert len(plan(1000, 1000, 1000, "rise", passing)) == 6
+    assert len(plan(1000, 1000, "rise", passing)) == 6
     with pytest.raises(LoadError):
-        plan(1000, 1000, 1000, "rise", failing)
+        plan(1000, 1000, "rise", failing)
 
 
 def test_nor2_8_b_five_to_one_passes_with_r_weak():
@@ -140,7 +144,7 @@ def test_nor2_8_b_five_to_one_passes_with_r_weak():
         check_far_threshold(VDD, up, 4 * r_fix, "rise", TH)
 
     for edge in ("rise", "fall"):
-        loads = plan(1000, 200, r_fix, edge)
+        loads = plan(1000, 200, edge)
         assert loads[0].name == "resistor_4"
         assert loads[0].r == pytest.approx(4000)
         driver = up if edge == "rise" else down
@@ -205,10 +209,12 @@ def test_z0_search_goes_up_to_the_first_clear_step():
         assert z0 == pytest.approx(nominal * 1.1**power, rel=1e-12)
         assert not step_clears(VDD, far_step(VDD, pullup(1000), z0 / 1.1, "rise"), TH, "rise")
 
-    loads = plan(1000, 1000, 2000 / 3, "rise")
+    # From the switching side's own resistance, 1 kohm, the steps are 1.0 and 1.5 VDD and need no search
+    loads = plan(1000, 250, "rise")
     line_1, line_3 = loads[4], loads[5]
-    assert (line_1.name, line_1.z0_factor) == ("line_z1", pytest.approx(1.1**3, rel=1e-12))
-    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(2000, rel=1e-12))
+    assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(1000, rel=1e-12))
+    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(3000, rel=1e-12))
+    assert (line_1.td, line_3.td) == (LINE_TIMES["line_z1"], LINE_TIMES["line_z3"])
 
 
 def test_z0_search_without_a_clear_step_raises():
@@ -218,77 +224,82 @@ def test_z0_search_without_a_clear_step_raises():
     line_z0(VDD, pullup(1000), 130, "rise", TH)
 
 
-# line raised after its transistor run
+# lines from the switching side, and their TD
 
-def _line(z0=1000.0, factor=1.0):
-    return Load("line", "line_z1", z0=z0, td=EDGE_TIME, z0_factor=factor)
-
-
-def test_raised_line_against_a_linear_driver():
-    # A step of 0.6 VDD into 1000 ohm is a 0.3 VDD launch, so R = 2333 ohm and 0.9 VDD
-    # needs Z0 = 2333 * 0.45 / 0.55 = 1909 ohm, 1.1^7 = 1.949 times the line
-    raised = raised_line(VDD, _line(), 0.6 * VDD, "rise", TH)
-    assert raised.z0_factor == pytest.approx(1.1**7, rel=1e-12)
-    assert raised.z0 == pytest.approx(1000 * 1.1**7, rel=1e-12)
-    assert (raised.name, raised.td) == ("line_z1", EDGE_TIME)
-
-    # the same on a fall, from VDD down to 0.4 VDD, on a line already raised once
-    fallen = raised_line(VDD, _line(1100.0, 1.1), 0.4 * VDD, "fall", TH)
-    assert fallen.z0_factor == pytest.approx(1.1**8, rel=1e-12)
-    assert fallen.z0 == pytest.approx(1100 * 1.1**7, rel=1e-12)
+def test_side_resistance_takes_the_switching_side():
+    assert side_resistance(VDD, pullup(1000)) == pytest.approx(1000, rel=1e-12)
+    assert side_resistance(VDD, pulldown(250)) == pytest.approx(250, rel=1e-12)
+    rise = line_impedances(VDD, pullup(1000), "rise", TH)
+    fall = line_impedances(VDD, pulldown(250), "fall", TH)
+    assert [(name, round(z0, 6), factor) for name, z0, factor in rise] == [
+        ("line_z1", 1000.0, 1.0), ("line_z3", 3000.0, 1.0)]
+    assert [(name, round(z0, 6), factor) for name, z0, factor in fall] == [
+        ("line_z1", 250.0, 1.0), ("line_z3", 750.0, 1.0)]
+    with pytest.raises(LoadError):
+        side_resistance(VDD, (GRID, 0 * GRID))
 
 
-def test_raised_line_goes_up_at_least_one_factor():
-    just_short = raised_line(VDD, _line(), 0.9 * VDD - 1e-6, "rise", TH)
-    assert just_short.z0_factor == pytest.approx(1.1, rel=1e-12)
-    with pytest.raises(LoadError, match="not short"):
-        raised_line(VDD, _line(), 0.9 * VDD, "rise", TH)
-    with pytest.raises(LoadError, match="not short"):
-        raised_line(VDD, _line(), 0.1 * VDD, "fall", TH)
+# A first wave rising from 0 at 100 ps at 0.036 V/ps to 1.8 V at 150 ps: it leaves 0 by
+# 2 percent of VDD at 101 ps and reaches 0.9 VDD at 145 ps, 44 ps later
+WAVE_TIME = np.array([0, 100, 150, 1000]) * 1e-12
+WAVE_RISE = np.array([0.0, 0.0, 1.8, 1.8])
 
 
-@pytest.mark.parametrize("step, edge, message", [
-    (math.nan, "rise", "not finite"), ("high", "rise", "not a number"), (0.0, "rise", "not short"),
-    (VDD, "fall", "not short"), (-0.1, "rise", "not short"), (VDD + 0.1, "fall", "not short"),
-    (0.5, "up", "edge must be")])
-def test_raised_line_garbled_step_raises(step, edge, message):
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_line_time_against_hand_calculation(edge):
+    wave = WAVE_RISE if edge == "rise" else VDD - WAVE_RISE
+    assert line_time(WAVE_TIME, wave, VDD, edge, TH, 10e-12) == pytest.approx(1.1 * 22e-12, rel=1e-9)
+    assert line_time(WAVE_TIME, wave, VDD, edge, TH, 30e-12) == 30e-12
+
+
+def test_line_time_takes_the_last_threshold():
+    # a delay threshold of 85 percent moves the target to 0.95 VDD, 47.5 ps from 100 ps
+    high_delay = Thresholds(delay=0.85, slew_low=0.2, slew_high=0.8)
+    assert line_time(WAVE_TIME, WAVE_RISE, VDD, "rise", high_delay, 10e-12) == \
+        pytest.approx(1.1 * (147.5 - 101) / 2 * 1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("wave, edge, message", [
+    (np.array([0.0, 0.0, 1.6, 1.6]), "rise", "never reaches"),
+    (WAVE_RISE, "fall", "never reaches"),
+    (np.array([0.0, 0.0, math.nan, 1.8]), "rise", "non-finite"),
+    (WAVE_RISE[:3], "rise", "one length"),
+    (WAVE_RISE, "up", "edge must be")])
+def test_line_time_garbled_input_raises(wave, edge, message):
     with pytest.raises(LoadError, match=message):
-        raised_line(VDD, _line(), step, edge, TH)
+        line_time(WAVE_TIME, wave, VDD, edge, TH, 10e-12)
 
 
-def test_raised_line_limits():
+def test_longer_line_keeps_z0():
+    longer = longer_line(Load("line", "line_z1", z0=1000.0, td=20e-12, z0_factor=1.1))
+    assert (longer.name, longer.z0, longer.z0_factor) == ("line_z1", 1000.0, 1.1)
+    assert longer.td == pytest.approx(22e-12, rel=1e-12)
     with pytest.raises(LoadError, match="is not a line"):
-        raised_line(VDD, Load("resistor", "resistor_4", r=4000.0, v_mid=0.9), 0.6 * VDD, "rise", TH)
-    # 1.1^7 wanted, 1.1^20 at most
-    capped = raised_line(VDD, _line(1000.0 * 1.1**16, 1.1**16), 0.6 * VDD, "rise", TH)
-    assert capped.z0_factor == pytest.approx(1.1**20, rel=1e-12)
-    assert capped.z0 == pytest.approx(1000.0 * 1.1**20, rel=1e-12)
-    assert raised_line(VDD, _line(factor=1.1**19), 0.9 * VDD - 1e-6, "rise", TH).z0_factor == \
-        pytest.approx(1.1**20, rel=1e-12)
-    with pytest.raises(LoadError, match="already 1.1\\^20"):
-        raised_line(VDD, _line(factor=1.1**20), 0.9 * VDD - 1e-6, "rise", TH)
+        longer_line(Load("resistor", "resistor_4", r=4000.0, v_mid=0.9))
 
 
 # plan and rendering
 
 def test_plan_values():
-    loads = plan(1000, 500, 600, "fall")
+    loads = plan(1000, 500, "fall")
     assert [load.name for load in loads] == [
         "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3",
     ]
     assert [load.kind for load in loads] == ["resistor"] * 2 + ["rc"] * 2 + ["line"] * 2
     assert [load.r for load in loads[:4]] == pytest.approx([4000, 10000, 10000, 10000])
     assert [load.c for load in loads[2:4]] == pytest.approx([0.25 * MAX_CAP, MAX_CAP])
-    assert [load.td for load in loads[4:]] == [EDGE_TIME, EDGE_TIME]
+    assert [load.td for load in loads[4:]] == [LINE_TIMES["line_z1"], LINE_TIMES["line_z3"]]
+    assert [load.z0 for load in loads[4:]] == pytest.approx([500, 1500], rel=1e-12)
 
 
 @pytest.mark.parametrize(
     "change",
-    [{"edge": "up"}, {"r_fix": 0.0}, {"r_fix": math.nan}, {"edge_time": -1e-12}, {"max_capacitance": None}],
+    [{"edge": "up"}, {"line_times": {"line_z1": 40e-12}}, {"line_times": {"line_z1": 0.0, "line_z3": 1e-12}},
+     {"line_times": {"line_z1": math.nan, "line_z3": 1e-12}}, {"max_capacitance": None}],
 )
 def test_plan_garbled_input_raises(change):
     args = dict(
-        vdd=VDD, pullup=pullup(1000), pulldown=pulldown(1000), r_fix=600.0, edge_time=EDGE_TIME,
+        vdd=VDD, pullup=pullup(1000), pulldown=pulldown(1000), line_times=LINE_TIMES,
         max_capacitance=MAX_CAP, thresholds=TH, edge="rise",
     )
     args.update(change)
@@ -299,7 +310,7 @@ def test_plan_garbled_input_raises(change):
 def test_plan_table_short_of_mid_rail_raises():
     short = (np.array([1.0, 2.0]), np.array([1e-3, 0.0]))
     with pytest.raises(LoadError):
-        plan_loads(VDD, short, pulldown(1000), 600.0, EDGE_TIME, MAX_CAP, TH, "rise")
+        plan_loads(VDD, short, pulldown(1000), LINE_TIMES, MAX_CAP, TH, "rise")
 
 
 def test_line_ladder_matches_z0_and_td():
@@ -352,14 +363,14 @@ def nor2_8_like():
 def test_light_fixture_of_30_r_fix_is_a_replay_load_on_a_five_to_one_cell():
     pullup, pulldown = nor2_8_like()
     with pytest.raises(LoadError, match="fit fixture"):
-        plan_loads(VDD, pullup, pulldown, 630.0, EDGE_TIME, MAX_CAP, TH, "rise",
+        plan_loads(VDD, pullup, pulldown, LINE_TIMES, MAX_CAP, TH, "rise",
                    [(630.0, VDD), (630.0, 0.0), (30 * 630.0, VDD / 2)])
 
 
 def test_light_fixture_of_30_r_weak_leaves_every_load_unseen():
     pullup, pulldown = nor2_8_like()
     weak = r_weak(VDD, pullup, pulldown)
-    loads = plan_loads(VDD, pullup, pulldown, 630.0, EDGE_TIME, MAX_CAP, TH, "rise",
+    loads = plan_loads(VDD, pullup, pulldown, LINE_TIMES, MAX_CAP, TH, "rise",
                        [(630.0, VDD), (630.0, 0.0), (30 * weak, VDD / 2)])
     assert len(loads) == 6
 

@@ -223,20 +223,28 @@ def test_ringing_line_gives_the_first_crossings():
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 def test_line_step_and_ringback(direction):
-    # The step ends 9.09 ps after 100 ps, where the next 10 ps gain less than 0.18 V; on the
-    # grid of 0.5 ps from the arrival that is 109.18 ps, at 1.818 V
+    # The step is read two TD after the arrival, at 120.18 ps on the way down from 1.98 V
     wave = RING_RISE if direction == "rise" else VDD - RING_RISE
     found = line_step(RING_TIME, wave, VDD, direction, TD)
     arrival = (100 + 0.036 / 0.198) * PS
     assert found.arrival == pytest.approx(arrival, rel=1e-9)
-    assert found.end == pytest.approx(arrival + 18 * 0.5 * PS, rel=1e-9)
-    share = 0.198 * (found.end / PS - 100) / VDD
+    assert found.end == pytest.approx(arrival + 2 * TD, rel=1e-9)
+    level = 1.98 - 0.036 * (found.end / PS - 120)
     if direction == "rise":
-        assert found.step / VDD == pytest.approx(share, rel=1e-9)
+        assert found.step == pytest.approx(level, rel=1e-9)
         assert found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
     else:
-        assert 1 - found.step / VDD == pytest.approx(share, rel=1e-9)
+        assert VDD - found.step == pytest.approx(level, rel=1e-9)
         assert 1 - found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
+
+
+def test_line_step_ignores_a_kick_against_the_edge():
+    # the far end dips 0.15 V before it rises, and only the rise is its arrival
+    time = np.array([0, 50, 60, 100, 110, 300]) * PS
+    wave = np.array([0.0, 0.0, -0.15, 0.0, 1.8, 1.8])
+    found = line_step(time, wave, VDD, "rise", TD)
+    assert found.arrival == pytest.approx((100 + 0.2) * PS, rel=1e-9)
+    assert found.step == 1.8
 
 
 def test_line_step_without_ringback_is_its_own_level():
@@ -245,23 +253,21 @@ def test_line_step_without_ringback_is_its_own_level():
     assert found.ringback == found.step
 
 
-@pytest.mark.parametrize("gain, ends", [(0.0999, True), (0.1001, False)])
-def test_line_step_rate_just_inside_and_just_outside(gain, ends):
-    # a straight ramp that gains `gain` of VDD in every TD
-    time = np.array([0, 100, 400]) * PS
-    wave = np.array([0.0, 0.0, gain * VDD * 30])
-    if ends:
-        found = line_step(time, wave, VDD, "rise", TD)
-        assert found.end == pytest.approx(found.arrival, rel=1e-12)
+@pytest.mark.parametrize("end, passes", [(120.19, True), (120.17, False)])
+def test_line_step_window_just_long_and_just_short(end, passes):
+    time = np.array([0, 100, 110, end]) * PS
+    wave = np.array([0.0, 0.0, 1.98, 1.98])
+    if passes:
+        assert line_step(time, wave, VDD, "rise", TD).step == pytest.approx(1.98, rel=1e-12)
     else:
-        with pytest.raises(MeasureError, match="still moving"):
+        with pytest.raises(MeasureError, match="before the reflection"):
             line_step(time, wave, VDD, "rise", TD)
 
 
 @pytest.mark.parametrize("change, message", [
     ({"td": 0.0}, "TD must be positive"), ({"td": math.nan}, "not finite"),
     ({"direction": "up"}, "must be 'rise' or 'fall'"), ({"direction": "fall"}, "never leaves"),
-    ({"time": RING_TIME[:3], "voltage": RING_RISE[:3]}, "still moving"),
+    ({"time": RING_TIME[:3], "voltage": RING_RISE[:3]}, "before the reflection"),
     ({"voltage": RING_RISE[:-1]}, "points"), ({"vdd": -1.0}, "vdd must be positive")])
 def test_line_step_garbled_input_raises(change, message):
     args = {"time": RING_TIME, "voltage": RING_RISE, "vdd": VDD, "direction": "rise", "td": TD}

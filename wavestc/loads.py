@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from wavestc.measure import Thresholds
+from wavestc.measure import DEPARTURE, Thresholds, crossing
 
 EDGES = ("rise", "fall")
 KINDS = ("resistor", "rc", "line")
@@ -28,6 +28,7 @@ FAR_MARGIN = 0.05
 STEP_MARGIN = 0.10
 Z0_STEP = 1.1
 Z0_TRIES = 20
+TD_STEP = 1.1
 
 RECEIVER = "sky130_fd_sc_hd__inv_2"
 
@@ -187,45 +188,59 @@ def line_z0(vdd: float, table, z0: float, edge: str, thresholds: Thresholds) -> 
     )
 
 
-def raised_line(vdd: float, load: "Load", step: float, edge: str, thresholds: Thresholds) -> "Load":
-    """The line whose transistor run stepped short of the thresholds, with Z0 raised.
+def side_resistance(vdd: float, driver) -> float:
+    """(VDD/2) over the switching side's own current at VDD/2."""
+    vdd = _positive("vdd", vdd)
+    current = abs(pin_current(driver, vdd / 2))
+    if current == 0:
+        raise LoadError("the switching side carries no current at VDD/2")
+    return (vdd / 2) / current
 
-    The driver is taken as linear at the strength that the measured step shows, and Z0
-    goes up by whole factors of Z0_STEP, at least one, to where that driver would clear,
-    but never past Z0_STEP^Z0_TRIES of its nominal value.
+
+def line_impedances(vdd: float, driver, edge: str, thresholds: Thresholds) -> list[tuple[str, float, float]]:
+    """Name, Z0 and search factor of each line, from LINE_SCALES times the switching side's resistance."""
+    resistance = side_resistance(vdd, driver)
+    lines = []
+    for scale in LINE_SCALES:
+        z0, factor = line_z0(vdd, driver, scale * resistance, edge, thresholds)
+        lines.append((f"line_z{_tag(scale)}", z0, factor))
+    return lines
+
+
+def line_time(time, far, vdd: float, edge: str, thresholds: Thresholds, edge_time: float) -> float:
+    """TD of a line, from its far end with no reflection from the driver.
+
+    That far end is the first wave alone, so the first step at the real line's far end, two
+    TD after it leaves its start by DEPARTURE of VDD, is this wave's level at the same delay.
+    TD is the driver's own edge time, or TD_STEP times half the wave's time from its departure
+    to passing the last threshold by STEP_MARGIN, whichever is longer. The TD_STEP of headroom
+    covers the ladder, whose dispersion differs a little between the two TD.
     """
     vdd = _positive("vdd", vdd)
-    if load.kind != "line":
-        raise LoadError(f"{load.name} is not a line")
+    edge_time = _positive("edge_time", edge_time)
+    time = np.asarray(time, dtype=float)
+    far = np.asarray(far, dtype=float)
+    if time.ndim != 1 or time.shape != far.shape or time.size < 2:
+        raise LoadError("far-end waveform needs time and voltage of one length, at least two points")
+    if not (np.isfinite(time).all() and np.isfinite(far).all()) or not (np.diff(time) > 0).all():
+        raise LoadError("far-end waveform has a non-finite value or a time that does not increase")
     levels = (thresholds.slew_low, thresholds.delay, thresholds.slew_high)
     if _edge(edge) == "rise":
-        start, target = 0.0, (max(levels) + STEP_MARGIN) * vdd
+        departure, target = far[0] + DEPARTURE * vdd, (max(levels) + STEP_MARGIN) * vdd
     else:
-        start, target = vdd, (min(levels) - STEP_MARGIN) * vdd
-    sign = 1 if edge == "rise" else -1
-    launched = sign * (_finite_step(step) - start) / (2 * vdd)
-    wanted = sign * (target - start) / (2 * vdd)
-    if not 0 < launched < wanted:
-        raise LoadError(f"{load.name}: a first step at {step:.4g} V on a {edge} is not short of {target:.4g} V")
-
-    # launched = Z0 / (Z0 + R) for a linear driver of resistance R
-    needed = (1 - launched) / launched * wanted / (1 - wanted)
-    k = max(1, math.ceil(math.log(needed) / math.log(Z0_STEP) - 1e-9))
-    power = round(math.log(load.z0_factor) / math.log(Z0_STEP))
-    if power >= Z0_TRIES:
-        raise LoadError(f"{load.name}: Z0 is already {Z0_STEP}^{Z0_TRIES} times its nominal value")
-    k = min(k, Z0_TRIES - power)
-    return Load("line", load.name, z0=load.z0 * Z0_STEP**k, td=load.td, z0_factor=load.z0_factor * Z0_STEP**k)
+        departure, target = far[0] - DEPARTURE * vdd, (min(levels) - STEP_MARGIN) * vdd
+    leaves = crossing(time, far, departure, edge)
+    reaches = crossing(time, far, target, edge)
+    if leaves is None or reaches is None:
+        raise LoadError(f"the first wave never reaches {target:.4g} V by {time[-1]:.4g} s")
+    return max(edge_time, TD_STEP * (reaches - leaves) / 2)
 
 
-def _finite_step(step) -> float:
-    try:
-        number = float(step)
-    except (TypeError, ValueError) as error:
-        raise LoadError(f"first step is not a number: {step!r}") from error
-    if not math.isfinite(number):
-        raise LoadError(f"first step is not finite: {number}")
-    return number
+def longer_line(load: "Load") -> "Load":
+    """The same line with TD longer by TD_STEP, after its transistor run stepped short."""
+    if load.kind != "line":
+        raise LoadError(f"{load.name} is not a line")
+    return Load("line", load.name, z0=load.z0, td=load.td * TD_STEP, z0_factor=load.z0_factor)
 
 
 def _number(value: float) -> str:
@@ -309,16 +324,14 @@ def plan_loads(
     vdd: float,
     pullup,
     pulldown,
-    r_fix: float,
-    edge_time: float,
+    line_times: dict,
     max_capacitance: float,
     thresholds: Thresholds,
     edge: str,
     fit_fixtures=(),
 ) -> list[Load]:
+    """The six replay loads of an edge; line_times maps each line's name to its TD."""
     vdd = _positive("vdd", vdd)
-    r_fix = _positive("r_fix", r_fix)
-    edge_time = _positive("edge_time", edge_time)
     max_capacitance = _positive("max_capacitance", max_capacitance)
     driver = pullup if _edge(edge) == "rise" else pulldown
     resistance = r_weak(vdd, pullup, pulldown)
@@ -340,8 +353,9 @@ def plan_loads(
         loads.append(Load("rc", name, r=r, c=scale * max_capacitance, v_mid=vdd / 2))
 
     # line into a receiver
-    for scale in LINE_SCALES:
-        z0, factor = line_z0(vdd, driver, scale * r_fix, edge, thresholds)
-        loads.append(Load("line", f"line_z{_tag(scale)}", z0=z0, td=edge_time, z0_factor=factor))
+    for name, z0, factor in line_impedances(vdd, driver, edge, thresholds):
+        if name not in line_times:
+            raise LoadError(f"no TD for {name}")
+        loads.append(Load("line", name, z0=z0, td=_positive(f"{name} TD", line_times[name]), z0_factor=factor))
 
     return loads

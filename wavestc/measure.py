@@ -9,8 +9,6 @@ import numpy as np
 
 DIRECTIONS = ("rise", "fall")
 DEPARTURE = 0.02
-STEP_RATE = 0.1
-STEP_POINTS = 20
 
 
 class MeasureError(ValueError):
@@ -144,13 +142,13 @@ class LineStep:
 
 
 def line_step(time, voltage, vdd: float, direction: str, td: float,
-              departure: float = DEPARTURE, rate: float = STEP_RATE) -> LineStep:
+              departure: float = DEPARTURE) -> LineStep:
     """First step at the far end of a line and the ringback after it.
 
-    The far end arrives when it first leaves its start by `departure` of VDD. Its first
-    step ends where it first moves less than `rate` of VDD in one TD, and the step is
-    the level there. The ringback is the level farthest back toward the start from then
-    to the end of the window.
+    The far end arrives when it first leaves its start by `departure` of VDD in the
+    direction of its edge. The step is its level two TD later, the last moment before
+    the driver's first reflection can arrive. The ringback is the level farthest back
+    toward the start from then to the end of the window.
     """
     time, voltage = _waveform(time, voltage)
     vdd = _vdd(vdd)
@@ -162,18 +160,13 @@ def line_step(time, voltage, vdd: float, direction: str, td: float,
     arrival = crossing(time, voltage, voltage[0] + sign * departure * vdd, direction)
     if arrival is None:
         raise MeasureError(f"the far end never leaves {voltage[0]:.4g} V by {departure:g} of VDD")
-
-    # Progress over one TD, on a grid of TD/STEP_POINTS from the arrival
-    grid = np.arange(arrival, time[-1] - td, td / STEP_POINTS)
-    progress = sign * (np.interp(grid + td, time, voltage) - np.interp(grid, time, voltage))
-    slow = np.flatnonzero(progress < rate * vdd)
-    if len(slow) == 0:
-        raise MeasureError(f"the far end is still moving at the end of the window, {time[-1]:.4g} s")
-    end = grid[slow[0]]
-    step = float(np.interp(end, time, voltage))
-    after = np.append(step, voltage[time > end])
+    reflected = arrival + 2 * td
+    if reflected > time[-1]:
+        raise MeasureError(f"the window ends at {time[-1]:.4g} s, before the reflection at {reflected:.4g} s")
+    step = float(np.interp(reflected, time, voltage))
+    after = np.append(step, voltage[time > reflected])
     ringback = float(after.min() if direction == "rise" else after.max())
-    return LineStep(arrival, end, step, ringback)
+    return LineStep(arrival, reflected, step, ringback)
 
 
 def ratio(t_model: float, t_ref: float, rel: float = 0.05, floor: float = 2e-12) -> float:

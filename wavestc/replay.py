@@ -26,6 +26,9 @@ MAX_STEP = 0.25e-12
 LONG_STEPS = 10000
 HALVES = ("transistor", "model")
 LINE_ROUNDS = 4
+LINE_GAIN = 0.001
+LINE_PLAN_WINDOW = 1e-9
+LINE_PLAN_TD = 20e-12
 
 
 class BenchError(RuntimeError):
@@ -195,13 +198,14 @@ def arcs_bench(cell, root="build"):
 
 @dataclass
 class ArcPlan:
-    """What the loads of an arc are scaled from: the signoff netlist's own I-V and R_fix edge."""
+    """What the loads of an arc are scaled from: the signoff netlist's own I-V and edges."""
     pullup: tuple
     pulldown: tuple
     r_fix: float
     r_light: float
     r_weak: float
     edge_time: dict        # edge -> 20 to 80 percent time of its own swing under R_fix
+    line_time: dict        # edge -> line name -> TD
 
 
 def signoff_header(header_path, netlist_path, corner):
@@ -210,22 +214,64 @@ def signoff_header(header_path, netlist_path, corner):
             "vdd": corner.vdd, "corner": corner.name}
 
 
+def line_plan_deck(kit, cell, corner, cases, header_path, netlist_path):
+    """The first wave of every line case at its far end, with no reflection from the driver.
+
+    The driver launches into a resistor of Z0 to its starting rail, which is the line's input
+    until a reflection returns. Twice that launch, through Z0, drives a copy of the line and
+    its receiver, so the far end's reflection is absorbed at the source.
+    """
+    instances, vectors = [], ["v(in_rise)", "v(in_fall)"]
+    for case in cases:
+        pin, source = f"pt{case.tag}", f"st{case.tag}"
+        ports, _ = _ports(kit, cell, case.arc, case.edge, {0: "in_rise", 1: "in_fall"}, pin)
+        rail = "0" if case.edge == "rise" else "vpwr"
+        z0 = f"{case.load.z0:.9g}"
+        instances += [f"xt{case.tag} {ports} {cell}", f"rt{case.tag} {pin} {rail} {z0}",
+                      f"et{case.tag} {source} {rail} {pin} {rail} 2",
+                      f"rst{case.tag} {source} ft{case.tag} {z0}",
+                      case.load.spice(f"ft{case.tag}", "vpwr", "0", f"lt{case.tag}").rstrip()]
+        vectors.append(f"v({case.load.probe_node(f'ft{case.tag}', f'lt{case.tag}')})")
+    return spice.render(DECKS / "replay.sp", {
+        "cell": cell, "corner": corner.name, "load": "each line fed without reflection from the driver",
+        "half": "transistor",
+        "includes": f'.include "{header_path}"\n.include "{netlist_path}"\n.include "receiver.spice"',
+        "reltol": characterise.RELTOL, "ramp_start": characterise.RAMP_START,
+        "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL, "instances": "\n".join(instances),
+        "tstep": TIME_STEP, "tstop": LINE_PLAN_WINDOW, "tmax": MAX_STEP, "vectors": " ".join(vectors)})
+
+
 def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers=None):
-    """DC sweep and R_fix edges of the transistor cell, cached like the transistor halves.
+    """DC sweep, R_fix edges and line launches of the transistor cell, cached like the transistor halves.
 
     The model under test is never read here, so a fault in it changes neither the loads
     nor the transistor halves.
     """
     short = characterise.short_name(cell)
     header = signoff_header(header_path, netlist_path, corner)
+    liberty_header = read_liberty(kit, corner, [cell]).header
     iv_run = spice.run(characterise.iv_deck(kit, cell, corner, arc_list, netlist_path, header),
                        f"plan_{short}__{corner.name}__iv", kit, ["iv.txt"], root=root)
     tables = characterise.read_iv(iv_run, arc_list)
     fixtures = [loads.fit_fixtures(corner.vdd, table["pullup"], table["pulldown"]) for table in tables]
 
-    jobs = [(k, edge) for k in range(len(arc_list)) for edge in characterise.EDGES]
+    # Each line's launch, with the Z0 that the I-V gives it
+    line_cases = []
+    for k, arc in enumerate(arc_list):
+        for edge in characterise.EDGES:
+            driver = tables[k]["pullup"] if edge == "rise" else tables[k]["pulldown"]
+            for j, (name, z0, factor) in enumerate(
+                    loads.line_impedances(corner.vdd, driver, edge, thresholds(liberty_header, edge))):
+                load = loads.Load("line", name, z0=z0, td=LINE_PLAN_TD, z0_factor=factor)
+                line_cases.append(Case(arc, edge, load, edge, f"{k}{edge[0]}{j}", False, False))
+
+    jobs = [(k, edge) for k in range(len(arc_list)) for edge in characterise.EDGES] + ["lines"]
 
     def job(item):
+        if item == "lines":
+            deck = line_plan_deck(kit, cell, corner, line_cases, header_path, netlist_path)
+            return spice.run(deck, f"plan_{short}__{corner.name}__lines", kit, ["replay.txt"], root,
+                             {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
         k, edge = item
         arc = arc_list[k]
         deck = characterise.vt_deck(kit, cell, corner, arc, edge, *fixtures[k], netlist_path, header=header)
@@ -233,22 +279,27 @@ def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, work
         return spice.run(deck, name, kit, ["vt.txt"], root=root)
 
     runs = dict(zip(jobs, spice.pool_map(job, jobs, workers)))
+    launches = _increasing(runs["lines"].table("replay.txt"))
     plans = []
     for k, arc in enumerate(arc_list):
-        edge_time = {}
+        edge_time, line_time = {}, {}
         for edge in characterise.EDGES:
             time, waves = characterise.read_vt(runs[(k, edge)])
             fixture = "gnd" if edge == "rise" else "vdd"
             edge_time[edge] = characterise.edge_ramp(time, waves[fixture])[1]
+            line_time[edge] = {
+                case.load.name: loads.line_time(launches["time"], launches[f"v(lt{case.tag}_far)"], corner.vdd,
+                                                edge, thresholds(liberty_header, edge), edge_time[edge])
+                for case in line_cases if case.arc is arc and case.edge == edge}
         pullup, pulldown = tables[k]["pullup"], tables[k]["pulldown"]
         plans.append(ArcPlan(pullup, pulldown, *fixtures[k],
-                             loads.r_weak(corner.vdd, pullup, pulldown), edge_time))
+                             loads.r_weak(corner.vdd, pullup, pulldown), edge_time, line_time))
     return plans, [iv_run, *runs.values()]
 
 
 def plan_edge_loads(plan, corner, header, edge, max_capacitance):
     fit_fixtures = [(plan.r_fix, corner.vdd), (plan.r_fix, 0.0), (plan.r_light, corner.vdd / 2)]
-    return loads.plan_loads(corner.vdd, plan.pullup, plan.pulldown, plan.r_fix, plan.edge_time[edge],
+    return loads.plan_loads(corner.vdd, plan.pullup, plan.pulldown, plan.line_time[edge],
                             max_capacitance, thresholds(header, edge), edge, fit_fixtures)
 
 
@@ -376,7 +427,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
                     arc, edge, load, direction, f"{k}{edge[0]}{j}", (arc.name, edge) in left_out,
                     (arc.name, edge) in modelled))
 
-    # Two decks for each load; a line whose transistor step falls short is raised and rerun
+    # Two decks for each load; a line whose transistor step falls short gets a longer TD and reruns
     libraries = [behavioural_path(root, corner.name, short).resolve()]
     if left_out and behavioural_path(root, corner.name, short, left_out=True).is_file():
         libraries.append(behavioural_path(root, corner.name, short, left_out=True).resolve())
@@ -403,25 +454,32 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     jobs = [job for name, cases in by_load.items()
             for job in decks(name, cases, HALVES if name not in lines else ("transistor",))]
     runs += run(jobs)
+    last_step = {}
     for attempt in range(1, LINE_ROUNDS + 1):
         short_steps = {}
         for name, cases in lines.items():
             for case in cases:
                 step = line_step(case, tables[(case.tag, "transistor")], header, corner, "t")
-                if not loads.step_clears(corner.vdd, step.step, thresholds(header, case.edge), case.edge):
-                    case.load = loads.raised_line(corner.vdd, case.load, step.step, case.edge,
-                                                  thresholds(header, case.edge))
-                    case.raises += 1
-                    short_steps.setdefault(name, []).append(case)
+                if loads.step_clears(corner.vdd, step.step, thresholds(header, case.edge), case.edge):
+                    continue
+                gain = abs(step.step - last_step.get(case.tag, step.step + corner.vdd))
+                if gain < LINE_GAIN * corner.vdd:
+                    raise BenchError(f"{short} {corner.name}: {case.arc.name} {case.edge} on {case.load.name} "
+                                     f"steps to {step.step / corner.vdd:.4f} of VDD, no further than with "
+                                     f"the shorter TD")
+                last_step[case.tag] = step.step
+                case.load = loads.longer_line(case.load)
+                case.raises += 1
+                short_steps.setdefault(name, []).append(case)
         if not short_steps:
             break
         if attempt == LINE_ROUNDS:
             raise BenchError(f"{short} {corner.name}: a line still steps short of the thresholds after "
-                             f"{LINE_ROUNDS} raises of Z0: "
+                             f"{LINE_ROUNDS} longer TD: "
                              + ", ".join(f"{case.arc.name} {case.edge} {case.load.name}"
                                          for cases in short_steps.values() for case in cases))
         runs += run([job for name, cases in short_steps.items()
-                     for job in decks(name, cases, ("transistor",), f"__raised{attempt}")])
+                     for job in decks(name, cases, ("transistor",), f"__longer{attempt}")])
     runs += run([job for name, cases in lines.items() if any(case.modelled for case in cases)
                  for job in decks(name, cases, ("model",))])
 
@@ -435,7 +493,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
 
 def _line_levels(case, header, corner, transistor, model):
     """First step and ringback at the far end of a line, as shares of VDD; the model's may be missing."""
-    levels = {"z0_factor": case.load.z0_factor, "z0_raises": case.raises if case.load.kind == "line" else None}
+    levels = {"z0_factor": case.load.z0_factor, "td_raises": case.raises if case.load.kind == "line" else None}
     for half, table, side in (("transistor", transistor, "t"), ("model", model, "m")):
         levels[f"step_{half}"] = levels[f"ringback_{half}"] = None
         if case.load.kind != "line" or table is None:
@@ -553,8 +611,8 @@ def _print_lines(records):
         if fall:
             parts.append(f"falling steps to {max(r['step_transistor'] for r in fall):.3f} or less, "
                          f"ringback to {max(r['ringback_transistor'] for r in fall):.3f}")
-        raised = sum(1 for record in found if record["z0_raises"])
-        print(f"note: {name}: {'; '.join(parts)}; Z0 raised after the transistor run on "
+        raised = sum(1 for record in found if record["td_raises"])
+        print(f"note: {name}: {'; '.join(parts)}; TD lengthened after the transistor run on "
               f"{raised} of {len(found)} edges")
 
 

@@ -62,7 +62,7 @@ The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand kn
 The replay bench works in three steps.
 
 1. It reads the IBIS file back, solves the two-pair STC of every arc and edge, and prints `two_pair_settling` before anything else, so that a unit or waveform fault in the model is reported even if a later step fails.
-2. It plans the loads from the transistor side alone. An I-V deck and one V-t deck per arc and edge, built from the same templates as characterisation but with the `signoff` header and netlist, give R_fix, R_weak, the light fixture and the driver's own 20 to 80 percent time under R_fix. The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
+2. It plans the loads from the transistor side alone. An I-V deck and one V-t deck per arc and edge, built from the same templates as characterisation but with the `signoff` header and netlist, give R_fix, R_weak, the light fixture and the driver's own 20 to 80 percent time under R_fix, and one more deck gives the TD of every line (below). The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
 3. For each load it writes two decks, `replay_CELL__CORNER__LOAD__transistor` and `replay_CELL__CORNER__LOAD__model`, each holding every arc and edge on that load and nothing else, and runs them through the job pool. A model deck on a resistor or rc load holds no transistor, so it loads no device models.
 
 The loads are the paper's test set scaled to the cell, as the plan gives them.
@@ -71,18 +71,19 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 |---|---|
 | resistor to VDD/2 | 4 and 10 times R_weak |
 | R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
-| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times R_fix, raised by powers of 1.1 as described below, and TD equal to the driver's own 20 to 80 percent time under R_fix |
+| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times the switching side's own resistance, TD the driver's own 20 to 80 percent time under R_fix or longer, as described below |
 
 R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The load generator refuses a replay load within a factor of two of a fit fixture that ends at the same voltage, with the fixtures taken from the transistor side too.
 
-A line is judged at the receiver input, at the first crossings of each threshold, and its first step at the far end must pass every threshold, the last of them by 10 percent of VDD (0.9 VDD on a rise and 0.1 VDD on a fall with the kit's 20, 50 and 80 percent). A step that stops near a threshold would turn a 1 percent level error into a round-trip delay error. A step that stops between two thresholds is worse, because the far threshold is then crossed only after a reflection. Z0 is set in two stages.
+A line is judged at the receiver input, at the first crossings of each threshold. Its first step at the far end must pass every threshold, the last of them by 10 percent of VDD (0.9 VDD on a rise and 0.1 VDD on a fall with the kit's 20, 50 and 80 percent), before the driver's first reflection can arrive. A step that stops near a threshold would turn a 1 percent level error into a round-trip delay error, and one that stops between two thresholds crosses the far threshold only after a reflection. Z0 sets the level of the step and TD the time it has, so the two are set in turn.
 
-1. The load generator predicts the first step from the transistor I-V, as twice the launch level where the driver's table meets Z0, and raises Z0 by powers of 1.1 from its nominal value until the predicted step clears. A larger Z0 always launches a larger step, so the search only goes up.
-2. The transistor half of each line is run and its far end measured. The far end arrives when it first leaves its start by 2 percent of VDD, and its first step ends where it first moves less than 10 percent of VDD in one TD. The step is the level there. If it falls short, Z0 is raised again, by the powers of 1.1 that a linear driver of the strength the measured step shows would need, at least one and never past 1.1^20 of the nominal value, and the short cases rerun in a deck of their own. After four such rounds the bench stops with an error. The model half then runs with the final Z0 of every case.
+1. Z0 is 1 and 3 times the switching side's own resistance, (VDD/2)/|I(VDD/2)| of the pull-up on a rise and of the pull-down on a fall. At 1 times the line is matched to the driver at mid-rail, the launch settles at VDD/2 and the far end at the rail, with no reflection from the source. At 3 times the far end overshoots and rings. The load generator still predicts the step from the I-V and raises Z0 by powers of 1.1 until it clears, which with the kit's thresholds never happens at these values.
+2. The load plan runs the driver of every line into a resistor of Z0 to its starting rail, which is the line's input until a reflection returns, and feeds twice that launch through Z0 into a copy of the line and its receiver, so that the far end shows the first wave alone (`plan_CELL__CORNER__lines`). TD is the driver's own 20 to 80 percent time under R_fix, or 1.1 times half the time the first wave takes from leaving its start by 2 percent of VDD to passing the last threshold, whichever is longer. The factor of 1.1 is headroom for the ladder, whose dispersion differs a little between the planned and the final TD.
+3. The bench measures the transistor half. The far end arrives when it first leaves its start by 2 percent of VDD in the direction of its edge, so a kick against the edge before it does not count, and the first step is its level two TD later. A step short of the threshold lengthens TD by 1.1 and reruns that case in a deck of its own. The bench stops with an error after four rounds, or when a round moves the step by less than 0.1 percent of VDD.
 
-The I-V prediction runs high because the driver is still turning on while the line launches. On nor2_8's rising edges it asked for Z0 of 2.6 R_fix where the transistor's step stalled at 0.57 to 0.66 VDD, and the final Z0 of line_z1 lies between 4 and 6.7 R_fix there. Both line loads of a weak pull-up then end near the same Z0.
+The receiver's input capacitance slows the far end against twice the launch, with a time constant of about Z0 times that capacitance. A plan that doubled the launch alone left most rising lines one to three rounds short in our runs, so the plan feeds a copy of the line and its receiver. Commit 93f9ee6 kept the lines at 1 and 3 times R_fix and raised Z0 instead of TD. On nor2_8's rising edges that lifted the 1 R_fix line to 3 to 7 times R_fix, on top of the 3 R_fix line, without giving the step more time, and its measure of the step let a reflection shift an 80 percent crossing (the review below has the cases).
 
-With Z0 above the driver's own resistance the far end rings back after its first step, through mid-rail on many falling edges (buf_8 at tt on line_z3 falls to -0.71 VDD and comes back to 0.71 VDD). The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of raises. The bench prints the least step and the deepest ringback of each line load as a note.
+With Z0 above the driver's own resistance the far end rings back after its first step, through mid-rail on many edges (buf_8 at tt on line_z3 falls to -0.74 VDD and comes back to 0.55 VDD). The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of times TD was lengthened. The bench prints the least step and the deepest ringback of each line load as a note.
 
 Both halves are cached like characterisation decks. The `signoff` header and netlist lie under each run's own folder, so their paths are left out of the key and their content goes in, and a fault's copy of the project hits the clean entries. A fault that changes only the model reruns only the model halves of the corner that it rebuilt.
 

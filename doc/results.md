@@ -1,8 +1,8 @@
 # Release 1 results
 
-The figures below come from the clean-clone CI run of commit 44fb51e on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to two cores:
+The figures below come from the clean-clone CI run of commit 93f9ee6 on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), on eight cores:
 
-    git clone ... && cd ... && HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
+    git clone ... && cd ... && HOME=$(mktemp -d) bash .ci/run
     python3 -m wavestc results
 
 `.ci/run` runs `make models`, `make test` and `signoff run signoff/wavestc.toml`. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
@@ -16,15 +16,15 @@ The figures below come from the clean-clone CI run of commit 44fb51e on this mac
 | buf_8 | ff_n40C_1v95 | 0.88 | 0.19 | 0.0025 | A fall |
 | buf_8 | tt_n40C_1v80 | 0.64 | 0.35 | 0.0028 | A fall |
 | buf_8 | tt_125C_1v80 | 0.65 | 0.52 | 0.0022 | none |
-| nor2_8 | tt_025C_1v80 | 0.28 | 0.08 | 0.0073 | A fall, A rise, B rise |
-| nor2_8 | ss_100C_1v60 | 0.57 | 0.30 | 0.0061 | A fall, A rise, B rise |
-| nor2_8 | ff_n40C_1v95 | 0.13 | 0.37 | 0.0006 | A fall, A rise, B rise |
+| nor2_8 | tt_025C_1v80 | 0.28 | 0.04 | 0.0073 | A fall, A rise, B rise |
+| nor2_8 | ss_100C_1v60 | 0.56 | 0.32 | 0.0061 | A fall, A rise, B rise |
+| nor2_8 | ff_n40C_1v95 | 0.11 | 0.37 | 0.0006 | A fall, A rise, B rise |
 | nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A rise, B rise |
 | nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | A fall, A rise, B rise |
 
 The least arc swing is 100.0000 percent of VDD on buf_8 and at least 99.9965 percent on nor2_8, at every corner.
 
-buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. The released and left-out edges are the same as in the first build (commit 49f4e93). The largest moves of a worst ratio are nor2_8 A rise slew at ff_n40C_1v95 (8.88 to 8.69) and at tt_025C_1v80 (1.44 to 1.56, now on line_z3), both left out, and no released figure moved by more than 0.02. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.91) and delay at ff_n40C_1v95 (0.88).
+buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. The released and left-out edges are the same as in the split decks run (commit 44fb51e). Only the line loads changed, and of the released figures only nor2_8's moved, by at most 0.04 (slew at tt_025C_1v80 from 0.08 to 0.04, now on resistor_4). The largest moves are on left-out edges. nor2_8 A rise slew at ff_n40C_1v95 fell from 8.69 on line_z3 to 1.54 on resistor_4, because that line's first step had stopped between the thresholds and the 80 percent crossing came a round trip late on both sides. nor2_8 A rise slew rose from 1.08 to 2.02 at ss_100C_1v60 and from 0.98 to 1.89 at tt_n40C_1v80, both now on line_z1, whose Z0 the transistor run raised. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.91) and delay at ff_n40C_1v95 (0.88).
 
 ## Every edge
 
@@ -41,27 +41,55 @@ buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80
 | buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.38 (resistor_4) |
 | buf_8 | A | rise | tt_n40C_1v80 | 0.64 (resistor_4) | 0.35 (resistor_10) |
 | nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.62 (resistor_4) |
-| nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.06 (resistor_4) |
+| nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.07 (resistor_4) |
 | nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.11 (resistor_4) |
-| nor2_8 | A | fall | tt_125C_1v80 | 1.02 (resistor_10) | 1.40 (resistor_4) |
+| nor2_8 | A | fall | tt_125C_1v80 | 1.02 (resistor_10) | 1.41 (resistor_4) |
 | nor2_8 | A | fall | tt_n40C_1v80 | 0.70 (resistor_10) | 0.84 (resistor_4) |
-| nor2_8 | A | rise | ff_n40C_1v95 | 2.19 (resistor_4) | 8.69 (line_z3) |
-| nor2_8 | A | rise | ss_100C_1v60 | 1.59 (resistor_4) | 1.08 (resistor_4) |
-| nor2_8 | A | rise | tt_025C_1v80 | 1.80 (resistor_4) | 1.56 (line_z3) |
+| nor2_8 | A | rise | ff_n40C_1v95 | 2.19 (resistor_4) | 1.54 (resistor_4) |
+| nor2_8 | A | rise | ss_100C_1v60 | 1.59 (resistor_4) | 2.02 (line_z1) |
+| nor2_8 | A | rise | tt_025C_1v80 | 1.80 (resistor_4) | 1.45 (resistor_4) |
 | nor2_8 | A | rise | tt_125C_1v80 | 2.34 (resistor_4) | 1.84 (resistor_4) |
-| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 0.98 (resistor_4) |
-| nor2_8 | B | fall | ff_n40C_1v95 | 0.13 (line_z3) | 0.37 (resistor_4) |
-| nor2_8 | B | fall | ss_100C_1v60 | 0.57 (resistor_4) | 0.30 (resistor_4) |
-| nor2_8 | B | fall | tt_025C_1v80 | 0.28 (resistor_10) | 0.08 (line_z3) |
+| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 1.89 (line_z1) |
+| nor2_8 | B | fall | ff_n40C_1v95 | 0.11 (line_z3) | 0.37 (resistor_4) |
+| nor2_8 | B | fall | ss_100C_1v60 | 0.56 (resistor_4) | 0.32 (resistor_4) |
+| nor2_8 | B | fall | tt_025C_1v80 | 0.28 (resistor_10) | 0.04 (resistor_4) |
 | nor2_8 | B | fall | tt_125C_1v80 | 0.28 (resistor_4) | 0.24 (resistor_4) |
-| nor2_8 | B | fall | tt_n40C_1v80 | 0.22 (line_z1) | 0.08 (resistor_4) |
+| nor2_8 | B | fall | tt_n40C_1v80 | 0.20 (resistor_10) | 0.08 (resistor_4) |
 | nor2_8 | B | rise | ff_n40C_1v95 | 1.52 (resistor_4) | 1.80 (resistor_4) |
-| nor2_8 | B | rise | ss_100C_1v60 | 2.05 (resistor_4) | 2.12 (line_z3) |
+| nor2_8 | B | rise | ss_100C_1v60 | 2.05 (resistor_4) | 1.41 (resistor_4) |
 | nor2_8 | B | rise | tt_025C_1v80 | 2.15 (resistor_4) | 1.68 (resistor_4) |
 | nor2_8 | B | rise | tt_125C_1v80 | 2.12 (resistor_4) | 2.41 (resistor_4) |
 | nor2_8 | B | rise | tt_n40C_1v80 | 1.90 (resistor_4) | 1.17 (resistor_4) |
 
 Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the lines, where the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late.
+
+## Lines
+
+Final Z0 and far-end levels of every line point of the same run, over arcs and corners, from the bench records (`build/replay/CORNER/CELL.csv`). Levels are shares of VDD. A rising step must reach 0.9 and a falling one 0.1.
+
+| Cell | Edge | Load | Z0 over R_fix | Raised after the transistor run | First step, transistor | Ringback, transistor | First step, model |
+|---|---|---|---|---|---|---|---|
+| buf_8 | fall | line_z1 | 1.00 | 0 of 5 | -0.201 to -0.080 | 0.094 to 0.195 | -0.195 to -0.081 |
+| buf_8 | fall | line_z3 | 3.00 | 0 of 5 | -0.749 to -0.661 | 0.614 to 0.795 | -0.763 to -0.646 |
+| buf_8 | rise | line_z1 | 1.33 to 3.14 | 3 of 5, at most 2 rounds | 0.908 to 1.080 | 0.871 to 0.916 | 0.719 to 1.075 |
+| buf_8 | rise | line_z3 | 3.00 | 0 of 5 | 1.058 to 1.284 | 0.750 to 0.892 | 1.054 to 1.295 |
+| nor2_8 | fall | line_z1 | 1.00 | 0 of 10 | -0.299 to -0.181 | 0.165 to 0.286 | -0.306 to -0.194 |
+| nor2_8 | fall | line_z3 | 3.00 | 0 of 10 | -0.784 to -0.623 | 0.599 to 0.848 | -0.803 to -0.624 |
+| nor2_8 | rise | line_z1 | 3.14 to 6.73 | 10 of 10, 1 round | 0.995 to 1.123 | 0.702 to 0.818 | 0.986 to 1.090 |
+| nor2_8 | rise | line_z3 | 3.00 to 7.78 | 9 of 10, 1 round | 0.935 to 1.133 | 0.711 to 0.828 | 0.918 to 1.106 |
+
+Every falling step passes far below 0.1 VDD at the nominal Z0, and the far end then rings back as high as 0.85 VDD, through mid-rail, which the first-crossing rule leaves out of delay and slew. On nor2_8's rising edges the I-V prediction is far too high. A probe outside the project ran the transistor half of nor2_8 at tt_025C_1v80 on lines of 1 to 20 R_fix with the plan's TD and measured the first step by the bench's rule:
+
+| Z0 over R_fix | A rise, first step | B rise, first step |
+|---|---|---|
+| 1.0 | 0.204 | 0.250 |
+| 2.6 | 0.569 | 0.711 |
+| 3.5 | 0.769 | 0.917 |
+| 4.6 | 0.981 | 1.113 |
+| 6.0 | 1.170 | 1.273 |
+| 20 | 1.579 | 1.632 |
+
+The load generator predicted a clear step at 2.6 R_fix on both arcs. At 1 and 2.6 R_fix the far end stalls between thresholds for a round trip and then creeps on with each reflection, the case that the rule exists to keep out of the bound. buf_8's model steps to 0.719 VDD on line_z1 at tt_025C_1v80 where its transistor steps to 0.910, and the point still passes (delay and slew ratios 0.08), because the model's stall lies above the 50 percent threshold and it passes 80 percent soon after.
 
 ## Time step
 
