@@ -127,15 +127,15 @@ A reviewer who saw only the brief, the plan and ``doc/design.md`` worked these c
    * - The Z0 search moves nor2_8's 1 R_fix line up to 2.6 to 3.1 R_fix, next to the 3 R_fix line, and the falling edge then rings back to 68 to 83 percent of VDD, crossing thresholds again. The check looks at the first step only.
      - serious
      - Not fixed in Release 1. The check should hold over the whole far-end waveform, one crossing per threshold and 10 percent clear afterwards.
-     - Open (``loads:line_ringback`` in ``signoff/pending``).
+     - Closed by the first-crossing rule of the line-load change (last section): the ringback is recorded with each point and not refused. ``test_ringing_line_gives_the_first_crossings``, ``test_line_step_and_ringback``
    * - Characterisation grows with the arcs: about 190 s for a21oi_4 and 250 s for mux2i_2 per corner, 47 CPU minutes for the six cells, against 10 in the plan.
      - serious
      - The budget is restated in ``doc/design.md`` from our runs of buf_8 and nor2_8, and CI on 2 cores took 32 minutes for the two cells. The other four cells must be timed before they join CI.
      - ``make bench``; the CI log
    * - The settling windows rest on single table rows, because the resampler adds none where the waveform is flat.
      - minor
-     - Not fixed in Release 1. The resampler should keep a few evenly spaced rows in the lead-in and in the last tenth.
-     - Open (``stc:settling_rows`` in ``signoff/pending``).
+     - The resampler seeds six evenly spaced rows in the lead-in and five in the last tenth.
+     - ``test_resample_edge_keeps_rows_in_both_settling_windows``, ``test_written_waveforms_keep_settling_rows``
    * - A rule that keeps every spec row of a built cell off the pending list would block the one-pair rows of Release 2.
      - minor
      - The rule covers only the two-pair and swing rows.
@@ -193,11 +193,11 @@ The revised sections of the plan (split decks, transistor-half cache, one-corner
    * - The ringback rule on the 3 R_fix line, buf_8 falling at tt: the far end rings back through mid-rail (-1.44, +1.19, -0.96 V), so no Z0 in the search passes and every bench would exit non-zero.
      - serious
      - The ringback rule is dropped. The first far-end step must clear every threshold by 10 percent of VDD, delay and slew are taken at the first crossings, and the ringback is recorded with the point.
-     - The first-crossing measurement and its tests come with the issue that follows the split decks (``loads:line_ringback`` in ``signoff/pending``). The split benches measure the first crossing of each threshold today.
+     - ``test_ringing_line_gives_the_first_crossings``, ``test_line_step_and_ringback``; the line notes of every replay bench
    * - The mA fault on nor2_8 at tt: loads planned from the IBIS file under test move R_weak from 2037 to 428 Ω, every line is predicted to ring, and the bench exits before it prints settling.
      - serious
      - Loads are planned from the transistor side alone (an I-V deck and the R_fix V-t decks of the ``signoff`` netlist, cached with the transistor halves), and the settling figure is printed before any load is planned.
-     - ``test_load_plan_reads_no_model_file``, ``test_changed_model_deck_leaves_the_transistor_entry``; the mA fault entry comes with the next issue (``fault:pullup_milliamps``).
+     - ``test_load_plan_reads_no_model_file``, ``test_changed_model_deck_leaves_the_transistor_entry``; the ``[[fault]]`` entry ``pullup_milliamps_buf_8``, caught by ``spec:buf_8_two_pair_settling`` at 0.999
    * - Halving the step at ngspice's default reltol moves the figures by 10 to 30 fs whatever the step, so a 0.02 ps halving test passes by chance.
      - serious
      - ``reltol=1e-4`` in every transient that feeds a figure, and a step limit for which halving moves no table time and no model-minus-transistor time by more than 0.02 ps. The rc window became 4 R_weak·C at 1/10000 of the window, because 12 R_weak·C at 1/5000 moved buf_8's rc delay by 0.38 ps.
@@ -230,8 +230,8 @@ A reviewer who saw the brief, the plan and the commit that builds the split deck
      - Covered by
    * - The line check asks only that the predicted first far-end step lie 10 percent of VDD from each threshold, so a step between two thresholds passes. buf_8 A rise on line_z1 at tt_125C_1v80 takes 582 Ω with a predicted step of 0.687 VDD, and its 80 percent crossing comes after a reflection. The prediction ran 0.09 to 0.13 VDD above the simulated step.
      - serious
-     - Not fixed here, because the fix changes the line loads and belongs with the first-crossing work of the next issue. The step must pass the far slew threshold by 10 percent of VDD, searched upwards in Z0 first, and be checked against the plan's own transistor run.
-     - ``test_line_step_between_thresholds_is_refused``, a listed miss (``loads:line_first_step`` in ``signoff/pending``)
+     - The step must pass the last threshold by 10 percent of VDD, the Z0 search goes upwards only, and the transistor half of every line is measured (line-load change, last section).
+     - ``test_line_step_between_thresholds_is_refused`` (no longer a listed miss), ``test_far_step_rise_just_inside_and_just_outside``
    * - In ``signoff run --only faults`` the fault started with the clean spec rows, so the fault's copy held no replay decks and reran the transistor halves of the four untouched corners (about 330 s of CPU), over the 3 minute figure for a fault.
      - minor
      - None. In the full ``signoff run`` that CI makes, the fault took 12 s on 2 cores and 10 s on 8 cores, because its copy carried every transistor half. Filling the cache through ``signoff sim`` before a run of the faults alone would remove it.
@@ -240,3 +240,38 @@ A reviewer who saw the brief, the plan and the commit that builds the split deck
      - minor
      - The halving figures of ``make bench`` are in ``doc/results.md`` with their run, which says that CI does not run them.
      - ``doc/results.md``
+
+Review of the line-load change
+------------------------------
+
+The first build of the line-load change (commit 93f9ee6) kept Z0 at 1 and 3 times R_fix, raised Z0 when the transistor's measured step fell short, and ended the step where the far end first moved less than 10 percent of VDD in one TD. A reviewer who saw only the brief, the plan and that rule worked these cases in ngspice on buf_8 and nor2_8 at four corners. The mA fault and the 1.1^20 cap held, and the reviewer found no ladder ripple or window end read as ringback. The rule in ``doc/design.md`` is the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The driver's kick against the edge (buf_8 rise at tt dips to -0.085 VDD, nor2_8 fall at ss kicks +0.247 VDD) read as the arrival if a departure in either direction counts, which gives a step of -0.02 VDD and four raises.
+     - serious
+     - Already held in the code, which takes the first crossing in the direction of the edge. The design note now says so.
+     - ``test_line_step_ignores_a_kick_against_the_edge``
+   * - The end-of-step rule passes buf_8 rise at tt on 854 Ω. It reads 0.913 VDD at 188.9 ps, after the reflection arrives at 177.2 ps, and the reflection moves the 80 percent crossing 3.0 ps later than the first wave alone.
+     - moderate
+     - The step is the far end's level two TD after its arrival, before any reflection can come back, and must clear the last threshold by 10 percent of VDD.
+     - ``test_line_step_and_ringback``, ``test_line_step_window_just_long_and_just_short``; the line notes of every replay bench
+   * - Raising Z0 makes the two lines one load. nor2_8 rise lands at 2632 Ω for the 1 times line against 2287 Ω for the 3 times line at tt, with far-end 50 and 80 percent times within 0.1 to 1.1 ps of each other.
+     - moderate
+     - Z0 is 1 and 3 times the switching side's own resistance, and TD, not Z0, is lengthened where the first wave needs more time. The reviewer's further rule, to refuse a line whose capacitance is under twice the receiver's, is not taken. At ss the 3 times line on nor2_8 rise is 8748 Ω with about 3 fF against the receiver's 4.5 fF, and the reviewer's one-section stand-in still differed from the ladder by 1.6 to 3.2 ps, so it times as a line.
+     - ``test_side_resistance_takes_the_switching_side``, ``test_plan_values``; ``doc/results.md``
+   * - The Z0 raise assumes a weak driver, but the step is short because it has no time. At ff a raise from 612 to 673 Ω moved buf_8's step from 0.899 to 0.898 VDD.
+     - minor
+     - TD is planned from the first wave with no reflection, with 1.1 of headroom, and lengthened by 1.1 if the measured step is still short. A round that moves the step by less than 0.1 percent of VDD stops the bench.
+     - ``test_line_time_against_hand_calculation``, ``test_first_wave_matches_the_line_before_its_reflection`` (the first wave and the line agree within 0.06 ps at 50 percent)
+   * - With a seed exactly on the ramp start, the fifth lead-in row counts only through an exact tie of times written with 6 digits.
+     - minor
+     - None needed. The writer keeps 8 digits, and the settling window takes a 1 fs tolerance, far above the rounding of 8 digits at these times.
+     - ``test_written_waveforms_keep_settling_rows``, whose lead-in ends on a sample
+
