@@ -98,3 +98,14 @@ def test_half_step_changes_both_halves(tmp_path, kit, tt, arc_list):
                    for scale in (1.0, 0.5))
     for side in ("transistor", "model"):
         assert f" 0 {replay.MAX_STEP}" in whole[side] and f" 0 {replay.MAX_STEP / 2}" in half[side]
+
+
+def test_line_decks_take_the_line_step(tmp_path, kit, tt, arc_list):
+    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    line = loads.Load("line", "line_z1", z0=1000.0, td=20e-12, z0_factor=1.0)
+    cases = [replay.Case(arc_list[0], "rise", line, "rise", "1r0", False, True)]
+    index = {arc_list[0].name: {"rise": {"subckt": "model_rise"}}}
+    decks = replay.replay_decks(kit, CELL, tt, line.name, cases, {}, header, netlist, [], index)
+    for side in ("transistor", "model"):
+        assert f" 0 {replay.LINE_MAX_STEP}\n" in decks[side]
+        assert replay.LINE_MAX_STEP < replay.MAX_STEP

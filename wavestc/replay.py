@@ -23,6 +23,7 @@ SHORT_WINDOW = 2e-9
 RC_WINDOW_TAUS = 4
 TIME_STEP = 0.1e-12
 MAX_STEP = 0.25e-12
+LINE_MAX_STEP = 0.2e-12
 LONG_STEPS = 10000
 HALVES = ("transistor", "model")
 LINE_ROUNDS = 4
@@ -326,6 +327,8 @@ def _stc_of(component, arc_name, edge, lead_in_end):
 
 
 def _window(cases, plans_by_arc, load_kind):
+    if load_kind == "line":
+        return SHORT_WINDOW, LINE_MAX_STEP
     if load_kind != "rc":
         return SHORT_WINDOW, MAX_STEP
     window = 2 * SHORT_WINDOW

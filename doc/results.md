@@ -1,6 +1,6 @@
 # Release 1 results
 
-The figures below come from the clean-clone CI run of commit 93f9ee6 on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), on eight cores:
+The figures below come from the clean-clone CI run of commit 281a2c9 on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), on eight cores:
 
     git clone ... && cd ... && HOME=$(mktemp -d) bash .ci/run
     python3 -m wavestc results
@@ -11,49 +11,49 @@ The figures below come from the clean-clone CI run of commit 93f9ee6 on this mac
 
 | Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Left out |
 |---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | 0.62 | 0.91 | 0.0017 | none |
-| buf_8 | ss_100C_1v60 | 0.60 | 0.26 | 0.0015 | A fall |
+| buf_8 | tt_025C_1v80 | 0.62 | 0.20 | 0.0017 | A fall |
+| buf_8 | ss_100C_1v60 | 0.60 | 0.41 | 0.0015 | A fall |
 | buf_8 | ff_n40C_1v95 | 0.88 | 0.19 | 0.0025 | A fall |
 | buf_8 | tt_n40C_1v80 | 0.64 | 0.35 | 0.0028 | A fall |
-| buf_8 | tt_125C_1v80 | 0.65 | 0.52 | 0.0022 | none |
-| nor2_8 | tt_025C_1v80 | 0.28 | 0.04 | 0.0073 | A fall, A rise, B rise |
-| nor2_8 | ss_100C_1v60 | 0.56 | 0.32 | 0.0061 | A fall, A rise, B rise |
-| nor2_8 | ff_n40C_1v95 | 0.11 | 0.37 | 0.0006 | A fall, A rise, B rise |
-| nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A rise, B rise |
-| nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | A fall, A rise, B rise |
+| buf_8 | tt_125C_1v80 | 0.65 | 0.97 | 0.0022 | none |
+| nor2_8 | tt_025C_1v80 | 0.28 | 0.12 | 0.0073 | A fall, A rise, B rise |
+| nor2_8 | ss_100C_1v60 | 0.56 | 0.38 | 0.0061 | A fall, A rise, B rise |
+| nor2_8 | ff_n40C_1v95 | 0.23 | 0.37 | 0.0006 | A fall, A rise, B rise |
+| nor2_8 | tt_n40C_1v80 | 0.20 | 0.08 | 0.0019 | A fall, A rise, B rise |
+| nor2_8 | tt_125C_1v80 | 0.28 | 0.25 | 0.0063 | A fall, A rise, B rise |
 
 The least arc swing is 100.0000 percent of VDD on buf_8 and at least 99.9965 percent on nor2_8, at every corner.
 
-buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. The released and left-out edges are the same as in the split decks run (commit 44fb51e). Only the line loads changed, and of the released figures only nor2_8's moved, by at most 0.04 (slew at tt_025C_1v80 from 0.08 to 0.04, now on resistor_4). The largest moves are on left-out edges. nor2_8 A rise slew at ff_n40C_1v95 fell from 8.69 on line_z3 to 1.54 on resistor_4, because that line's first step had stopped between the thresholds and the 80 percent crossing came a round trip late on both sides. nor2_8 A rise slew rose from 1.08 to 2.02 at ss_100C_1v60 and from 0.98 to 1.89 at tt_n40C_1v80, both now on line_z1, whose Z0 the transistor run raised. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.91) and delay at ff_n40C_1v95 (0.88).
+buf_8 keeps its rising edge at every corner and its falling edge at tt_125C_1v80 only. nor2_8 keeps its B fall at every corner. Only the line loads changed since the split decks run (commit 44fb51e), and they cost two edges: buf_8 A fall at tt_025C_1v80 and nor2_8 A fall at tt_n40C_1v80 now miss on the matched line (see Lines below). The closest released figures to the bound are buf_8's slew at tt_125C_1v80 (0.97, A fall on line_z1) and delay at ff_n40C_1v95 (0.88).
 
 ## Every edge
 
 | Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |
 |---|---|---|---|---|---|
-| buf_8 | A | fall | ff_n40C_1v95 | 0.14 (rc_10_0p25) | 1.04 (resistor_4) |
-| buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.04 (resistor_10) |
-| buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 0.91 (resistor_10) |
-| buf_8 | A | fall | tt_125C_1v80 | 0.10 (resistor_4) | 0.52 (resistor_4) |
-| buf_8 | A | fall | tt_n40C_1v80 | 0.11 (rc_10_0p25) | 1.69 (resistor_4) |
+| buf_8 | A | fall | ff_n40C_1v95 | 0.18 (line_z1) | 1.52 (line_z1) |
+| buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.13 (line_z1) |
+| buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 1.43 (line_z1) |
+| buf_8 | A | fall | tt_125C_1v80 | 0.10 (resistor_4) | 0.97 (line_z1) |
+| buf_8 | A | fall | tt_n40C_1v80 | 0.16 (line_z1) | 1.69 (resistor_4) |
 | buf_8 | A | rise | ff_n40C_1v95 | 0.88 (resistor_4) | 0.19 (resistor_10) |
-| buf_8 | A | rise | ss_100C_1v60 | 0.60 (resistor_4) | 0.26 (resistor_4) |
-| buf_8 | A | rise | tt_025C_1v80 | 0.62 (resistor_4) | 0.15 (resistor_4) |
+| buf_8 | A | rise | ss_100C_1v60 | 0.60 (resistor_4) | 0.41 (line_z1) |
+| buf_8 | A | rise | tt_025C_1v80 | 0.62 (resistor_4) | 0.20 (line_z1) |
 | buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.38 (resistor_4) |
 | buf_8 | A | rise | tt_n40C_1v80 | 0.64 (resistor_4) | 0.35 (resistor_10) |
-| nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.62 (resistor_4) |
-| nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.07 (resistor_4) |
-| nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.11 (resistor_4) |
+| nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 1.14 (line_z1) |
+| nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.33 (line_z1) |
+| nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.53 (line_z1) |
 | nor2_8 | A | fall | tt_125C_1v80 | 1.02 (resistor_10) | 1.41 (resistor_4) |
-| nor2_8 | A | fall | tt_n40C_1v80 | 0.70 (resistor_10) | 0.84 (resistor_4) |
+| nor2_8 | A | fall | tt_n40C_1v80 | 0.70 (resistor_10) | 1.51 (line_z1) |
 | nor2_8 | A | rise | ff_n40C_1v95 | 2.19 (resistor_4) | 1.54 (resistor_4) |
-| nor2_8 | A | rise | ss_100C_1v60 | 1.59 (resistor_4) | 2.02 (line_z1) |
+| nor2_8 | A | rise | ss_100C_1v60 | 1.59 (resistor_4) | 1.87 (line_z1) |
 | nor2_8 | A | rise | tt_025C_1v80 | 1.80 (resistor_4) | 1.45 (resistor_4) |
 | nor2_8 | A | rise | tt_125C_1v80 | 2.34 (resistor_4) | 1.84 (resistor_4) |
-| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 1.89 (line_z1) |
-| nor2_8 | B | fall | ff_n40C_1v95 | 0.11 (line_z3) | 0.37 (resistor_4) |
-| nor2_8 | B | fall | ss_100C_1v60 | 0.56 (resistor_4) | 0.32 (resistor_4) |
-| nor2_8 | B | fall | tt_025C_1v80 | 0.28 (resistor_10) | 0.04 (resistor_4) |
-| nor2_8 | B | fall | tt_125C_1v80 | 0.28 (resistor_4) | 0.24 (resistor_4) |
+| nor2_8 | A | rise | tt_n40C_1v80 | 1.54 (resistor_4) | 1.29 (line_z1) |
+| nor2_8 | B | fall | ff_n40C_1v95 | 0.23 (line_z1) | 0.37 (resistor_4) |
+| nor2_8 | B | fall | ss_100C_1v60 | 0.56 (resistor_4) | 0.38 (line_z1) |
+| nor2_8 | B | fall | tt_025C_1v80 | 0.28 (resistor_10) | 0.12 (line_z1) |
+| nor2_8 | B | fall | tt_125C_1v80 | 0.28 (resistor_4) | 0.25 (line_z1) |
 | nor2_8 | B | fall | tt_n40C_1v80 | 0.20 (resistor_10) | 0.08 (resistor_4) |
 | nor2_8 | B | rise | ff_n40C_1v95 | 1.52 (resistor_4) | 1.80 (resistor_4) |
 | nor2_8 | B | rise | ss_100C_1v60 | 2.05 (resistor_4) | 1.41 (resistor_4) |
@@ -61,35 +61,28 @@ buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80
 | nor2_8 | B | rise | tt_125C_1v80 | 2.12 (resistor_4) | 2.41 (resistor_4) |
 | nor2_8 | B | rise | tt_n40C_1v80 | 1.90 (resistor_4) | 1.17 (resistor_4) |
 
-Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the lines, where the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late.
+Every miss is on the 4 and 10 R_weak resistors or on the lines. On the resistors the output edge of the transistor cell is 10 to 30 ps long and the bound is the 2 ps floor or little more. The falling misses on line_z1 are on the matched line, the heaviest falling load (see Lines below). The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late.
 
 ## Lines
 
-Final Z0 and far-end levels of every line point of the same run, over arcs and corners, from the bench records (`build/replay/CORNER/CELL.csv`). Levels are shares of VDD. A rising step must reach 0.9 and a falling one 0.1.
+Final Z0, TD and far-end levels of every line point, over arcs and corners, from the bench records (`build/replay/CORNER/CELL.csv`) of the same run. Levels are shares of VDD, read two TD after the far end leaves its start. A rising step must reach 0.9 and a falling one 0.1.
 
-| Cell | Edge | Load | Z0 over R_fix | Raised after the transistor run | First step, transistor | Ringback, transistor | First step, model |
-|---|---|---|---|---|---|---|---|
-| buf_8 | fall | line_z1 | 1.00 | 0 of 5 | -0.201 to -0.080 | 0.094 to 0.195 | -0.195 to -0.081 |
-| buf_8 | fall | line_z3 | 3.00 | 0 of 5 | -0.749 to -0.661 | 0.614 to 0.795 | -0.763 to -0.646 |
-| buf_8 | rise | line_z1 | 1.33 to 3.14 | 3 of 5, at most 2 rounds | 0.908 to 1.080 | 0.871 to 0.916 | 0.719 to 1.075 |
-| buf_8 | rise | line_z3 | 3.00 | 0 of 5 | 1.058 to 1.284 | 0.750 to 0.892 | 1.054 to 1.295 |
-| nor2_8 | fall | line_z1 | 1.00 | 0 of 10 | -0.299 to -0.181 | 0.165 to 0.286 | -0.306 to -0.194 |
-| nor2_8 | fall | line_z3 | 3.00 | 0 of 10 | -0.784 to -0.623 | 0.599 to 0.848 | -0.803 to -0.624 |
-| nor2_8 | rise | line_z1 | 3.14 to 6.73 | 10 of 10, 1 round | 0.995 to 1.123 | 0.702 to 0.818 | 0.986 to 1.090 |
-| nor2_8 | rise | line_z3 | 3.00 to 7.78 | 9 of 10, 1 round | 0.935 to 1.133 | 0.711 to 0.828 | 0.918 to 1.106 |
+| Cell | Edge | Load | Z0 | TD | TD lengthened after the transistor run | First step, transistor | Ringback, transistor | First step, model |
+|---|---|---|---|---|---|---|---|---|
+| buf_8 | fall | line_z1 | 305 to 652 Ω | 36.8 to 54.0 ps | 0 of 5 | 0.070 to 0.094 | 0.070 to 0.094 | 0.084 to 0.102 |
+| buf_8 | fall | line_z3 | 916 to 1955 Ω | 36.8 to 54.0 ps | 0 of 5 | -0.774 to -0.698 | 0.501 to 0.587 | -0.776 to -0.698 |
+| buf_8 | rise | line_z1 | 925 to 1408 Ω | 13.1 to 28.3 ps | 1 of 5 | 0.902 to 0.922 | 0.866 to 0.922 | 0.898 to 0.920 |
+| buf_8 | rise | line_z3 | 2776 to 4223 Ω | 10.4 to 23.9 ps | 0 of 5 | 1.162 to 1.501 | 0.530 to 0.572 | 1.144 to 1.521 |
+| nor2_8 | fall | line_z1 | 305 to 652 Ω | 21.9 to 30.7 ps | 2 of 10 | 0.032 to 0.099 | 0.060 to 0.099 | 0.031 to 0.092 |
+| nor2_8 | fall | line_z3 | 916 to 1955 Ω | 21.1 to 27.4 ps | 0 of 10 | -0.808 to -0.510 | 0.422 to 0.602 | -0.813 to -0.518 |
+| nor2_8 | rise | line_z1 | 1690 to 2916 Ω | 20.4 to 33.1 ps | 0 of 10 | 0.927 to 0.950 | 0.756 to 0.863 | 0.910 to 0.925 |
+| nor2_8 | rise | line_z3 | 5071 to 8748 Ω | 16.7 to 26.9 ps | 0 of 10 | 1.078 to 1.173 | 0.478 to 0.574 | 1.006 to 1.189 |
 
-Every falling step passes far below 0.1 VDD at the nominal Z0, and the far end then rings back as high as 0.85 VDD, through mid-rail, which the first-crossing rule leaves out of delay and slew. On nor2_8's rising edges the I-V prediction is far too high. A probe outside the project ran the transistor half of nor2_8 at tt_025C_1v80 on lines of 1 to 20 R_fix with the plan's TD and measured the first step by the bench's rule:
+The 1 times lines are matched to the switching side, so their far ends approach the rail with little ringback, and the 3 times lines overshoot the rail by up to 0.81 VDD and ring back past mid-rail, which the first-crossing rule leaves out of delay and slew. Three of the 60 line edges, all at ss_100C_1v60, needed a longer TD after the transistor run, one of them twice. On line_z1 the model's step minus the transistor's is -0.004 to +0.004 VDD on buf_8 rise, +0.007 to +0.014 on buf_8 fall (short of the rail), -0.026 to -0.012 on nor2_8 rise and -0.018 to 0 on nor2_8 fall.
 
-| Z0 over R_fix | A rise, first step | B rise, first step |
-|---|---|---|
-| 1.0 | 0.204 | 0.250 |
-| 2.6 | 0.569 | 0.711 |
-| 3.5 | 0.769 | 0.917 |
-| 4.6 | 0.981 | 1.113 |
-| 6.0 | 1.170 | 1.273 |
-| 20 | 1.579 | 1.632 |
+The matched line is the heaviest load of a falling edge (Z0 of 305 to 652 Ω, 36.8 to 54.0 ps on buf_8, 83 to 121 fF), and the two-pair model's slew on it is 1.13 to 1.53 times the bound on buf_8 A fall at four corners and on nor2_8 A fall at five. Two edges that passed with the lines of commit 44fb51e now miss there and stand in `signoff/pending`: buf_8 A fall at tt_025C_1v80 (slew ratio 1.43) and nor2_8 A fall at tt_n40C_1v80 (1.51).
 
-The load generator predicted a clear step at 2.6 R_fix on both arcs. At 1 and 2.6 R_fix the far end stalls between thresholds for a round trip and then creeps on with each reflection, the case that the rule exists to keep out of the bound. buf_8's model steps to 0.719 VDD on line_z1 at tt_025C_1v80 where its transistor steps to 0.910, and the point still passes (delay and slew ratios 0.08), because the model's stall lies above the 50 percent threshold and it passes 80 percent soon after.
+Commit 93f9ee6 had the lines at 1 and 3 times R_fix and raised Z0 when the transistor's step fell short (`HOME=$(mktemp -d) bash .ci/run` on a clean clone, eight cores). Its nor2_8 rising lines ended at 3.1 to 6.7 times R_fix for line_z1 and 3.0 to 7.8 times for line_z3, nearly one load, and its `make bench` halving moved nor2_8 A rise slew on line_z1 at ss_100C_1v60 by 0.26 ps, past the 0.02 ps limit. The same run showed what the rule is for. With the split decks' lines, nor2_8 A rise on line_z3 at ff_n40C_1v95 had stepped between the thresholds, and its slew ratio of 8.69 fell to 1.54 once the line cleared them.
 
 ## Time step
 
