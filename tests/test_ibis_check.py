@@ -119,6 +119,18 @@ def _more_rows(component):
     component.models[0].pulldown = (np.append(v, 4.5), np.append(i, i[-1]))
 
 
+def _read_changed(monkeypatch, change):
+    # our reader returns the file with one change, so the two readers disagree
+    read = ibis.read
+
+    def changed(path):
+        component = read(path)
+        change(component)
+        return component
+
+    monkeypatch.setattr(ibis, "read", changed)
+
+
 def _no_input(component):
     component.inputs = {}
 
@@ -130,14 +142,7 @@ def _renamed(component):
 @pytest.mark.parametrize("change, key", [(_fewer_rows, "models"), (_more_rows, "models"),
                                          (_no_input, "models"), (_renamed, "component")])
 def test_disagreement(monkeypatch, change, key):
-    read = ibis.read
-
-    def changed(path):
-        component = read(path)
-        change(component)
-        return component
-
-    monkeypatch.setattr(ibis, "read", changed)
+    _read_changed(monkeypatch, change)
     with pytest.raises(IBISCheckError, match=f"small.ibs: {key} read by pyibis-ami"):
         check(CASES / "small.ibs")
 
@@ -168,14 +173,7 @@ def _later_row(component):
                  r"1.0000000e-09 1.5000000e\+00 by eda-ibis-parser but 1.0000001e-09"),
 ])
 def test_waveform_disagreement(monkeypatch, change, message):
-    read = ibis.read
-
-    def changed(path):
-        component = read(path)
-        change(component)
-        return component
-
-    monkeypatch.setattr(ibis, "read", changed)
+    _read_changed(monkeypatch, change)
     with pytest.raises(IBISCheckError, match=message):
         check(CASES / "small.ibs")
 

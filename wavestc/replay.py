@@ -28,7 +28,7 @@ LONG_STEPS = 10000
 HALVES = ("transistor", "model")
 LINE_ROUNDS = 4
 LINE_GAIN = 0.001
-LINE_PLAN_WINDOW = 1e-9
+LINE_PLAN_WINDOW = 0.6e-9
 LINE_PLAN_TD = 20e-12
 
 
@@ -239,7 +239,8 @@ def line_plan_deck(kit, cell, corner, cases, header_path, netlist_path):
         "includes": f'.include "{header_path}"\n.include "{netlist_path}"\n.include "receiver.spice"',
         "reltol": characterise.RELTOL, "ramp_start": characterise.RAMP_START,
         "ramp_end": characterise.RAMP_START + characterise.RAMP_FULL, "instances": "\n".join(instances),
-        "tstep": TIME_STEP, "tstop": LINE_PLAN_WINDOW, "tmax": MAX_STEP, "vectors": " ".join(vectors)})
+        "tstep": TIME_STEP, "tstop": LINE_PLAN_WINDOW, "tmax": characterise.MAX_STEP,
+        "vectors": " ".join(vectors)})
 
 
 def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers=None):

@@ -96,6 +96,7 @@ Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each 
 | V-t decks | 2 ns, doubled until settled | 0.5 ps |
 | replay on resistor loads | 2 ns | 0.25 ps |
 | replay on line loads | 2 ns | 0.2 ps |
+| first waves of the lines, for TD | 0.6 ns | 0.5 ps |
 | replay on rc loads | the input's midpoint plus 4 R_weak·C, at least 4 ns | 1/10000 of the window |
 
 The line step is finer because the matched line's falling far end crosses 20 percent on its slow approach to the rail. At 0.25 ps, halving moved nor2_8 B fall slew on line_z1 at ss_100C_1v60 by 0.021 ps in `make bench` at commit 281a2c9, and in a probe at the same commit 0.8 times that step and half of it differed by 0.017 ps. The rc window covers the slowest 80 percent crossing with room to spare. On buf_8 at tt the rising edge into 1 max_capacitance crosses 80 percent 1.5 R_weak·C after the input. The first build used 12 R_weak·C and 1/5000 of it, and there halving the step moved buf_8's rc delay by 0.38 ps. `make bench` runs the halving on one corner for each cell and prints the largest change of each kind and where it was (see `doc/results.md`).
