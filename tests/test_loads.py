@@ -29,6 +29,7 @@ TH = Thresholds.from_pct(50, 20, 80)
 GRID = np.linspace(-VDD, 2 * VDD, 541)
 EDGE_TIME = 40e-12
 LINE_TIMES = {"line_z1": 41e-12, "line_z3": 43e-12}
+R_FIX = 600.0
 MAX_CAP = 80e-15
 
 
@@ -40,8 +41,8 @@ def pulldown(r_drive):
     return GRID, -GRID / r_drive
 
 
-def plan(r_up, r_down, edge, thresholds=TH):
-    return plan_loads(VDD, pullup(r_up), pulldown(r_down), LINE_TIMES, MAX_CAP, thresholds, edge)
+def plan(r_up, r_down, edge, thresholds=TH, r_fix=R_FIX):
+    return plan_loads(VDD, pullup(r_up), pulldown(r_down), r_fix, LINE_TIMES, MAX_CAP, thresholds, edge)
 
 
 # table interpolation
@@ -209,11 +210,11 @@ def test_z0_search_goes_up_to_the_first_clear_step():
         assert z0 == pytest.approx(nominal * 1.1**power, rel=1e-12)
         assert not step_clears(VDD, far_step(VDD, pullup(1000), z0 / 1.1, "rise"), TH, "rise")
 
-    # From the switching side's own resistance, 1 kohm, the steps are 1.0 and 1.5 VDD and need no search
+    # From twice the switching side's 1 kohm the steps are 1.33 and 1.71 VDD and need no search
     loads = plan(1000, 250, "rise")
     line_1, line_3 = loads[4], loads[5]
-    assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(1000, rel=1e-12))
-    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(3000, rel=1e-12))
+    assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(2000, rel=1e-12))
+    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(6000, rel=1e-12))
     assert (line_1.td, line_3.td) == (LINE_TIMES["line_z1"], LINE_TIMES["line_z3"])
 
 
@@ -229,14 +230,28 @@ def test_z0_search_without_a_clear_step_raises():
 def test_side_resistance_takes_the_switching_side():
     assert side_resistance(VDD, pullup(1000)) == pytest.approx(1000, rel=1e-12)
     assert side_resistance(VDD, pulldown(250)) == pytest.approx(250, rel=1e-12)
-    rise = line_impedances(VDD, pullup(1000), "rise", TH)
-    fall = line_impedances(VDD, pulldown(250), "fall", TH)
-    assert [(name, round(z0, 6), factor) for name, z0, factor in rise] == [
-        ("line_z1", 1000.0, 1.0), ("line_z3", 3000.0, 1.0)]
-    assert [(name, round(z0, 6), factor) for name, z0, factor in fall] == [
-        ("line_z1", 250.0, 1.0), ("line_z3", 750.0, 1.0)]
     with pytest.raises(LoadError):
         side_resistance(VDD, (GRID, 0 * GRID))
+
+
+@pytest.mark.parametrize("r_fix, base", [(600.0, 2000.0), (801.0, 2002.5), (799.0, 2000.0)])
+def test_line_base_takes_the_larger_floor(r_fix, base):
+    # twice the switching side's 1 kohm against 2.5 R_fix, just either side of 800 ohm
+    rise = line_impedances(VDD, pullup(1000), r_fix, "rise", TH)
+    assert [(name, factor) for name, _, factor in rise] == [("line_z1", 1.0), ("line_z3", 1.0)]
+    assert [z0 for _, z0, _ in rise] == pytest.approx([base, 3 * base], rel=1e-12)
+    fall = line_impedances(VDD, pulldown(250), 600.0, "fall", TH)
+    assert [z0 for _, z0, _ in fall] == pytest.approx([1500.0, 4500.0], rel=1e-12)
+    with pytest.raises(LoadError):
+        line_impedances(VDD, pullup(1000), 0.0, "rise", TH)
+
+
+def test_line_that_a_fixture_has_seen_is_refused():
+    # before its reflection the line is Z0 to the starting rail, so a fixture of 1.5 times Z0 sees it
+    with pytest.raises(LoadError, match="fit fixture"):
+        plan_loads(VDD, pullup(1000), pulldown(1000), R_FIX, LINE_TIMES, MAX_CAP, TH, "rise",
+                   [(3000.0, 0.0)])
+    plan_loads(VDD, pullup(1000), pulldown(1000), R_FIX, LINE_TIMES, MAX_CAP, TH, "rise", [(3000.0, VDD)])
 
 
 # A first wave rising from 0 at 100 ps at 0.036 V/ps to 1.8 V at 150 ps: it leaves 0 by
@@ -248,14 +263,13 @@ WAVE_RISE = np.array([0.0, 0.0, 1.8, 1.8])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_line_time_against_hand_calculation(edge):
     wave = WAVE_RISE if edge == "rise" else VDD - WAVE_RISE
-    assert line_time(WAVE_TIME, wave, VDD, edge, TH, 10e-12) == pytest.approx(1.1 * 22e-12, rel=1e-9)
-    assert line_time(WAVE_TIME, wave, VDD, edge, TH, 30e-12) == 30e-12
+    assert line_time(WAVE_TIME, wave, VDD, edge, TH) == pytest.approx(1.1 * 22e-12, rel=1e-9)
 
 
 def test_line_time_takes_the_last_threshold():
     # a delay threshold of 85 percent moves the target to 0.95 VDD, 47.5 ps from 100 ps
     high_delay = Thresholds(delay=0.85, slew_low=0.2, slew_high=0.8)
-    assert line_time(WAVE_TIME, WAVE_RISE, VDD, "rise", high_delay, 10e-12) == \
+    assert line_time(WAVE_TIME, WAVE_RISE, VDD, "rise", high_delay) == \
         pytest.approx(1.1 * (147.5 - 101) / 2 * 1e-12, rel=1e-9)
 
 
@@ -267,7 +281,7 @@ def test_line_time_takes_the_last_threshold():
     (WAVE_RISE, "up", "edge must be")])
 def test_line_time_garbled_input_raises(wave, edge, message):
     with pytest.raises(LoadError, match=message):
-        line_time(WAVE_TIME, wave, VDD, edge, TH, 10e-12)
+        line_time(WAVE_TIME, wave, VDD, edge, TH)
 
 
 def test_longer_line_keeps_z0():
@@ -289,17 +303,17 @@ def test_plan_values():
     assert [load.r for load in loads[:4]] == pytest.approx([4000, 10000, 10000, 10000])
     assert [load.c for load in loads[2:4]] == pytest.approx([0.25 * MAX_CAP, MAX_CAP])
     assert [load.td for load in loads[4:]] == [LINE_TIMES["line_z1"], LINE_TIMES["line_z3"]]
-    assert [load.z0 for load in loads[4:]] == pytest.approx([500, 1500], rel=1e-12)
+    assert [load.z0 for load in loads[4:]] == pytest.approx([1500, 4500], rel=1e-12)
 
 
 @pytest.mark.parametrize(
     "change",
     [{"edge": "up"}, {"line_times": {"line_z1": 40e-12}}, {"line_times": {"line_z1": 0.0, "line_z3": 1e-12}},
-     {"line_times": {"line_z1": math.nan, "line_z3": 1e-12}}, {"max_capacitance": None}],
+     {"line_times": {"line_z1": math.nan, "line_z3": 1e-12}}, {"max_capacitance": None}, {"r_fix": -1.0}],
 )
 def test_plan_garbled_input_raises(change):
     args = dict(
-        vdd=VDD, pullup=pullup(1000), pulldown=pulldown(1000), line_times=LINE_TIMES,
+        vdd=VDD, pullup=pullup(1000), pulldown=pulldown(1000), r_fix=R_FIX, line_times=LINE_TIMES,
         max_capacitance=MAX_CAP, thresholds=TH, edge="rise",
     )
     args.update(change)
@@ -310,7 +324,7 @@ def test_plan_garbled_input_raises(change):
 def test_plan_table_short_of_mid_rail_raises():
     short = (np.array([1.0, 2.0]), np.array([1e-3, 0.0]))
     with pytest.raises(LoadError):
-        plan_loads(VDD, short, pulldown(1000), LINE_TIMES, MAX_CAP, TH, "rise")
+        plan_loads(VDD, short, pulldown(1000), R_FIX, LINE_TIMES, MAX_CAP, TH, "rise")
 
 
 def test_line_ladder_matches_z0_and_td():
@@ -363,14 +377,14 @@ def nor2_8_like():
 def test_light_fixture_of_30_r_fix_is_a_replay_load_on_a_five_to_one_cell():
     pullup, pulldown = nor2_8_like()
     with pytest.raises(LoadError, match="fit fixture"):
-        plan_loads(VDD, pullup, pulldown, LINE_TIMES, MAX_CAP, TH, "rise",
+        plan_loads(VDD, pullup, pulldown, 630.0, LINE_TIMES, MAX_CAP, TH, "rise",
                    [(630.0, VDD), (630.0, 0.0), (30 * 630.0, VDD / 2)])
 
 
 def test_light_fixture_of_30_r_weak_leaves_every_load_unseen():
     pullup, pulldown = nor2_8_like()
     weak = r_weak(VDD, pullup, pulldown)
-    loads = plan_loads(VDD, pullup, pulldown, LINE_TIMES, MAX_CAP, TH, "rise",
+    loads = plan_loads(VDD, pullup, pulldown, 630.0, LINE_TIMES, MAX_CAP, TH, "rise",
                        [(630.0, VDD), (630.0, 0.0), (30 * weak, VDD / 2)])
     assert len(loads) == 6
 

@@ -31,43 +31,42 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
     header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build")
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["cache", "run"]
-    assert len(runs) == 4
+    assert len(runs) == 2
 
     # buf_8 at tt: R_fix of 600 ohm, the figure that the plan gives
     plan = plans[0]
     assert plan.r_fix == 600
     assert plan.r_light == loads.two_figures(loads.LIGHT_SCALE * plan.r_weak)
     for edge in characterise.EDGES:
-        assert 5 * PS < plan.edge_time[edge] < 100 * PS
+        assert all(5 * PS < td < 100 * PS for td in plan.line_time[edge].values())
     rise, fall = (replay.plan_edge_loads(plan, tt, read_liberty(kit, tt, [CELL]).header, edge, 0.5e-12)
                   for edge in characterise.EDGES)
     assert [load.name for load in rise] == [load.name for load in fall] == [
         "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3"]
-    for edge, planned in (("rise", rise), ("fall", fall)):
-        for line in planned[4:]:
-            assert line.td >= plan.edge_time[edge]
 
 
-def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, arc_list):
-    # buf_8 rising into line_z1 at tt: the planned far end with no reflection, and the line itself
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, arc_list, edge):
+    # buf_8 into line_z1 at tt: the planned far end with no reflection, and the line itself
     header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build")
     liberty_header = read_liberty(kit, tt, [CELL]).header
-    line = replay.plan_edge_loads(plans[0], tt, liberty_header, "rise", 0.5e-12)[4]
-    case = replay.Case(arc_list[0], "rise", line, "rise", "1r4", False, False)
+    line = replay.plan_edge_loads(plans[0], tt, liberty_header, edge, 0.5e-12)[4]
+    case = replay.Case(arc_list[0], edge, line, edge, f"1{edge[0]}4", False, False)
     deck = replay.replay_decks(kit, CELL, tt, line.name, [case], {}, header, netlist, [], {},
                                halves=("transistor",))["transistor"]
     run = spice.run(deck, "line", kit, ["replay.txt"], tmp_path / "build",
                     {"receiver.spice": kit.subckt(replay.RECEIVER) + "\n"})
     table = replay._increasing(run.table("replay.txt"))
     step = replay.line_step(case, table, liberty_header, tt, "t")
-    assert step.step >= 0.9 * tt.vdd
+    assert step.step >= 0.9 * tt.vdd if edge == "rise" else step.step <= 0.1 * tt.vdd
 
     # Up to the reflection the far end is the first wave, delayed by the other TD
     first = replay._increasing(runs[-1].table("replay.txt"))
     level = 0.5 * tt.vdd
-    planned = measure.crossing(first["time"], first["v(lt0r0_far)"], level, "rise") - replay.LINE_PLAN_TD
-    measured = measure.crossing(table["time"], table["v(lt1r4_far)"], level, "rise") - line.td
+    planned = (measure.crossing(first["time"], first[f"v(lt0{edge[0]}0_far)"], level, edge)
+               - replay.LINE_PLAN_TD)
+    measured = measure.crossing(table["time"], table[f"v(lt1{edge[0]}4_far)"], level, edge) - line.td
     assert abs(measured - planned) < 0.3 * PS
 
 

@@ -18,6 +18,8 @@ RESISTOR_SCALES = (4, 10)
 RC_RESISTOR_SCALE = 10
 RC_CAPACITANCE_SCALES = (0.25, 1)
 LINE_SCALES = (1, 3)
+LINE_SIDE_SCALE = 2
+LINE_FIXTURE_SCALE = 2.5
 LINE_SECTIONS = 20
 FIXTURE_CLEARANCE = 2
 
@@ -197,27 +199,34 @@ def side_resistance(vdd: float, driver) -> float:
     return (vdd / 2) / current
 
 
-def line_impedances(vdd: float, driver, edge: str, thresholds: Thresholds) -> list[tuple[str, float, float]]:
-    """Name, Z0 and search factor of each line, from LINE_SCALES times the switching side's resistance."""
-    resistance = side_resistance(vdd, driver)
+def line_impedances(vdd: float, driver, r_fix: float, edge: str,
+                    thresholds: Thresholds) -> list[tuple[str, float, float]]:
+    """Name, Z0 and search factor of each line, LINE_SCALES times the larger of two floors.
+
+    Until its first reflection returns, a line is a resistor of Z0 to the starting rail, so Z0
+    stays LINE_FIXTURE_SCALE times R_fix clear of the fit fixtures. It also stays LINE_SIDE_SCALE
+    times the switching side's own resistance above it, so that the first step overshoots and
+    crosses the last threshold well before it levels out.
+    """
+    r_fix = _positive("r_fix", r_fix)
+    base = max(LINE_SIDE_SCALE * side_resistance(vdd, driver), LINE_FIXTURE_SCALE * r_fix)
     lines = []
     for scale in LINE_SCALES:
-        z0, factor = line_z0(vdd, driver, scale * resistance, edge, thresholds)
+        z0, factor = line_z0(vdd, driver, scale * base, edge, thresholds)
         lines.append((f"line_z{_tag(scale)}", z0, factor))
     return lines
 
 
-def line_time(time, far, vdd: float, edge: str, thresholds: Thresholds, edge_time: float) -> float:
+def line_time(time, far, vdd: float, edge: str, thresholds: Thresholds) -> float:
     """TD of a line, from its far end with no reflection from the driver.
 
     That far end is the first wave alone, so the first step at the real line's far end, two
     TD after it leaves its start by DEPARTURE of VDD, is this wave's level at the same delay.
-    TD is the driver's own edge time, or TD_STEP times half the wave's time from its departure
-    to passing the last threshold by STEP_MARGIN, whichever is longer. The TD_STEP of headroom
-    covers the ladder, whose dispersion differs a little between the two TD.
+    TD is TD_STEP times half the wave's time from its departure to passing the last threshold
+    by STEP_MARGIN. The TD_STEP of headroom covers the ladder, whose dispersion differs a
+    little between the two TD.
     """
     vdd = _positive("vdd", vdd)
-    edge_time = _positive("edge_time", edge_time)
     time = np.asarray(time, dtype=float)
     far = np.asarray(far, dtype=float)
     if time.ndim != 1 or time.shape != far.shape or time.size < 2:
@@ -233,7 +242,7 @@ def line_time(time, far, vdd: float, edge: str, thresholds: Thresholds, edge_tim
     reaches = crossing(time, far, target, edge)
     if leaves is None or reaches is None:
         raise LoadError(f"the first wave never reaches {target:.4g} V by {time[-1]:.4g} s")
-    return max(edge_time, TD_STEP * (reaches - leaves) / 2)
+    return TD_STEP * (reaches - leaves) / 2
 
 
 def longer_line(load: "Load") -> "Load":
@@ -324,6 +333,7 @@ def plan_loads(
     vdd: float,
     pullup,
     pulldown,
+    r_fix: float,
     line_times: dict,
     max_capacitance: float,
     thresholds: Thresholds,
@@ -352,10 +362,11 @@ def plan_loads(
         name = f"rc_{_tag(RC_RESISTOR_SCALE)}_{_tag(scale)}"
         loads.append(Load("rc", name, r=r, c=scale * max_capacitance, v_mid=vdd / 2))
 
-    # line into a receiver
-    for name, z0, factor in line_impedances(vdd, driver, edge, thresholds):
+    # line into a receiver, a resistor to the starting rail until its first reflection returns
+    for name, z0, factor in line_impedances(vdd, driver, r_fix, edge, thresholds):
         if name not in line_times:
             raise LoadError(f"no TD for {name}")
+        check_unseen(z0, 0.0 if edge == "rise" else vdd, fit_fixtures)
         loads.append(Load("line", name, z0=z0, td=_positive(f"{name} TD", line_times[name]), z0_factor=factor))
 
     return loads

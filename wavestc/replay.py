@@ -199,13 +199,12 @@ def arcs_bench(cell, root="build"):
 
 @dataclass
 class ArcPlan:
-    """What the loads of an arc are scaled from: the signoff netlist's own I-V and edges."""
+    """What the loads of an arc are scaled from: the signoff netlist's own I-V and line first waves."""
     pullup: tuple
     pulldown: tuple
     r_fix: float
     r_light: float
     r_weak: float
-    edge_time: dict        # edge -> 20 to 80 percent time of its own swing under R_fix
     line_time: dict        # edge -> line name -> TD
 
 
@@ -243,8 +242,8 @@ def line_plan_deck(kit, cell, corner, cases, header_path, netlist_path):
         "vectors": " ".join(vectors)})
 
 
-def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers=None):
-    """DC sweep, R_fix edges and line launches of the transistor cell, cached like the transistor halves.
+def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root):
+    """DC sweep and line first waves of the transistor cell, cached like the transistor halves.
 
     The model under test is never read here, so a fault in it changes neither the loads
     nor the transistor halves.
@@ -257,51 +256,36 @@ def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, work
     tables = characterise.read_iv(iv_run, arc_list)
     fixtures = [loads.fit_fixtures(corner.vdd, table["pullup"], table["pulldown"]) for table in tables]
 
-    # Each line's launch, with the Z0 that the I-V gives it
+    # Each line's first wave, with the Z0 that the I-V gives it
     line_cases = []
     for k, arc in enumerate(arc_list):
         for edge in characterise.EDGES:
             driver = tables[k]["pullup"] if edge == "rise" else tables[k]["pulldown"]
-            for j, (name, z0, factor) in enumerate(
-                    loads.line_impedances(corner.vdd, driver, edge, thresholds(liberty_header, edge))):
+            impedances = loads.line_impedances(corner.vdd, driver, fixtures[k][0], edge,
+                                               thresholds(liberty_header, edge))
+            for j, (name, z0, factor) in enumerate(impedances):
                 load = loads.Load("line", name, z0=z0, td=LINE_PLAN_TD, z0_factor=factor)
                 line_cases.append(Case(arc, edge, load, edge, f"{k}{edge[0]}{j}", False, False))
+    deck = line_plan_deck(kit, cell, corner, line_cases, header_path, netlist_path)
+    lines_run = spice.run(deck, f"plan_{short}__{corner.name}__lines", kit, ["replay.txt"], root,
+                          {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
+    waves = _increasing(lines_run.table("replay.txt"))
 
-    jobs = [(k, edge) for k in range(len(arc_list)) for edge in characterise.EDGES] + ["lines"]
-
-    def job(item):
-        if item == "lines":
-            deck = line_plan_deck(kit, cell, corner, line_cases, header_path, netlist_path)
-            return spice.run(deck, f"plan_{short}__{corner.name}__lines", kit, ["replay.txt"], root,
-                             {"receiver.spice": kit.subckt(RECEIVER) + "\n"})
-        k, edge = item
-        arc = arc_list[k]
-        deck = characterise.vt_deck(kit, cell, corner, arc, edge, *fixtures[k], netlist_path, header=header)
-        name = f"plan_{short}__{corner.name}__{characterise.arc_file_name(arc.name)}__{edge}__vt"
-        return spice.run(deck, name, kit, ["vt.txt"], root=root)
-
-    runs = dict(zip(jobs, spice.pool_map(job, jobs, workers)))
-    launches = _increasing(runs["lines"].table("replay.txt"))
     plans = []
     for k, arc in enumerate(arc_list):
-        edge_time, line_time = {}, {}
-        for edge in characterise.EDGES:
-            time, waves = characterise.read_vt(runs[(k, edge)])
-            fixture = "gnd" if edge == "rise" else "vdd"
-            edge_time[edge] = characterise.edge_ramp(time, waves[fixture])[1]
-            line_time[edge] = {
-                case.load.name: loads.line_time(launches["time"], launches[f"v(lt{case.tag}_far)"], corner.vdd,
-                                                edge, thresholds(liberty_header, edge), edge_time[edge])
-                for case in line_cases if case.arc is arc and case.edge == edge}
+        line_time = {edge: {case.load.name: loads.line_time(waves["time"], waves[f"v(lt{case.tag}_far)"],
+                                                            corner.vdd, edge, thresholds(liberty_header, edge))
+                            for case in line_cases if case.arc is arc and case.edge == edge}
+                     for edge in characterise.EDGES}
         pullup, pulldown = tables[k]["pullup"], tables[k]["pulldown"]
-        plans.append(ArcPlan(pullup, pulldown, *fixtures[k],
-                             loads.r_weak(corner.vdd, pullup, pulldown), edge_time, line_time))
-    return plans, [iv_run, *runs.values()]
+        plans.append(ArcPlan(pullup, pulldown, *fixtures[k], loads.r_weak(corner.vdd, pullup, pulldown),
+                             line_time))
+    return plans, [iv_run, lines_run]
 
 
 def plan_edge_loads(plan, corner, header, edge, max_capacitance):
     fit_fixtures = [(plan.r_fix, corner.vdd), (plan.r_fix, 0.0), (plan.r_light, corner.vdd / 2)]
-    return loads.plan_loads(corner.vdd, plan.pullup, plan.pulldown, plan.line_time[edge],
+    return loads.plan_loads(corner.vdd, plan.pullup, plan.pulldown, plan.r_fix, plan.line_time[edge],
                             max_capacitance, thresholds(header, edge), edge, fit_fixtures)
 
 
@@ -420,7 +404,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     sys.stdout.flush()
 
     # Loads, planned from the transistor side
-    plans, plan_runs = plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, workers)
+    plans, plan_runs = plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root)
     plans_by_arc = {arc.name: plan for arc, plan in zip(arc_list, plans)}
     by_load = {}
     for k, arc in enumerate(arc_list, 1):
