@@ -244,7 +244,7 @@ A reviewer who saw the brief, the plan and the commit that builds the split deck
 Review of the line-load change
 ------------------------------
 
-The first build of the line-load change (commit 93f9ee6) kept Z0 at 1 and 3 times R_fix, raised Z0 when the transistor's measured step fell short, and ended the step where the far end first moved less than 10 percent of VDD in one TD. A reviewer who saw only the brief, the plan and that rule worked these cases in ngspice on buf_8 and nor2_8 at four corners. The mA fault and the 1.1^20 cap held, and the reviewer found no ladder ripple or window end read as ringback. The rule in ``doc/design.md`` is the result.
+The line rule was reviewed twice, each time by a reviewer who saw only the brief, the plan and the rule, and who worked cases in ngspice on buf_8 and nor2_8. The first review read commit 93f9ee6, which kept Z0 at 1 and 3 times R_fix, raised Z0 when the transistor's measured step fell short, and ended the step where the far end first moved less than 10 percent of VDD in one TD. The mA fault and the 1.1^20 cap held, and no ladder ripple or window end was read as ringback.
 
 .. list-table::
    :header-rows: 1
@@ -260,18 +260,52 @@ The first build of the line-load change (commit 93f9ee6) kept Z0 at 1 and 3 time
      - ``test_line_step_ignores_a_kick_against_the_edge``
    * - The end-of-step rule passes buf_8 rise at tt on 854 Ω. It reads 0.913 VDD at 188.9 ps, after the reflection arrives at 177.2 ps, and the reflection moves the 80 percent crossing 3.0 ps later than the first wave alone.
      - moderate
-     - The step is the far end's level two TD after its arrival, before any reflection can come back, and must clear the last threshold by 10 percent of VDD.
+     - The step is the far end's level two TD after its arrival and must clear the last threshold by 10 percent of VDD.
      - ``test_line_step_and_ringback``, ``test_line_step_window_just_long_and_just_short``; the line notes of every replay bench
    * - Raising Z0 makes the two lines one load. nor2_8 rise lands at 2632 Ω for the 1 times line against 2287 Ω for the 3 times line at tt, with far-end 50 and 80 percent times within 0.1 to 1.1 ps of each other.
      - moderate
-     - Z0 is 1 and 3 times the switching side's own resistance, and TD, not Z0, is lengthened where the first wave needs more time. The reviewer's further rule, to refuse a line whose capacitance is under twice the receiver's, is not taken. At ss the 3 times line on nor2_8 rise is 8748 Ω with about 3 fF against the receiver's 4.5 fF, and the reviewer's one-section stand-in still differed from the ladder by 1.6 to 3.2 ps, so it times as a line.
-     - ``test_side_resistance_takes_the_switching_side``, ``test_plan_values``; ``doc/results.md``
+     - Z0 is fixed from the I-V at 1 and 3 times one base, and TD, not Z0, is lengthened where the first wave needs more time. The reviewer's rule to refuse a line whose capacitance is under twice the receiver's is not taken, because the reviewer's one-section stand-in still differed from the ladder by 1.6 to 3.2 ps, so such a line still times as a line.
+     - ``test_line_base_takes_the_larger_floor``, ``test_plan_values``
    * - The Z0 raise assumes a weak driver, but the step is short because it has no time. At ff a raise from 612 to 673 Ω moved buf_8's step from 0.899 to 0.898 VDD.
      - minor
      - TD is planned from the first wave with no reflection, with 1.1 of headroom, and lengthened by 1.1 if the measured step is still short. A round that moves the step by less than 0.1 percent of VDD stops the bench.
-     - ``test_line_time_against_hand_calculation``, ``test_first_wave_matches_the_line_before_its_reflection`` (the first wave and the line agree within 0.06 ps at 50 percent)
+     - ``test_line_time_against_hand_calculation``, ``test_first_wave_matches_the_line_before_its_reflection``
    * - With a seed exactly on the ramp start, the fifth lead-in row counts only through an exact tie of times written with 6 digits.
      - minor
      - None needed. The writer keeps 8 digits, and the settling window takes a 1 fs tolerance, far above the rounding of 8 digits at these times.
      - ``test_written_waveforms_keep_settling_rows``, whose lead-in ends on a sample
 
+The second review read the rule of commit 4dd8c77: Z0 at 1 and 3 times the switching side's own resistance, TD at least the driver's 20 to 80 percent time under R_fix and otherwise from the first wave, and the step read two TD after the arrival. It found no fault in the first wave's copy (within 1 ps of the line at 20 and 50 percent in 12 cases), the lengthening loop (it converged in two and three rounds) or the separation of the two lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Until its reflection returns a line is a resistor of Z0 to the starting rail, the fit fixtures' own topology. Every nor2_8 fall line and both matched buf_8 lines were 0.58 to 1.96 R_fix, inside the factor of two that the plan refuses, and the rule let them through because a line ends at the far rail.
+     - serious
+     - The base of Z0 is the larger of 2.5 R_fix and twice the switching side's resistance, and the load generator checks each line as a resistor to its starting rail against the fixtures.
+     - ``test_line_base_takes_the_larger_floor``, ``test_line_that_a_fixture_has_seen_is_refused``
+   * - The kick against the edge is a wave that starts 40 to 110 ps before the arrival, and its reflection reaches the far end during the edge. On buf_8 fall at 1 times at ss it moved the transistor's slew by 7.8 ps, 2.1 times the bound, against the copy with no reflection.
+     - serious
+     - Not fixed. The reflection of the kick is part of the first step on both halves, and the rule guards against the round-trip jump, not against every reflection. A probe at commit c0bf4bf against a copy at the final TD found slew moves of up to 1.2 times the bound (nor2_8 B fall on line_z3 at ss_100C_1v60). Starting the window at the kick would make TD up to 111 ps, longer than the driver's own delay. The design note states it.
+     - the probe, in ``doc/results.md``
+   * - On the matched line the last threshold falls in the driver's tail. On buf_8 fall at ss a 1 percent level error moved the 80 percent crossing by 2.93 ps, 0.79 of the bound.
+     - moderate
+     - The base of at least twice the switching side's resistance makes the step overshoot (the reviewer's 3 times lines moved 0.14 to 0.48 ps per percent).
+     - ``test_line_base_takes_the_larger_floor``
+   * - The TD floor of the 20 to 80 percent time under R_fix set TD 2 to 3 times longer than the first wave needs on falling edges (62.8 against 20.4 ps on buf_8 fall at ss), loosening the delay bound.
+     - moderate
+     - TD comes from the first wave alone, and the R_fix V-t decks left the load plan.
+     - ``test_line_time_against_hand_calculation``, ``test_load_plan_reads_no_model_file``
+   * - "Passing the last threshold" in the plan's step read as 80 percent leaves the copy's step at 0.83 to 0.87 VDD on 5 of 16 cases.
+     - minor
+     - The design note names 0.9 VDD and 0.1 VDD, as the code does.
+     - ``test_line_time_takes_the_last_threshold``
+   * - On a falling edge a gain-2 source referenced to ground starts the copy at 2·VDD, and its far end never reaches 0.1 VDD.
+     - minor
+     - Already held in the code, whose source is referenced to the starting rail. The design note says so.
+     - ``test_first_wave_matches_the_line_before_its_reflection`` on both edges

@@ -62,7 +62,7 @@ The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand kn
 The replay bench works in three steps.
 
 1. It reads the IBIS file back, solves the two-pair STC of every arc and edge, and prints `two_pair_settling` before anything else, so that a unit or waveform fault in the model is reported even if a later step fails.
-2. It plans the loads from the transistor side alone. An I-V deck and one V-t deck per arc and edge, built from the same templates as characterisation but with the `signoff` header and netlist, give R_fix, R_weak, the light fixture and the driver's own 20 to 80 percent time under R_fix, and one more deck gives the TD of every line (below). The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
+2. It plans the loads from the transistor side alone. An I-V deck, built from the characterisation template but with the `signoff` header and netlist, gives R_fix, R_weak and the light fixture, and one deck of the lines' first waves gives the TD of every line (below). The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
 3. For each load it writes two decks, `replay_CELL__CORNER__LOAD__transistor` and `replay_CELL__CORNER__LOAD__model`, each holding every arc and edge on that load and nothing else, and runs them through the job pool. A model deck on a resistor or rc load holds no transistor, so it loads no device models.
 
 The loads are the paper's test set scaled to the cell, as the plan gives them.
@@ -71,19 +71,21 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 |---|---|
 | resistor to VDD/2 | 4 and 10 times R_weak |
 | R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
-| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times the switching side's own resistance, TD the driver's own 20 to 80 percent time under R_fix or longer, as described below |
+| lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times the larger of 2.5 R_fix and twice the switching side's own resistance, TD from the first wave, as described below |
 
 R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The load generator refuses a replay load within a factor of two of a fit fixture that ends at the same voltage, with the fixtures taken from the transistor side too.
 
-A line is judged at the receiver input, at the first crossings of each threshold. Its first step at the far end must pass every threshold, the last of them by 10 percent of VDD (0.9 VDD on a rise and 0.1 VDD on a fall with the kit's 20, 50 and 80 percent), before the driver's first reflection can arrive. A step that stops near a threshold would turn a 1 percent level error into a round-trip delay error, and one that stops between two thresholds crosses the far threshold only after a reflection. Z0 sets the level of the step and TD the time it has, so the two are set in turn.
+A line is judged at the receiver input, at the first crossings of each threshold. Its first step at the far end must pass every threshold, the last of them by 10 percent of VDD (0.9 VDD on a rise and 0.1 VDD on a fall with the kit's 20, 50 and 80 percent), before the reflection of the edge from the driver can arrive. A step that stops near a threshold would turn a 1 percent level error into a round-trip delay error, and one that stops between two thresholds crosses the far threshold only after a reflection. Z0 sets the level of the step and TD the time it has, so the two are set in turn.
 
-1. Z0 is 1 and 3 times the switching side's own resistance, (VDD/2)/|I(VDD/2)| of the pull-up on a rise and of the pull-down on a fall. At 1 times the line is matched to the driver at mid-rail, the launch settles at VDD/2 and the far end at the rail, with no reflection from the source. At 3 times the far end overshoots and rings. The load generator still predicts the step from the I-V and raises Z0 by powers of 1.1 until it clears, which with the kit's thresholds never happens at these values.
-2. The load plan runs the driver of every line into a resistor of Z0 to its starting rail, which is the line's input until a reflection returns, and feeds twice that launch through Z0 into a copy of the line and its receiver, so that the far end shows the first wave alone (`plan_CELL__CORNER__lines`). TD is the driver's own 20 to 80 percent time under R_fix, or 1.1 times half the time the first wave takes from leaving its start by 2 percent of VDD to passing the last threshold, whichever is longer. The factor of 1.1 is headroom for the ladder, whose dispersion differs a little between the planned and the final TD.
+1. Until its first reflection returns, a line is a resistor of Z0 to the starting rail, the topology of the fit fixtures. Z0 is therefore 1 and 3 times a base that is the larger of 2.5 R_fix and twice the switching side's own resistance, (VDD/2)/|I(VDD/2)| of the pull-up on a rise and of the pull-down on a fall. The first keeps the line clear of the fixtures, and the load generator refuses a line within a factor of two of a fixture to its starting rail. The second makes the first step overshoot, so the last threshold is crossed on the steep part of the edge and not on its approach to the rail. The load generator still predicts the step from the I-V and raises Z0 by powers of 1.1 until it clears, which at these values never happens with the kit's thresholds.
+2. The load plan runs the driver of every line into a resistor of Z0 to its starting rail, and feeds twice that launch, referenced to the same rail, through Z0 into a copy of the line and its receiver, so that the far end shows the first wave alone (`plan_CELL__CORNER__lines`, 0.6 ns at a 0.5 ps step). TD is 1.1 times half the time that this wave takes from leaving its start by 2 percent of VDD to passing 0.9 VDD on a rise or 0.1 VDD on a fall. The factor of 1.1 is headroom for the ladder, whose dispersion differs a little between the planned and the final TD, and for the receiver, whose input capacitance slows the far end by about Z0 times that capacitance.
 3. The bench measures the transistor half. The far end arrives when it first leaves its start by 2 percent of VDD in the direction of its edge, so a kick against the edge before it does not count, and the first step is its level two TD later. A step short of the threshold lengthens TD by 1.1 and reruns that case in a deck of its own. The bench stops with an error after four rounds, or when a round moves the step by less than 0.1 percent of VDD.
 
-The receiver's input capacitance slows the far end against twice the launch, with a time constant of about Z0 times that capacitance. A plan that doubled the launch alone left most rising lines one to three rounds short in our runs, so the plan feeds a copy of the line and its receiver. Commit 93f9ee6 kept the lines at 1 and 3 times R_fix and raised Z0 instead of TD. On nor2_8's rising edges that lifted the 1 R_fix line to 3 to 7 times R_fix, on top of the 3 R_fix line, without giving the step more time, and its measure of the step let a reflection shift an 80 percent crossing (the review below has the cases).
+The driver's kick against the edge, which a reviewer measured at 35 to 110 ps ahead of the edge, is a wave too, and its reflection reaches the far end during the edge. It is part of the first step on both halves and is not kept out. Against a copy of the line with no reflection, it moved the transistor's slew by up to 1.18 times the bound (nor2_8 B fall on line_z3 at ss_100C_1v60) in a probe at commit c0bf4bf. The rule guards against the round-trip jump, not against every reflection.
 
-With Z0 above the driver's own resistance the far end rings back after its first step, through mid-rail on many edges (buf_8 at tt on line_z3 falls to -0.74 VDD and comes back to 0.55 VDD). The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of times TD was lengthened. The bench prints the least step and the deepest ringback of each line load as a note.
+Two earlier versions were reviewed and replaced. Commit 93f9ee6 kept Z0 at 1 and 3 times R_fix and raised Z0 when the transistor's step fell short. On nor2_8's rising edges that lifted the 1 R_fix line to 3 to 7 times R_fix, on top of the 3 R_fix line, without giving the step more time. Commit 4dd8c77 put Z0 at 1 and 3 times the switching side's resistance with TD at least the driver's 20 to 80 percent time under R_fix. Its matched line put the last threshold on the slow approach to the rail, and most of its lines were within a factor of two of R_fix. The review below has the cases.
+
+With Z0 above the driver's own resistance the far end rings back after its first step, past mid-rail on many edges. The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of times TD was lengthened. The bench prints the least step and the deepest ringback of each line load as a note.
 
 Both halves are cached like characterisation decks. The `signoff` header and netlist lie under each run's own folder, so their paths are left out of the key and their content goes in, and a fault's copy of the project hits the clean entries. A fault that changes only the model reruns only the model halves of the corner that it rebuilt.
 
@@ -99,7 +101,7 @@ Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each 
 | first waves of the lines, for TD | 0.6 ns | 0.5 ps |
 | replay on rc loads | the input's midpoint plus 4 R_weak·C, at least 4 ns | 1/10000 of the window |
 
-The line step is finer because the matched line's falling far end crosses 20 percent on its slow approach to the rail. At 0.25 ps, halving moved nor2_8 B fall slew on line_z1 at ss_100C_1v60 by 0.021 ps in `make bench` at commit 281a2c9, and in a probe at the same commit 0.8 times that step and half of it differed by 0.017 ps. The rc window covers the slowest 80 percent crossing with room to spare. On buf_8 at tt the rising edge into 1 max_capacitance crosses 80 percent 1.5 R_weak·C after the input. The first build used 12 R_weak·C and 1/5000 of it, and there halving the step moved buf_8's rc delay by 0.38 ps. `make bench` runs the halving on one corner for each cell and prints the largest change of each kind and where it was (see `doc/results.md`).
+The line step was made finer for the matched line of commit 281a2c9, whose falling far end crossed 20 percent on its slow approach to the rail and moved by 0.021 ps when 0.25 ps was halved. The present lines overshoot, and at 0.2 ps halving moves them by at most 0.0067 ps. The rc window covers the slowest 80 percent crossing with room to spare. On buf_8 at tt the rising edge into 1 max_capacitance crosses 80 percent 1.5 R_weak·C after the input. The first build used 12 R_weak·C and 1/5000 of it, and there halving the step moved buf_8's rc delay by 0.38 ps. `make bench` runs the halving on one corner for each cell and prints the largest change of each kind and where it was (see `doc/results.md`).
 
 The plan named ngspice's LTRA element for the line. In our runs it stalled with "timestep too small" on buf_8 at tt_125C_1v80 and on nor2_8 at ss_100C_1v60, on the transistor side as well as the model side, at times long after the edge (1.5 ns and 2.2 ns, and 0.8 ns), and the `T` element stopped at 37 ps. The line is therefore an LC ladder of 20 sections with the same total L and C, whose cutoff, 20/(π·TD), lies near 320 GHz for a 20 ps line, about ten times above the bandwidth of the fastest edge. Both sides get the same ladder, so the comparison stays fair.
 
@@ -133,14 +135,13 @@ A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 
 
 ## Budget
 
-The measured figures are in `doc/results.md`, with their runs. In short, at commit 44fb51e:
+The measured figures are in `doc/results.md`, with their runs. In short, at commit c0bf4bf:
 
 | Work | CPU per arc and corner | Allowed |
 |---|---|---|
-| characterisation with the C_comp fit | 4.8 to 7.5 s | 15 s |
-| C_comp fit | 0.2 to 0.4 s | none of its own |
-| replay with its load plan | 24 to 43 s | 40 CPU minutes for the six cells at five corners, 56.7 projected (listed as `ci:replay_cpu`) |
+| characterisation with the C_comp fit | 5.9 to 9.7 s | 15 s |
+| replay with its load plan | 21 to 43 s | 40 CPU minutes for the six cells at five corners, 57.8 projected (listed as `ci:replay_cpu`) |
 
-`.ci/run` from a clean clone on 2 cores took 7 min 47 s for buf_8 and nor2_8, against 62 min 55 s for the first build, and the nor2_8 fault took 12 s. `make bench` projects the six cells at about 35.5 minutes on 2 cores before the tests.
+`.ci/run` from a clean clone on 2 cores took 7 min 42 s for buf_8 and nor2_8 with two faults, against 62 min 55 s for the first build, and the two faults took 20 s. `make bench` projects the six cells at about 37.9 minutes on 2 cores before the tests.
 
-In the full `signoff run` the fault took 12 s on 2 cores and 10 s on 8 cores, because its copy carried every transistor half. In a reviewer's `signoff run --only faults` the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.
+In the full `signoff run` a fault takes seconds, because its copy carries every transistor half. In a reviewer's `signoff run --only faults` at commit 44fb51e the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.
