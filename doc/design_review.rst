@@ -244,7 +244,7 @@ A reviewer who saw the brief, the plan and the commit that builds the split deck
 Review of the line-load change
 ------------------------------
 
-The line rule was reviewed twice, each time by a reviewer who saw only the brief, the plan and the rule, and who worked cases in ngspice on buf_8 and nor2_8. The first review read commit 93f9ee6, which kept Z0 at 1 and 3 times R_fix, raised Z0 when the transistor's measured step fell short, and ended the step where the far end first moved less than 10 percent of VDD in one TD. The mA fault and the 1.1^20 cap held, and no ladder ripple or window end was read as ringback.
+The line rule had two design reviews, each by a reviewer who saw only the brief, the plan and the rule as text, and who worked cases in ngspice on buf_8 and nor2_8. The first review read the rule of commit 93f9ee6, which kept Z0 at 1 and 3 times R_fix, raised Z0 when the transistor's measured step fell short, and ended the step where the far end first moved less than 10 percent of VDD in one TD. The mA fault and the 1.1^20 cap held, and no ladder ripple or window end was read as ringback.
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,7 @@ A line is judged at the receiver input, at the first crossings of each threshold
 
 The driver's kick against the edge, which a reviewer measured at 35 to 110 ps ahead of the edge, is a wave too, and its reflection reaches the far end during the edge. It is part of the first step on both halves and is not kept out. Against a copy of the line with no reflection, it moved the transistor's slew by up to 1.18 times the bound (nor2_8 B fall on line_z3 at ss_100C_1v60) in a probe at commit c0bf4bf. The rule guards against the round-trip jump, not against every reflection.
 
-Two earlier versions were reviewed and replaced. Commit 93f9ee6 kept Z0 at 1 and 3 times R_fix and raised Z0 when the transistor's step fell short. On nor2_8's rising edges that lifted the 1 R_fix line to 3 to 7 times R_fix, on top of the 3 R_fix line, without giving the step more time. Commit 4dd8c77 put Z0 at 1 and 3 times the switching side's resistance with TD at least the driver's 20 to 80 percent time under R_fix. Its matched line put the last threshold on the slow approach to the rail, and most of its lines were within a factor of two of R_fix. The review below has the cases.
+Each of two earlier versions had a design review of its rule and was replaced. Commit 93f9ee6 kept Z0 at 1 and 3 times R_fix and raised Z0 when the transistor's step fell short. On nor2_8's rising edges that lifted the 1 R_fix line to 3 to 7 times R_fix, on top of the 3 R_fix line, without giving the step more time. Commit 4dd8c77 put Z0 at 1 and 3 times the switching side's resistance with TD at least the driver's 20 to 80 percent time under R_fix. Its matched line put the last threshold on the slow approach to the rail, and most of its lines were within a factor of two of R_fix. The review below has the cases.
 
 With Z0 above the driver's own resistance the far end rings back after its first step, past mid-rail on many edges. The ringback is not refused. Delay and slew take the first crossings, which the first step makes, and each record carries the first step and the ringback of both halves as shares of VDD, with the number of times TD was lengthened. The bench prints the least step and the deepest ringback of each line load as a note.
 
