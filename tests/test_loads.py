@@ -276,8 +276,8 @@ def test_line_time_takes_the_last_threshold():
 @pytest.mark.parametrize("wave, edge, message", [
     (np.array([0.0, 0.0, 1.6, 1.6]), "rise", "never reaches"),
     (WAVE_RISE, "fall", "never reaches"),
-    (np.array([0.0, 0.0, math.nan, 1.8]), "rise", "non-finite"),
-    (WAVE_RISE[:3], "rise", "one length"),
+    (np.array([0.0, 0.0, math.nan, 1.8]), "rise", "far-end waveform: waveform contains NaN"),
+    (WAVE_RISE[:3], "rise", "far-end waveform: time has 4 points but voltage has 3"),
     (WAVE_RISE, "up", "edge must be")])
 def test_line_time_garbled_input_raises(wave, edge, message):
     with pytest.raises(LoadError, match=message):

@@ -29,7 +29,8 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
 
     monkeypatch.setattr(ibis, "read", no_model)
     header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
-    plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build")
+    plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build",
+                                   read_liberty(kit, tt, [CELL]).header)
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["cache", "run"]
     assert len(runs) == 2
 
@@ -49,7 +50,8 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
 def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, arc_list, edge):
     # buf_8 into line_z1 at tt: the planned far end with no reflection, and the line itself
     header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
-    plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build")
+    plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build",
+                                   read_liberty(kit, tt, [CELL]).header)
     liberty_header = read_liberty(kit, tt, [CELL]).header
     line = replay.plan_edge_loads(plans[0], tt, liberty_header, edge, 0.5e-12)[4]
     case = replay.Case(arc_list[0], edge, line, edge, f"1{edge[0]}4", False, False)

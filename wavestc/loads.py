@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq
 
-from wavestc.measure import DEPARTURE, Thresholds, crossing
+from wavestc.measure import DEPARTURE, MeasureError, Thresholds, crossing
 
 EDGES = ("rise", "fall")
 KINDS = ("resistor", "rc", "line")
@@ -227,19 +227,20 @@ def line_time(time, far, vdd: float, edge: str, thresholds: Thresholds) -> float
     little between the two TD.
     """
     vdd = _positive("vdd", vdd)
-    time = np.asarray(time, dtype=float)
-    far = np.asarray(far, dtype=float)
-    if time.ndim != 1 or time.shape != far.shape or time.size < 2:
-        raise LoadError("far-end waveform needs time and voltage of one length, at least two points")
-    if not (np.isfinite(time).all() and np.isfinite(far).all()) or not (np.diff(time) > 0).all():
-        raise LoadError("far-end waveform has a non-finite value or a time that does not increase")
     levels = (thresholds.slew_low, thresholds.delay, thresholds.slew_high)
     if _edge(edge) == "rise":
-        departure, target = far[0] + DEPARTURE * vdd, (max(levels) + STEP_MARGIN) * vdd
+        sign, target = 1, (max(levels) + STEP_MARGIN) * vdd
     else:
-        departure, target = far[0] - DEPARTURE * vdd, (min(levels) - STEP_MARGIN) * vdd
-    leaves = crossing(time, far, departure, edge)
-    reaches = crossing(time, far, target, edge)
+        sign, target = -1, (min(levels) - STEP_MARGIN) * vdd
+    far = np.asarray(far, dtype=float)
+    start = far.flat[0] if far.size else 0.0
+
+    # the waveform itself is checked by crossing()
+    try:
+        leaves = crossing(time, far, start + sign * DEPARTURE * vdd, edge)
+        reaches = crossing(time, far, target, edge)
+    except MeasureError as error:
+        raise LoadError(f"far-end waveform: {error}") from None
     if leaves is None or reaches is None:
         raise LoadError(f"the first wave never reaches {target:.4g} V by {time[-1]:.4g} s")
     return TD_STEP * (reaches - leaves) / 2

@@ -242,7 +242,7 @@ def line_plan_deck(kit, cell, corner, cases, header_path, netlist_path):
         "vectors": " ".join(vectors)})
 
 
-def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root):
+def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, liberty_header):
     """DC sweep and line first waves of the transistor cell, cached like the transistor halves.
 
     The model under test is never read here, so a fault in it changes neither the loads
@@ -250,7 +250,6 @@ def plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root):
     """
     short = characterise.short_name(cell)
     header = signoff_header(header_path, netlist_path, corner)
-    liberty_header = read_liberty(kit, corner, [cell]).header
     iv_run = spice.run(characterise.iv_deck(kit, cell, corner, arc_list, netlist_path, header),
                        f"plan_{short}__{corner.name}__iv", kit, ["iv.txt"], root=root)
     tables = characterise.read_iv(iv_run, arc_list)
@@ -404,7 +403,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     sys.stdout.flush()
 
     # Loads, planned from the transistor side
-    plans, plan_runs = plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root)
+    plans, plan_runs = plan_arcs(kit, cell, corner, arc_list, header_path, netlist_path, root, header)
     plans_by_arc = {arc.name: plan for arc, plan in zip(arc_list, plans)}
     by_load = {}
     for k, arc in enumerate(arc_list, 1):
