@@ -3,7 +3,8 @@ from dataclasses import replace
 import pytest
 
 from wavestc.arcs import (
-    ArcError, Expression, ExpressionError, drive_levels, edges, list_arcs, output_high_input,
+    ArcError, Expression, ExpressionError, arc_key, drive_levels, edges, find_arc, list_arcs,
+    output_high_input, parse_arc_key,
 )
 from wavestc.kit import Kit, read_corners, read_liberty
 
@@ -21,8 +22,8 @@ EXPECTED = {
     ],
     "sky130_fd_sc_hd__ebufn_4": [
         ("A", "A", {"TE_B": 0}, COMBINATIONAL, POSITIVE),
-        ("TE_B.A=0", "TE_B", {"A": 0}, "three_state", NEGATIVE),
-        ("TE_B.A=1", "TE_B", {"A": 1}, "three_state", NEGATIVE),
+        ("TE_B_A_0", "TE_B", {"A": 0}, "three_state", NEGATIVE),
+        ("TE_B_A_1", "TE_B", {"A": 1}, "three_state", NEGATIVE),
     ],
     "sky130_fd_sc_hd__nor2_8": [
         ("A", "A", {"B": 0}, COMBINATIONAL, NEGATIVE),
@@ -31,17 +32,17 @@ EXPECTED = {
     "sky130_fd_sc_hd__a21oi_4": [
         ("A1", "A1", {"A2": 1, "B1": 0}, COMBINATIONAL, NEGATIVE),
         ("A2", "A2", {"A1": 1, "B1": 0}, COMBINATIONAL, NEGATIVE),
-        ("B1.A1=0.A2=0", "B1", {"A1": 0, "A2": 0}, COMBINATIONAL, NEGATIVE),
-        ("B1.A1=0.A2=1", "B1", {"A1": 0, "A2": 1}, COMBINATIONAL, NEGATIVE),
-        ("B1.A1=1.A2=0", "B1", {"A1": 1, "A2": 0}, COMBINATIONAL, NEGATIVE),
+        ("B1_A1_0_A2_0", "B1", {"A1": 0, "A2": 0}, COMBINATIONAL, NEGATIVE),
+        ("B1_A1_0_A2_1", "B1", {"A1": 0, "A2": 1}, COMBINATIONAL, NEGATIVE),
+        ("B1_A1_1_A2_0", "B1", {"A1": 1, "A2": 0}, COMBINATIONAL, NEGATIVE),
     ],
     "sky130_fd_sc_hd__mux2i_2": [
-        ("A0.A1=0.S=0", "A0", {"A1": 0, "S": 0}, COMBINATIONAL, NEGATIVE),
-        ("A0.A1=1.S=0", "A0", {"A1": 1, "S": 0}, COMBINATIONAL, NEGATIVE),
-        ("A1.A0=0.S=1", "A1", {"A0": 0, "S": 1}, COMBINATIONAL, NEGATIVE),
-        ("A1.A0=1.S=1", "A1", {"A0": 1, "S": 1}, COMBINATIONAL, NEGATIVE),
-        ("S.A0=0.A1=1", "S", {"A0": 0, "A1": 1}, COMBINATIONAL, NEGATIVE),
-        ("S.A0=1.A1=0", "S", {"A0": 1, "A1": 0}, COMBINATIONAL, POSITIVE),
+        ("A0_A1_0_S_0", "A0", {"A1": 0, "S": 0}, COMBINATIONAL, NEGATIVE),
+        ("A0_A1_1_S_0", "A0", {"A1": 1, "S": 0}, COMBINATIONAL, NEGATIVE),
+        ("A1_A0_0_S_1", "A1", {"A0": 0, "S": 1}, COMBINATIONAL, NEGATIVE),
+        ("A1_A0_1_S_1", "A1", {"A0": 1, "S": 1}, COMBINATIONAL, NEGATIVE),
+        ("S_A0_0_A1_1", "S", {"A0": 0, "A1": 1}, COMBINATIONAL, NEGATIVE),
+        ("S_A0_1_A1_0", "S", {"A0": 1, "A1": 0}, COMBINATIONAL, POSITIVE),
     ],
 }
 
@@ -75,6 +76,52 @@ def test_listing_matches_the_table(cells, cell):
 
 def test_eighteen_arcs(arcs):
     assert sum(len(found) for found in arcs.values()) == 18
+
+
+# Arc keys
+
+@pytest.mark.parametrize("cell", list(EXPECTED))
+def test_arc_key_round_trip(cells, cell):
+    inputs = [name for name, pin in cells[cell].pins.items() if pin.direction == "input"]
+    listed = list_arcs(cells[cell])
+    for arc in listed:
+        moving, side = parse_arc_key(arc.name, inputs)
+        assert moving == arc.input
+        assert side == ({} if arc.name == arc.input else arc.side)
+        assert arc_key(moving, side) == arc.name
+        assert find_arc(listed, arc.name) is arc
+
+
+def test_arc_key_sorts_the_side_pins():
+    assert arc_key("B1", {"A2": 1, "A1": 0}) == "B1_A1_0_A2_1"
+    assert arc_key("TE_B", {"A": 0}) == "TE_B_A_0"
+
+
+@pytest.mark.parametrize("key", [
+    "B1.A1=0.A2=1",      # the old spelling
+    "B1_A1_0_A2_2",      # a level that is not 0 or 1
+    "B1_A1_0_A2",        # a pin without its level
+    "B1_A2_1_A1_0",      # side pins out of order
+    "B1_A1_0_A1_1",      # a side pin twice
+    "B1_B1_0",           # the moving input in its own side state
+    "C1_A1_0",           # an input the cell does not have
+    "b1_A1_0_A2_1",      # another case
+    "",
+])
+def test_garbled_arc_key_fails(key):
+    with pytest.raises(ArcError):
+        parse_arc_key(key, ["A1", "A2", "B1"])
+
+
+def test_arc_key_with_an_underscore_pin():
+    assert parse_arc_key("TE_B_A_1", ["A", "TE_B"]) == ("TE_B", {"A": 1})
+    assert parse_arc_key("A_TE_B_0", ["A", "TE_B"]) == ("A", {"TE_B": 0})
+
+
+def test_unknown_arc_key_names_the_arcs(arcs):
+    listed = list(arcs["sky130_fd_sc_hd__a21oi_4"].values())
+    with pytest.raises(ArcError, match="the arcs are A1, A2, B1_A1_0_A2_0"):
+        find_arc(listed, "B1_A1_1_A2_1")
 
 
 def test_garbled_function_names_the_line(cells):
@@ -127,15 +174,15 @@ def test_combinational_levels(arcs):
     assert output_high_input(arcs["sky130_fd_sc_hd__buf_8"]["A"]) == 1
 
     select = arcs["sky130_fd_sc_hd__mux2i_2"]
-    assert drive_levels(select["S.A0=1.A1=0"], "rise") == {"A0": (1, 1), "A1": (0, 0), "S": (0, 1)}
-    assert drive_levels(select["S.A0=0.A1=1"], "rise") == {"A0": (0, 0), "A1": (1, 1), "S": (1, 0)}
-    assert output_high_input(select["S.A0=1.A1=0"]) == 1
-    assert output_high_input(select["S.A0=0.A1=1"]) == 0
+    assert drive_levels(select["S_A0_1_A1_0"], "rise") == {"A0": (1, 1), "A1": (0, 0), "S": (0, 1)}
+    assert drive_levels(select["S_A0_0_A1_1"], "rise") == {"A0": (0, 0), "A1": (1, 1), "S": (1, 0)}
+    assert output_high_input(select["S_A0_1_A1_0"]) == 1
+    assert output_high_input(select["S_A0_0_A1_1"]) == 0
 
 
 def test_three_state_levels(arcs):
-    high = arcs["sky130_fd_sc_hd__ebufn_4"]["TE_B.A=1"]
-    low = arcs["sky130_fd_sc_hd__ebufn_4"]["TE_B.A=0"]
+    high = arcs["sky130_fd_sc_hd__ebufn_4"]["TE_B_A_1"]
+    low = arcs["sky130_fd_sc_hd__ebufn_4"]["TE_B_A_0"]
     assert edges(high) == ("enable", "disable")
     assert drive_levels(high, "enable") == {"A": (1, 1), "TE_B": (1, 0)}
     assert drive_levels(high, "disable") == {"A": (1, 1), "TE_B": (0, 1)}
@@ -147,7 +194,7 @@ def test_three_state_levels(arcs):
 
 @pytest.mark.parametrize("cell, name, edge", [
     ("sky130_fd_sc_hd__buf_8", "A", "enable"),
-    ("sky130_fd_sc_hd__ebufn_4", "TE_B.A=1", "rise"),
+    ("sky130_fd_sc_hd__ebufn_4", "TE_B_A_1", "rise"),
     ("sky130_fd_sc_hd__ebufn_4", "A", "up"),
 ])
 def test_wrong_edge_fails(arcs, cell, name, edge):
@@ -186,3 +233,16 @@ def test_garbled_expression_fails(text):
 def test_expression_without_a_level_fails():
     with pytest.raises(ExpressionError, match="no level for B"):
         Expression("A & B").evaluate({"A": 1})
+
+
+# IBIS notes
+
+def test_side_note_names_the_held_pins(arcs):
+    from wavestc.characterise import side_note
+
+    a21oi = arcs["sky130_fd_sc_hd__a21oi_4"]
+    assert side_note("a21oi_4", a21oi["A1"]) == \
+        "Arc A1: model a21oi_4_A1, A1 moves Y, side state A2=1 B1=0."
+    assert side_note("a21oi_4", a21oi["B1_A1_0_A2_1"]) == \
+        "Arc B1_A1_0_A2_1: model a21oi_4_B1_A1_0_A2_1, B1 moves Y, side state A1=0 A2=1."
+    assert side_note("buf_8", arcs["sky130_fd_sc_hd__buf_8"]["A"]).endswith("side state none.")

@@ -153,7 +153,9 @@ def test_resample_row_limit(points, rows):
 
 def test_model_name():
     assert ibis.model_name("buf_8", "A") == "buf_8_A"
-    assert ibis.model_name("a21oi_4", "B1.A1=0.A2=1") == "a21oi_4_B1_A1_0_A2_1"
+    assert ibis.model_name("a21oi_4", "B1_A1_0_A2_1") == "a21oi_4_B1_A1_0_A2_1"
+    with pytest.raises(ValueError, match="characters IBIS does not allow"):
+        ibis.model_name("a21oi_4", "B1.A1=0")
     assert len(ibis.model_name("mux2i_2", "A" * 32)) == 40
     with pytest.raises(ValueError, match="41 characters"):
         ibis.model_name("mux2i_2", "A" * 33)

@@ -258,8 +258,37 @@ def _check_timing(cell, pin, arcs):
         raise ArcError(f"{cell.path}:{pin.line}: {cell.name} pin {pin.name}: " + "; ".join(problems))
 
 
+# Arc keys: one spelling in IBIS model names, deck names, records and pending rows
+
+def arc_key(moving, side):
+    """B1 with side {A1: 0, A2: 1} is B1_A1_0_A2_1; the side pins go in sorted order."""
+    return moving + "".join(f"_{pin}_{side[pin]}" for pin in sorted(side))
+
+
+def parse_arc_key(key, inputs):
+    """The moving input and side state of a key, given the cell's input names (which may hold '_')."""
+    names = "|".join(re.escape(name) for name in sorted(inputs, key=len, reverse=True))
+    match = re.fullmatch(rf"({names})((?:_(?:{names})_[01])*)", key)
+    if match is None:
+        raise ArcError(f"{key!r} is not an arc key over the inputs {', '.join(sorted(inputs))}")
+    moving = match.group(1)
+    pairs = re.findall(rf"_({names})_([01])", match.group(2))
+    side = {pin: int(value) for pin, value in pairs}
+    if moving in side or len(side) != len(pairs) or [pin for pin, _ in pairs] != sorted(side):
+        raise ArcError(f"{key!r} repeats a pin, holds the moving input or is out of order")
+    return moving, side
+
+
+def find_arc(arcs, key):
+    """The listed arc with this key, or an ArcError naming the keys there are."""
+    for arc in arcs:
+        if arc.name == key:
+            return arc
+    raise ArcError(f"no arc {key!r}; the arcs are {', '.join(arc.name for arc in arcs)}")
+
+
 def list_arcs(cell):
-    """Arcs of a LibertyCell, named by the input alone when it has a single side state, else as A.B=0.C=1."""
+    """Arcs of a LibertyCell, named by the input alone when it has a single side state, else by arc_key."""
     inputs = sorted(name for name, pin in cell.pins.items() if pin.direction == "input")
     arcs = []
     for output in sorted(cell.pins):
@@ -273,12 +302,8 @@ def list_arcs(cell):
         raise ArcError(f"{cell.path}:{cell.line}: {cell.name} has no sensitised arc")
 
     counts = Counter(arc.input for arc in arcs)
-    named = []
-    for arc in arcs:
-        name = arc.input
-        if counts[arc.input] > 1:
-            name += "".join(f".{pin}={value}" for pin, value in arc.side.items())
-        named.append(replace(arc, name=name))
+    named = [replace(arc, name=arc_key(arc.input, arc.side if counts[arc.input] > 1 else {}))
+             for arc in arcs]
 
     repeated = [name for name, count in Counter(arc.name for arc in named).items() if count > 1]
     if repeated:

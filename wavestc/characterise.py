@@ -312,6 +312,15 @@ def polarity(arc):
     return "Non-Inverting" if arc.sense == "positive_unate" else "Inverting"
 
 
+def side_note(short, arc):
+    """The IBIS note that names an arc's model, its moving input and the side state it holds."""
+    from . import ibis
+
+    held = " ".join(f"{pin}={level}" for pin, level in sorted(arc.side.items())) or "none"
+    return (f"Arc {arc.name}: model {ibis.model_name(short, arc.name)}, {arc.input} moves "
+            f"{arc.output}, side state {held}.")
+
+
 def to_component(data, c_comp=None):
     """The IBIS component of a characterised cell; c_comp maps arc name to the value written."""
     from . import ibis
@@ -349,6 +358,7 @@ def to_component(data, c_comp=None):
              "Time zero of every waveform is the input's 50 percent crossing.",
              f"Input ramp: {RAMP_SLEW * 1e12:.0f} ps from 20 to 80 percent."]
     for arc_data in data.arcs:
+        notes.append(side_note(short, arc_data.arc))
         notes.append(f"Arc {arc_data.arc.name}: R_fix {arc_data.r_fix:.4g} ohm, light {arc_data.r_light:.4g} ohm.")
         notes.append(f"Arc {arc_data.arc.name}: C_comp by AC "
                      f"{arc_data.c_comp_low * 1e15:.3f} fF low and "

@@ -86,7 +86,7 @@ class IBISError(ValueError):
 
 
 def model_name(cell_short: str, arc_name: str) -> str:
-    name = re.sub(r"[.=]", "_", f"{cell_short}_{arc_name}")
+    name = f"{cell_short}_{arc_name}"
     if not _NAME.fullmatch(name):
         raise ValueError(f"model name {name!r} has characters IBIS does not allow")
     if len(name) > NAME_LENGTH:
