@@ -303,8 +303,8 @@ def results(arguments):
     corners = [corner.name for corner in read_corners(LIMITS)]
     records = replay.read_records(arguments.root, cells, corners)
     listed = {(row.cell, row.arc, row.edge, row.corner) for row in replay.read_left_out(arguments.pending)}
-    print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Left out |")
-    print("|---|---|---|---|---|---|")
+    print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Released edges | Left out |")
+    print("|---|---|---|---|---|---|---|")
     for cell in cells:
         for corner in corners:
             index = json.loads(replay.index_path(arguments.root, corner, cell).read_text())
@@ -312,10 +312,12 @@ def results(arguments):
                       and (cell, r["arc"], r["edge"], corner) not in listed]
             settling = [entry["settling"] for arc, edges in index.items() for edge, entry in edges.items()
                         if (cell, arc, edge, corner) not in listed]
+            edges = sorted(f"{arc} {edge}" for arc in index for edge in index[arc])
             out = sorted(f"{arc} {edge}" for c, arc, edge, k in listed if c == cell and k == corner)
+            kept = [edge for edge in edges if edge not in out]
             figures = (f"{max(r['delay_ratio'] for r in judged):.2f} | {max(r['slew_ratio'] for r in judged):.2f} | "
                        f"{max(settling):.4f}") if judged else "none judged | none judged | none judged"
-            print(f"| {cell} | {corner} | {figures} | {', '.join(out) or 'none'} |")
+            print(f"| {cell} | {corner} | {figures} | {', '.join(kept) or 'none'} | {len(out)} of {len(edges)} |")
     print()
     print("| Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |")
     print("|---|---|---|---|---|---|")
@@ -323,6 +325,25 @@ def results(arguments):
         cell, arc, edge, corner = key
         print(f"| {cell} | {arc} | {edge} | {corner} | {entry['delay'][0]:.2f} ({entry['delay'][1]}) "
               f"| {entry['slew'][0]:.2f} ({entry['slew'][1]}) |")
+    return 0
+
+
+def lengths_table(arguments):
+    """The doubled-length candidates of each built cell at tt, as a Markdown table."""
+    from . import lengths as lengths_module
+
+    cells = arguments.cells or configured_cells()
+    rows = []
+    for cell in cells:
+        rows += [(cell, *row) for row in lengths_module.measure_cell(
+            cell, Path(arguments.root) / "lengths", arguments.pending, out=lambda line: None)]
+    print(f"| Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |")
+    print("|---|---|---|---|---|---|")
+    for cell, device, top, released in rows:
+        def point(item):
+            return "none released" if item is None else \
+                f"{item.ratio:.2f} ({item.arc} {item.edge} {item.load})"
+        print(f"| {cell} | {device.name} | {device.gate} | {device.model} | {point(top)} | {point(released)} |")
     return 0
 
 
@@ -339,6 +360,7 @@ def main(argv=None):
     commands.add_parser("replay").add_argument("cell")
     commands.add_parser("bench")
     commands.add_parser("results")
+    commands.add_parser("lengths").add_argument("--cells", nargs="*")
     check = commands.add_parser("left-out")
     check.add_argument("--rows", metavar="COMMIT", help="print the rows that the last records call for")
     arguments = parser.parse_args(argv)
@@ -351,6 +373,8 @@ def main(argv=None):
         replay.replay_bench(arguments.cell, arguments.root, arguments.pending)
     elif arguments.command == "bench":
         return bench(arguments)
+    elif arguments.command == "lengths":
+        return lengths_table(arguments)
     elif arguments.command == "results":
         return results(arguments)
     elif arguments.command == "left-out":

@@ -367,8 +367,14 @@ def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
 
 
 def replay_points(cell, corner, header_path, netlist_path, root="build", pending=PENDING,
-                  step_scale=1.0, workers=None, out=print):
-    """Every replay point of a cell at a corner, as records; prints settling before any load is planned."""
+                  step_scale=1.0, workers=None, out=print, transistor_netlist=None, with_model=True,
+                  lengthen=True):
+    """Every replay point of a cell at a corner, as records; prints settling before any load is planned.
+
+    The loads are planned on netlist_path. transistor_netlist, when given, is the cell that the
+    transistor halves run instead; without the model (with_model False) no IBIS file is read.
+    With lengthen False, a line keeps the planned TD even where its transistor step falls short.
+    """
     kit = Kit()
     cell = characterise.full_name(cell)
     short = characterise.short_name(cell)
@@ -379,11 +385,12 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     left_out = left_out_set(short, corner.name, pending)
 
     # Coefficients from the IBIS file as written, and their settling
-    component = ibis.read(ibis_path(root, corner.name, short))
-    index = json.loads(index_path(root, corner.name, short).read_text())
+    settling, unextractable, modelled, index = {}, [], set(), {}
+    if with_model:
+        component = ibis.read(ibis_path(root, corner.name, short))
+        index = json.loads(index_path(root, corner.name, short).read_text())
     lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
-    settling, unextractable, modelled = {}, [], set()
-    for arc in arc_list:
+    for arc in arc_list if with_model else []:
         for edge in characterise.EDGES:
             entry = index[arc.name][edge]
             listed = (arc.name, edge) in left_out
@@ -422,7 +429,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
 
     def decks(load_name, cases, halves, suffix=""):
         texts = replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
-                             netlist_path, libraries, index, step_scale, halves)
+                             transistor_netlist or netlist_path, libraries, index, step_scale, halves)
         extra = receiver if cases[0].load.kind == "line" else {}
         return [(cases, half, text, f"replay_{short}__{corner.name}__{load_name}{suffix}__{half}", extra)
                 for half, text in texts.items()]
@@ -439,10 +446,10 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     tables, runs = {}, []
     lines = {name: cases for name, cases in by_load.items() if cases[0].load.kind == "line"}
     jobs = [job for name, cases in by_load.items()
-            for job in decks(name, cases, HALVES if name not in lines else ("transistor",))]
+            for job in decks(name, cases, HALVES if name not in lines and with_model else ("transistor",))]
     runs += run(jobs)
     last_step = {}
-    for attempt in range(1, LINE_ROUNDS + 1):
+    for attempt in range(1, LINE_ROUNDS + 1 if lengthen else 1):
         short_steps = {}
         for name, cases in lines.items():
             for case in cases:

@@ -10,7 +10,9 @@ Every number comes from the project's own ngspice runs of the kit netlists with 
     make models      # characterise, write IBIS files and behavioural decks under build/
     make test        # unit tests
 
-`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. It takes a few minutes on 8 cores. `make signoff` runs the sign-off below.
+`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. `make signoff` runs the sign-off below.
+
+`python3 -m wavestc lengths` runs the study that chose the device of the doubled-length fault: for every device whose drain is on the output of a built cell, the transistor cell with that device's `l` doubled on the replay loads at tt_025C_1v80, and the largest delay change against the bound. It needs no build and runs outside CI.
 
 The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are numpy, scipy and lmfit, and for the tests pytest and the two IBIS parsers that read our files a second time, pyibis-ami and eda-ibis-parser, all installed from PyPI by name.
 

@@ -4,7 +4,17 @@ This note describes the Release 1 chain as it is built, for a colleague who know
 
 ## Cells, arcs and corners
 
-Arcs come from the kit Liberty `function` and `three_state` strings, evaluated over every side state, and are checked against the kit's own timing groups (related pins, senses, enable and disable groups). Release 1 builds sky130_fd_sc_hd__buf_8 (arc A) and sky130_fd_sc_hd__nor2_8 (arcs A with B=0, and B with A=0). The corners are read from `signoff/wavestc.limits.toml`. tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 are checked against their kit Liberty headers. tt_n40C_1v80 and tt_125C_1v80 have no kit Liberty, so their thresholds (50 percent delay, 20 and 80 percent slew) and max_capacitance are taken from tt_025C_1v80.
+Arcs come from the kit Liberty `function` and `three_state` strings, evaluated over every side state, and are checked against the kit's own timing groups (related pins, senses, enable and disable groups). Release 1 builds five cells, with 15 arcs:
+
+| Cell | Arcs (key: side state) |
+|---|---|
+| sky130_fd_sc_hd__buf_8 | `A` |
+| sky130_fd_sc_hd__nor2_8 | `A`: B=0. `B`: A=0 |
+| sky130_fd_sc_hd__clkbuf_4 | `A` |
+| sky130_fd_sc_hd__a21oi_4 | `A1`: A2=1 B1=0. `A2`: A1=1 B1=0. `B1_A1_0_A2_0`, `B1_A1_0_A2_1`, `B1_A1_1_A2_0` |
+| sky130_fd_sc_hd__mux2i_2 | `A0_A1_0_S_0`, `A0_A1_1_S_0`, `A1_A0_0_S_1`, `A1_A0_1_S_1`, `S_A0_0_A1_1`, `S_A0_1_A1_0` |
+
+An arc's key is its moving input alone when that input has one side state, and otherwise the input followed by each side pin and its level, in the order of the pin names, joined by `_` (`B1_A1_0_A2_1` is B1 moving with A1=0 and A2=1). The same key names the IBIS `[Model]` (`a21oi_4_B1_A1_0_A2_1`), the behavioural subcircuit, the bench figures, the records and the `left_out` rows, and `arcs.parse_arc_key` reads it back given the cell's input names, which may themselves hold `_` (TE_B). The IBIS `[Notes]` name the side state of every model. The corners are read from `signoff/wavestc.limits.toml`. tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 are checked against their kit Liberty headers. tt_n40C_1v80 and tt_125C_1v80 have no kit Liberty, so their thresholds (50 percent delay, 20 and 80 percent slew) and max_capacitance are taken from tt_025C_1v80.
 
 ## Characterisation
 
