@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from wavestc.arcs import (
-    ArcError, Expression, ExpressionError, arc_key, drive_levels, edges, find_arc, list_arcs,
+    ArcError, Expression, ExpressionError, arc_key, drive_levels, edges, list_arcs,
     output_high_input, parse_arc_key,
 )
 from wavestc.kit import Kit, read_corners, read_liberty
@@ -89,7 +89,6 @@ def test_arc_key_round_trip(cells, cell):
         assert moving == arc.input
         assert side == ({} if arc.name == arc.input else arc.side)
         assert arc_key(moving, side) == arc.name
-        assert find_arc(listed, arc.name) is arc
 
 
 def test_arc_key_sorts_the_side_pins():
@@ -116,12 +115,6 @@ def test_garbled_arc_key_fails(key):
 def test_arc_key_with_an_underscore_pin():
     assert parse_arc_key("TE_B_A_1", ["A", "TE_B"]) == ("TE_B", {"A": 1})
     assert parse_arc_key("A_TE_B_0", ["A", "TE_B"]) == ("A", {"TE_B": 0})
-
-
-def test_unknown_arc_key_names_the_arcs(arcs):
-    listed = list(arcs["sky130_fd_sc_hd__a21oi_4"].values())
-    with pytest.raises(ArcError, match="the arcs are A1, A2, B1_A1_0_A2_0"):
-        find_arc(listed, "B1_A1_1_A2_1")
 
 
 def test_garbled_function_names_the_line(cells):

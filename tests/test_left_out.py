@@ -63,3 +63,37 @@ def test_garbled_record_fails():
 def test_missing_records_fail():
     with pytest.raises(replay.BenchError, match="missing"):
         replay.read_records(CASES / "records", ["nor2_8"], [CORNER])
+
+
+# The Lines table of doc/results.md
+
+def line_record(cell, edge, load, z0, td, raises, step_t, ring_t, step_m):
+    return {"cell": cell, "edge": edge, "load": load, "kind": "line", "z0": str(z0), "td": str(td),
+            "td_raises": str(raises), "step_transistor": str(step_t), "ringback_transistor": str(ring_t),
+            "step_model": "" if step_m is None else str(step_m)}
+
+
+def test_lines_table_spans_and_counts():
+    from wavestc.cli import lines_table
+
+    records = [
+        line_record("buf_8", "rise", "line_z1", 2000, 12e-12, 0, 1.02, 0.80, 1.00),
+        line_record("buf_8", "rise", "line_z1", 1500, 10e-12, 1, 0.98, 0.75, 1.01),
+        line_record("buf_8", "fall", "line_z1", 1200, 9e-12, 0, 0.05, 0.25, None),
+        {"cell": "buf_8", "edge": "rise", "load": "resistor_4", "kind": "resistor"},
+    ]
+    rows = lines_table(records, ["buf_8"]).splitlines()
+    assert rows[2] == ("| buf_8 | fall | line_z1 | 1200 to 1200 Ω | 9.0 to 9.0 ps | 0 of 1 | 0.050 to 0.050 "
+                       "| 0.250 to 0.250 | no model step |")
+    # the least and greatest come out whichever record holds them
+    assert rows[3] == ("| buf_8 | rise | line_z1 | 1500 to 2000 Ω | 10.0 to 12.0 ps | 1 of 2 | 0.980 to 1.020 "
+                       "| 0.750 to 0.800 | -0.020 to +0.030 |")
+    assert len(rows) == 4
+
+
+def test_lines_table_refuses_a_garbled_record():
+    from wavestc.cli import lines_table
+
+    garbled = line_record("buf_8", "rise", "line_z1", "n/a", 12e-12, 0, 1.02, 0.80, 1.00)
+    with pytest.raises(ValueError):
+        lines_table([garbled], ["buf_8"])

@@ -279,14 +279,6 @@ def parse_arc_key(key, inputs):
     return moving, side
 
 
-def find_arc(arcs, key):
-    """The listed arc with this key, or an ArcError naming the keys there are."""
-    for arc in arcs:
-        if arc.name == key:
-            return arc
-    raise ArcError(f"no arc {key!r}; the arcs are {', '.join(arc.name for arc in arcs)}")
-
-
 def list_arcs(cell):
     """Arcs of a LibertyCell, named by the input alone when it has a single side state, else by arc_key."""
     inputs = sorted(name for name, pin in cell.pins.items() if pin.direction == "input")

@@ -325,7 +325,34 @@ def results(arguments):
         cell, arc, edge, corner = key
         print(f"| {cell} | {arc} | {edge} | {corner} | {entry['delay'][0]:.2f} ({entry['delay'][1]}) "
               f"| {entry['slew'][0]:.2f} ({entry['slew'][1]}) |")
+    print()
+    print(lines_table(records, cells))
     return 0
+
+
+def lines_table(records, cells):
+    """Z0, TD and far-end levels of the line points, over arcs and corners, as a Markdown table."""
+    def span(values, form):
+        return f"{form.format(min(values))} to {form.format(max(values))}"
+
+    rows = ["| Cell | Edge | Load | Z0 | TD | TD lengthened after the transistor run | First step, transistor "
+            "| Ringback, transistor | Model's step minus the transistor's |",
+            "|---|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for edge in ("fall", "rise"):
+            for load in sorted({r["load"] for r in records if r["kind"] == "line"}):
+                found = [r for r in records if (r["cell"], r["edge"], r["load"]) == (cell, edge, load)]
+                if not found:
+                    continue
+                step = [float(r["step_transistor"]) for r in found]
+                gap = [float(r["step_model"]) - float(r["step_transistor"]) for r in found if r["step_model"]]
+                raised = sum(1 for r in found if int(r["td_raises"]) > 0)
+                rows.append(f"| {cell} | {edge} | {load} | {span([float(r['z0']) for r in found], '{:.0f}')} Ω "
+                            f"| {span([float(r['td']) * 1e12 for r in found], '{:.1f}')} ps "
+                            f"| {raised} of {len(found)} | {span(step, '{:.3f}')} "
+                            f"| {span([float(r['ringback_transistor']) for r in found], '{:.3f}')} "
+                            f"| {span(gap, '{:+.3f}') if gap else 'no model step'} |")
+    return "\n".join(rows)
 
 
 def lengths_table(arguments):

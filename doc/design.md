@@ -113,6 +113,8 @@ Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each 
 
 The line step was made finer for the matched line of commit 281a2c9, whose falling far end crossed 20 percent on its slow approach to the rail and moved by 0.021 ps when 0.25 ps was halved. The present lines overshoot, and at 0.2 ps halving moves them by at most 0.0067 ps. The rc window covers the slowest 80 percent crossing with room to spare. On buf_8 at tt the rising edge into 1 max_capacitance crosses 80 percent 1.5 R_weak·C after the input. The first build used 12 R_weak·C and 1/5000 of it, and there halving the step moved buf_8's rc delay by 0.38 ps. `make bench` runs the halving on one corner for each cell and prints the largest change of each kind and where it was (see `doc/results.md`).
 
+The rule does not hold on two of the cells of this issue. At commit 78ddd13 halving moved a21oi_4's A2 rise slew on resistor_4 (tt_n40C_1v80) by 0.049 ps, in the transistor half, and mux2i_2's S rise slew on line_z1 (tt_125C_1v80) by 0.032 ps. A quarter of the step moved both back by about 0.03 ps, so the figures scatter with the step rather than converge, and a finer step limit alone would not meet the rule. The limit stays, and the miss stands in `signoff/pending` as `convergence:halving`.
+
 The plan named ngspice's LTRA element for the line. In our runs it stalled with "timestep too small" on buf_8 at tt_125C_1v80 and on nor2_8 at ss_100C_1v60, on the transistor side as well as the model side, at times long after the edge (1.5 ns and 2.2 ns, and 0.8 ns), and the `T` element stopped at 37 ps. The line is therefore an LC ladder of 20 sections with the same total L and C, whose cutoff, 20/(π·TD), lies near 320 GHz for a 20 ps line, about ten times above the bandwidth of the fastest edge. Both sides get the same ladder, so the comparison stays fair.
 
 A point's error is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps). A transistor output that never crosses is an error and the bench exits non-zero. A model output that never crosses is charged the rest of the window, and the log says so.
@@ -122,6 +124,8 @@ A point's error is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps). A
 An arc, edge and corner whose two-pair model misses the bound stands in `signoff/pending` as `left_out:CELL/ARC/EDGE/CORNER`, with its measured ratio and the run. `make models` puts such subcircuits in `CELL.left_out.sp` instead of the library, and the replay bench still plays them back and prints their ratios as `left_out_*`, for the record, but judges only the arcs that are not listed.
 
 A spec row has no corner, so on the pending list it would waive the cell's gate at all five corners. The brief says that an accuracy gate never stands on that list, while the first issue lets a two-pair row stand where the whole cell is left out at a corner, with the cell's worst ratio. We keep the issue's rule and narrow it. A `wavestc:spec` two-pair row of a built cell may stand in `signoff/pending` only while the cell is left out whole at some corner, every arc and edge of it, because the bench there has nothing to judge and prints no two-pair figure. The swing row never stands. And CI runs `python3 -m wavestc left-out` after `signoff`, which reads the bench records of every corner and fails when an edge that is not listed misses, when a listed edge now passes, or when a listed edge was not measured. A regression at any other corner therefore still fails CI. This check re-judges the bench's own records against the left-out rows, which are the project's keys, and a reviewer counts it as a second judge of what signoff checks. The conflict with the brief is open and named in the closing note of the first issue.
+
+With five cells the narrow rule is in use: clkbuf_4 is left out whole at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, so `wavestc:spec:clkbuf_4_two_pair_*` and `wavestc:spec:mux2i_2_two_pair_*` stand in `signoff/pending` with their worst ratios. Those two cells' gates at the other corners rest on the left-out check alone, not on `signoff`.
 
 ## Rules for parts not built yet
 
@@ -138,20 +142,44 @@ Each fault of the brief that is built is a patch under `tests/faults/` and a `[[
 |---|---|---|
 | V-t rise and fall swapped on nor2_8 | the IBIS writer files nor2_8's rising waveforms as falling and the other way round | `spec:nor2_8_two_pair_settling` |
 | pull-up table written in mA but labelled A | the IBIS writer multiplies buf_8's `[Pullup]` currents by 1000 | `spec:buf_8_two_pair_settling` |
+| one output-stage device's length doubled | characterisation reads a21oi_4 with the `l` of X1 doubled, while `signoff` replays against the real netlist | `spec:a21oi_4_two_pair_delay` |
 
 With the pull-up a thousand times too strong the two-pair solve gives Ku settling near 0.001 instead of 1, so the settling figure is about 0.999. The loads come from the transistor side, so the bench still plans and runs them.
+
+### The doubled-length device
+
+The device is chosen by measurement. `python3 -m wavestc lengths` takes every device whose drain (the first terminal of the instance in the kit netlist) is on the output net of each built cell, runs the transistor cell with that device's `l` doubled on the loads that the replay bench plans for the real cell at tt_025C_1v80 (a line keeps the real cell's TD), and compares each delay with the real cell's under the replay bound, max(5 %, 2 ps). A device whose source is on the output, such as buf_8's X3, is not a candidate. The table below is its output at commit 78ddd13 (`taskset -c 0-5 python3 -m wavestc --root /tmp/try8/lbuild lengths`, the study's code as committed there, with the pending list of that commit), 11 min on six cores:
+
+| Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |
+|---|---|---|---|---|---|
+| buf_8 | X0, X1, X7, X12 | a_27_47# | nfet_01v8 | 0.70 (A fall rc_10_1) | 0.70 (A fall rc_10_1) |
+| buf_8 | X2, X8, X9, X17 | a_27_47# | pfet_01v8_hvt | 1.25 (A rise rc_10_1) | 1.25 (A rise rc_10_1) |
+| nor2_8 | X1, X17, X19, X20 | A | nfet_01v8 | 0.67 (A fall rc_10_1) | 0.00 (B fall resistor_10) |
+| nor2_8 | X7, X16, X25, X27 | B | pfet_01v8_hvt | 0.81 (B rise resistor_10) | 0.12 (B fall line_z3) |
+| nor2_8 | X8, X9, X11, X26 | B | nfet_01v8 | 0.67 (B fall rc_10_1) | 0.67 (B fall rc_10_1) |
+| clkbuf_4 | X1, X4 | a_27_47# | pfet_01v8_hvt | 2.57 (A rise rc_10_1) | 2.57 (A rise rc_10_1) |
+| clkbuf_4 | X6, X8 | a_27_47# | nfet_01v8 | 1.09 (A fall rc_10_1) | 1.09 (A fall rc_10_1) |
+| a21oi_4 | X1, X9 | B1 | pfet_01v8_hvt | 2.00 (B1_A1_0_A2_0 rise rc_10_1) | 1.54 (A2 rise rc_10_1) |
+| a21oi_4 | X3, X20 | B1 | nfet_01v8 | 1.39 (B1_A1_1_A2_0 fall rc_10_1) | 1.39 (B1_A1_0_A2_1 fall rc_10_1) |
+| a21oi_4 | X18, X23 | A1 | nfet_01v8 | 1.08 (B1_A1_1_A2_0 rise resistor_10) | 0.83 (A2 rise resistor_10) |
+| mux2i_2 | X2 | A0 | nfet_01v8 | 2.04 (A1_A0_1_S_1 rise resistor_10) | 1.25 (S_A0_1_A1_0 rise resistor_10) |
+| mux2i_2 | X4 | A1 | pfet_01v8_hvt | 3.78 (A1_A0_1_S_1 rise resistor_10) | 3.54 (S_A0_1_A1_0 rise rc_10_1) |
+| mux2i_2 | X5 | A0 | pfet_01v8_hvt | 3.77 (A0_A1_1_S_0 rise resistor_10) | 3.63 (S_A0_0_A1_1 rise rc_10_1) |
+| mux2i_2 | X13 | A1 | nfet_01v8 | 2.03 (A0_A1_1_S_0 rise resistor_10) | 1.63 (S_A0_0_A1_1 rise resistor_10) |
+
+Devices on one row gave the same figures to two places; the command prints one row each. The largest changes are on mux2i_2 and clkbuf_4, but both cells are left out whole at some corner, so their two-pair rows stand in `signoff/pending` and fail in the clean run as well; a fault there would be caught only by a row that already fails. Of the cells whose two-pair rows gate, a21oi_4's X1 (a B1 p-device on Y, in parallel with X5, X9 and X10 and in series with the A1 and A2 p-devices) moves the released A2 rise by 1.54 times the bound, against 1.25 for buf_8's p-devices. The patch doubles X1 through `lengths.double_length` in `characterise.netlist_text`, which characterisation and the halving of `make bench` read; the load plan and the replay and arcs benches read the netlist that `signoff` writes. Applied to a copy of the commit 4138850 build outside `signoff`, its build and `signoff sim signoff/wavestc.toml replay_a21oi_4 --corner tt_025C_1v80` printed `two_pair_delay_ratio = 1.4283` (A2 rise), against 0.51 in the clean run.
 
 A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 (for example `python3 -m wavestc models --cells nor2_8 --corners tt_025C_1v80` for the swapped V-t tables). `signoff` then runs the named row at all five corners on its copy of the project. At tt_025C_1v80 the copy holds the faulty IBIS file and behavioural decks, so the bench prints the faulty settling figure and the row fails there. At the other corners the copy keeps the clean build products, so their figures pass as in the clean run, and a row fails when any corner fails. The transistor halves and load plan never read the model, so the fault reruns only the model halves at tt_025C_1v80 and takes every other deck from the cache that the copy carries.
 
 ## Budget
 
-The measured figures are in `doc/results.md`, with their runs. In short, at commit c0bf4bf:
+The measured figures are in `doc/results.md`, with their runs. In short, at commit 78ddd13:
 
 | Work | CPU per arc and corner | Allowed |
 |---|---|---|
-| characterisation with the C_comp fit | 5.9 to 9.7 s | 15 s |
-| replay with its load plan | 21 to 43 s | 40 CPU minutes for the six cells at five corners, 57.8 projected (listed as `ci:replay_cpu`) |
+| characterisation with the C_comp fit | 2.9 to 8.4 s | 15 s |
+| replay with its load plan | 19.3 to 46.9 s | 40 CPU minutes for the six cells at five corners; 39.4 measured for five cells, 62.5 projected for six (listed as `ci:replay_cpu`) |
 
-`.ci/run` from a clean clone on 2 cores took 7 min 42 s for buf_8 and nor2_8 with two faults, against 62 min 55 s for the first build, and the two faults took 20 s. `make bench` projects the six cells at about 37.9 minutes on 2 cores before the tests.
+`.ci/run` from a clean clone on 2 cores took CI_TIME for the five cells with three faults. `make bench` projects the six cells at about 39.3 minutes on 2 cores before the tests.
 
 In the full `signoff run` a fault takes seconds, because its copy carries every transistor half. In a reviewer's `signoff run --only faults` at commit 44fb51e the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.

@@ -1,35 +1,128 @@
 # Release 1 results
 
-The figures below come from the clean-clone CI run of commit c0bf4bf on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to two cores:
+The figures below come from a run of commit 4138850 on a clean clone on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores:
 
-    git clone ... && cd ... && HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run
+    git clone ... && cd ... && taskset -c 0-5 make models && taskset -c 0-5 signoff run signoff/wavestc.toml
     python3 -m wavestc results
 
-`.ci/run` runs `make models`, `make test` and `signoff run signoff/wavestc.toml`. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
+`make models` and `signoff run` are the build and sign-off steps of `.ci/run`. The tables are printed by `python3 -m wavestc results` of commit 78ddd13 and later, which reads the bench records under `build/replay/` and the pending list. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
 
 ## Released arcs
 
-| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Left out |
-|---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | 0.62 | 0.91 | 0.0017 | none |
-| buf_8 | ss_100C_1v60 | 0.60 | 0.43 | 0.0015 | A fall |
-| buf_8 | ff_n40C_1v95 | 0.88 | 0.23 | 0.0025 | A fall |
-| buf_8 | tt_n40C_1v80 | 0.64 | 0.35 | 0.0028 | A fall |
-| buf_8 | tt_125C_1v80 | 0.65 | 0.58 | 0.0022 | none |
-| nor2_8 | tt_025C_1v80 | 0.28 | 0.28 | 0.0073 | A fall, A rise, B rise |
-| nor2_8 | ss_100C_1v60 | 0.56 | 0.36 | 0.0061 | A fall, A rise, B rise |
-| nor2_8 | ff_n40C_1v95 | 0.11 | 0.37 | 0.0006 | A fall, A rise, B rise |
-| nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A rise, B rise |
-| nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | A fall, A rise, B rise |
+| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Released edges | Left out |
+|---|---|---|---|---|---|---|
+| buf_8 | tt_025C_1v80 | 0.62 | 0.91 | 0.0017 | A fall, A rise | 0 of 2 |
+| buf_8 | ss_100C_1v60 | 0.60 | 0.43 | 0.0015 | A rise | 1 of 2 |
+| buf_8 | ff_n40C_1v95 | 0.88 | 0.23 | 0.0025 | A rise | 1 of 2 |
+| buf_8 | tt_n40C_1v80 | 0.64 | 0.35 | 0.0028 | A rise | 1 of 2 |
+| buf_8 | tt_125C_1v80 | 0.65 | 0.58 | 0.0022 | A fall, A rise | 0 of 2 |
+| nor2_8 | tt_025C_1v80 | 0.28 | 0.28 | 0.0073 | B fall | 3 of 4 |
+| nor2_8 | ss_100C_1v60 | 0.56 | 0.36 | 0.0061 | B fall | 3 of 4 |
+| nor2_8 | ff_n40C_1v95 | 0.11 | 0.37 | 0.0006 | B fall | 3 of 4 |
+| nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A fall, B fall | 2 of 4 |
+| nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | B fall | 3 of 4 |
+| clkbuf_4 | tt_025C_1v80 | 0.59 | 0.93 | 0.0034 | A fall, A rise | 0 of 2 |
+| clkbuf_4 | ss_100C_1v60 | none judged | none judged | none judged | none | 2 of 2 |
+| clkbuf_4 | ff_n40C_1v95 | 0.70 | 0.96 | 0.0018 | A fall, A rise | 0 of 2 |
+| clkbuf_4 | tt_n40C_1v80 | none judged | none judged | none judged | none | 2 of 2 |
+| clkbuf_4 | tt_125C_1v80 | 0.54 | 0.46 | 0.0009 | A rise | 1 of 2 |
+| a21oi_4 | tt_025C_1v80 | 0.51 | 0.70 | 0.0073 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 7 of 10 |
+| a21oi_4 | ss_100C_1v60 | 0.64 | 0.98 | 0.0068 | A1 fall, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| a21oi_4 | ff_n40C_1v95 | 0.44 | 0.75 | 0.0026 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| a21oi_4 | tt_n40C_1v80 | 0.40 | 0.31 | 0.0019 | B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 8 of 10 |
+| a21oi_4 | tt_125C_1v80 | 0.69 | 0.62 | 0.0065 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| mux2i_2 | tt_025C_1v80 | 0.31 | 0.67 | 0.0053 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | ss_100C_1v60 | 0.35 | 0.91 | 0.0090 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | ff_n40C_1v95 | 0.30 | 0.45 | 0.0024 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | tt_n40C_1v80 | none judged | none judged | none judged | none | 12 of 12 |
+| mux2i_2 | tt_125C_1v80 | 0.31 | 0.22 | 0.0023 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 
-The least arc swing is 100.0000 percent of VDD on buf_8 and at least 99.9965 percent on nor2_8, at every corner.
+The least arc swing over the corners is 100.0000 percent of VDD on buf_8 and clkbuf_4, 99.9965 on nor2_8, 99.9885 on a21oi_4 and 99.9882 on mux2i_2.
 
-buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80 and tt_125C_1v80. nor2_8 keeps its B fall at every corner and its A fall at tt_n40C_1v80. The released and left-out edges are the same as in the split decks run (commit 44fb51e). Only the line loads changed, and of the released figures nor2_8's slew at tt_025C_1v80 moved most, from 0.08 to 0.28 (B fall, now on line_z3), then buf_8's slew at ss_100C_1v60 from 0.26 to 0.43 (A rise on line_z3). The largest moves are on left-out edges. nor2_8 A rise slew at ff_n40C_1v95 fell from 8.69 on line_z3 to 1.54 on resistor_4, because that line's first step had stopped between the thresholds and the 80 percent crossing came a round trip late on both sides. The closest released figures to the bound are buf_8's slew at tt_025C_1v80 (0.91, A fall on resistor_10) and delay at ff_n40C_1v95 (0.88).
+Of the 150 edges (15 arcs, two edges, five corners), 43 are released. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and two to four other edges. mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
+
+clkbuf_4 at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, are left out whole, so their two-pair rows stand in `signoff/pending` (a spec row has no corner). The left-out check of CI judges their released edges at the other corners one by one.
+
+The misses of the new cells are on the light resistive loads, as on nor2_8. mux2i_2 A0 with A1=0 and S=0 is the worst edge: on resistor_4 at tt_025C_1v80 the transistor output rises in 39.7 ps (50 percent) with a 64.3 ps slew, and the model in 51.6 ps with 52.2 ps. With A1=0 the two A1 p-devices join the output to the inner node of the idle branch, a_361_297#, whose charge follows the output with a lag that no single C_comp holds. The fitted C_comp of that arc moves from 3.62 fF at tt_n40C_1v80 to 5.99 fF at tt_125C_1v80, against 3.65 to 4.05 fF for A0 with A1=1. On the rc loads every mux2i_2 edge stays at or below 0.49.
+
+### C_comp of the five cells
+
+Fitted on the light fixture, in fF, from `build/characterise.log` of the same run:
+
+| Cell | Arc | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_n40C_1v80 | tt_125C_1v80 |
+|---|---|---|---|---|---|---|
+| buf_8 | A | 4.588 | 4.724 | 4.671 | 4.890 | 4.262 |
+| nor2_8 | A | 8.099 | 8.294 | 7.710 | 7.573 | 8.957 |
+| nor2_8 | B | 6.507 | 7.506 | 5.517 | 6.408 | 6.342 |
+| clkbuf_4 | A | 1.931 | 2.013 | 1.954 | 2.072 | 1.743 |
+| a21oi_4 | A1 | 4.210 | 4.293 | 4.014 | 3.845 | 4.883 |
+| a21oi_4 | A2 | 6.462 | 6.184 | 6.570 | 6.270 | 6.892 |
+| a21oi_4 | B1_A1_0_A2_0 | 2.907 | 3.420 | 2.744 | 2.957 | 3.020 |
+| a21oi_4 | B1_A1_0_A2_1 | 3.253 | 3.750 | 2.746 | 3.227 | 3.167 |
+| a21oi_4 | B1_A1_1_A2_0 | 6.521 | 6.497 | 6.318 | 6.389 | 6.811 |
+| mux2i_2 | A0_A1_0_S_0 | 4.659 | 4.559 | 4.340 | 3.618 | 5.986 |
+| mux2i_2 | A0_A1_1_S_0 | 3.777 | 3.716 | 3.675 | 3.648 | 4.048 |
+| mux2i_2 | A1_A0_0_S_1 | 4.677 | 4.577 | 4.355 | 3.629 | 6.013 |
+| mux2i_2 | A1_A0_1_S_1 | 3.783 | 3.730 | 3.677 | 3.654 | 4.054 |
+| mux2i_2 | S_A0_0_A1_1 | 3.728 | 3.595 | 3.752 | 3.626 | 3.930 |
+| mux2i_2 | S_A0_1_A1_0 | 3.737 | 3.595 | 3.795 | 3.636 | 3.951 |
+
+buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.03 percent.
 
 ## Every edge
 
 | Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |
 |---|---|---|---|---|---|
+| a21oi_4 | A1 | fall | ff_n40C_1v95 | 1.17 (resistor_10) | 1.17 (resistor_4) |
+| a21oi_4 | A1 | fall | ss_100C_1v60 | 0.29 (resistor_10) | 0.96 (rc_10_0p25) |
+| a21oi_4 | A1 | fall | tt_025C_1v80 | 0.83 (resistor_10) | 1.37 (resistor_4) |
+| a21oi_4 | A1 | fall | tt_125C_1v80 | 0.95 (resistor_10) | 1.39 (resistor_4) |
+| a21oi_4 | A1 | fall | tt_n40C_1v80 | 0.71 (resistor_10) | 1.18 (resistor_4) |
+| a21oi_4 | A1 | rise | ff_n40C_1v95 | 2.14 (resistor_4) | 1.47 (resistor_4) |
+| a21oi_4 | A1 | rise | ss_100C_1v60 | 1.57 (resistor_4) | 0.98 (resistor_4) |
+| a21oi_4 | A1 | rise | tt_025C_1v80 | 1.73 (resistor_4) | 1.35 (resistor_4) |
+| a21oi_4 | A1 | rise | tt_125C_1v80 | 2.09 (resistor_4) | 1.61 (resistor_4) |
+| a21oi_4 | A1 | rise | tt_n40C_1v80 | 1.53 (resistor_4) | 0.96 (line_z3) |
+| a21oi_4 | A2 | fall | ff_n40C_1v95 | 0.55 (resistor_4) | 1.07 (resistor_4) |
+| a21oi_4 | A2 | fall | ss_100C_1v60 | 1.02 (resistor_4) | 1.74 (resistor_4) |
+| a21oi_4 | A2 | fall | tt_025C_1v80 | 0.77 (resistor_4) | 1.32 (resistor_4) |
+| a21oi_4 | A2 | fall | tt_125C_1v80 | 0.40 (resistor_4) | 1.43 (resistor_4) |
+| a21oi_4 | A2 | fall | tt_n40C_1v80 | 0.97 (resistor_4) | 1.16 (resistor_4) |
+| a21oi_4 | A2 | rise | ff_n40C_1v95 | 0.34 (line_z1) | 0.41 (resistor_4) |
+| a21oi_4 | A2 | rise | ss_100C_1v60 | 0.40 (line_z1) | 1.06 (resistor_4) |
+| a21oi_4 | A2 | rise | tt_025C_1v80 | 0.38 (line_z1) | 0.70 (resistor_4) |
+| a21oi_4 | A2 | rise | tt_125C_1v80 | 0.45 (resistor_4) | 0.20 (rc_10_0p25) |
+| a21oi_4 | A2 | rise | tt_n40C_1v80 | 0.57 (resistor_10) | 1.37 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | fall | ff_n40C_1v95 | 0.12 (resistor_10) | 0.41 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | fall | ss_100C_1v60 | 0.47 (line_z3) | 0.30 (line_z3) |
+| a21oi_4 | B1_A1_0_A2_0 | fall | tt_025C_1v80 | 0.18 (line_z3) | 0.18 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | fall | tt_125C_1v80 | 0.27 (line_z3) | 0.35 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | fall | tt_n40C_1v80 | 0.19 (line_z3) | 0.27 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | ff_n40C_1v95 | 1.10 (resistor_4) | 0.76 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | ss_100C_1v60 | 1.68 (resistor_4) | 0.94 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_025C_1v80 | 1.25 (resistor_4) | 1.03 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_125C_1v80 | 1.48 (resistor_4) | 1.12 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_n40C_1v80 | 1.25 (resistor_4) | 0.83 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | fall | ff_n40C_1v95 | 0.11 (resistor_10) | 0.39 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | fall | ss_100C_1v60 | 0.64 (line_z3) | 0.39 (line_z3) |
+| a21oi_4 | B1_A1_0_A2_1 | fall | tt_025C_1v80 | 0.51 (line_z3) | 0.25 (line_z3) |
+| a21oi_4 | B1_A1_0_A2_1 | fall | tt_125C_1v80 | 0.43 (line_z3) | 0.23 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | fall | tt_n40C_1v80 | 0.40 (line_z3) | 0.31 (line_z3) |
+| a21oi_4 | B1_A1_0_A2_1 | rise | ff_n40C_1v95 | 1.47 (resistor_4) | 1.80 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | rise | ss_100C_1v60 | 2.04 (resistor_4) | 1.42 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | rise | tt_025C_1v80 | 2.09 (resistor_4) | 1.70 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | rise | tt_125C_1v80 | 2.08 (resistor_4) | 2.45 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_1 | rise | tt_n40C_1v80 | 1.92 (resistor_4) | 1.13 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | fall | ff_n40C_1v95 | 1.42 (resistor_10) | 2.04 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | fall | ss_100C_1v60 | 1.55 (resistor_4) | 1.84 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | fall | tt_025C_1v80 | 1.60 (resistor_10) | 2.03 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | fall | tt_125C_1v80 | 1.71 (resistor_10) | 2.15 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | fall | tt_n40C_1v80 | 1.52 (resistor_10) | 1.82 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | ff_n40C_1v95 | 0.44 (rc_10_0p25) | 0.75 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | ss_100C_1v60 | 0.61 (rc_10_0p25) | 0.98 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_025C_1v80 | 0.55 (rc_10_0p25) | 1.10 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_125C_1v80 | 0.69 (resistor_4) | 0.62 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_n40C_1v80 | 0.60 (resistor_10) | 1.58 (resistor_4) |
 | buf_8 | A | fall | ff_n40C_1v95 | 0.14 (rc_10_0p25) | 1.04 (resistor_4) |
 | buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.04 (resistor_10) |
 | buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 0.91 (resistor_10) |
@@ -40,6 +133,76 @@ buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80
 | buf_8 | A | rise | tt_025C_1v80 | 0.62 (resistor_4) | 0.29 (line_z3) |
 | buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.38 (resistor_4) |
 | buf_8 | A | rise | tt_n40C_1v80 | 0.64 (resistor_4) | 0.35 (resistor_10) |
+| clkbuf_4 | A | fall | ff_n40C_1v95 | 0.26 (rc_10_0p25) | 0.96 (line_z1) |
+| clkbuf_4 | A | fall | ss_100C_1v60 | 0.25 (resistor_4) | 1.16 (line_z1) |
+| clkbuf_4 | A | fall | tt_025C_1v80 | 0.17 (resistor_4) | 0.93 (line_z1) |
+| clkbuf_4 | A | fall | tt_125C_1v80 | 0.12 (line_z3) | 1.71 (resistor_4) |
+| clkbuf_4 | A | fall | tt_n40C_1v80 | 0.23 (rc_10_0p25) | 1.81 (resistor_4) |
+| clkbuf_4 | A | rise | ff_n40C_1v95 | 0.70 (resistor_4) | 0.36 (resistor_4) |
+| clkbuf_4 | A | rise | ss_100C_1v60 | 0.63 (resistor_4) | 2.20 (resistor_4) |
+| clkbuf_4 | A | rise | tt_025C_1v80 | 0.59 (resistor_4) | 0.91 (resistor_4) |
+| clkbuf_4 | A | rise | tt_125C_1v80 | 0.54 (resistor_4) | 0.46 (line_z1) |
+| clkbuf_4 | A | rise | tt_n40C_1v80 | 0.59 (resistor_4) | 1.03 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.50 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | fall | ss_100C_1v60 | 1.33 (resistor_10) | 3.33 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | fall | tt_025C_1v80 | 1.24 (resistor_10) | 2.71 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | fall | tt_125C_1v80 | 1.59 (resistor_10) | 3.76 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | fall | tt_n40C_1v80 | 0.77 (resistor_10) | 1.95 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | rise | ff_n40C_1v95 | 6.21 (resistor_4) | 3.95 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | rise | ss_100C_1v60 | 5.91 (resistor_4) | 3.86 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | rise | tt_025C_1v80 | 5.96 (resistor_4) | 3.75 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | rise | tt_125C_1v80 | 5.87 (resistor_4) | 3.30 (resistor_4) |
+| mux2i_2 | A0_A1_0_S_0 | rise | tt_n40C_1v80 | 5.12 (resistor_4) | 4.34 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | fall | ff_n40C_1v95 | 1.31 (resistor_10) | 2.14 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | fall | ss_100C_1v60 | 1.52 (resistor_4) | 4.78 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | fall | tt_025C_1v80 | 1.50 (resistor_4) | 2.99 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | fall | tt_125C_1v80 | 1.78 (resistor_4) | 3.44 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | fall | tt_n40C_1v80 | 1.34 (resistor_4) | 2.40 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | ff_n40C_1v95 | 0.43 (rc_10_0p25) | 1.33 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | ss_100C_1v60 | 0.47 (rc_10_0p25) | 1.29 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_025C_1v80 | 0.47 (rc_10_0p25) | 1.51 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.44 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_n40C_1v80 | 0.54 (resistor_10) | 1.64 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.52 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | fall | ss_100C_1v60 | 1.35 (resistor_10) | 3.36 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | fall | tt_025C_1v80 | 1.25 (resistor_10) | 2.73 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | fall | tt_125C_1v80 | 1.61 (resistor_10) | 3.79 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | fall | tt_n40C_1v80 | 0.78 (resistor_10) | 1.97 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | rise | ff_n40C_1v95 | 6.21 (resistor_4) | 3.94 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | rise | ss_100C_1v60 | 5.84 (resistor_4) | 3.85 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | rise | tt_025C_1v80 | 5.92 (resistor_4) | 3.73 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | rise | tt_125C_1v80 | 5.84 (resistor_4) | 3.28 (resistor_4) |
+| mux2i_2 | A1_A0_0_S_1 | rise | tt_n40C_1v80 | 5.08 (resistor_4) | 4.33 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | fall | ff_n40C_1v95 | 1.31 (resistor_10) | 2.13 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | fall | ss_100C_1v60 | 1.53 (resistor_4) | 4.76 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | fall | tt_025C_1v80 | 1.51 (resistor_4) | 2.99 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | fall | tt_125C_1v80 | 1.79 (resistor_4) | 3.44 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | fall | tt_n40C_1v80 | 1.35 (resistor_4) | 2.39 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | ff_n40C_1v95 | 0.44 (rc_10_0p25) | 1.31 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | ss_100C_1v60 | 0.47 (rc_10_0p25) | 1.28 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | tt_025C_1v80 | 0.47 (rc_10_0p25) | 1.48 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.41 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | tt_n40C_1v80 | 0.54 (resistor_10) | 1.62 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | fall | ff_n40C_1v95 | 0.47 (resistor_4) | 1.17 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | fall | ss_100C_1v60 | 0.80 (resistor_4) | 1.93 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | fall | tt_025C_1v80 | 0.66 (resistor_4) | 1.47 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | fall | tt_125C_1v80 | 0.27 (resistor_4) | 1.58 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | fall | tt_n40C_1v80 | 0.85 (resistor_4) | 1.24 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | ff_n40C_1v95 | 0.30 (resistor_10) | 0.45 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | ss_100C_1v60 | 0.35 (resistor_10) | 0.91 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | tt_025C_1v80 | 0.31 (resistor_10) | 0.67 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | tt_125C_1v80 | 0.31 (resistor_4) | 0.20 (line_z3) |
+| mux2i_2 | S_A0_0_A1_1 | rise | tt_n40C_1v80 | 0.55 (resistor_10) | 1.21 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | ff_n40C_1v95 | 0.26 (resistor_4) | 1.27 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | ss_100C_1v60 | 0.29 (resistor_4) | 2.36 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | tt_025C_1v80 | 0.29 (resistor_4) | 1.60 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | tt_125C_1v80 | 0.10 (resistor_10) | 1.65 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | tt_n40C_1v80 | 0.40 (resistor_4) | 1.38 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | ff_n40C_1v95 | 0.30 (resistor_10) | 0.43 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | ss_100C_1v60 | 0.29 (resistor_10) | 0.85 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | tt_025C_1v80 | 0.29 (resistor_10) | 0.61 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | tt_125C_1v80 | 0.14 (rc_10_0p25) | 0.22 (line_z3) |
+| mux2i_2 | S_A0_1_A1_0 | rise | tt_n40C_1v80 | 0.51 (resistor_10) | 1.16 (resistor_4) |
 | nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.62 (resistor_4) |
 | nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.07 (resistor_4) |
 | nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.11 (resistor_4) |
@@ -61,11 +224,11 @@ buf_8 keeps its rising edge at every corner and its falling edge at tt_025C_1v80
 | nor2_8 | B | rise | tt_125C_1v80 | 2.12 (resistor_4) | 2.41 (resistor_4) |
 | nor2_8 | B | rise | tt_n40C_1v80 | 1.90 (resistor_4) | 1.17 (resistor_4) |
 
-Every miss is on the lightest loads, the 4 and 10 R_weak resistors and the lines, where the output edge of the transistor cell is 10 to 40 ps long and the bound is the 2 ps floor or little more. The rc loads, whose edges are set by the load, stay below 0.61 everywhere. The nor2_8 rising edges, which pull up through the series p-stack, miss at every corner, with the model late.
+Every miss is on the light loads, the 4 and 10 R_weak resistors and the lines, where the transistor's 20 to 80 percent slew on the resistors is 9 to 87 ps and the bound is the 2 ps floor or little more. The rc loads stay below 1 on every edge of every cell, the highest being 0.97 (mux2i_2 A1_A0_0_S_1 fall slew at tt_125C_1v80). The rising edges through series p-stacks (nor2_8, a21oi_4 B1 with A1=0, mux2i_2 A0 and A1) miss at every corner.
 
 ## Lines
 
-Final Z0, TD and far-end levels of every line point, over arcs and corners, from the bench records (`build/replay/CORNER/CELL.csv`) of the same run. Levels are shares of VDD, read two TD after the far end leaves its start. A rising step must reach 0.9 and a falling one 0.1.
+Final Z0, TD and far-end levels of every line point, over arcs and corners, from the bench records of the same run. Levels are shares of VDD, read two TD after the far end leaves its start. A rising step must reach 0.9 and a falling one 0.1.
 
 | Cell | Edge | Load | Z0 | TD | TD lengthened after the transistor run | First step, transistor | Ringback, transistor | Model's step minus the transistor's |
 |---|---|---|---|---|---|---|---|---|
@@ -77,8 +240,20 @@ Final Z0, TD and far-end levels of every line point, over arcs and corners, from
 | nor2_8 | fall | line_z3 | 3900 to 8250 Ω | 7.9 to 15.3 ps | 0 of 10 | -0.184 to -0.077 | 0.554 to 0.675 | -0.091 to -0.031 |
 | nor2_8 | rise | line_z1 | 3381 to 5832 Ω | 15.5 to 24.8 ps | 0 of 10 | 1.049 to 1.125 | 0.656 to 0.726 | -0.130 to -0.021 |
 | nor2_8 | rise | line_z3 | 10143 to 17497 Ω | 22.8 to 37.2 ps | 0 of 10 | 1.051 to 1.116 | 0.299 to 0.395 | -0.035 to +0.056 |
+| clkbuf_4 | fall | line_z1 | 3250 to 6250 Ω | 16.3 to 26.5 ps | 0 of 5 | 0.015 to 0.040 | 0.251 to 0.340 | -0.097 to -0.044 |
+| clkbuf_4 | fall | line_z3 | 9750 to 18750 Ω | 18.9 to 31.9 ps | 0 of 5 | -0.037 to -0.027 | 0.574 to 0.628 | -0.056 to -0.023 |
+| clkbuf_4 | rise | line_z1 | 3741 to 6250 Ω | 15.9 to 30.0 ps | 0 of 5 | 1.024 to 1.037 | 0.754 to 0.785 | +0.011 to +0.032 |
+| clkbuf_4 | rise | line_z3 | 11223 to 18750 Ω | 22.4 to 37.7 ps | 0 of 5 | 1.028 to 1.049 | 0.322 to 0.384 | +0.009 to +0.024 |
+| a21oi_4 | fall | line_z1 | 2475 to 8250 Ω | 9.4 to 22.5 ps | 0 of 25 | -0.087 to 0.028 | 0.302 to 0.400 | -0.046 to +0.015 |
+| a21oi_4 | fall | line_z3 | 7425 to 24750 Ω | 12.1 to 40.5 ps | 0 of 25 | -0.107 to 0.011 | 0.625 to 0.677 | -0.063 to -0.006 |
+| a21oi_4 | rise | line_z1 | 5126 to 11664 Ω | 21.7 to 48.3 ps | 0 of 25 | 1.038 to 1.129 | 0.674 to 0.755 | -0.054 to +0.042 |
+| a21oi_4 | rise | line_z3 | 15377 to 34993 Ω | 32.0 to 71.1 ps | 0 of 25 | 1.016 to 1.057 | 0.303 to 0.419 | -0.003 to +0.036 |
+| mux2i_2 | fall | line_z1 | 7250 to 16750 Ω | 17.7 to 36.5 ps | 0 of 30 | -0.074 to 0.001 | 0.362 to 0.440 | -0.045 to +0.002 |
+| mux2i_2 | fall | line_z3 | 21750 to 50250 Ω | 36.2 to 79.3 ps | 0 of 30 | -0.018 to 0.010 | 0.677 to 0.719 | -0.025 to +0.002 |
+| mux2i_2 | rise | line_z1 | 13524 to 23329 Ω | 43.0 to 72.4 ps | 0 of 30 | 1.013 to 1.044 | 0.678 to 0.769 | -0.034 to +0.025 |
+| mux2i_2 | rise | line_z3 | 40571 to 69987 Ω | 73.8 to 125.3 ps | 0 of 30 | 1.006 to 1.019 | 0.343 to 0.429 | +0.006 to +0.024 |
 
-Every line's first step passes its last threshold by the 10 percent of VDD, the closest being nor2_8 on line_z1 at 0.098 VDD. The far end then rings back past mid-rail on every line_z3 point, which the first-crossing rule leaves out of delay and slew. One of the 60 line edges (nor2_8 B fall on line_z1 at tt_125C_1v80) needed a longer TD after the transistor run. The judged points on lines stay at or below 0.55 for delay and 0.87 for slew (buf_8 A fall on line_z3 at tt_025C_1v80). The model's falling step on buf_8 goes 0.08 to 0.19 VDD further below ground than the transistor's, and the slew still passes.
+Every line's first step passes its last threshold by the 10 percent of VDD, the closest being nor2_8 on line_z1 at 0.098 VDD. One of the 300 line edges (nor2_8 B fall on line_z1 at tt_125C_1v80) needed a longer TD after the transistor run. The weak cells get long, high lines: mux2i_2's rising line_z3 is 40.6 to 70.0 kΩ with a TD of 74 to 125 ps, about 1.8 fF of line, less than the receiver's input pin (4.46 fF in the kit Liberty of inv_2 at tt_025C_1v80).
 
 Two earlier line rules were run and replaced after review (`doc/design_review.rst`). At commit 93f9ee6 the lines were 1 and 3 times R_fix and Z0 was raised after the transistor run. nor2_8's rising lines ended at 3.1 to 6.7 and 3.0 to 7.8 times R_fix, nearly one load, and `make bench` moved nor2_8 A rise slew on line_z1 at ss_100C_1v60 by 0.26 ps on halving. At commit 4dd8c77 the 1 times line was matched to the switching side. It was the heaviest falling load (83 to 121 fF on buf_8), it put the 20 percent crossing on the slow approach to ground, and buf_8 A fall at tt_025C_1v80 and nor2_8 A fall at tt_n40C_1v80 missed on it with slew ratios of 1.43 and 1.51.
 
@@ -86,12 +261,26 @@ A probe at commit c0bf4bf, outside CI, ran every line of both cells at all five 
 
 ## Time step
 
-`taskset -c 0,1 make bench` at commit c0bf4bf halved every step limit on one corner for each cell and compared the figures. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
+`taskset -c 2-7 make bench` at commit 78ddd13 halved every step limit on one corner for each cell and compared the figures. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
 
 | Cell | Corner | Largest change of a table time | Largest change of a model-minus-transistor time |
 |---|---|---|---|
 | buf_8 | tt_025C_1v80 | 0.0082 ps (A rise, light fixture, 80 percent) | 0.0084 ps (A fall, rc_10_1, delay) |
 | nor2_8 | ss_100C_1v60 | 0.0055 ps (A fall, light fixture, 80 percent) | 0.0067 ps (B rise, line_z1, delay) |
+| clkbuf_4 | ff_n40C_1v95 | 0.0080 ps (A rise, light fixture, 80 percent) | 0.0034 ps (A fall, line_z3, delay) |
+| a21oi_4 | tt_n40C_1v80 | 0.0064 ps (A1 fall, light fixture, 80 percent) | **0.0493 ps** (A2 rise, resistor_4, slew) |
+| mux2i_2 | tt_125C_1v80 | 0.0058 ps (S_A0_1_A1_0 fall, VDD fixture, 80 percent) | **0.0315 ps** (S_A0_1_A1_0 rise, line_z1, slew) |
+
+buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures of the new cells are past the limit, and `make bench` exits 1. Outside the bench, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
+
+| Point | Transistor, 1 to 0.5 | Transistor, 0.5 to 0.25 | Model, 1 to 0.5 | Model, 0.5 to 0.25 |
+|---|---|---|---|---|
+| a21oi_4 A2 rise, resistor_4, slew, tt_n40C_1v80 | +49.9 | -30.3 | +0.5 | +0.1 |
+| a21oi_4 A2 rise, resistor_10, slew, tt_n40C_1v80 | +25.4 | -9.3 | +0.5 | 0.0 |
+| mux2i_2 S_A0_1_A1_0 rise, line_z1, slew, tt_125C_1v80 | -2.1 | -20.3 | -33.5 | +11.2 |
+| mux2i_2 A0_A1_0_S_0 rise, line_z1, slew, tt_125C_1v80 | -41.0 | +24.9 | -36.1 | +11.8 |
+
+The moves change sign, so they are scatter with the step and not a step too coarse: a quarter of the step does not bring these slews within 0.02 ps. On a21oi_4 the scatter is in the transistor half, on mux2i_2 in both halves of the line loads, whose edges are 60 to 170 ps long there. 0.05 ps is 2.5 percent of the 2 ps floor of the bound. The item stands in `signoff/pending` as `convergence:halving`.
 
 The lines replay at 0.2 ps. That step was set for the matched line of commit 281a2c9, where halving 0.25 ps moved nor2_8 B fall slew on line_z1 at ss_100C_1v60 by 0.021 ps. Before the rc window was cut from 12 to 4 R_weak·C at 1/10000 of the window, the same kind of run moved buf_8's rc_10_1 delay by 0.38 ps. CI does not run the halving.
 
@@ -127,27 +316,51 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 
 ## Budget
 
-CPU seconds of each part at commit c0bf4bf, from `taskset -c 0,1 make bench` (2 workers, with a CI run on two other cores of the machine):
+CPU seconds of each part at commit 78ddd13, from `taskset -c 2-7 make bench` (6 workers, beside a CI run on cores 0 and 1). The replays of buf_8 and nor2_8, whose decks did not change, cost 0.94 to 1.55 times what they cost at commit c0bf4bf with 2 workers and no other load, and their characterisation 0.67 to 1.39 times, so a figure here may be off by that much either way:
 
 | Cell | Corner | I-V | AC | V-t | Fit | Load plan | Transistor halves | Model halves | Processes |
 |---|---|---|---|---|---|---|---|---|---|
-| buf_8 | ff_n40C_1v95 | 1.4 | 0.5 | 5.2 | 0.4 | 2.1 | 18.1 | 3.0 | 18 |
-| buf_8 | ss_100C_1v60 | 1.1 | 0.5 | 5.5 | 0.4 | 2.6 | 17.9 | 3.1 | 18 |
-| buf_8 | tt_025C_1v80 | 1.2 | 0.5 | 5.5 | 0.4 | 3.1 | 15.9 | 2.2 | 18 |
-| buf_8 | tt_125C_1v80 | 1.2 | 0.5 | 4.4 | 0.4 | 2.8 | 15.9 | 2.5 | 18 |
-| buf_8 | tt_n40C_1v80 | 1.1 | 0.5 | 5.3 | 0.4 | 2.9 | 16.7 | 3.1 | 18 |
-| nor2_8 | ff_n40C_1v95 | 3.5 | 0.6 | 9.2 | 0.5 | 9.3 | 70.5 | 6.9 | 20 |
-| nor2_8 | ss_100C_1v60 | 3.1 | 0.8 | 12.4 | 0.7 | 6.3 | 51.7 | 5.1 | 20 |
-| nor2_8 | tt_025C_1v80 | 3.7 | 0.8 | 14.2 | 0.6 | 5.7 | 51.6 | 5.0 | 20 |
-| nor2_8 | tt_125C_1v80 | 1.9 | 0.5 | 8.7 | 0.7 | 8.6 | 62.2 | 5.0 | 21 |
-| nor2_8 | tt_n40C_1v80 | 2.5 | 0.6 | 9.8 | 0.5 | 8.9 | 68.0 | 6.7 | 20 |
+| a21oi_4 | ff_n40C_1v95 | 8.0 | 1.4 | 21.7 | 1.2 | 12.4 | 85.8 | 11.3 | 26 |
+| a21oi_4 | ss_100C_1v60 | 5.7 | 1.4 | 23.3 | 1.8 | 20.1 | 123.1 | 12.5 | 26 |
+| a21oi_4 | tt_025C_1v80 | 7.0 | 1.5 | 23.7 | 1.7 | 27.3 | 153.4 | 17.6 | 26 |
+| a21oi_4 | tt_125C_1v80 | 5.5 | 1.4 | 23.2 | 1.2 | 12.8 | 106.9 | 15.3 | 26 |
+| a21oi_4 | tt_n40C_1v80 | 6.9 | 1.4 | 22.3 | 1.3 | 11.3 | 88.9 | 10.3 | 26 |
+| buf_8 | ff_n40C_1v95 | 1.3 | 0.3 | 3.7 | 0.3 | 3.6 | 26.3 | 3.8 | 18 |
+| buf_8 | ss_100C_1v60 | 1.1 | 0.4 | 3.7 | 0.3 | 2.8 | 25.3 | 3.7 | 18 |
+| buf_8 | tt_025C_1v80 | 0.9 | 0.4 | 3.6 | 0.2 | 3.1 | 24.7 | 3.7 | 18 |
+| buf_8 | tt_125C_1v80 | 0.9 | 0.4 | 4.1 | 0.2 | 3.4 | 25.7 | 3.8 | 18 |
+| buf_8 | tt_n40C_1v80 | 0.7 | 0.4 | 3.6 | 0.3 | 2.9 | 25.5 | 3.8 | 18 |
+| clkbuf_4 | ff_n40C_1v95 | 0.5 | 0.3 | 1.8 | 0.3 | 2.0 | 14.1 | 4.0 | 18 |
+| clkbuf_4 | ss_100C_1v60 | 0.5 | 0.3 | 1.9 | 0.3 | 2.0 | 14.0 | 3.8 | 18 |
+| clkbuf_4 | tt_025C_1v80 | 0.5 | 0.3 | 2.0 | 0.2 | 2.1 | 13.5 | 3.7 | 18 |
+| clkbuf_4 | tt_125C_1v80 | 0.6 | 0.5 | 1.8 | 0.3 | 2.0 | 14.3 | 3.7 | 18 |
+| clkbuf_4 | tt_n40C_1v80 | 0.8 | 0.3 | 2.0 | 0.4 | 2.1 | 14.6 | 4.0 | 18 |
+| mux2i_2 | ff_n40C_1v95 | 11.1 | 1.7 | 27.4 | 2.2 | 26.6 | 149.2 | 20.1 | 28 |
+| mux2i_2 | ss_100C_1v60 | 6.8 | 1.2 | 26.6 | 3.1 | 25.0 | 146.4 | 20.0 | 28 |
+| mux2i_2 | tt_025C_1v80 | 9.3 | 1.1 | 21.9 | 2.0 | 27.7 | 150.0 | 20.9 | 28 |
+| mux2i_2 | tt_125C_1v80 | 8.2 | 1.3 | 29.3 | 2.2 | 25.8 | 133.0 | 17.6 | 28 |
+| mux2i_2 | tt_n40C_1v80 | 8.7 | 1.4 | 27.3 | 2.1 | 25.6 | 145.7 | 19.8 | 28 |
+| nor2_8 | ff_n40C_1v95 | 3.5 | 0.7 | 11.6 | 0.4 | 10.4 | 64.8 | 6.6 | 20 |
+| nor2_8 | ss_100C_1v60 | 2.5 | 0.6 | 12.4 | 0.5 | 8.3 | 67.7 | 6.9 | 20 |
+| nor2_8 | tt_025C_1v80 | 2.7 | 0.7 | 11.3 | 0.6 | 9.7 | 70.6 | 6.9 | 20 |
+| nor2_8 | tt_125C_1v80 | 3.1 | 0.7 | 12.2 | 0.4 | 9.2 | 77.8 | 6.8 | 21 |
+| nor2_8 | tt_n40C_1v80 | 2.9 | 0.7 | 12.4 | 0.8 | 10.5 | 74.2 | 7.0 | 20 |
 
-The first build and replay of both cells at five corners took 344 s on the two cores, and a second run of the same build and replays started no ngspice process and took 11.8 s. Characterisation with its fit costs 6.5 to 7.6 s of CPU per arc and corner on buf_8 and 5.9 to 9.7 s on nor2_8, against the 15 s allowed. The replay with its load plan costs 21 to 24 s per arc and corner on buf_8 and 31 to 43 s on nor2_8. The load plan is now an I-V deck and one deck of the lines' first waves, without the R_fix V-t decks.
+| Cell | Arcs | Characterisation with its fit, per arc and corner | Replay with its load plan, per arc and corner |
+|---|---|---|---|
+| buf_8 | 1 | 5.0 to 5.6 s | 31.5 to 33.7 s |
+| nor2_8 | 2 | 7.7 to 8.4 s | 40.9 to 46.9 s |
+| clkbuf_4 | 1 | 2.9 to 3.5 s | 19.3 to 20.7 s |
+| a21oi_4 | 5 | 6.3 to 6.8 s | 21.9 to 39.7 s |
+| mux2i_2 | 6 | 5.7 to 7.1 s | 29.4 to 33.1 s |
+
+The first build and replay of the five cells at five corners took 1043 s on the six cores, and a second run of the same build and replays started no ngspice process and took 37.8 s. The five cells cost 8.0 minutes of CPU for characterisation and 39.4 for the replays. The characterisation stays within the 15 s per arc and corner allowed. The replays of five cells are at the plan's 40 CPU minutes for six, and the projection for six cells from the costliest arc (nor2_8) is 62.5, so `ci:replay_cpu` stays in `signoff/pending`.
 
 | Run | Cores | Time |
 |---|---|---|
 | `.ci/run` at 4cec5bd (first build) | 2, `taskset -c 0,1` | 62 min 55 s |
 | `.ci/run` at 44fb51e (split decks) | 2, `taskset -c 0,1` | 7 min 47 s: models 1 min, tests 1 min, signoff 5 min 24 s (spec 311 s, the nor2_8 fault 12 s) |
 | `.ci/run` at c0bf4bf (line rule, two faults) | 2, `taskset -c 2,3` | 7 min 42 s: models 54 s, tests 51 s, signoff 5 min 20 s (spec 300 s, two faults 20 s) |
+| `.ci/run` at 78ddd13 (five cells, three faults) | 2, `taskset -c 0,1` | CI_TIME |
 
-The same `make bench` projects the six cells of the brief (16 arcs at five corners) from the costliest arc measured here: 12.9 minutes of CPU for characterisation, 57.8 for the replays and 5.2 for four faults, about 37.9 minutes on 2 cores before the tests, within the 45 minutes that we hold `.ci/run` to. The replays alone are over the plan's 40 CPU minutes, and `signoff/pending` lists it (`ci:replay_cpu`). The projection is an estimate printed by `make bench`, not a test.
+The same `make bench` projects the six cells of the brief (16 arcs at five corners) at 11.2 minutes of CPU for characterisation, 62.5 for the replays and 5.0 for four faults, about 39.3 minutes on 2 cores before the tests. The projection is an estimate printed by `make bench`, not a test.
