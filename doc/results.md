@@ -314,6 +314,18 @@ We moved away from the AC mean after seeing its replay results here, and the des
 
 with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and netlist that signoff had written. That fixture is as heavy as the two fit fixtures, so its fit follows the model's own residual. In a probe outside the project, which CI doesn't rerun, its RMS waveform error moved only from 8 to 7 mV between 1 and 16 fF. The light fixture's edge is set by the pin capacitance, and its fit lands between the AC high and low states.
 
+## Faults
+
+`signoff run` of the 2-core CI run at commit 78ddd13 (below) caught the three planted faults:
+
+| Fault | Row | Figure under the fault |
+|---|---|---|
+| `vt_swapped_nor2_8` | `spec:nor2_8_two_pair_settling` | 1.00726 at tt_025C_1v80 (limit 0.02) |
+| `pullup_milliamps_buf_8` | `spec:buf_8_two_pair_settling` | 0.999 at tt_025C_1v80 (limit 0.02) |
+| `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay` | 1.4283 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
+
+The same run's left-out check read 150 edges and found 0 problems, so its released and left-out edges are those of the tables above.
+
 ## Budget
 
 CPU seconds of each part at commit 78ddd13, from `taskset -c 2-7 make bench` (6 workers, beside a CI run on cores 0 and 1). The replays of buf_8 and nor2_8, whose decks did not change, cost 0.94 to 1.55 times what they cost at commit c0bf4bf with 2 workers and no other load, and their characterisation 0.67 to 1.39 times, so a figure here may be off by that much either way:
@@ -361,6 +373,6 @@ The first build and replay of the five cells at five corners took 1043 s on the 
 | `.ci/run` at 4cec5bd (first build) | 2, `taskset -c 0,1` | 62 min 55 s |
 | `.ci/run` at 44fb51e (split decks) | 2, `taskset -c 0,1` | 7 min 47 s: models 1 min, tests 1 min, signoff 5 min 24 s (spec 311 s, the nor2_8 fault 12 s) |
 | `.ci/run` at c0bf4bf (line rule, two faults) | 2, `taskset -c 2,3` | 7 min 42 s: models 54 s, tests 51 s, signoff 5 min 20 s (spec 300 s, two faults 20 s) |
-| `.ci/run` at 78ddd13 (five cells, three faults) | 2, `taskset -c 0,1` | CI_TIME |
+| `.ci/run` at 78ddd13 (five cells, three faults) | 2, `taskset -c 0,1` (beside `make bench` on the other six cores) | 38 min 45 s: models 5 min 12 s, tests 2 min 8 s, signoff 30 min 50 s (spec 1767 s, three faults 82 s) |
 
 The same `make bench` projects the six cells of the brief (16 arcs at five corners) at 11.2 minutes of CPU for characterisation, 62.5 for the replays and 5.0 for four faults, about 39.3 minutes on 2 cores before the tests. The projection is an estimate printed by `make bench`, not a test.
