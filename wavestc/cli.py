@@ -363,8 +363,8 @@ def lengths_table(arguments):
     rows = []
     for cell in cells:
         rows += [(cell, *row) for row in lengths_module.measure_cell(
-            cell, Path(arguments.root) / "lengths", arguments.pending, out=lambda line: None)]
-    print(f"| Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |")
+            cell, Path(arguments.root) / "lengths", arguments.pending)]
+    print("| Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |")
     print("|---|---|---|---|---|---|")
     for cell, device, top, released in rows:
         def point(item):

@@ -2,8 +2,8 @@
 
 Every device whose drain is on the output net is a candidate. The transistor cell runs with
 that device's l doubled, on the loads that the replay bench plans for the real cell (a line
-keeps the real cell's TD), and each delay is compared with the real cell's under the replay
-bound, max(5 %, 2 ps).
+keeps the planned TD in both runs, never lengthened), and each delay is compared with the real
+cell's under the replay bound, max(5 %, 2 ps).
 """
 
 import math
@@ -109,7 +109,7 @@ def largest(changes, released_only=False):
     return max(pool, key=lambda item: item.ratio)
 
 
-def measure_cell(cell, root="build/lengths", pending=replay.PENDING, out=print):
+def measure_cell(cell, root="build/lengths", pending=replay.PENDING):
     """Every candidate of one cell at CORNER: its largest change overall and on released points."""
     from .cli import LIMITS, kit_bench_files
 
@@ -121,7 +121,7 @@ def measure_cell(cell, root="build/lengths", pending=replay.PENDING, out=print):
     output = characterise.combinational_arcs(liberty.cells[full])[0].output
     header, netlist = kit_bench_files(kit, corner, full, Path(root) / "netlists")
     real, _, _ = replay.replay_points(full, corner, header, netlist, root, pending,
-                                      out=lambda line: None, with_model=False)
+                                      out=lambda line: None, with_model=False, lengthen=False)
     rows = []
     text = netlist.read_text()
     for device in output_devices(text, output):
@@ -133,7 +133,4 @@ def measure_cell(cell, root="build/lengths", pending=replay.PENDING, out=print):
         found = [change(short, device.name, a, b) for a, b in zip(real, changed, strict=True)]
         rows.append((device, largest(found),
                      largest(found, released_only=True) if any(item.released for item in found) else None))
-        top = rows[-1][1]
-        out(f"{short} {device.name} {device.model}: largest change {top.ratio:.2f} "
-            f"({top.arc} {top.edge} {top.load})")
     return rows

@@ -148,7 +148,7 @@ With the pull-up a thousand times too strong the two-pair solve gives Ku settlin
 
 ### The doubled-length device
 
-The device is chosen by measurement. `python3 -m wavestc lengths` takes every device whose drain (the first terminal of the instance in the kit netlist) is on the output net of each built cell, runs the transistor cell with that device's `l` doubled on the loads that the replay bench plans for the real cell at tt_025C_1v80 (a line keeps the real cell's TD), and compares each delay with the real cell's under the replay bound, max(5 %, 2 ps). A device whose source is on the output, such as buf_8's X3, is not a candidate. The table below is its output at commit 78ddd13 (`taskset -c 0-5 python3 -m wavestc --root /tmp/try8/lbuild lengths`, the study's code as committed there, with the pending list of that commit), 11 min on six cores:
+The device is chosen by measurement. `python3 -m wavestc lengths` takes every device whose drain (the first terminal of the instance in the kit netlist) is on the output net of each built cell, runs the transistor cell with that device's `l` doubled on the loads that the replay bench plans for the real cell at tt_025C_1v80 (a line keeps the planned TD in both runs, never lengthened; no line at tt_025C_1v80 needed lengthening in the bench), and compares each delay with the real cell's under the replay bound, max(5 %, 2 ps). A device whose source is on the output, such as buf_8's X3, is not a candidate. The table below is its output at commit 78ddd13 (`taskset -c 0-5 python3 -m wavestc --root /tmp/try8/lbuild lengths`, the study's code as committed there, with the pending list of that commit), 11 min on six cores:
 
 | Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |
 |---|---|---|---|---|---|
