@@ -384,8 +384,8 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     max_capacitance = liberty.cells[cell].pins[arc_list[0].output].max_capacitance
     left_out = left_out_set(short, corner.name, pending)
 
-    # Coefficients from the IBIS file as written, and their settling
-    settling, unextractable, modelled, index = {}, [], set(), {}
+    # Coefficients from the IBIS file as written, and their settling over every arc and edge
+    settling, unextractable, listed_unextractable, modelled, index = {}, [], [], set(), {}
     if with_model:
         component = ibis.read(ibis_path(root, corner.name, short))
         index = json.loads(index_path(root, corner.name, short).read_text())
@@ -396,17 +396,17 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
             listed = (arc.name, edge) in left_out
             _, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
             if not coefficients.extractable or not entry["extractable"]:
-                if not listed:
-                    reason = coefficients.reason if not coefficients.extractable else entry["reason"]
-                    unextractable.append(f"{arc.name} {edge}: {reason}")
+                reason = coefficients.reason if not coefficients.extractable else entry["reason"]
+                (listed_unextractable if listed else unextractable).append(f"{arc.name} {edge}: {reason}")
                 continue
             modelled.add((arc.name, edge))
-            if not listed:
-                settling[_figure_name(arc.name, edge)] = coefficients.settling
-    for line in unextractable:
+            settling[_figure_name(arc.name, edge)] = coefficients.settling
+    for line in unextractable + listed_unextractable:
         out(f"note: not extractable: {line}")
-    if settling and not unextractable:
+    if settling and not unextractable and not listed_unextractable:
         out(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
+    elif with_model:
+        out(f"note: {METHOD}_settling is not printed, because an arc is not extractable")
     sys.stdout.flush()
 
     # Loads, planned from the transistor side
