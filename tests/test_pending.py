@@ -2,71 +2,136 @@ from pathlib import Path
 
 import pytest
 
-from wavestc import cli, replay
+from wavestc import characterise, cli, pending
+from wavestc.kit import Kit, read_corners, read_liberty
 
-CASES = Path(__file__).parent / "cases" / "pending"
+CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wavestc.limits.toml"
+CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_n40C_1v80", "tt_125C_1v80"]
+BUILT = {"buf_8": ["A"], "nor2_8": ["A", "B"]}
 
 
-def built_cells():
-    return cli.configured_cells(ROOT / "signoff" / "wavestc.toml")
+def problems(case, arcs=BUILT):
+    return pending.gate_problems(CASES / "pending" / case, pending.read_spec(LIMITS), arcs, CORNERS)
 
 
 def project_arcs():
-    from wavestc import characterise
-    from wavestc.kit import Kit, read_corners, read_liberty
-
     kit = Kit()
-    corners = read_corners(ROOT / "signoff" / "wavestc.limits.toml", kit)
+    corners = read_corners(LIMITS, kit)
     cells = {}
-    for cell in built_cells():
+    for cell in cli.configured_cells(ROOT / "signoff" / "wavestc.toml"):
         full = characterise.full_name(cell)
         liberty = read_liberty(kit, corners[0], [full])
         cells[cell] = [arc.name for arc in characterise.combinational_arcs(liberty.cells[full])]
     return cells, [corner.name for corner in corners]
 
 
+# The project's own list
+
 def test_project_list_holds_no_unexplained_gate():
     arcs, corners = project_arcs()
-    assert replay.unjustified_gates(ROOT / "signoff" / "pending", arcs, corners) == []
+    assert pending.gate_problems(ROOT / "signoff" / "pending", pending.read_spec(LIMITS), arcs, corners) == []
 
 
-def test_gate_may_stand_for_a_cell_left_out_whole_at_a_corner():
-    assert replay.unjustified_gates(CASES / "whole_cell_out", {"buf_8": ["A"]},
-                                    ["tt_025C_1v80", "tt_125C_1v80"]) == []
+def test_locked_rows_are_read_with_cell_quantity_and_corner():
+    rows = {row.name: row for row in pending.read_spec(LIMITS)}
+    assert rows["buf_8_two_pair_delay_ss_100C_1v60"] == pending.SpecRow(
+        "buf_8_two_pair_delay_ss_100C_1v60", "buf_8", "two_pair_delay_ratio", ("ss_100C_1v60",), False)
+    assert rows["nor2_8_arc_swing"].quantity == "arc_swing_pct"
+    assert rows["mux2i_2_nonlinear_slew"].stretch
+    for cell in BUILT:
+        for corner in CORNERS:
+            for what in ("delay", "slew"):
+                assert rows[f"{cell}_two_pair_{what}_{corner}"].corners == (corner,)
 
 
-def test_gate_may_not_stand_when_one_edge_is_out():
-    problems = replay.unjustified_gates(CASES / "one_edge_out", {"buf_8": ["A"]},
-                                        ["tt_025C_1v80", "tt_125C_1v80"])
-    assert len(problems) == 1 and "not left out whole" in problems[0]
+# A corner's rows stand only where the cell is left out whole
+
+def test_rows_of_a_corner_where_the_cell_is_left_out_whole_stand():
+    assert problems("whole_cell_out") == []
+
+
+def test_row_of_a_corner_with_a_released_edge_is_refused():
+    found = problems("released_edge")
+    assert len(found) == 1
+    assert "buf_8 has released edges at tt_125C_1v80: A fall" in found[0]
+
+
+def test_edge_left_out_at_another_corner_does_not_count():
+    found = problems("edge_out_elsewhere")
+    assert len(found) == 1
+    assert "covers buf_8_two_pair_slew_tt_125C_1v80" in found[0] and found[0].endswith(": A fall")
+
+
+# One corner to a row
+
+def test_wildcard_over_one_corner_stands():
+    assert problems("one_corner_wildcard") == []
+
+
+def test_wildcard_over_two_corners_is_refused():
+    found = problems("two_corner_wildcard")
+    assert found == [f"{CASES / 'pending' / 'two_corner_wildcard'}:2: wavestc:spec:buf_8_two_pair_delay_tt_*25C_1v80 "
+                     "reaches the rows of 2 corners (tt_025C_1v80, tt_125C_1v80)"]
+
+
+def test_two_pair_row_without_a_corner_is_refused():
+    found = problems("no_corner")
+    assert len(found) == 1 and found[0].endswith("wavestc:spec:buf_8_two_pair_delay names no row of the specification")
+
+
+# Rows that never stand
+
+def test_settling_row_never_stands():
+    found = problems("settling_on_list")
+    assert len(found) == 1 and "buf_8_two_pair_settling, which never stands" in found[0]
 
 
 def test_swing_row_never_stands():
-    problems = replay.unjustified_gates(CASES / "swing_on_list", {"buf_8": ["A"]}, ["tt_125C_1v80"])
-    assert len(problems) == 1 and "transistor-only" in problems[0]
+    found = problems("swing_on_list")
+    assert len(found) == 1 and "buf_8_arc_swing, which never stands" in found[0]
 
 
-def test_row_that_waives_a_gate_at_every_corner_is_found():
-    found = replay.gated_rows_on_list(CASES / "gate_on_list", ["buf_8", "nor2_8"])
-    assert len(found) == 1 and "buf_8_two_pair_delay" in found[0]
+def test_stretch_row_never_stands_as_a_signoff_key():
+    found = problems("stretch_on_list")
+    assert len(found) == 2 and all("a stretch row that fails nothing" in line for line in found)
 
 
-def test_wildcard_reaching_a_swing_row_is_found():
-    found = replay.gated_rows_on_list(CASES / "wildcard_gate", ["buf_8", "nor2_8"])
-    assert {row.split("covers ")[1] for row in found} == {
-        f"nor2_8_{figure}" for figure in replay.GATED_FIGURES}
+def test_wildcard_over_a_built_cell_is_refused_on_every_count():
+    found = problems("wildcard_gate")
+    assert sum("never stands" in line for line in found) == 2
+    assert sum("stretch row" in line for line in found) == 4
+    assert sum("reaches the rows of 5 corners" in line for line in found) == 1
+    assert len(found) == 7
 
 
-def test_one_pair_rows_and_unbuilt_cells_may_stand():
-    assert replay.gated_rows_on_list(CASES / "clean", ["buf_8", "nor2_8"]) == []
+def test_rows_of_unbuilt_cells_and_own_keys_stand():
+    assert problems("clean") == []
 
+
+def test_unbuilt_cell_is_judged_once_built():
+    assert len(problems("clean", BUILT | {"clkbuf_4": ["A"]})) > 0
+
+
+# Garbled and missing inputs
 
 def test_row_without_reason_fails():
-    with pytest.raises(replay.BenchError, match="no reason"):
-        replay.gated_rows_on_list(CASES / "no_reason", ["buf_8"])
+    with pytest.raises(pending.PendingError, match="no reason"):
+        problems("no_reason")
 
 
 def test_missing_list_fails(tmp_path):
-    with pytest.raises(replay.BenchError, match="missing"):
-        replay.gated_rows_on_list(tmp_path / "pending", ["buf_8"])
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.gate_problems(tmp_path / "pending", pending.read_spec(LIMITS), BUILT, CORNERS)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("figure_without_quantity.toml", "has no figure BENCH_CELL.QUANTITY"),
+    ("no_rows.toml", "no \\[\\[spec\\]\\] row"),
+    ("broken.toml", "broken.toml: "),
+    ("absent.toml", "missing"),
+])
+def test_garbled_or_missing_specification_fails(case, message):
+    with pytest.raises(pending.PendingError, match=message):
+        pending.read_spec(CASES / "spec" / case)

@@ -1,6 +1,6 @@
 import pytest
 
-from wavestc import characterise, cli, ibis, loads, measure, replay, spice
+from wavestc import characterise, ibis, loads, measure, replay, spice
 from wavestc.kit import Kit, read_corners, read_liberty
 
 CELL = "sky130_fd_sc_hd__buf_8"
@@ -28,7 +28,7 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
         raise AssertionError("the load plan read a model file")
 
     monkeypatch.setattr(ibis, "read", no_model)
-    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    header, netlist = replay.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build",
                                    read_liberty(kit, tt, [CELL]).header)
     assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["cache", "run"]
@@ -49,7 +49,7 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, arc_list, edge):
     # buf_8 into line_z1 at tt: the planned far end with no reflection, and the line itself
-    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    header, netlist = replay.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build",
                                    read_liberty(kit, tt, [CELL]).header)
     liberty_header = read_liberty(kit, tt, [CELL]).header
@@ -73,7 +73,7 @@ def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, ar
 
 
 def test_changed_model_deck_leaves_the_transistor_entry(tmp_path, kit, tt, arc_list):
-    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    header, netlist = replay.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     arc = arc_list[0]
     load = loads.Load("resistor", "resistor_4", r=2400.0, v_mid=0.9)
     cases = [replay.Case(arc, edge, load, edge, f"1{edge[0]}0", False, True) for edge in characterise.EDGES]
@@ -91,7 +91,7 @@ def test_changed_model_deck_leaves_the_transistor_entry(tmp_path, kit, tt, arc_l
 
 
 def test_half_step_changes_both_halves(tmp_path, kit, tt, arc_list):
-    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    header, netlist = replay.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     load = loads.Load("resistor", "resistor_4", r=2400.0, v_mid=0.9)
     cases = [replay.Case(arc_list[0], "rise", load, "rise", "1r0", False, True)]
     index = {arc_list[0].name: {"rise": {"subckt": "model_rise"}}}
@@ -102,7 +102,7 @@ def test_half_step_changes_both_halves(tmp_path, kit, tt, arc_list):
 
 
 def test_line_decks_take_the_line_step(tmp_path, kit, tt, arc_list):
-    header, netlist = cli.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
+    header, netlist = replay.kit_bench_files(kit, tt, CELL, tmp_path / "bench")
     line = loads.Load("line", "line_z1", z0=1000.0, td=20e-12, z0_factor=1.0)
     cases = [replay.Case(arc_list[0], "rise", line, "rise", "1r0", False, True)]
     index = {arc_list[0].name: {"rise": {"subckt": "model_rise"}}}

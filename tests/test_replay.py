@@ -4,10 +4,10 @@ import math
 import numpy as np
 import pytest
 
-from wavestc import behavioural, characterise, cli, ibis, measure, replay, spice, stc
+from wavestc import behavioural, characterise, cli, ibis, measure, pending, replay, spice, stc
 from wavestc.arcs import Arc
 from wavestc.kit import Corner
-from wavestc.replay import BenchError, LeftOut
+from wavestc.pending import LeftOut, PendingError
 
 PS = 1e-12
 VDD = 1.8
@@ -31,7 +31,7 @@ def write(tmp_path, text):
 # Left-out rows
 
 def test_read_left_out_rows(tmp_path):
-    rows = replay.read_left_out(write(tmp_path, PENDING))
+    rows = pending.read_left_out(write(tmp_path, PENDING))
     assert rows == [
         LeftOut("buf_8", "A", "rise", "tt_025C_1v80", "Ku does not settle before the ramp"),
         LeftOut("buf_8", "A", "fall", "ss_100C_1v60", "condition above the limit"),
@@ -48,21 +48,21 @@ def test_read_left_out_rows(tmp_path):
 ])
 def test_garbled_left_out_row_fails(tmp_path, row, message):
     path = write(tmp_path, PENDING + row + "\n")
-    with pytest.raises(BenchError, match=f"pending:6: {message}"):
-        replay.read_left_out(path)
+    with pytest.raises(PendingError, match=f"pending:6: {message}"):
+        pending.read_left_out(path)
 
 
 def test_missing_pending_file_fails(tmp_path):
-    with pytest.raises(BenchError, match="pending: missing"):
-        replay.read_left_out(tmp_path / "pending")
+    with pytest.raises(PendingError, match="pending: missing"):
+        pending.read_left_out(tmp_path / "pending")
 
 
 def test_left_out_set_filters_cell_and_corner(tmp_path):
     path = write(tmp_path, PENDING)
-    assert replay.left_out_set("buf_8", "tt_025C_1v80", path) == {("A", "rise")}
-    assert replay.left_out_set("buf_8", "ss_100C_1v60", path) == {("A", "fall")}
-    assert replay.left_out_set("nor2_8", "tt_025C_1v80", path) == {("B", "fall")}
-    assert replay.left_out_set("nor2_8", "ss_100C_1v60", path) == set()
+    assert pending.left_out_set("buf_8", "tt_025C_1v80", path) == {("A", "rise")}
+    assert pending.left_out_set("buf_8", "ss_100C_1v60", path) == {("A", "fall")}
+    assert pending.left_out_set("nor2_8", "tt_025C_1v80", path) == {("B", "fall")}
+    assert pending.left_out_set("nor2_8", "ss_100C_1v60", path) == set()
 
 
 # Left-out arcs in the build of the behavioural decks
@@ -122,6 +122,42 @@ def test_listed_arc_goes_to_the_left_out_library(built, tmp_path):
     assert [line.endswith(", left out") for line in lines if " A fall:" in line] == [False]
 
 
+def arc_a():
+    return [Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate", "A", (0, 1))]
+
+
+@pytest.mark.parametrize("rise, fall", [(0.03, 0.01), (0.01, 0.03)])
+def test_settling_covers_left_out_edges(built, tmp_path, monkeypatch, rise, fall):
+    built(PENDING)
+    component = ibis.read(replay.ibis_path(tmp_path, TT.name, "buf_8"))
+    index = json.loads(replay.index_path(tmp_path, TT.name, "buf_8").read_text())
+    real = stc.two_pair
+
+    # A rise is listed; the worse of the two edges is the figure, in either order
+    def given_settling(model, edge, lead_in_end, c_comp=None):
+        found = real(model, edge, lead_in_end, c_comp)
+        found.settling = rise if edge == "rise" else fall
+        return found
+
+    monkeypatch.setattr(stc, "two_pair", given_settling)
+    lines, unextractable, modelled = replay.settling_lines(component, index, arc_a(), {("A", "rise")})
+    assert lines == ["two_pair_settling = 0.03000"]
+    assert unextractable == [] and modelled == {("A", "rise"), ("A", "fall")}
+
+
+def test_settling_is_not_printed_when_a_listed_edge_is_not_extractable(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "characterise", lambda cell, corner, root, kit:
+                        fake_cell_data())
+    monkeypatch.setattr(stc, "fit_c_comp", lambda *arguments: (_ for _ in ()).throw(stc.STCError("no fit")))
+    cli.build_cell("buf_8", TT, tmp_path, None, write(tmp_path, PENDING), "fitted")
+    component = ibis.read(replay.ibis_path(tmp_path, TT.name, "buf_8"))
+    index = json.loads(replay.index_path(tmp_path, TT.name, "buf_8").read_text())
+    lines, unextractable, modelled = replay.settling_lines(component, index, arc_a(), {("A", "rise")})
+    assert not any(line.startswith("two_pair_settling") for line in lines)
+    assert lines[-1] == "note: two_pair_settling is not printed, because an arc is not extractable"
+    assert unextractable == ["A fall: C_comp fit failed: no fit"] and modelled == set()
+
+
 def test_stale_left_out_library_is_removed(built, tmp_path):
     built(PENDING)
     _, index = built("# nothing left out\n")
@@ -135,7 +171,7 @@ def test_stale_left_out_library_is_removed(built, tmp_path):
 def test_build_fails_without_pending_file(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "characterise", lambda cell, corner, root, kit:
                         fake_cell_data())
-    with pytest.raises(BenchError, match="missing"):
+    with pytest.raises(PendingError, match="missing"):
         cli.build_cell("buf_8", TT, tmp_path, None, tmp_path / "absent")
 
 

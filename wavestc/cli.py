@@ -9,11 +9,12 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import behavioural, characterise, convergence, ibis, loads, replay, spice, stc
-from .kit import Kit, read_corners, read_liberty
+from . import behavioural, characterise, convergence, ibis, lengths, loads, replay, spice, stc
+from .kit import LIMITS_PATH, Kit, read_corners, read_liberty
+from .pending import (PENDING, left_out_check, left_out_row, left_out_set, misses, read_left_out,
+                      read_records, worst_by_edge)
 
 CONFIGURATION = Path("signoff/wavestc.toml")
-LIMITS = Path("signoff/wavestc.limits.toml")
 
 
 def configured_cells(path=CONFIGURATION):
@@ -36,7 +37,7 @@ def fitted_c_comp(path, lead_in_end):
 def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
     """Characterise one cell at one corner, write its IBIS file, and build the behavioural decks."""
     short = characterise.short_name(characterise.full_name(cell))
-    left_out = replay.left_out_set(short, corner.name, pending)
+    left_out = left_out_set(short, corner.name, pending)
     data = characterise.characterise(cell, corner, root, kit)
     lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
     path = replay.ibis_path(root, corner.name, short)
@@ -111,7 +112,7 @@ def _build_job(job):
 
 def models(arguments, quiet=False):
     kit = Kit()
-    corners = [corner for corner in read_corners(LIMITS, kit)
+    corners = [corner for corner in read_corners(LIMITS_PATH, kit)
                if not arguments.corners or corner.name in arguments.corners]
     cells = arguments.cells or configured_cells()
     jobs = [(cell, corner, arguments.root, arguments.pending, arguments.c_comp)
@@ -145,26 +146,13 @@ def _part(name):
     return part, words[0], words[1] if len(words) > 1 else ""
 
 
-def kit_bench_files(kit, corner, cell, folder):
-    """A header and netlist like the ones signoff writes, for runs outside signoff."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / f"header_{corner.name}.spice"
-    header.write_text(f"* {corner.name}\n{kit.model_section(corner.process)}"
-                      f".options reltol={characterise.RELTOL}\n.temp {corner.temp:g}\n"
-                      f".param vdd={corner.vdd:g}\n")
-    netlist = folder / f"{characterise.short_name(cell)}.spice"
-    netlist.write_text(kit.subckt(cell) + "\n")
-    return header.resolve(), netlist.resolve()
-
-
 def _replays(cells, corners, root, pending, step_scale=1.0):
     kit = Kit()
     records = {}
     for cell in cells:
         for corner in corners:
             full = characterise.full_name(cell)
-            header, netlist = kit_bench_files(kit, corner, full, Path(root) / "signoff_stand_in")
+            header, netlist = replay.kit_bench_files(kit, corner, full, Path(root) / "signoff_stand_in")
             found, _, _ = replay.replay_points(full, corner, header, netlist, root, pending,
                                                step_scale, out=lambda line: None)
             records[(cell, corner.name)] = found
@@ -210,7 +198,7 @@ def bench(arguments):
     Everything runs afresh under its own root, so the ledger holds this run alone.
     """
     kit = Kit()
-    corners = read_corners(LIMITS, kit)
+    corners = read_corners(LIMITS_PATH, kit)
     cells = configured_cells()
     root = Path(arguments.root) / "bench"
     shutil.rmtree(root, ignore_errors=True)
@@ -283,14 +271,14 @@ def bench(arguments):
 def left_out(arguments):
     """Check the left-out rows against the last replay records, or print the rows they call for."""
     cells = configured_cells()
-    corners = [corner.name for corner in read_corners(LIMITS)]
-    worst = replay.worst_by_edge(replay.read_records(arguments.root, cells, corners))
+    corners = [corner.name for corner in read_corners(LIMITS_PATH)]
+    worst = worst_by_edge(read_records(arguments.root, cells, corners))
     if arguments.rows:
         run = f"commit {arguments.rows}, signoff run signoff/wavestc.toml"
-        for key, entry in sorted(replay.misses(worst).items()):
-            print(replay.left_out_row(key, entry, run))
+        for key, entry in sorted(misses(worst).items()):
+            print(left_out_row(key, entry, run))
         return 0
-    problems = replay.left_out_check(worst, replay.read_left_out(arguments.pending))
+    problems = left_out_check(worst, read_left_out(arguments.pending))
     for problem in problems:
         print(f"left-out check: {problem}")
     print(f"left-out check: {len(worst)} edges measured, {len(problems)} problems")
@@ -300,9 +288,9 @@ def left_out(arguments):
 def results(arguments):
     """Markdown tables of the last replay records: judged figures, then every edge."""
     cells = configured_cells()
-    corners = [corner.name for corner in read_corners(LIMITS)]
-    records = replay.read_records(arguments.root, cells, corners)
-    listed = {(row.cell, row.arc, row.edge, row.corner) for row in replay.read_left_out(arguments.pending)}
+    corners = [corner.name for corner in read_corners(LIMITS_PATH)]
+    records = read_records(arguments.root, cells, corners)
+    listed = {(row.cell, row.arc, row.edge, row.corner) for row in read_left_out(arguments.pending)}
     print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Released edges | Left out |")
     print("|---|---|---|---|---|---|---|")
     for cell in cells:
@@ -310,18 +298,18 @@ def results(arguments):
             index = json.loads(replay.index_path(arguments.root, corner, cell).read_text())
             judged = [r for r in records if r["cell"] == cell and r["corner"] == corner
                       and (cell, r["arc"], r["edge"], corner) not in listed]
-            settling = [entry["settling"] for arc, edges in index.items() for edge, entry in edges.items()
-                        if (cell, arc, edge, corner) not in listed]
+            settling = [entry["settling"] for edges in index.values() for entry in edges.values()]
             edges = sorted(f"{arc} {edge}" for arc in index for edge in index[arc])
             out = sorted(f"{arc} {edge}" for c, arc, edge, k in listed if c == cell and k == corner)
             kept = [edge for edge in edges if edge not in out]
-            figures = (f"{max(r['delay_ratio'] for r in judged):.2f} | {max(r['slew_ratio'] for r in judged):.2f} | "
-                       f"{max(settling):.4f}") if judged else "none judged | none judged | none judged"
+            figures = (f"{max(r['delay_ratio'] for r in judged):.2f} | {max(r['slew_ratio'] for r in judged):.2f}"
+                       if judged else "none judged | none judged")
+            figures += f" | {max(settling):.4f}"
             print(f"| {cell} | {corner} | {figures} | {', '.join(kept) or 'none'} | {len(out)} of {len(edges)} |")
     print()
     print("| Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |")
     print("|---|---|---|---|---|---|")
-    for key, entry in sorted(replay.worst_by_edge(records).items()):
+    for key, entry in sorted(worst_by_edge(records).items()):
         cell, arc, edge, corner = key
         print(f"| {cell} | {arc} | {edge} | {corner} | {entry['delay'][0]:.2f} ({entry['delay'][1]}) "
               f"| {entry['slew'][0]:.2f} ({entry['slew'][1]}) |")
@@ -357,12 +345,10 @@ def lines_table(records, cells):
 
 def lengths_table(arguments):
     """The doubled-length candidates of each built cell at tt, as a Markdown table."""
-    from . import lengths as lengths_module
-
     cells = arguments.cells or configured_cells()
     rows = []
     for cell in cells:
-        rows += [(cell, *row) for row in lengths_module.measure_cell(
+        rows += [(cell, *row) for row in lengths.measure_cell(
             cell, Path(arguments.root) / "lengths", arguments.pending)]
     print("| Cell | Device | Gate | Model | Largest change (point) | Largest on a released edge (point) |")
     print("|---|---|---|---|---|---|")
@@ -377,7 +363,7 @@ def lengths_table(arguments):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="wavestc")
     parser.add_argument("--root", default="build")
-    parser.add_argument("--pending", default=str(replay.PENDING))
+    parser.add_argument("--pending", default=str(PENDING))
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("models")
     build.add_argument("--cells", nargs="*")

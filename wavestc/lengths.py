@@ -12,7 +12,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise, measure, replay
-from .kit import Kit, read_corners, read_liberty
+from .kit import LIMITS_PATH, Kit, read_corners, read_liberty
+from .pending import PENDING
 
 CORNER = "tt_025C_1v80"
 _LENGTH = re.compile(r"(?i)(?<=\s)l=(\S+)")
@@ -109,17 +110,15 @@ def largest(changes, released_only=False):
     return max(pool, key=lambda item: item.ratio)
 
 
-def measure_cell(cell, root="build/lengths", pending=replay.PENDING):
+def measure_cell(cell, root="build/lengths", pending=PENDING):
     """Every candidate of one cell at CORNER: its largest change overall and on released points."""
-    from .cli import LIMITS, kit_bench_files
-
     kit = Kit()
     full = characterise.full_name(cell)
     short = characterise.short_name(full)
-    corner = next(corner for corner in read_corners(LIMITS, kit) if corner.name == CORNER)
+    corner = next(corner for corner in read_corners(LIMITS_PATH, kit) if corner.name == CORNER)
     liberty = read_liberty(kit, corner, [full])
     output = characterise.combinational_arcs(liberty.cells[full])[0].output
-    header, netlist = kit_bench_files(kit, corner, full, Path(root) / "netlists")
+    header, netlist = replay.kit_bench_files(kit, corner, full, Path(root) / "netlists")
     real, _, _ = replay.replay_points(full, corner, header, netlist, root, pending,
                                       out=lambda line: None, with_model=False, lengthen=False)
     rows = []

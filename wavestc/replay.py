@@ -1,7 +1,6 @@
 """The arcs and replay benches that signoff runs, one ngspice process per cell and corner."""
 
 import csv
-import fnmatch
 import json
 import math
 import os
@@ -14,10 +13,10 @@ import numpy as np
 from . import arcs as arcs_module
 from . import characterise, ibis, loads, measure, spice, stc
 from .kit import Kit, read_corners, read_liberty
+from .pending import PENDING, left_out_set, records_path
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 RECEIVER = "sky130_fd_sc_hd__inv_2"
-PENDING = Path("signoff/pending")
 METHOD = "two_pair"
 SHORT_WINDOW = 2e-9
 RC_WINDOW_TAUS = 4
@@ -36,42 +35,6 @@ class BenchError(RuntimeError):
     pass
 
 
-# Left-out arcs
-
-@dataclass(frozen=True)
-class LeftOut:
-    cell: str
-    arc: str
-    edge: str
-    corner: str
-    reason: str
-
-
-def read_left_out(path=PENDING):
-    """Rows keyed left_out:CELL/ARC/EDGE/CORNER in signoff/pending."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#") or not text.startswith("left_out:"):
-            continue
-        key, _, reason = text.partition(" ")
-        parts = key[len("left_out:"):].split("/")
-        if len(parts) != 4 or not all(parts) or not reason.strip():
-            raise BenchError(f"{path}:{number}: a left_out row is left_out:CELL/ARC/EDGE/CORNER and a reason")
-        if parts[2] not in characterise.EDGES:
-            raise BenchError(f"{path}:{number}: edge {parts[2]} is neither rise nor fall")
-        rows.append(LeftOut(*parts, reason.strip()))
-    return rows
-
-
-def left_out_set(cell_short, corner_name, path=PENDING):
-    return {(row.arc, row.edge) for row in read_left_out(path)
-            if row.cell == cell_short and row.corner == corner_name}
-
-
 # Build products
 
 def ibis_path(root, corner_name, cell_short):
@@ -85,10 +48,6 @@ def behavioural_path(root, corner_name, cell_short, left_out=False):
 
 def index_path(root, corner_name, cell_short):
     return Path(root) / "behavioural" / corner_name / f"{cell_short}.json"
-
-
-def records_path(root, corner_name, cell_short):
-    return Path(root) / "replay" / corner_name / f"{cell_short}.csv"
 
 
 # Corner from the signoff environment
@@ -113,6 +72,19 @@ def _signoff_file(variable):
     if not value or not Path(value).is_file():
         raise BenchError(f"{variable} does not name a file")
     return Path(value).resolve()
+
+
+def kit_bench_files(kit, corner, cell, folder):
+    """A header and netlist like the ones signoff writes, for runs outside signoff."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / f"header_{corner.name}.spice"
+    header.write_text(f"* {corner.name}\n{kit.model_section(corner.process)}"
+                      f".options reltol={characterise.RELTOL}\n.temp {corner.temp:g}\n"
+                      f".param vdd={corner.vdd:g}\n")
+    netlist = folder / f"{characterise.short_name(cell)}.spice"
+    netlist.write_text(kit.subckt(cell) + "\n")
+    return header.resolve(), netlist.resolve()
 
 
 def thresholds(header, edge):
@@ -366,6 +338,32 @@ def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
     return decks
 
 
+def settling_lines(component, index, arc_list, left_out):
+    """The settling figure over every arc and edge, left-out ones included, since it judges the file.
+
+    Returns the lines to print, the unlisted edges that are not extractable and the modelled edges.
+    """
+    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
+    settling, unextractable, listed_unextractable, modelled = {}, [], [], set()
+    for arc in arc_list:
+        for edge in characterise.EDGES:
+            entry = index[arc.name][edge]
+            _, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
+            if not coefficients.extractable or not entry["extractable"]:
+                reason = coefficients.reason if not coefficients.extractable else entry["reason"]
+                listed = (arc.name, edge) in left_out
+                (listed_unextractable if listed else unextractable).append(f"{arc.name} {edge}: {reason}")
+                continue
+            modelled.add((arc.name, edge))
+            settling[_figure_name(arc.name, edge)] = coefficients.settling
+    lines = [f"note: not extractable: {line}" for line in unextractable + listed_unextractable]
+    if settling and not lines:
+        lines.append(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
+    else:
+        lines.append(f"note: {METHOD}_settling is not printed, because an arc is not extractable")
+    return lines, unextractable, modelled
+
+
 def replay_points(cell, corner, header_path, netlist_path, root="build", pending=PENDING,
                   step_scale=1.0, workers=None, out=print, transistor_netlist=None, with_model=True,
                   lengthen=True):
@@ -385,28 +383,13 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     left_out = left_out_set(short, corner.name, pending)
 
     # Coefficients from the IBIS file as written, and their settling over every arc and edge
-    settling, unextractable, listed_unextractable, modelled, index = {}, [], [], set(), {}
+    unextractable, modelled, index = [], set(), {}
     if with_model:
         component = ibis.read(ibis_path(root, corner.name, short))
         index = json.loads(index_path(root, corner.name, short).read_text())
-    lead_in_end = characterise.RAMP_START - characterise.INPUT_MIDPOINT
-    for arc in arc_list if with_model else []:
-        for edge in characterise.EDGES:
-            entry = index[arc.name][edge]
-            listed = (arc.name, edge) in left_out
-            _, coefficients = _stc_of(component, arc.name, edge, lead_in_end)
-            if not coefficients.extractable or not entry["extractable"]:
-                reason = coefficients.reason if not coefficients.extractable else entry["reason"]
-                (listed_unextractable if listed else unextractable).append(f"{arc.name} {edge}: {reason}")
-                continue
-            modelled.add((arc.name, edge))
-            settling[_figure_name(arc.name, edge)] = coefficients.settling
-    for line in unextractable + listed_unextractable:
-        out(f"note: not extractable: {line}")
-    if settling and not unextractable and not listed_unextractable:
-        out(f"{METHOD}_settling = {measure.worst(settling)[1]:.5f}")
-    elif with_model:
-        out(f"note: {METHOD}_settling is not printed, because an arc is not extractable")
+        lines, unextractable, modelled = settling_lines(component, index, arc_list, left_out)
+        for line in lines:
+            out(line)
     sys.stdout.flush()
 
     # Loads, planned from the transistor side
@@ -635,114 +618,3 @@ def _print_figures(records, unextractable):
     slew_ratios = {f"{_figure_name(r['arc'], r['edge'])}_{r['load']}": r["slew_ratio"] for r in judged}
     print(f"{METHOD}_delay_ratio = {measure.worst(delay_ratios)[1]:.4f}")
     print(f"{METHOD}_slew_ratio = {measure.worst(slew_ratios)[1]:.4f}")
-
-
-# Gates that may never stand on the pending list
-
-GATED_FIGURES = ("two_pair_delay", "two_pair_slew", "two_pair_settling", "arc_swing")
-
-
-def gated_rows_on_list(pending, cells, name="wavestc"):
-    """Pending rows that cover an accuracy or swing row of a built cell, which has no corner."""
-    path = Path(pending)
-    if not path.is_file():
-        raise BenchError(f"{path}: missing")
-    gated = [f"{cell}_{figure}" for cell in cells for figure in GATED_FIGURES]
-    found = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        key, _, reason = text.partition(" ")
-        if not reason.strip():
-            raise BenchError(f"{path}:{number}: row {key} has no reason")
-        parts = key.split(":")
-        if len(parts) < 2 or not fnmatch.fnmatchcase(name, parts[0]) or parts[1] not in ("spec", "*"):
-            continue
-        item = parts[2] if len(parts) > 2 else "*"
-        found += [f"{path}:{number}: {key} covers {row}" for row in gated
-                  if fnmatch.fnmatchcase(row, item)]
-    return found
-
-
-# Left-out rows against the measured records
-
-def read_records(root, cells, corners):
-    """Replay records of the given cells and corners, as written by the last bench runs."""
-    records = []
-    for corner in corners:
-        for cell in cells:
-            path = records_path(root, corner, cell)
-            if not path.is_file():
-                raise BenchError(f"{path}: missing; the replay bench has not run here")
-            with path.open(newline="") as handle:
-                for number, row in enumerate(csv.DictReader(handle), 2):
-                    try:
-                        row["delay_ratio"] = float(row["delay_ratio"])
-                        row["slew_ratio"] = float(row["slew_ratio"])
-                    except (KeyError, ValueError):
-                        raise BenchError(f"{path}:{number}: garbled record") from None
-                    records.append(row)
-    return records
-
-
-def worst_by_edge(records):
-    """Worst delay and slew ratio of each (cell, arc, edge, corner), with the load that gave it."""
-    worst = {}
-    for record in records:
-        key = (record["cell"], record["arc"], record["edge"], record["corner"])
-        entry = worst.setdefault(key, {"delay": (-1.0, ""), "slew": (-1.0, "")})
-        for what in ("delay", "slew"):
-            value = record[f"{what}_ratio"]
-            if value > entry[what][0]:
-                entry[what] = (value, record["load"])
-    return worst
-
-
-def misses(worst, limit=1.0):
-    """Edges whose worst delay or slew ratio is past the limit."""
-    return {key: entry for key, entry in worst.items()
-            if entry["delay"][0] > limit or entry["slew"][0] > limit}
-
-
-def left_out_check(worst, rows, limit=1.0):
-    """Problems with the left-out rows: a listed edge that now passes, or a miss that is not listed."""
-    listed = {(row.cell, row.arc, row.edge, row.corner) for row in rows}
-    missed = misses(worst, limit)
-    problems = [f"left_out:{'/'.join(key)} now passes; remove its row" for key in sorted(listed)
-                if key in worst and key not in missed]
-    problems += [f"left_out:{'/'.join(key)} was not measured here" for key in sorted(listed)
-                 if key not in worst]
-    problems += [f"{'/'.join(key)} misses but is not listed" for key in sorted(missed)
-                 if key not in listed]
-    return problems
-
-
-def left_out_row(key, entry, run):
-    delay, delay_load = entry["delay"]
-    slew, slew_load = entry["slew"]
-    return (f"left_out:{'/'.join(key)}  worst delay ratio {delay:.2f} ({delay_load}), "
-            f"slew ratio {slew:.2f} ({slew_load}); {run}")
-
-
-def unjustified_gates(pending, arcs_by_cell, corners, name="wavestc"):
-    """Gated rows on the list of a cell that is not left out whole at any corner.
-
-    A spec row has no corner, so it may stand only for a cell whose every arc and edge
-    is left out at some corner, where the bench has nothing to judge. The left-out check
-    goes on judging every other corner edge by edge.
-    """
-    left = {(row.cell, row.arc, row.edge, row.corner) for row in read_left_out(pending)}
-    problems = []
-    for found in gated_rows_on_list(pending, list(arcs_by_cell), name):
-        gated = found.rsplit("covers ", 1)[1]
-        cell = next(cell for cell in arcs_by_cell if gated.startswith(f"{cell}_"))
-        if gated.endswith("arc_swing"):
-            problems.append(f"{found}, a transistor-only row that no left-out arc explains")
-            continue
-        whole = [corner for corner in corners
-                 if all((cell, arc, edge, corner) in left
-                        for arc in arcs_by_cell[cell] for edge in characterise.EDGES)]
-        if not whole:
-            problems.append(f"{found}, but {cell} is not left out whole at any corner")
-    return problems
