@@ -28,8 +28,8 @@ First review of the plan
      - ``test_far_step_rise_just_inside_and_just_outside``, ``test_z0_search_moves_off_a_threshold``
    * - A one-pair method that misses keeps its row on the pending list, so Release 2 could never be cut.
      - serious
-     - Such rows get ``out_of_reach`` with three attempts' records before the release.
-     - Release 2 (``signoff run --release``); not built yet.
+     - Such rows were to get ``out_of_reach`` with three attempts' records before the release. The review of the Release 2 plan (finding 21) replaced this with stretch rows in the locked specification.
+     - Release 2; not built yet.
    * - At slow input slews a table that starts 50 ps before the input's midpoint already holds the edge.
      - serious
      - Every table starts at the input ramp's own start less 20 ps, and the settling error covers the lead-in and the last tenth.
@@ -88,8 +88,8 @@ Second review of the plan
      - ``doc/results.md`` (both values and their replays on buf_8 at tt); ``test_fit_c_comp_recovers_a_known_value``
    * - A cell left out at one corner puts its spec rows, which cover all five corners, on the pending list, and a later regression at another corner passes CI.
      - serious
-     - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. With C_comp fitted on the light fixture, every built cell keeps at least one edge at every corner, so no such row stands now.
-     - ``test_project_list_holds_no_unexplained_gate``, ``test_gate_may_not_stand_when_one_edge_is_out``, ``test_unlisted_miss_is_a_problem``, ``test_listed_edge_that_passes_must_go``
+     - A spec row of a built cell may stand only while the cell is left out whole at some corner, and never the swing row. CI then runs ``python3 -m wavestc left-out``, which judges every edge at every corner from the bench records and fails on an unlisted miss. The revised specification of the Release 2 review (finding 22) gives each corner its own delay and slew rows, so only the rows of the corner where the cell is left out whole stand.
+     - ``test_project_list_holds_no_unexplained_gate``, ``test_row_of_a_corner_with_a_released_edge_is_refused``, ``test_unlisted_miss_is_a_problem``, ``test_listed_edge_that_passes_must_go``
    * - Leaving one side state or edge out of a Liberty file makes the default arc too fast or drops paths in OpenSTA.
      - serious
      - A cell with any edge or side state left out at a corner is left out of that corner's Liberty file whole, and listed by name.
@@ -309,3 +309,45 @@ The second review read the rule of commit 4dd8c77: Z0 at 1 and 3 times the switc
      - minor
      - Already held in the code, whose source is referenced to the starting rail. The design note says so.
      - ``test_first_wave_matches_the_line_before_its_reflection`` on both edges
+
+Review of the Release 2 plan
+----------------------------
+
+The Release 2 sections of the plan (the two one-pair methods, the stretch rows, the whole-cell rule, the study, the layout and the budget) had one review by a reviewer who saw only the brief and the plan. The reviewer built nor2_8 at five corners, computed the linear coefficients from those IBIS files and fitted the non-linear shapes with lmfit. The first two findings changed the locked specification and are built with it. The rest come with the parts of Release 2 and 3 that they concern.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The first one-pair miss, likely nor2_8 linear on resistor_4. The one-pair rows were gates with ``max = 1``, so the miss could only stand on the list under a signoff key, which accuracy rows may not, although one-pair methods do not gate.
+     - serious
+     - The 24 one-pair rows are ``stretch = true``. A method, cell and corner that misses stands under the project's own key (``one_pair:linear:nor2_8/ss_100C_1v60``) with its edges and worst ratios, and the list check keeps those rows true. This replaces the ``out_of_reach`` route of the first review.
+     - The locked specification. ``test_stretch_row_never_stands_as_a_signoff_key``; the one-pair rows of ``signoff/pending`` stand as not built yet. The list check of the misses comes with the one-pair methods (Release 2).
+   * - clkbuf_4 left out whole at ss_100C_1v60. signoff judges a spec row as one item, the worst over its corners, so a row narrowed to one corner covers nothing and the all-corner row on the list hides a regression of clkbuf_4 at tt_025C_1v80.
+     - serious
+     - One delay row and one slew row for each cell and corner, each with ``corners`` set. Only the two rows of a corner where the cell is left out whole stand on the list, one corner to a row. Settling judges the file, so the bench prints it over every arc and edge at every corner and it never stands.
+     - The locked specification. ``test_row_of_a_corner_with_a_released_edge_is_refused``, ``test_edge_left_out_at_another_corner_does_not_count``, ``test_wildcard_over_two_corners_is_refused``, ``test_two_pair_row_without_a_corner_is_refused``, ``test_settling_row_never_stands``, ``test_settling_covers_left_out_edges``; ``test_project_list_holds_no_unexplained_gate`` on the project's list
+   * - A Release 3 CI run on a sample of the corners. The five corners are locked and every bench runs at each, so the corners left out either build anyway or fail, and the list check fails on the left-out rows of corners it did not run. The sample saves 26 percent at most.
+     - serious
+     - No sample until a locked configuration of its own exists. CI runs the whole set, and the first cell of Release 3 measures its cost first.
+     - ``make bench`` projection in the first Release 3 issue; not built yet.
+   * - The linear method on nor2_8 A rise. The input kick takes the pin to -82 mV at ss_100C_1v60, where the pull-down conducts in reverse, the denominator falls to 0.014 mA and Ku to -27. At tt_n40C_1v80 the denominator passes through zero. A guard of 1 percent of the table's largest current would refuse every rising edge.
+     - serious
+     - Beyond a rail the method takes the steady coefficients of its side of the edge and counts those points. Between the rails a denominator below 5 percent of the larger current at the same voltage makes the arc not extractable. The range of Ku is printed.
+     - A unit case whose dip passes the zero of the denominator, and the Release 2 run; not built yet.
+   * - The non-linear fit on nor2_8 at tt. lmfit took 33 to 101 evaluations per edge at 0.45 s each, about 27 CPU minutes with the bench fitting again, so CI would land near 61 minutes on 2 cores.
+     - serious
+     - A vectorised grid of trials first, then lmfit from the best of them on the window cropped to the edge, with a cap on evaluations. Fits are cached by the IBIS file and the code, and the bench never fits. The budget is 2 s per edge and corner.
+     - ``make bench`` fit time and the 2-core ``.ci/run`` of Release 2; not built yet.
+   * - t_start of the non-linear method on every nor2_8 edge at tt. The kick moves the pin 39 to 90 mV against the edge, past a 1 percent trigger, so t_start is -11.9 ps while the edge starts at 34.1 ps.
+     - minor
+     - t_start is taken in the edge's own direction, and the fit's worst misfit is reported with each edge.
+     - A unit case with a kick before the edge; not built yet (Release 2).
+   * - The cause of the two-pair misses measured at tt. buf_8 and clkbuf_4 have no left-out edge there, and runs with the output held never see the current that flows only while the output moves, which is the cause given for mux2i_2 A0 with A1 = 0.
+     - minor
+     - The worst left-out arc of each cell is measured at its worst corner, with one more run whose output is driven by a ramp, and a cause is claimed only for the arcs measured.
+     - The study report of Release 2; not built yet.

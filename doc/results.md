@@ -5,7 +5,7 @@ The figures below come from a run of commit 4138850 on a clean clone on this mac
     git clone ... && cd ... && taskset -c 0-5 make models && taskset -c 0-5 signoff run signoff/wavestc.toml
     python3 -m wavestc results
 
-`make models` and `signoff run` are the build and sign-off steps of `.ci/run`. The tables are printed by `python3 -m wavestc results` of commit 78ddd13 and later, which reads the bench records under `build/replay/` and the pending list. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
+`make models` and `signoff run` are the build and sign-off steps of `.ci/run`. The tables are printed by `python3 -m wavestc results` of commit 78ddd13 and later, which reads the bench records under `build/replay/` and the pending list. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. It is taken over every arc and edge, left-out ones included, as the replay bench prints it since commit 550a848. That commit's run (`taskset -c 0-5 make models` and `signoff run` on a clean clone) printed the same tables of ratios, released edges and lines as the commit 4138850 run, and the settling column of the first table is from it. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
 
 ## Released arcs
 
@@ -22,26 +22,26 @@ The figures below come from a run of commit 4138850 on a clean clone on this mac
 | nor2_8 | tt_n40C_1v80 | 0.70 | 0.84 | 0.0019 | A fall, B fall | 2 of 4 |
 | nor2_8 | tt_125C_1v80 | 0.28 | 0.24 | 0.0063 | B fall | 3 of 4 |
 | clkbuf_4 | tt_025C_1v80 | 0.59 | 0.93 | 0.0034 | A fall, A rise | 0 of 2 |
-| clkbuf_4 | ss_100C_1v60 | none judged | none judged | none judged | none | 2 of 2 |
+| clkbuf_4 | ss_100C_1v60 | none judged | none judged | 0.0038 | none | 2 of 2 |
 | clkbuf_4 | ff_n40C_1v95 | 0.70 | 0.96 | 0.0018 | A fall, A rise | 0 of 2 |
-| clkbuf_4 | tt_n40C_1v80 | none judged | none judged | none judged | none | 2 of 2 |
+| clkbuf_4 | tt_n40C_1v80 | none judged | none judged | 0.0019 | none | 2 of 2 |
 | clkbuf_4 | tt_125C_1v80 | 0.54 | 0.46 | 0.0009 | A rise | 1 of 2 |
 | a21oi_4 | tt_025C_1v80 | 0.51 | 0.70 | 0.0073 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 7 of 10 |
 | a21oi_4 | ss_100C_1v60 | 0.64 | 0.98 | 0.0068 | A1 fall, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
-| a21oi_4 | ff_n40C_1v95 | 0.44 | 0.75 | 0.0026 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
-| a21oi_4 | tt_n40C_1v80 | 0.40 | 0.31 | 0.0019 | B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 8 of 10 |
+| a21oi_4 | ff_n40C_1v95 | 0.44 | 0.75 | 0.0027 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| a21oi_4 | tt_n40C_1v80 | 0.40 | 0.31 | 0.0078 | B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 8 of 10 |
 | a21oi_4 | tt_125C_1v80 | 0.69 | 0.62 | 0.0065 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
 | mux2i_2 | tt_025C_1v80 | 0.31 | 0.67 | 0.0053 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 | mux2i_2 | ss_100C_1v60 | 0.35 | 0.91 | 0.0090 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
-| mux2i_2 | ff_n40C_1v95 | 0.30 | 0.45 | 0.0024 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
-| mux2i_2 | tt_n40C_1v80 | none judged | none judged | none judged | none | 12 of 12 |
-| mux2i_2 | tt_125C_1v80 | 0.31 | 0.22 | 0.0023 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | ff_n40C_1v95 | 0.30 | 0.45 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | tt_n40C_1v80 | none judged | none judged | 0.0110 | none | 12 of 12 |
+| mux2i_2 | tt_125C_1v80 | 0.31 | 0.22 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 
 The least arc swing over the corners is 100.0000 percent of VDD on buf_8 and clkbuf_4, 99.9965 on nor2_8, 99.9885 on a21oi_4 and 99.9882 on mux2i_2.
 
 Of the 150 edges (15 arcs, two edges, five corners), 43 are released. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and two to four other edges. mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
 
-clkbuf_4 at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, are left out whole, so their two-pair rows stand in `signoff/pending` (a spec row has no corner). The left-out check of CI judges their released edges at the other corners one by one.
+clkbuf_4 at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, are left out whole, so the two-pair delay and slew rows of those corners stand in `signoff/pending`. The locked specification of 2026-12-21 gives every corner its own two rows, so the rows of the other corners of both cells gate in `signoff`.
 
 The misses of the new cells are on the light resistive loads, as on nor2_8. mux2i_2 A0 with A1=0 and S=0 is the worst edge: on resistor_4 at tt_025C_1v80 the transistor output rises in 39.7 ps (50 percent) with a 64.3 ps slew, and the model in 51.6 ps with 52.2 ps. With A1=0 the two A1 p-devices join the output to the inner node of the idle branch, a_361_297#, whose charge follows the output with a lag that no single C_comp holds. The fitted C_comp of that arc moves from 3.62 fF at tt_n40C_1v80 to 5.99 fF at tt_125C_1v80, against 3.65 to 4.05 fF for A0 with A1=1. On the rc loads every mux2i_2 edge stays at or below 0.49.
 
@@ -316,13 +316,13 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 
 ## Faults
 
-`signoff run` of the 2-core CI run at commit 78ddd13 (below) caught the three planted faults:
+`signoff run` of the commit 550a848 run caught the three planted faults, with the figures of the 2-core CI run at commit 78ddd13 (below):
 
 | Fault | Row | Figure under the fault |
 |---|---|---|
 | `vt_swapped_nor2_8` | `spec:nor2_8_two_pair_settling` | 1.00726 at tt_025C_1v80 (limit 0.02) |
 | `pullup_milliamps_buf_8` | `spec:buf_8_two_pair_settling` | 0.999 at tt_025C_1v80 (limit 0.02) |
-| `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay` | 1.4283 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
+| `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay_tt_025C_1v80` | 1.4283 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
 
 The same run's left-out check read 150 edges and found 0 problems, so its released and left-out edges are those of the tables above.
 
