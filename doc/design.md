@@ -189,6 +189,6 @@ The measured figures are in `doc/results.md`, with their runs. In short, at comm
 | characterisation with the C_comp fit | 2.9 to 8.4 s | 15 s |
 | replay with its load plan | 19.3 to 46.9 s | 40 CPU minutes for the six cells at five corners; 39.4 measured for five cells, 62.5 projected for six (listed as `ci:replay_cpu`) |
 
-`.ci/run` from a clean clone on 2 cores (`taskset -c 0,1`, with `make bench` on the other six cores) took 38 min 45 s for the five cells with three faults, against the 45 minutes that we hold it to: models 5 min 12 s, tests 2 min 8 s, signoff 30 min 50 s. `make bench` projects the six cells at about 39.3 minutes on 2 cores before the tests.
+`.ci/run` from a clean clone on 2 cores (`taskset -c 0,1`, with `make bench` on the other six cores) took 38 min 45 s for the five cells with three faults, against the 45 minutes that we hold it to: models 5 min 12 s, tests 2 min 8 s, signoff 30 min 50 s. `make bench` projects the six cells at about 39.3 minutes on 2 cores before the tests. The same run at commit 48a040d, whose decks had not changed, took 48 min 16 s, past the 45 minutes (listed as `ci:two_core_time`).
 
 In the full `signoff run` a fault takes seconds, because its copy carries every transistor half. In a reviewer's `signoff run --only faults` at commit 44fb51e the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.
