@@ -9,13 +9,17 @@ project_hash := $(shell sha256sum pyproject.toml | cut -c1-12)
 VENV ?= $(HOME)/.cache/wavestc/python$(python_version)-$(project_hash)
 installed := $(VENV)/installed
 
-.PHONY: models test bench signoff left-out lengths
+.PHONY: models test ibis-check bench signoff left-out lengths
 
 models: $(installed)
 	$(VENV)/bin/python -m wavestc models
 
 test: $(installed)
 	$(VENV)/bin/python -m pytest -q tests
+
+# Written files of the last make models, read again by pyibis-ami and eda-ibis-parser
+ibis-check: $(installed)
+	$(VENV)/bin/python -m wavestc ibis-check
 
 bench: $(installed)
 	$(VENV)/bin/python -m wavestc bench

@@ -135,6 +135,17 @@ def test_pull_up_settles_at_the_divider():
     assert voltages[-1, 0] == pytest.approx(divider, rel=0, abs=1e-9)
 
 
+def test_simulate_settles_at_the_divider():
+    # Ku = 1 and Kd = 0 into R_FIX to 0.9 V: 1.294 V, where a load to -0.9 V gives 0.281 V
+    time = np.linspace(0, 200 * PS, 201)
+    ku, kd = pulling_up(time)
+    coefficients = stc.STC("two_pair", "rise", time, ku[:, 0], kd[:, 0], C_TRUE, 1.0, 0.0, True)
+    v_load = VDD / 2
+    voltage = stc.simulate(coefficients, make_model(C_TRUE), R_FIX, v_load, 0.0)
+    divider = (VDD / R_UP + v_load / R_FIX) / (1 / R_UP + 1 / R_FIX)
+    assert voltage[-1] * 1e3 == pytest.approx(divider * 1e3, rel=0, abs=0.01)
+
+
 def test_rc_step_times():
     # Rows as fine as the steps, so that the interpolation in swing_times adds little
     tau = R_UP * C_TRUE

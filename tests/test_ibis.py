@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wavestc import ibis, stc
+from wavestc import characterise, ibis, stc
 
 VDD = 1.8
 NAME = "buf_8.ibs"
@@ -357,3 +357,26 @@ def test_settling_window_too_short_fails():
     time, voltage = _flat_ends_edge()
     with pytest.raises(ValueError, match="holds 3 samples, fewer than 6"):
         ibis.resample_edge(time, [voltage], max_rows=200, lead_in_end=time[2])
+
+
+# [Package] and [Ramp]
+
+def test_written_package_is_zero_and_read_back(tmp_path):
+    path, _ = _written(tmp_path)
+    assert ibis.read(path).package == {"r_pkg": 0.0, "l_pkg": 0.0, "c_pkg": 0.0}
+
+    text = path.read_text()
+    row = f"R_pkg     {ibis._typ(0.0)}"
+    assert text.count(row) == 1
+    path.write_text(text.replace(row, f"R_pkg     {ibis._typ(1.0)}"))
+    assert ibis.read(path).package["r_pkg"] == 1.0
+
+
+@pytest.mark.parametrize("start, end", [(0.2, 1.7), (1.7, 0.2)])
+def test_edge_ramp_of_a_straight_ramp(start, end):
+    # 1.5 V over 200 ps from 100 ps, sampled off the 20 and 80 percent points
+    time = (np.arange(0, 72) * 7 + 3) * 1e-12
+    voltage = start + (end - start) * np.clip((time - 100e-12) / 200e-12, 0, 1)
+    dv, dt = characterise.edge_ramp(time, voltage)
+    assert dv * 1e3 == pytest.approx(0.6 * 1.5e3, rel=0, abs=1e-6)
+    assert dt * 1e12 == pytest.approx(0.6 * 200, rel=0, abs=1e-6)

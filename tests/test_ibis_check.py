@@ -8,29 +8,13 @@ import numpy as np
 import pytest
 
 from wavestc import ibis
-from wavestc.ibis_check import IBISCheckError, check
+from wavestc.ibis_check import IBISCheckError, check, check_build, check_written
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = ROOT / "build" / "ibis" / "tt_025C_1v80"
 CASES = ROOT / "tests" / "cases" / "ibis"
 SMALL = {"small_A": {"pulldown": 7, "pullup": 6}, "small_A_in": {}}
 SMALL_EDGES = {"small_A": {"Rising Waveform": [6, 6], "Falling Waveform": [6, 6]},
                "small_A_in": {"Rising Waveform": [], "Falling Waveform": []}}
-
-
-@pytest.mark.parametrize("cell, drivers", [("buf_8", ["A"]), ("nor2_8", ["A", "B"])])
-def test_written_files(cell, drivers):
-    result = check(BUILT / f"{cell}.ibs")
-
-    assert result["component"] == f"sky130_fd_sc_hd__{cell}"
-    names = [f"{cell}_{pin}" for pin in drivers]
-    assert sorted(result["models"]) == sorted(names + [f"{name}_in" for name in names])
-    for name in names:
-        rows = result["models"][name]
-        assert sorted(rows) == ["pulldown", "pullup"]
-        assert all(2 <= count <= ibis.IV_ROWS for count in rows.values())
-        for counts in result["waveforms"][name].values():
-            assert counts and all(2 <= count <= ibis.WAVEFORM_ROWS for count in counts)
 
 
 def test_small_file():
@@ -178,12 +162,85 @@ def test_waveform_disagreement(monkeypatch, change, message):
         check(CASES / "small.ibs")
 
 
-def test_every_written_file_reads_the_same_in_both_readers():
-    from wavestc import cli
-    from wavestc.kit import read_corners
+# Files of a build
 
-    corners = [corner.name for corner in read_corners(ROOT / "signoff" / "wavestc.limits.toml")]
-    cells = cli.configured_cells(ROOT / "signoff" / "wavestc.toml")
+SMALL_MODELS = (["small_A"], ["small_A_in"])
+
+
+def build_tree(root, corners):
     for corner in corners:
-        for cell in cells:
-            check(ROOT / "build" / "ibis" / corner / f"{cell}.ibs")
+        folder = root / "ibis" / corner
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "small.ibs", folder / "small.ibs")
+
+
+def expected(corners, component="synthetic", models=SMALL_MODELS):
+    return [(corner, "small", component, *models) for corner in corners]
+
+
+def test_build_passes(tmp_path):
+    build_tree(tmp_path, ["tt_025C_1v80", "ss_100C_1v60"])
+    passed, problems = check_build(tmp_path, expected(["tt_025C_1v80", "ss_100C_1v60"]))
+    assert problems == []
+    assert len(passed) == 2
+    assert passed[1].endswith("ss_100C_1v60/small.ibs: synthetic, 1 driver and 1 input models, "
+                              "the same in both readers")
+
+
+def test_missing_file_fails_and_the_rest_are_checked(tmp_path):
+    build_tree(tmp_path, ["tt_025C_1v80"])
+    passed, problems = check_build(tmp_path, expected(["ss_100C_1v60", "tt_025C_1v80"]))
+    assert len(passed) == 1 and "tt_025C_1v80" in passed[0]
+    assert len(problems) == 1
+    assert "ss_100C_1v60/small.ibs: cannot be read" in problems[0]
+
+
+def test_nothing_to_check_fails(tmp_path):
+    passed, problems = check_build(tmp_path, [])
+    assert passed == [] and problems == [f"{tmp_path}: no files to check"]
+
+
+def test_garbled_file_in_a_build_fails(tmp_path):
+    folder = tmp_path / "ibis" / "tt_025C_1v80"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "garbled.ibs", folder / "small.ibs")
+    _, problems = check_build(tmp_path, expected(["tt_025C_1v80"]))
+    assert len(problems) == 1 and "pyibis-ami" in problems[0]
+
+
+@pytest.mark.parametrize("component, models, message", [
+    ("nokit", SMALL_MODELS, r"\[Component\] synthetic, expected nokit"),
+    ("synthetic", (["small_A", "small_B"], ["small_A_in"]),
+     r"models \['small_A', 'small_A_in'\], expected \['small_A', 'small_A_in', 'small_B'\]"),
+    ("synthetic", (["small_A"], []), r"models .*, expected \['small_A'\]"),
+])
+def test_written_file_is_not_what_the_cell_needs(component, models, message):
+    with pytest.raises(IBISCheckError, match=message):
+        check_written(CASES / "small.ibs", component, *models)
+
+
+# small.ibs has 7 [Pulldown] and 6 [Pullup] rows, and 6 rows in each waveform table
+@pytest.mark.parametrize("iv_rows, waveform_rows, message", [
+    (7, 6, None),
+    (6, 6, r"\[Model\] small_A: 7 \[pulldown\] rows, not 2 to 6"),
+    (7, 5, r"\[Model\] small_A: 6 \[Rising Waveform\] rows, not 2 to 5"),
+])
+def test_row_limits_at_and_just_past(iv_rows, waveform_rows, message):
+    def run():
+        return check_written(CASES / "small.ibs", "synthetic", *SMALL_MODELS, iv_rows, waveform_rows)
+
+    if message is None:
+        assert run().endswith("the same in both readers")
+    else:
+        with pytest.raises(IBISCheckError, match=message):
+            run()
+
+
+def test_driver_without_a_rising_waveform_fails(tmp_path):
+    path = tmp_path / "small.ibs"
+    text = (CASES / "small.ibs").read_text()
+    start, end = text.index("[Rising Waveform]"), text.index("[Falling Waveform]")
+    path.write_text(text[:start] + text[end:])
+
+    with pytest.raises(IBISCheckError, match=r"\[Model\] small_A has no \[Rising Waveform\]"):
+        check_written(path, "synthetic", *SMALL_MODELS)

@@ -56,6 +56,12 @@ def test_crossing_after_start_skips_an_earlier_one():
     assert crossing(time, voltage, 0.9, "rise", start=6 * PS) == pytest.approx(25 * PS)
 
 
+def test_crossing_on_a_sample_exactly_at_the_level():
+    # V_IN is 1.2 V and V_OUT is 1.0 V at the 20 ps sample
+    assert crossing(TIME, V_IN, 1.2, "rise") == pytest.approx(20 * PS, rel=1e-9, abs=0)
+    assert crossing(TIME, V_OUT, 1.0, "fall") == pytest.approx(20 * PS, rel=1e-9, abs=0)
+
+
 def test_no_crossing_is_none():
     flat = np.full(4, 0.3)
     assert crossing(TIME, flat, 0.9, "rise") is None

@@ -1,12 +1,13 @@
 import json
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from wavestc import behavioural, characterise, cli, ibis, measure, pending, replay, spice, stc
+from wavestc import behavioural, characterise, cli, ibis, loads, measure, pending, replay, spice, stc
 from wavestc.arcs import Arc
-from wavestc.kit import Corner
+from wavestc.kit import Corner, Kit, read_corners, read_liberty
 from wavestc.pending import LeftOut, PendingError
 
 PS = 1e-12
@@ -120,6 +121,19 @@ def test_listed_arc_goes_to_the_left_out_library(built, tmp_path):
     assert f".subckt {rise} " in listed and fall not in listed
     assert [line.endswith(", left out") for line in lines if " A rise:" in line] == [True]
     assert [line.endswith(", left out") for line in lines if " A fall:" in line] == [False]
+
+
+def test_build_refuses_a_file_with_a_package(built, monkeypatch):
+    read = ibis.read
+
+    def with_package(path):
+        component = read(path)
+        component.package["r_pkg"] = 1.0
+        return component
+
+    monkeypatch.setattr(ibis, "read", with_package)
+    with pytest.raises(ibis.IBISError, match=r"buf_8.ibs: \[Package\] .*'r_pkg': 1.0.* is not zero"):
+        built(PENDING)
 
 
 def arc_a():
@@ -245,3 +259,79 @@ def test_failed_c_comp_fit_marks_the_arc_and_the_build_goes_on(tmp_path, monkeyp
         assert "C_comp fit failed" in index["A"][edge]["reason"]
     assert any("C_comp fit failed" in line for line in lines)
     assert ".subckt" not in replay.behavioural_path(tmp_path, TT.name, "buf_8").read_text()
+
+
+# Bench ports from the kit netlist
+
+@pytest.fixture(scope="module")
+def kit_arcs():
+    kit = Kit()
+    tt = next(corner for corner in read_corners(kit=kit) if corner.name == "tt_025C_1v80")
+    cells = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__nor2_8"]
+    library = read_liberty(kit, tt, cells)
+    return kit, {cell: {arc.name: arc for arc in characterise.combinational_arcs(library.cells[cell])}
+                 for cell in cells}
+
+
+# Ports in the netlist's order: buf_8 is A VGND VNB VPB VPWR X, nor2_8 is A B VGND VNB VPB VPWR Y
+@pytest.mark.parametrize("cell, arc, edge, ports, direction", [
+    ("buf_8", "A", "rise", "in_rise 0 0 vpwr vpwr out", "rise"),
+    ("buf_8", "A", "fall", "in_fall 0 0 vpwr vpwr out", "fall"),
+    ("nor2_8", "A", "rise", "in_fall 0 0 0 vpwr vpwr out", "fall"),
+    ("nor2_8", "A", "fall", "in_rise 0 0 0 vpwr vpwr out", "rise"),
+    ("nor2_8", "B", "rise", "0 in_fall 0 0 vpwr vpwr out", "fall"),
+])
+def test_bench_ports_drive_the_input_from_its_start_level(kit_arcs, cell, arc, edge, ports, direction):
+    kit, arcs = kit_arcs
+    full = f"sky130_fd_sc_hd__{cell}"
+    found = replay._ports(kit, full, arcs[full][arc], edge, {0: "in_rise", 1: "in_fall"}, "out")
+    assert found == (ports, direction)
+
+
+# Scoring one load from saved tables
+
+HEADER = SimpleNamespace(**{f"{name}_{edge}": value for edge in ("rise", "fall") for name, value in (
+    ("input_threshold_pct", 50.0), ("output_threshold_pct", 50.0),
+    ("slew_lower_threshold_pct", 20.0), ("slew_upper_threshold_pct", 80.0))})
+
+
+def ramp(time, start, width, low=0.0, high=VDD):
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def score_tables(model_start):
+    """The input crosses 0.9 V at 50 ps, the transistor output at 200 ps with 120 ps of 20 to 80 percent."""
+    time = np.arange(0, 1001) * PS
+    transistor = {"time": time, "v(in_rise)": ramp(time, 0, 100 * PS), "v(pt1)": ramp(time, 100 * PS, 200 * PS)}
+    model = dict(transistor)
+    model["v(pm1)"] = ramp(time, model_start, 200 * PS) if model_start is not None else np.zeros_like(time)
+    return transistor, model
+
+
+def score_case():
+    arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate", "A", (0, 1))
+    load = loads.Load("resistor", "r_light", r=15e3, v_mid=VDD / 2)
+    return replay.Case(arc, "rise", load, "rise", "1", listed=False, modelled=True)
+
+
+def test_score_against_hand_calculation():
+    # The model is 10 ps late on 150 ps of delay, with the transistor's slew
+    transistor, model = score_tables(110 * PS)
+    notes = []
+    record = replay._score(score_case(), HEADER, TT, "buf_8", transistor, model, notes.append)
+    assert record["delay_transistor"] / PS == pytest.approx(150.0, abs=1e-6)
+    assert record["slew_transistor"] / PS == pytest.approx(120.0, abs=1e-6)
+    assert record["delay_ratio"] == pytest.approx(10 / 7.5, abs=1e-6)
+    assert record["slew_ratio"] == pytest.approx(0.0, abs=1e-6)
+    assert notes == []
+
+
+def test_score_charges_a_missing_model_edge_to_the_window_end():
+    # The window ends at the last sample, 1000 ps: 950 ps after the input for the delay
+    transistor, model = score_tables(None)
+    notes = []
+    record = replay._score(score_case(), HEADER, TT, "buf_8", transistor, model, notes.append)
+    assert record["delay_model"] is None and record["slew_model"] is None
+    assert record["delay_ratio"] == pytest.approx((950 - 150) / 7.5, abs=1e-6)
+    assert record["slew_ratio"] == pytest.approx((1000 - 120) / 6.0, abs=1e-6)
+    assert len(notes) == 2 and "the model's delay never crossed" in notes[0]

@@ -9,7 +9,7 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import behavioural, characterise, convergence, ibis, lengths, loads, replay, spice, stc
+from . import behavioural, characterise, convergence, ibis, ibis_check, lengths, loads, replay, spice, stc
 from .kit import LIMITS_PATH, Kit, read_corners, read_liberty
 from .pending import (PENDING, left_out_check, left_out_row, left_out_set, misses, read_left_out,
                       read_records, worst_by_edge)
@@ -64,6 +64,9 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
 
     # Everything below reads the IBIS file back, never the arrays in memory
     written = ibis.read(path)
+    if any(written.package.values()):
+        raise ibis.IBISError(f"{path}: [Package] {written.package} is not zero, "
+                             "and the behavioural model has no package")
     kept, listed, index = [], [], {}
     for arc_data in data.arcs:
         arc = arc_data.arc
@@ -285,6 +288,28 @@ def left_out(arguments):
     return 1 if problems else 0
 
 
+def written_files(arguments):
+    """Read every IBIS file of the build with the two other parsers, and check what each cell needs."""
+    kit = Kit()
+    expected = []
+    for corner in read_corners(LIMITS_PATH, kit):
+        cells = [characterise.full_name(cell) for cell in configured_cells()]
+        library = read_liberty(kit, corner, cells)
+        for cell in cells:
+            short = characterise.short_name(cell)
+            arcs = characterise.combinational_arcs(library.cells[cell])
+            drivers = [ibis.model_name(short, arc.name) for arc in arcs]
+            inputs = [f"{short}_{pin}_in" for pin in sorted({arc.input for arc in arcs})]
+            expected.append((corner.name, short, cell, drivers, inputs))
+    passed, problems = ibis_check.check_build(arguments.root, expected)
+    for line in passed:
+        print(f"IBIS check: {line}")
+    for problem in problems:
+        print(f"IBIS check: FAIL {problem}")
+    print(f"IBIS check: {len(passed)} of {len(expected)} files pass")
+    return 1 if problems else 0
+
+
 def results(arguments):
     """Markdown tables of the last replay records: judged figures, then every edge."""
     cells = configured_cells()
@@ -372,6 +397,7 @@ def main(argv=None):
     commands.add_parser("arcs").add_argument("cell")
     commands.add_parser("replay").add_argument("cell")
     commands.add_parser("bench")
+    commands.add_parser("ibis-check")
     commands.add_parser("results")
     commands.add_parser("lengths").add_argument("--cells", nargs="*")
     check = commands.add_parser("left-out")
@@ -388,6 +414,8 @@ def main(argv=None):
         return bench(arguments)
     elif arguments.command == "lengths":
         return lengths_table(arguments)
+    elif arguments.command == "ibis-check":
+        return written_files(arguments)
     elif arguments.command == "results":
         return results(arguments)
     elif arguments.command == "left-out":

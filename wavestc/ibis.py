@@ -79,6 +79,8 @@ class Component:
     models: list[Model]
     inputs: dict[str, float]
     notes: list[str]
+    # typ values of [Package] as read; the writer always writes zeros
+    package: dict[str, float] = field(default_factory=dict)
 
 
 class IBISError(ValueError):
@@ -765,7 +767,7 @@ class _Reader:
 
         return Component(file_name.argument, header["Component"].argument, corners[0],
                          pins, selector.argument, drivers, inputs,
-                         [text for _, text in lines if not text.startswith(CORNER_NOTE)])
+                         [text for _, text in lines if not text.startswith(CORNER_NOTE)], package)
 
 
 def read(path) -> Component:

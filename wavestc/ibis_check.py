@@ -188,3 +188,57 @@ def check(path) -> dict:
                                  f"but by our reader {ours[key]}")
     waveforms = _compare_edges(path, edges, component)
     return {**theirs, "waveforms": waveforms, "warnings": list(parsed["warnings"])}
+
+
+# Files of a build
+
+def check_written(path, component: str, drivers: list[str], inputs: list[str],
+                  iv_rows: int = ibis.IV_ROWS, waveform_rows: int = ibis.WAVEFORM_ROWS) -> str:
+    """check() of one written file, and what the writer promises for its cell.
+
+    That is the cell's name, a driver model for every arc with both I-V tables
+    and both edges, an input model for every input pin, and row counts within
+    the IBIS limits.
+    """
+    path = Path(path)
+    result = check(path)
+    if result["component"] != component:
+        raise IBISCheckError(f"{path}: [Component] {result['component']}, expected {component}")
+    expected = sorted(drivers + inputs)
+    if sorted(result["models"]) != expected:
+        raise IBISCheckError(f"{path}: models {sorted(result['models'])}, expected {expected}")
+
+    for name in drivers:
+        tables = result["models"][name]
+        for table in ("pulldown", "pullup"):
+            count = tables.get(table, 0)
+            if not 2 <= count <= iv_rows:
+                raise IBISCheckError(f"{path}: [Model] {name}: {count} [{table}] rows, "
+                                     f"not 2 to {iv_rows}")
+        for keyword, counts in result["waveforms"][name].items():
+            if not counts:
+                raise IBISCheckError(f"{path}: [Model] {name} has no [{keyword}]")
+            for count in counts:
+                if not 2 <= count <= waveform_rows:
+                    raise IBISCheckError(f"{path}: [Model] {name}: {count} [{keyword}] rows, "
+                                         f"not 2 to {waveform_rows}")
+    return (f"{path}: {component}, {len(drivers)} driver and {len(inputs)} input models, "
+            f"the same in both readers")
+
+
+def check_build(root, expected) -> tuple[list[str], list[str]]:
+    """Every written file of a build; expected holds (corner, cell, component, drivers, inputs).
+
+    Returns the lines of the files that pass and the problems of those that
+    do not, so that one bad file does not hide the rest.
+    """
+    passed, problems = [], []
+    for corner, cell, component, drivers, inputs in expected:
+        path = Path(root) / "ibis" / corner / f"{cell}.ibs"
+        try:
+            passed.append(check_written(path, component, drivers, inputs))
+        except IBISCheckError as error:
+            problems.append(str(error))
+    if not expected:
+        problems.append(f"{root}: no files to check")
+    return passed, problems

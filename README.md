@@ -6,16 +6,16 @@ Every number comes from the project's own ngspice runs of the kit netlists with 
 
 ## Set-up
 
+    make test        # unit tests, no build needed
     make models      # characterise, write IBIS files and behavioural decks under build/
-    make test        # unit tests
 
-The first of them creates a Python virtual environment under `~/.cache/wavestc/` and installs into it the dependencies of `pyproject.toml`, the `test` extra included. The environment is kept outside the tree because `signoff` copies the whole tree for every planted fault. Its name carries the Python version and a hash of `pyproject.toml`, so clones with the same dependencies share one and a change of dependencies gets a new one. The project itself is not installed, because `python -m wavestc` run from the root of a tree imports the package of that tree.
+Either of them, run first, creates a Python virtual environment under `~/.cache/wavestc/` and installs into it the dependencies of `pyproject.toml`, the `test` extra included. The environment is kept outside the tree because `signoff` copies the whole tree for every planted fault. Its name carries the Python version and a hash of `pyproject.toml`, so clones with the same dependencies share one and a change of dependencies gets a new one. The project itself is not installed, because `python -m wavestc` run from the root of a tree imports the package of that tree.
 
-`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks the left-out rows of `signoff/pending` against the last replay records, as CI does after the sign-off.
+`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. `make ibis-check` reads every IBIS file of the last `make models` again with pyibis-ami and eda-ibis-parser and fails on any difference from our reader or on a missing file. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks the left-out rows of `signoff/pending` against the last replay records, as CI does after the sign-off.
 
 `make lengths` runs the study that chose the device of the doubled-length fault: for every device whose drain is on the output of a built cell, the transistor cell with that device's `l` doubled on the replay loads at tt_025C_1v80, and the largest delay change against the bound. It needs no build and runs outside CI.
 
-The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are numpy, scipy and lmfit, and for the tests pytest and the two IBIS parsers that read our files a second time, pyibis-ami and eda-ibis-parser. The Makefile installs them from PyPI by name, so the machine needs only `python3` (3.11 or later) with its `venv` module.
+The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`, and the sign-off command `signoff`. The Python packages are numpy, scipy and lmfit, and for the tests and `make ibis-check` pytest and the two IBIS parsers that read our files a second time, pyibis-ami and eda-ibis-parser. The Makefile installs them from PyPI by name, so the machine needs only `python3` (3.11 or later) with its `venv` module.
 
 ## Sign-off
 

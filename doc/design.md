@@ -36,7 +36,9 @@ Every deck is cached under `build/cache/KEY`. The key hashes the deck text with 
 
 `build/ibis/CORNER/CELL.ibs` is IBIS 5.0 with the typical column only. Each arc is a `[Model]` under one `[Model Selector]`, and each input pin has an Input model with its AC capacitance (the mean of input low and high). Currents are positive into the pin and `[Pullup]` is referenced to VDD. Each edge carries three waveforms on one shared time grid: R_fix to VDD, R_fix to ground, and the light fixture, 30 R_weak to VDD/2. All three are fit fixtures and none is a replay load. I-V tables are resampled to 100 rows and waveforms to 1000 by adding points where linear interpolation errs most, and the worst error of each table goes into `build/characterise.log` (about 7 µA on the I-V tables and 0.1 µV on the waveforms). The waveform resampler first seeds six evenly spaced rows in the lead-in before the input ramp and five in the last tenth of the table, so that the settling error always rests on at least five rows of each window. Both windows are nearly flat, and without the seeds the bend search left a single row in each.
 
-Each written file is read back by two parsers besides our own, and CI compares what they read. The parser of pyibis-ami reads the component, the models and the I-V tables, but passes over the waveform tables. eda-ibis-parser reads every `[Rising Waveform]` and `[Falling Waveform]` with its `R_fixture` and `V_fixture`, and every row's time and typical voltage must agree with our reader to the eight digits written.
+Each written file is read back by two parsers besides our own, and CI compares what they read. The parser of pyibis-ami reads the component, the models and the I-V tables, but passes over the waveform tables. eda-ibis-parser reads every `[Rising Waveform]` and `[Falling Waveform]` with its `R_fixture` and `V_fixture`, and every row's time and typical voltage must agree with our reader to the eight digits written. This is `make ibis-check`, which CI runs right after `make models` on every file of every configured cell and corner. It also checks what each cell needs: the cell's name in `[Component]`, one driver model per arc with both I-V tables and both edges, one Input model per input pin, and at most 100 I-V rows and 1000 waveform rows. A missing file fails it, and every file is checked before it stops. The unit tests of the check use small files under `tests/cases/ibis`, so `make test` needs no build.
+
+`[Package]` is written with zeros, because the pin of a cell has no package. The reader keeps its values, and the build refuses a file whose package is not zero, since the behavioural model has none.
 
 ## C_comp
 
