@@ -161,8 +161,8 @@ def test_coefficient_table_holds_flat_ends():
     text = behavioural.subckt("ends", make_model(), make_stc(KU_RAMP, 0))
     time, value = knots(text, "ku")
     assert len(time) == len(KNOTS) + 2
-    assert time[0] == pytest.approx(-behavioural.HOLD) and time[-1] == pytest.approx(
-        KNOTS[-1] - KNOTS[0] + behavioural.HOLD)
+    assert time[0] == pytest.approx(-behavioural.HOLD, rel=1e-6, abs=0) and time[-1] == pytest.approx(
+        KNOTS[-1] - KNOTS[0] + behavioural.HOLD, rel=1e-6, abs=0)
     assert value[0] == value[1] and value[-1] == value[-2]
 
 

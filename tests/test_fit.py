@@ -105,10 +105,10 @@ def test_swing_times_of_a_ramp():
     time = np.linspace(0, 100 * PS, 101)
     voltage = np.clip((time - 20 * PS) / (50 * PS), 0, 1) * 1.5 + 0.2
     t50, slew = stc.swing_times(time, voltage)
-    assert t50 == pytest.approx(45 * PS, rel=1e-9)
-    assert slew == pytest.approx(30 * PS, rel=1e-9)
+    assert t50 == pytest.approx(45 * PS, rel=1e-9, abs=0)
+    assert slew == pytest.approx(30 * PS, rel=1e-9, abs=0)
     falling = 1.7 - (voltage - 0.2)
-    assert stc.swing_times(time, falling) == pytest.approx((45 * PS, 30 * PS), rel=1e-9)
+    assert stc.swing_times(time, falling) == pytest.approx((45 * PS, 30 * PS), rel=1e-9, abs=0)
 
 
 def test_swing_times_of_a_flat_waveform_fail():

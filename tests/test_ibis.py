@@ -1,5 +1,7 @@
 """Tests of the IBIS writer, reader and resamplers."""
 
+import re
+
 import numpy as np
 import pytest
 
@@ -123,7 +125,7 @@ def test_resample_iv_takes_the_larger_bend(first, second, kept):
     v = np.linspace(0.0, 2.0, 401)
     i = _bumps(v, first, second)
     v_new, i_new, worst = ibis.resample_iv(v, i, max_rows=3)
-    assert v_new[1] == pytest.approx(kept)
+    assert v_new[1] == pytest.approx(kept, rel=1e-6, abs=0)
     assert worst == np.max(np.abs(np.interp(v, v_new, i_new) - i))
 
 
@@ -133,7 +135,7 @@ def test_resample_edge_takes_the_worst_waveform():
     results = [ibis.resample_edge(t, pair, max_rows=3)
                for pair in ([large, small], [small, large])]
     for (t_new, v_new, worst), pair in zip(results, ([large, small], [small, large])):
-        assert t_new[1] == pytest.approx(0.5)
+        assert t_new[1] == pytest.approx(0.5, rel=1e-6, abs=0)
         direct = max(np.max(np.abs(np.interp(t, t_new, new) - old))
                      for new, old in zip(v_new, pair))
         assert worst == direct
@@ -166,12 +168,16 @@ def test_model_name():
     ("5.0pF", 5e-12), ("1.5M", 1.5e6), ("2fF", 2e-15), ("3nH", 3e-9), ("4kOhm", 4e3),
     ("1.2V", 1.2), ("7ns", 7e-9)])
 def test_parse_number(token, value):
-    assert ibis.parse_number(token) == pytest.approx(value, rel=1e-12)
+    assert ibis.parse_number(token) == pytest.approx(value, rel=1e-12, abs=0)
 
 
-@pytest.mark.parametrize("token", ["3.0x", "1.0K", "2mX", "abc", "1e", "NA", ""])
+REFUSED = {"3.0x": "has an unknown suffix", "1.0K": "has an unknown suffix", "2mX": "has an unknown suffix",
+           "abc": "is not a number", "1e": "has an unknown suffix", "NA": "is not a number", "": "is not a number"}
+
+
+@pytest.mark.parametrize("token", REFUSED)
 def test_parse_number_refuses(token):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match=re.escape(f"{token!r} {REFUSED[token]}")):
         ibis.parse_number(token)
 
 
@@ -201,7 +207,7 @@ def test_reads_suffixed_cells(tmp_path):
     lines[first] = "-1.8V 10uA NA NA"
     path.write_text("\n".join(lines) + "\n")
     v, i = ibis.read(path).models[0].pulldown
-    assert (v[0], i[0]) == (-1.8, pytest.approx(1e-5, rel=1e-12))
+    assert (v[0], i[0]) == (-1.8, pytest.approx(1e-5, rel=1e-12, abs=0))
 
 
 def test_reads_ordinary_spelling(tmp_path):

@@ -183,12 +183,12 @@ def test_header_thresholds(tt_liberty):
 def test_pin_capacitances(tt_liberty):
     buf = tt_liberty.cells[BUF].pins
     nor = tt_liberty.cells[NOR].pins
-    assert buf["X"].max_capacitance == pytest.approx(5e-12, rel=1e-12)
-    assert nor["Y"].max_capacitance == pytest.approx(0.433054e-12, rel=1e-12)
-    assert nor["A"].capacitance == pytest.approx(0.016977e-12, rel=1e-12)
-    assert nor["B"].capacitance == pytest.approx(0.016859e-12, rel=1e-12)
+    assert buf["X"].max_capacitance == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert nor["Y"].max_capacitance == pytest.approx(0.433054e-12, rel=1e-12, abs=0)
+    assert nor["A"].capacitance == pytest.approx(0.016977e-12, rel=1e-12, abs=0)
+    assert nor["B"].capacitance == pytest.approx(0.016859e-12, rel=1e-12, abs=0)
     assert buf["X"].capacitance is None
-    assert tt_liberty.cells[EBUF].pins["Z"].capacitance == pytest.approx(0.005204e-12, rel=1e-12)
+    assert tt_liberty.cells[EBUF].pins["Z"].capacitance == pytest.approx(0.005204e-12, rel=1e-12, abs=0)
 
 
 def test_pin_functions_and_timing(tt_liberty):

@@ -95,5 +95,5 @@ def test_lines_table_refuses_a_garbled_record():
     from wavestc.cli import lines_table
 
     garbled = line_record("buf_8", "rise", "line_z1", "n/a", 12e-12, 0, 1.02, 0.80, 1.00)
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="could not convert string to float: 'n/a'"):
         lines_table([garbled], ["buf_8"])

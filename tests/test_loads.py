@@ -49,10 +49,10 @@ def plan(r_up, r_down, edge, thresholds=TH, r_fix=R_FIX):
 
 def test_pin_current_off_grid_and_last_interval():
     table = (np.array([-1.8, 0.0, 0.9, 1.8, 3.6]), np.array([3e-3, 2e-3, 1.2e-3, 0.1e-3, -4e-3]))
-    assert pin_current(table, 0.45) == pytest.approx(1.6e-3)
-    assert pin_current(table, 2.7) == pytest.approx(-1.95e-3)
-    assert pin_current(table, 3.6) == pytest.approx(-4e-3)
-    assert pin_current(table, -1.8) == pytest.approx(3e-3)
+    assert pin_current(table, 0.45) == pytest.approx(1.6e-3, rel=1e-6, abs=0)
+    assert pin_current(table, 2.7) == pytest.approx(-1.95e-3, rel=1e-6, abs=0)
+    assert pin_current(table, 3.6) == pytest.approx(-4e-3, rel=1e-6, abs=0)
+    assert pin_current(table, -1.8) == pytest.approx(3e-3, rel=1e-6, abs=0)
 
 
 def test_pin_current_outside_table_raises():
@@ -81,8 +81,8 @@ def test_garbled_table_raises(table):
 # R_weak
 
 def test_r_weak_picks_weaker_side_in_both_orders():
-    assert r_weak(VDD, pullup(1000), pulldown(200)) == pytest.approx(1000)
-    assert r_weak(VDD, pullup(200), pulldown(1000)) == pytest.approx(1000)
+    assert r_weak(VDD, pullup(1000), pulldown(200)) == pytest.approx(1000, rel=1e-6, abs=0)
+    assert r_weak(VDD, pullup(200), pulldown(1000)) == pytest.approx(1000, rel=1e-6, abs=0)
 
 
 def test_r_weak_swapped_tables_raise():
@@ -104,15 +104,16 @@ def _r_for_fall(level, r_down):
 
 def test_settled_level_of_a_divider():
     # 1 kohm pull-up against 4 kohm to 0.9 V settles at 0.9 + 0.9 * 4/5
-    assert settled_level(VDD, pullup(1000), 4000, "rise") == pytest.approx(1.62)
-    assert settled_level(VDD, pulldown(1000), 4000, "fall") == pytest.approx(0.18)
+    assert settled_level(VDD, pullup(1000), 4000, "rise") == pytest.approx(1.62, rel=1e-6, abs=0)
+    assert settled_level(VDD, pulldown(1000), 4000, "fall") == pytest.approx(0.18, rel=1e-6, abs=0)
 
 
 def test_far_threshold_rise_just_inside_and_just_outside():
     limit = (0.8 + 0.05) * VDD
     inside = _r_for_rise(limit + 1e-4 * VDD, 1000)
     outside = _r_for_rise(limit - 1e-4 * VDD, 1000)
-    assert check_far_threshold(VDD, pullup(1000), inside, "rise", TH) == pytest.approx(limit + 1e-4 * VDD)
+    assert check_far_threshold(VDD, pullup(1000), inside, "rise", TH) == \
+        pytest.approx(limit + 1e-4 * VDD, rel=1e-6, abs=0)
     with pytest.raises(LoadError):
         check_far_threshold(VDD, pullup(1000), outside, "rise", TH)
 
@@ -121,7 +122,8 @@ def test_far_threshold_fall_just_inside_and_just_outside():
     limit = (0.2 - 0.05) * VDD
     inside = _r_for_fall(limit - 1e-4 * VDD, 1000)
     outside = _r_for_fall(limit + 1e-4 * VDD, 1000)
-    assert check_far_threshold(VDD, pulldown(1000), inside, "fall", TH) == pytest.approx(limit - 1e-4 * VDD)
+    assert check_far_threshold(VDD, pulldown(1000), inside, "fall", TH) == \
+        pytest.approx(limit - 1e-4 * VDD, rel=1e-6, abs=0)
     with pytest.raises(LoadError):
         check_far_threshold(VDD, pulldown(1000), outside, "fall", TH)
 
@@ -147,7 +149,7 @@ def test_nor2_8_b_five_to_one_passes_with_r_weak():
     for edge in ("rise", "fall"):
         loads = plan(1000, 200, edge)
         assert loads[0].name == "resistor_4"
-        assert loads[0].r == pytest.approx(4000)
+        assert loads[0].r == pytest.approx(4000, rel=1e-6, abs=0)
         driver = up if edge == "rise" else down
         check_far_threshold(VDD, driver, loads[0].r, edge, TH)
 
@@ -169,7 +171,7 @@ def test_far_step_rise_just_inside_and_just_outside():
     level = (0.8 + 0.1) * VDD
     inside = far_step(VDD, pullup(1000), _z0_for_rise(level + 1e-4 * VDD, 1000), "rise")
     outside = far_step(VDD, pullup(1000), _z0_for_rise(level - 1e-4 * VDD, 1000), "rise")
-    assert inside == pytest.approx(level + 1e-4 * VDD, rel=1e-9)
+    assert inside == pytest.approx(level + 1e-4 * VDD, rel=1e-9, abs=0)
     assert step_clears(VDD, inside, TH, "rise")
     assert not step_clears(VDD, outside, TH, "rise")
 
@@ -178,7 +180,7 @@ def test_far_step_fall_just_inside_and_just_outside():
     level = (0.2 - 0.1) * VDD
     inside = far_step(VDD, pulldown(1000), _z0_for_fall(level - 1e-4 * VDD, 1000), "fall")
     outside = far_step(VDD, pulldown(1000), _z0_for_fall(level + 1e-4 * VDD, 1000), "fall")
-    assert inside == pytest.approx(level - 1e-4 * VDD, rel=1e-9)
+    assert inside == pytest.approx(level - 1e-4 * VDD, rel=1e-9, abs=0)
     assert step_clears(VDD, inside, TH, "fall")
     assert not step_clears(VDD, outside, TH, "fall")
 
@@ -207,14 +209,14 @@ def test_z0_search_goes_up_to_the_first_clear_step():
     for nominal, power in ((2000 / 3, 3), (1000 / 3, 10)):
         z0, factor = line_z0(VDD, pullup(1000), nominal, "rise", TH)
         assert factor == pytest.approx(1.1**power, rel=1e-12)
-        assert z0 == pytest.approx(nominal * 1.1**power, rel=1e-12)
+        assert z0 == pytest.approx(nominal * 1.1**power, rel=1e-12, abs=0)
         assert not step_clears(VDD, far_step(VDD, pullup(1000), z0 / 1.1, "rise"), TH, "rise")
 
     # From twice the switching side's 1 kohm the steps are 1.33 and 1.71 VDD and need no search
     loads = plan(1000, 250, "rise")
     line_1, line_3 = loads[4], loads[5]
-    assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(2000, rel=1e-12))
-    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(6000, rel=1e-12))
+    assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(2000, rel=1e-12, abs=0))
+    assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(6000, rel=1e-12, abs=0))
     assert (line_1.td, line_3.td) == (LINE_TIMES["line_z1"], LINE_TIMES["line_z3"])
 
 
@@ -228,8 +230,8 @@ def test_z0_search_without_a_clear_step_raises():
 # lines from the switching side, and their TD
 
 def test_side_resistance_takes_the_switching_side():
-    assert side_resistance(VDD, pullup(1000)) == pytest.approx(1000, rel=1e-12)
-    assert side_resistance(VDD, pulldown(250)) == pytest.approx(250, rel=1e-12)
+    assert side_resistance(VDD, pullup(1000)) == pytest.approx(1000, rel=1e-12, abs=0)
+    assert side_resistance(VDD, pulldown(250)) == pytest.approx(250, rel=1e-12, abs=0)
     with pytest.raises(LoadError):
         side_resistance(VDD, (GRID, 0 * GRID))
 
@@ -239,9 +241,9 @@ def test_line_base_takes_the_larger_floor(r_fix, base):
     # twice the switching side's 1 kohm against 2.5 R_fix, just either side of 800 ohm
     rise = line_impedances(VDD, pullup(1000), r_fix, "rise", TH)
     assert [(name, factor) for name, _, factor in rise] == [("line_z1", 1.0), ("line_z3", 1.0)]
-    assert [z0 for _, z0, _ in rise] == pytest.approx([base, 3 * base], rel=1e-12)
+    assert [z0 for _, z0, _ in rise] == pytest.approx([base, 3 * base], rel=1e-12, abs=0)
     fall = line_impedances(VDD, pulldown(250), 600.0, "fall", TH)
-    assert [z0 for _, z0, _ in fall] == pytest.approx([1500.0, 4500.0], rel=1e-12)
+    assert [z0 for _, z0, _ in fall] == pytest.approx([1500.0, 4500.0], rel=1e-12, abs=0)
     with pytest.raises(LoadError):
         line_impedances(VDD, pullup(1000), 0.0, "rise", TH)
 
@@ -263,14 +265,14 @@ WAVE_RISE = np.array([0.0, 0.0, 1.8, 1.8])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_line_time_against_hand_calculation(edge):
     wave = WAVE_RISE if edge == "rise" else VDD - WAVE_RISE
-    assert line_time(WAVE_TIME, wave, VDD, edge, TH) == pytest.approx(1.1 * 22e-12, rel=1e-9)
+    assert line_time(WAVE_TIME, wave, VDD, edge, TH) == pytest.approx(1.1 * 22e-12, rel=1e-9, abs=0)
 
 
 def test_line_time_takes_the_last_threshold():
     # a delay threshold of 85 percent moves the target to 0.95 VDD, 47.5 ps from 100 ps
     high_delay = Thresholds(delay=0.85, slew_low=0.2, slew_high=0.8)
     assert line_time(WAVE_TIME, WAVE_RISE, VDD, "rise", high_delay) == \
-        pytest.approx(1.1 * (147.5 - 101) / 2 * 1e-12, rel=1e-9)
+        pytest.approx(1.1 * (147.5 - 101) / 2 * 1e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("wave, edge, message", [
@@ -287,7 +289,7 @@ def test_line_time_garbled_input_raises(wave, edge, message):
 def test_longer_line_keeps_z0():
     longer = longer_line(Load("line", "line_z1", z0=1000.0, td=20e-12, z0_factor=1.1))
     assert (longer.name, longer.z0, longer.z0_factor) == ("line_z1", 1000.0, 1.1)
-    assert longer.td == pytest.approx(22e-12, rel=1e-12)
+    assert longer.td == pytest.approx(22e-12, rel=1e-12, abs=0)
     with pytest.raises(LoadError, match="is not a line"):
         longer_line(Load("resistor", "resistor_4", r=4000.0, v_mid=0.9))
 
@@ -300,10 +302,10 @@ def test_plan_values():
         "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3",
     ]
     assert [load.kind for load in loads] == ["resistor"] * 2 + ["rc"] * 2 + ["line"] * 2
-    assert [load.r for load in loads[:4]] == pytest.approx([4000, 10000, 10000, 10000])
-    assert [load.c for load in loads[2:4]] == pytest.approx([0.25 * MAX_CAP, MAX_CAP])
+    assert [load.r for load in loads[:4]] == pytest.approx([4000, 10000, 10000, 10000], rel=1e-6, abs=0)
+    assert [load.c for load in loads[2:4]] == pytest.approx([0.25 * MAX_CAP, MAX_CAP], rel=1e-6, abs=0)
     assert [load.td for load in loads[4:]] == [LINE_TIMES["line_z1"], LINE_TIMES["line_z3"]]
-    assert [load.z0 for load in loads[4:]] == pytest.approx([1500, 4500], rel=1e-12)
+    assert [load.z0 for load in loads[4:]] == pytest.approx([1500, 4500], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -333,8 +335,8 @@ def test_line_ladder_matches_z0_and_td():
     inductors = [float(value) for value in re.findall(r"^Lld3_\d+ \S+ \S+ (\S+)$", text, re.M)]
     capacitors = [float(value) for value in re.findall(r"^Cld3_\d+ \S+ vgnd (\S+)$", text, re.M)]
     assert len(inductors) == len(capacitors) == LINE_SECTIONS
-    assert math.sqrt(sum(inductors) / sum(capacitors)) == pytest.approx(612.0, rel=1e-8)
-    assert math.sqrt(sum(inductors) * sum(capacitors)) == pytest.approx(37e-12, rel=1e-8)
+    assert math.sqrt(sum(inductors) / sum(capacitors)) == pytest.approx(612.0, rel=1e-8, abs=0)
+    assert math.sqrt(sum(inductors) * sum(capacitors)) == pytest.approx(37e-12, rel=1e-8, abs=0)
     assert text.startswith("Lld3_0 y ld3_1 ")
     assert f"Cld3_{LINE_SECTIONS - 1} ld3_far vgnd" in text
     assert "Xld3_rx ld3_far vgnd vgnd vpwr vpwr ld3_y sky130_fd_sc_hd__inv_2" in text

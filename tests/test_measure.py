@@ -30,12 +30,12 @@ V_OUT = np.array([1.8, 1.8, 1.0, 0.2])
 # crossings
 
 def test_crossing_interpolates_between_samples():
-    assert crossing(TIME, V_IN, 0.9, "rise") == pytest.approx(15 * PS)
-    assert crossing(TIME, V_OUT, 0.9, "fall") == pytest.approx(21.25 * PS)
+    assert crossing(TIME, V_IN, 0.9, "rise") == pytest.approx(15 * PS, rel=1e-6, abs=0)
+    assert crossing(TIME, V_OUT, 0.9, "fall") == pytest.approx(21.25 * PS, rel=1e-6, abs=0)
 
 
 def test_crossing_in_the_last_interval():
-    assert crossing(TIME, V_IN, 1.5, "rise") == pytest.approx(25 * PS)
+    assert crossing(TIME, V_IN, 1.5, "rise") == pytest.approx(25 * PS, rel=1e-6, abs=0)
 
 
 def test_crossing_wrong_direction_is_none():
@@ -52,8 +52,8 @@ def test_crossing_start_just_inside_and_just_outside():
 def test_crossing_after_start_skips_an_earlier_one():
     time = np.array([0, 10, 20, 30, 40]) * PS
     voltage = np.array([0.0, 1.8, 0.0, 1.8, 1.8])
-    assert crossing(time, voltage, 0.9, "rise") == pytest.approx(5 * PS)
-    assert crossing(time, voltage, 0.9, "rise", start=6 * PS) == pytest.approx(25 * PS)
+    assert crossing(time, voltage, 0.9, "rise") == pytest.approx(5 * PS, rel=1e-6, abs=0)
+    assert crossing(time, voltage, 0.9, "rise", start=6 * PS) == pytest.approx(25 * PS, rel=1e-6, abs=0)
 
 
 def test_no_crossing_is_none():
@@ -99,13 +99,13 @@ def test_garbled_thresholds_raise(pct):
 # delay and slew
 
 def test_delay_against_hand_calculation():
-    assert delay(TIME, V_IN, V_OUT, VDD, "rise", "fall", TH) == pytest.approx(6.25 * PS)
+    assert delay(TIME, V_IN, V_OUT, VDD, "rise", "fall", TH) == pytest.approx(6.25 * PS, rel=1e-6, abs=0)
 
 
 def test_delay_can_be_negative():
     early = np.array([1.8, 1.0, 0.2, 0.2])
     # output crosses 0.9 V at 11.25 ps, before the input's 15 ps
-    assert delay(TIME, V_IN, early, VDD, "rise", "fall", TH) == pytest.approx(-3.75 * PS)
+    assert delay(TIME, V_IN, early, VDD, "rise", "fall", TH) == pytest.approx(-3.75 * PS, rel=1e-6, abs=0)
 
 
 def test_delay_output_missing_is_none():
@@ -118,12 +118,12 @@ def test_delay_input_missing_raises():
 
 
 def test_slew_fall_against_hand_calculation():
-    assert slew(TIME, V_OUT, VDD, "fall", TH) == pytest.approx(13.5 * PS)
+    assert slew(TIME, V_OUT, VDD, "fall", TH) == pytest.approx(13.5 * PS, rel=1e-6, abs=0)
 
 
 def test_slew_rise_against_hand_calculation():
     # 0.36 V at 6 ps, 1.44 V at 24 ps
-    assert slew(TIME, V_IN, VDD, "rise", TH) == pytest.approx(18 * PS)
+    assert slew(TIME, V_IN, VDD, "rise", TH) == pytest.approx(18 * PS, rel=1e-6, abs=0)
 
 
 def test_slew_missing_second_crossing_is_none():
@@ -213,12 +213,12 @@ RING_RISE = np.array([0.0, 0.0, 1.98, 1.98, 1.26, 1.8, 1.8])
 
 
 def test_ringing_line_gives_the_first_crossings():
-    assert crossing(RING_TIME, RING_RISE, 0.9, "rise") == pytest.approx(104.5454545 * PS, rel=1e-7)
+    assert crossing(RING_TIME, RING_RISE, 0.9, "rise") == pytest.approx(104.5454545 * PS, rel=1e-7, abs=0)
     assert slew(RING_TIME, RING_RISE, VDD, "rise", TH) == pytest.approx((107.2727273 - 101.8181818) * PS,
-                                                                       rel=1e-7)
+                                                                       rel=1e-7, abs=0)
     falling = VDD - RING_RISE
     assert slew(RING_TIME, falling, VDD, "fall", TH) == pytest.approx((107.2727273 - 101.8181818) * PS,
-                                                                      rel=1e-7)
+                                                                      rel=1e-7, abs=0)
 
 
 @pytest.mark.parametrize("direction", ["rise", "fall"])
@@ -227,14 +227,14 @@ def test_line_step_and_ringback(direction):
     wave = RING_RISE if direction == "rise" else VDD - RING_RISE
     found = line_step(RING_TIME, wave, VDD, direction, TD)
     arrival = (100 + 0.036 / 0.198) * PS
-    assert found.arrival == pytest.approx(arrival, rel=1e-9)
-    assert found.end == pytest.approx(arrival + 2 * TD, rel=1e-9)
+    assert found.arrival == pytest.approx(arrival, rel=1e-9, abs=0)
+    assert found.end == pytest.approx(arrival + 2 * TD, rel=1e-9, abs=0)
     level = 1.98 - 0.036 * (found.end / PS - 120)
     if direction == "rise":
-        assert found.step == pytest.approx(level, rel=1e-9)
+        assert found.step == pytest.approx(level, rel=1e-9, abs=0)
         assert found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
     else:
-        assert VDD - found.step == pytest.approx(level, rel=1e-9)
+        assert VDD - found.step == pytest.approx(level, rel=1e-9, abs=0)
         assert 1 - found.ringback / VDD == pytest.approx(0.7, rel=1e-12)
 
 
@@ -243,7 +243,7 @@ def test_line_step_ignores_a_kick_against_the_edge():
     time = np.array([0, 50, 60, 100, 110, 300]) * PS
     wave = np.array([0.0, 0.0, -0.15, 0.0, 1.8, 1.8])
     found = line_step(time, wave, VDD, "rise", TD)
-    assert found.arrival == pytest.approx((100 + 0.2) * PS, rel=1e-9)
+    assert found.arrival == pytest.approx((100 + 0.2) * PS, rel=1e-9, abs=0)
     assert found.step == 1.8
 
 
@@ -258,7 +258,7 @@ def test_line_step_window_just_long_and_just_short(end, passes):
     time = np.array([0, 100, 110, end]) * PS
     wave = np.array([0.0, 0.0, 1.98, 1.98])
     if passes:
-        assert line_step(time, wave, VDD, "rise", TD).step == pytest.approx(1.98, rel=1e-12)
+        assert line_step(time, wave, VDD, "rise", TD).step == pytest.approx(1.98, rel=1e-12, abs=0)
     else:
         with pytest.raises(MeasureError, match="before the reflection"):
             line_step(time, wave, VDD, "rise", TD)

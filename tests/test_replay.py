@@ -227,7 +227,7 @@ def test_replay_delay_on_a_capacitor(tmp_path):
         expected = SWITCH / 2 + resistance * (C_LOAD + C_COMP) * math.log(2)
         found = measure.delay(table["time"], table[f"v({in_node})"], table[f"v(p{edge[0]})"],
                               VDD, in_node[3:], edge, th)
-        assert found == pytest.approx(expected, rel=0.01), edge
+        assert found == pytest.approx(expected, rel=0.01, abs=0), edge
 
 
 def test_failed_c_comp_fit_marks_the_arc_and_the_build_goes_on(tmp_path, monkeypatch):

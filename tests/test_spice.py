@@ -66,7 +66,7 @@ def test_unchanged_deck_hits(tmp_path, kit):
 
     assert (first.cached, second.cached) == (False, True)
     assert second.folder == first.folder == tmp_path / "cache" / first.key
-    assert second.table("out.txt")["v(mid)"][0] == pytest.approx(1.2)
+    assert second.table("out.txt")["v(mid)"][0] == pytest.approx(1.2, rel=1e-6, abs=0)
     ledger = spice.read_ledger(tmp_path)
     assert [entry["cached"] for entry in ledger] == [False, True]
     assert ledger[0]["cpu_seconds"] > 0 and ledger[1]["cpu_seconds"] == 0
@@ -77,7 +77,7 @@ def test_changed_deck_misses(tmp_path, kit):
     first = spice.run(divider("1k"), "divider", kit, ["out.txt"], tmp_path)
     second = spice.run(divider("2k"), "divider", kit, ["out.txt"], tmp_path)
     assert not second.cached and second.key != first.key
-    assert second.table("out.txt")["v(mid)"][0] == pytest.approx(0.9)
+    assert second.table("out.txt")["v(mid)"][0] == pytest.approx(0.9, rel=1e-6, abs=0)
 
 
 def test_changed_included_file_misses(tmp_path, kit):
@@ -92,9 +92,9 @@ def test_changed_included_file_misses(tmp_path, kit):
         assert not result.cached
         return result.table("out.txt")["v(mid)"][0]
 
-    assert mid("r1 top mid 1k\n", "r2 mid 0 2k\n") == pytest.approx(1.2)
-    assert mid("r1 top mid 2k\n", "r2 mid 0 2k\n") == pytest.approx(0.9)
-    assert mid("r1 top mid 1k\n", "r2 mid 0 4k\n") == pytest.approx(1.44)
+    assert mid("r1 top mid 1k\n", "r2 mid 0 2k\n") == pytest.approx(1.2, rel=1e-6, abs=0)
+    assert mid("r1 top mid 2k\n", "r2 mid 0 2k\n") == pytest.approx(0.9, rel=1e-6, abs=0)
+    assert mid("r1 top mid 1k\n", "r2 mid 0 4k\n") == pytest.approx(1.44, rel=1e-6, abs=0)
 
 
 def test_same_deck_under_two_folders_hits_one_entry(tmp_path, kit):
