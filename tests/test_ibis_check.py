@@ -244,3 +244,16 @@ def test_driver_without_a_rising_waveform_fails(tmp_path):
 
     with pytest.raises(IBISCheckError, match=r"\[Model\] small_A has no \[Rising Waveform\]"):
         check_written(path, "synthetic", *SMALL_MODELS)
+
+
+def test_command_on_an_empty_build_fails(tmp_path, monkeypatch, capsys):
+    from wavestc import cli
+    from wavestc.kit import LIMITS_PATH, read_corners
+
+    monkeypatch.chdir(ROOT)
+    count = len(cli.configured_cells()) * len(read_corners(LIMITS_PATH))
+    assert cli.main(["--root", str(tmp_path), "ibis-check"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1] == f"IBIS check: 0 of {count} files pass"
+    assert len(lines) == count + 1 and all(line.startswith("IBIS check: FAIL ") for line in lines[:-1])
+    assert any(f"{tmp_path}/ibis/tt_025C_1v80/buf_8.ibs: cannot be read" in line for line in lines)

@@ -291,9 +291,9 @@ def left_out(arguments):
 def written_files(arguments):
     """Read every IBIS file of the build with the two other parsers, and check what each cell needs."""
     kit = Kit()
+    cells = [characterise.full_name(cell) for cell in configured_cells()]
     expected = []
     for corner in read_corners(LIMITS_PATH, kit):
-        cells = [characterise.full_name(cell) for cell in configured_cells()]
         library = read_liberty(kit, corner, cells)
         for cell in cells:
             short = characterise.short_name(cell)
