@@ -375,5 +375,8 @@ The first build and replay of the five cells at five corners took 1043 s on the 
 | `.ci/run` at c0bf4bf (line rule, two faults) | 2, `taskset -c 2,3` | 7 min 42 s: models 54 s, tests 51 s, signoff 5 min 20 s (spec 300 s, two faults 20 s) |
 | `.ci/run` at 78ddd13 (five cells, three faults) | 2, `taskset -c 0,1` (beside `make bench` on the other six cores) | 38 min 45 s: models 5 min 12 s, tests 2 min 8 s, signoff 30 min 50 s (spec 1767 s, three faults 82 s) |
 | `.ci/run` at 48a040d (per-corner rows, two-command set-up), empty HOME | 2, `taskset -c 0,1`, nothing else heavy on the machine | 48 min 16 s: models 6 min 35 s with the first install of the environment, tests 2 min 12 s, signoff 39 min 27 s (spec 2280 s, three faults 86 s). The replay decks are those of 78ddd13, and their transistor halves, load plans and model halves used 67 CPU minutes |
+| `.ci/run` at dd237c6 (tests first, `make ibis-check`), empty HOME | 2, `taskset -c 0,1`, unit tests in another tree for part of the run | 33 min 41 s: tests 1 min 43 s with the first install of the environment, models 3 min 57 s, IBIS check 24 s, signoff 27 min 35 s (spec 1591 s, three faults 64 s). The replay decks are those of 78ddd13 |
+
+The last three 2-core runs of the same replay decks took 38 min 45 s, 48 min 16 s and 33 min 41 s, and the cause of that spread was not measured.
 
 The same `make bench` projects the six cells of the brief (16 arcs at five corners) at 11.2 minutes of CPU for characterisation, 62.5 for the replays and 5.0 for four faults, about 39.3 minutes on 2 cores before the tests. The projection is an estimate printed by `make bench`, not a test.
