@@ -309,9 +309,8 @@ def score_tables(model_start):
 
 
 def score_case():
-    arc = Arc("sky130_fd_sc_hd__buf_8", "A", "X", {}, "combinational", "positive_unate", "A", (0, 1))
     load = loads.Load("resistor", "r_light", r=15e3, v_mid=VDD / 2)
-    return replay.Case(arc, "rise", load, "rise", "1", listed=False, modelled=True)
+    return replay.Case(arc_a()[0], "rise", load, "rise", "1", listed=False, modelled=True)
 
 
 def test_score_against_hand_calculation():

@@ -351,7 +351,7 @@ def to_component(data, c_comp=None):
 
     output = data.arcs[0].arc.output
     selector = f"{short}_{output}"
-    pins = [(pin, pin, f"{short}_{pin}_in") for pin in sorted(data.inputs)]
+    pins = [(pin, pin, ibis.model_name(short, f"{pin}_in")) for pin in sorted(data.inputs)]
     pins += [(output, output, selector), ("VPWR", "VPWR", "POWER"), ("VGND", "VGND", "GND")]
     notes = [f"{data.cell}, from ngspice runs of the kit netlist.",
              "One I-V sweep, one AC deck, and one V-t deck for each arc and edge.",

@@ -299,7 +299,7 @@ def written_files(arguments):
             short = characterise.short_name(cell)
             arcs = characterise.combinational_arcs(library.cells[cell])
             drivers = [ibis.model_name(short, arc.name) for arc in arcs]
-            inputs = [f"{short}_{pin}_in" for pin in sorted({arc.input for arc in arcs})]
+            inputs = [ibis.model_name(short, f"{pin}_in") for pin in sorted({arc.input for arc in arcs})]
             expected.append((corner.name, short, cell, drivers, inputs))
     passed, problems = ibis_check.check_build(arguments.root, expected)
     for line in passed:
