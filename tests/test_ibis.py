@@ -240,6 +240,13 @@ def _drop_r_fixture(lines):
     return lines[:start + 1] + lines[start + 2:], start + 1, "Rising Waveform"
 
 
+def _one_row(lines, keyword):
+    # The least row count is two: the reader names the keyword's own line
+    edited, _ = _with_rows(lines, keyword, 1)
+    start, _ = _section(edited, keyword)
+    return edited, start + 1, keyword
+
+
 def _drop_end(lines):
     assert lines[-1] == "[End]" and not lines[-2]
     return lines[:-1], len(lines) - 2, "End"
@@ -252,6 +259,8 @@ GARBLED = {
     "101 I-V rows": lambda lines: _with_rows(lines, "Pulldown", 101) + ("Pulldown",),
     "1001 waveform rows":
         lambda lines: _with_rows(lines, "Rising Waveform", 1001) + ("Rising Waveform",),
+    "one I-V row": lambda lines: _one_row(lines, "Pulldown"),
+    "one waveform row": lambda lines: _one_row(lines, "Rising Waveform"),
     "waveform without R_fixture": _drop_r_fixture,
     "missing end": _drop_end,
 }
@@ -270,7 +279,8 @@ def test_garbled_file_is_refused(tmp_path, case):
     assert f"[{keyword}]" in message
 
 
-@pytest.mark.parametrize("keyword, count", [("Pulldown", 100), ("Rising Waveform", 1000)])
+@pytest.mark.parametrize("keyword, count", [("Pulldown", 2), ("Pulldown", 100),
+                                            ("Rising Waveform", 2), ("Rising Waveform", 1000)])
 def test_row_limit_just_inside(tmp_path, keyword, count):
     path, _ = _written(tmp_path)
     lines, _ = _with_rows(path.read_text().splitlines(), keyword, count)
@@ -386,3 +396,20 @@ def test_edge_ramp_of_a_straight_ramp(start, end):
     dv, dt = characterise.edge_ramp(time, voltage)
     assert dv * 1e3 == pytest.approx(0.6 * 1.5e3, rel=0, abs=1e-6)
     assert dt * 1e12 == pytest.approx(0.6 * 200, rel=0, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, end", [(0.0, 1.8), (1.8, 0.0)])
+def test_edge_ramp_with_samples_on_both_levels(start, end):
+    # Samples 10 ps apart, two of them exactly on the 20 and 80 percent levels as edge_ramp computes them
+    swing = end - start
+    voltage = np.array([start, start + 0.2 * swing, start + 0.8 * swing, end])
+    time = np.array([0.0, 10.0, 20.0, 30.0]) * 1e-12
+    dv, dt = characterise.edge_ramp(time, voltage)
+    assert dv == pytest.approx(1.08, rel=0, abs=1e-9)
+    assert dt * 1e12 == pytest.approx(10.0, rel=0, abs=1e-6)
+
+
+def test_edge_ramp_of_a_flat_waveform_fails():
+    time = np.array([0.0, 10.0, 20.0]) * 1e-12
+    with pytest.raises(characterise.CharacteriseError, match="never crosses"):
+        characterise.edge_ramp(time, np.array([0.9, 0.3, 0.9]))

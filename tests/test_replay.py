@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -334,3 +335,98 @@ def test_score_charges_a_missing_model_edge_to_the_window_end():
     assert record["delay_ratio"] == pytest.approx((950 - 150) / 7.5, abs=1e-6)
     assert record["slew_ratio"] == pytest.approx((1000 - 120) / 6.0, abs=1e-6)
     assert len(notes) == 2 and "the model's delay never crossed" in notes[0]
+
+
+# Load windows
+
+def window_case(arc_name, kind, c=0.0):
+    return SimpleNamespace(arc=SimpleNamespace(name=arc_name), load=SimpleNamespace(kind=kind, c=c))
+
+
+RC_PLANS = {"A": SimpleNamespace(r_weak=1e3), "B": SimpleNamespace(r_weak=2e3)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rc_window_takes_the_longest_time_constant(order):
+    # A: 1 kohm and 5 pF, 141.667 ps + 4 x 5 ns; B: 2 kohm and 0.1 pF, well inside the 4 ns floor
+    cases = [window_case("A", "rc", 5e-12), window_case("B", "rc", 0.1e-12)][::order]
+    window, step = replay._window(cases, RC_PLANS, "rc")
+    assert window * 1e9 == pytest.approx(20.141667, rel=0, abs=1e-6)
+    assert step * 1e12 == pytest.approx(2.0141667, rel=0, abs=1e-6)
+
+
+def test_rc_window_floor_is_twice_the_short_window():
+    # 141.667 ps + 4 x 0.2 ns = 0.942 ns is under the 4 ns floor; the step is 4 ns / 10000
+    window, step = replay._window([window_case("B", "rc", 0.1e-12)], RC_PLANS, "rc")
+    assert window * 1e9 == pytest.approx(4.0, rel=0, abs=1e-9)
+    assert step * 1e12 == pytest.approx(0.4, rel=0, abs=1e-9)
+
+
+@pytest.mark.parametrize("kind, window, step", [("line", 2.0, 0.2), ("resistor", 2.0, 0.25),
+                                                ("capacitor", 2.0, 0.25)])
+def test_window_of_the_other_loads(kind, window, step):
+    found = replay._window([window_case("A", kind)], RC_PLANS, kind)
+    assert (found[0] * 1e9, found[1] * 1e12) == (pytest.approx(window, rel=0, abs=1e-9),
+                                                 pytest.approx(step, rel=0, abs=1e-9))
+
+
+def test_rc_window_of_an_unplanned_arc_fails():
+    with pytest.raises(KeyError, match="C"):
+        replay._window([window_case("C", "rc", 1e-12)], RC_PLANS, "rc")
+
+
+# Bench files outside signoff
+
+def test_kit_bench_files_make_their_folder(kit_arcs, tmp_path):
+    kit, _ = kit_arcs
+    tt = next(corner for corner in read_corners(kit=kit) if corner.name == "tt_025C_1v80")
+    header, netlist = replay.kit_bench_files(kit, tt, "sky130_fd_sc_hd__buf_8",
+                                             tmp_path / "new" / "bench")
+    assert header == (tmp_path / "new" / "bench" / "header_tt_025C_1v80.spice").resolve()
+    assert ".temp 25\n.param vdd=1.8\n" in header.read_text()
+    assert netlist.name == "buf_8.spice"
+    assert netlist.read_text().lower().startswith(".subckt sky130_fd_sc_hd__buf_8 ")
+
+
+# Arcs bench: the swing of each arc from a saved table
+
+def arcs_bench_on(tmp_path, monkeypatch, waves):
+    """arcs_bench on buf_8 at tt, ngspice replaced by a table of the given output waves."""
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    header, netlist = tmp_path / "header.spice", tmp_path / "buf_8.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* netlist\n")
+    for variable, value in (("SIGNOFF_CORNER", "tt_025C_1v80"), ("SIGNOFF_VDD", "1.8"),
+                            ("SIGNOFF_TEMP", "25"), ("SIGNOFF_HEADER", str(header)),
+                            ("SIGNOFF_NETLIST", str(netlist)), ("SIGNOFF_DIR", str(tmp_path / "run"))):
+        monkeypatch.setenv(variable, value)
+    decks = []
+
+    def saved_run(deck, folder, outputs, name, root, extra_files):
+        decks.append(deck)
+        time = np.linspace(0, 2e-9, 5)
+        return SimpleNamespace(table=lambda file_name: {"time": time, **{
+            f"v({node})": np.linspace(start, end, 5) for node, (start, end) in waves.items()}})
+
+    monkeypatch.setattr(spice, "run_here", saved_run)
+    least = replay.arcs_bench("buf_8", root=tmp_path / "build")
+    return least, decks
+
+
+@pytest.mark.parametrize("rise_end, fall_end, least", [(1.8, 0.18, 90.0), (1.62, 0.0, 90.0),
+                                                        (1.71, 0.18, 90.0)])
+def test_arcs_bench_prints_each_swing_and_the_least(tmp_path, monkeypatch, capsys,
+                                                    rise_end, fall_end, least):
+    found, decks = arcs_bench_on(tmp_path, monkeypatch,
+                                 {"y1rise": (0.0, rise_end), "y1fall": (1.8, fall_end)})
+    assert found == pytest.approx(least, rel=0, abs=1e-9)
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"arc_swing_pct_A_rise = {100 * rise_end / 1.8:.4f}",
+                       f"arc_swing_pct_A_fall = {100 * (1.8 - fall_end) / 1.8:.4f}",
+                       f"arc_swing_pct = {least:.4f}"]
+    assert "wrdata arcs.txt v(y1rise) v(y1fall)" in decks[0]
+
+
+def test_arcs_bench_without_an_output_vector_fails(tmp_path, monkeypatch):
+    with pytest.raises(KeyError, match=r"v\(y1fall\)"):
+        arcs_bench_on(tmp_path, monkeypatch, {"y1rise": (0.0, 1.8)})
