@@ -7,20 +7,10 @@ import numpy as np
 import pytest
 
 from wavestc import characterise
-from wavestc.kit import Kit, read_corners, read_liberty
+from wavestc.kit import read_liberty
 
 CELL = "sky130_fd_sc_hd__buf_8"
 PS = 1e-12
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
-def tt(kit):
-    return next(corner for corner in read_corners(kit=kit) if corner.name == "tt_025C_1v80")
 
 
 def _input_ramp(deck):

@@ -14,11 +14,6 @@ TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
-@pytest.fixture(scope="module")
 def corners(kit):
     return {corner.name: corner for corner in read_corners(kit=kit)}
 

@@ -30,11 +30,6 @@ def divider(upper="1k", control_lines=(), includes=()):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def kit():
-    return Kit()
-
-
 def entries(root):
     cache = root / "cache"
     return sorted(cache.iterdir()) if cache.is_dir() else []
