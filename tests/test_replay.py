@@ -377,9 +377,7 @@ def test_rc_window_of_an_unplanned_arc_fails():
 
 # Bench files outside signoff
 
-def test_kit_bench_files_make_their_folder(kit_arcs, tmp_path):
-    kit, _ = kit_arcs
-    tt = next(corner for corner in read_corners(kit=kit) if corner.name == "tt_025C_1v80")
+def test_kit_bench_files_make_their_folder(kit, tt, tmp_path):
     header, netlist = replay.kit_bench_files(kit, tt, "sky130_fd_sc_hd__buf_8",
                                              tmp_path / "new" / "bench")
     assert header == (tmp_path / "new" / "bench" / "header_tt_025C_1v80.spice").resolve()
@@ -413,17 +411,18 @@ def arcs_bench_on(tmp_path, monkeypatch, waves):
     return least, decks
 
 
-@pytest.mark.parametrize("rise_end, fall_end, least", [(1.8, 0.18, 90.0), (1.62, 0.0, 90.0),
-                                                        (1.71, 0.18, 90.0)])
+# Swings by hand on VDD = 1.8 V: 1.8 V is 100, 1.71 V is 95 and 1.62 V is 90 percent
+@pytest.mark.parametrize("rise_end, fall_end, rise, fall, least", [
+    (1.8, 0.18, "100.0000", "90.0000", 90.0), (1.62, 0.0, "90.0000", "100.0000", 90.0),
+    (1.71, 0.18, "95.0000", "90.0000", 90.0)])
 def test_arcs_bench_prints_each_swing_and_the_least(tmp_path, monkeypatch, capsys,
-                                                    rise_end, fall_end, least):
+                                                    rise_end, fall_end, rise, fall, least):
     found, decks = arcs_bench_on(tmp_path, monkeypatch,
                                  {"y1rise": (0.0, rise_end), "y1fall": (1.8, fall_end)})
     assert found == pytest.approx(least, rel=0, abs=1e-9)
     printed = capsys.readouterr().out.splitlines()
-    assert printed == [f"arc_swing_pct_A_rise = {100 * rise_end / 1.8:.4f}",
-                       f"arc_swing_pct_A_fall = {100 * (1.8 - fall_end) / 1.8:.4f}",
-                       f"arc_swing_pct = {least:.4f}"]
+    assert printed == [f"arc_swing_pct_A_rise = {rise}", f"arc_swing_pct_A_fall = {fall}",
+                       "arc_swing_pct = 90.0000"]
     assert "wrdata arcs.txt v(y1rise) v(y1fall)" in decks[0]
 
 
