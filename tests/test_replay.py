@@ -411,7 +411,7 @@ def arcs_bench_on(tmp_path, monkeypatch, waves):
     return least, decks
 
 
-# Swings by hand on VDD = 1.8 V: 1.8 V is 100, 1.71 V is 95 and 1.62 V is 90 percent
+# Expected swings on VDD = 1.8 V: 1.8 V is 100, 1.71 V is 95 and 1.62 V is 90 percent
 @pytest.mark.parametrize("rise_end, fall_end, rise, fall, least", [
     (1.8, 0.18, "100.0000", "90.0000", 90.0), (1.62, 0.0, "90.0000", "100.0000", 90.0),
     (1.71, 0.18, "95.0000", "90.0000", 90.0)])
