@@ -60,6 +60,18 @@ def test_garbled_record_fails():
         pending.read_records(CASES / "records_garbled", ["buf_8"], [CORNER])
 
 
+@pytest.mark.parametrize("token", ["nan", "inf", "-inf"])
+def test_undecided_ratio_fails(tmp_path, token):
+    # The bench writes finite ratios only; a NaN would otherwise lose every comparison and pass
+    text = (CASES / "records" / "replay" / CORNER / "buf_8.csv").read_text()
+    assert text.count(",0.9,0.3") == 1
+    path = tmp_path / "replay" / CORNER / "buf_8.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(text.replace(",0.9,0.3", f",0.9,{token}"))
+    with pytest.raises(pending.PendingError, match=f"{path}:3: garbled record"):
+        pending.read_records(tmp_path, ["buf_8"], [CORNER])
+
+
 def test_missing_records_fail():
     with pytest.raises(pending.PendingError, match="missing"):
         pending.read_records(CASES / "records", ["nor2_8"], [CORNER])

@@ -2,6 +2,7 @@
 
 import csv
 import fnmatch
+import math
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -163,11 +164,14 @@ def read_records(root, cells, corners):
                 raise PendingError(f"{path}: missing; the replay bench has not run here")
             with path.open(newline="") as handle:
                 for number, row in enumerate(csv.DictReader(handle), 2):
+                    # A ratio that is not finite is undecided, never a pass
                     try:
                         row["delay_ratio"] = float(row["delay_ratio"])
                         row["slew_ratio"] = float(row["slew_ratio"])
                     except (KeyError, ValueError):
                         raise PendingError(f"{path}:{number}: garbled record") from None
+                    if not (math.isfinite(row["delay_ratio"]) and math.isfinite(row["slew_ratio"])):
+                        raise PendingError(f"{path}:{number}: garbled record, a ratio is not finite")
                     records.append(row)
     return records
 
