@@ -1,4 +1,5 @@
 PYTHON ?= python3
+CONFIGURATION ?= signoff/wavestc.toml
 
 # Python environment
 # The environment is kept under the home folder, because signoff copies the whole tree for every planted fault.
@@ -9,17 +10,18 @@ project_hash := $(shell sha256sum pyproject.toml | cut -c1-12)
 VENV ?= $(HOME)/.cache/wavestc/python$(python_version)-$(project_hash)
 installed := $(VENV)/installed
 
-.PHONY: models test ibis-check bench signoff left-out lengths
+.PHONY: models test ibis-check bench signoff signoff-sample left-out lengths
 
+# The corners and cells of CONFIGURATION; CI gives its sample, signoff/wavestc_sample.toml
 models: $(installed)
-	$(VENV)/bin/python -m wavestc models
+	$(VENV)/bin/python -m wavestc --configuration $(CONFIGURATION) models
 
 test: $(installed)
 	$(VENV)/bin/python -m pytest -q tests
 
 # Written files of the last make models, read again by pyibis-ami and eda-ibis-parser
 ibis-check: $(installed)
-	$(VENV)/bin/python -m wavestc ibis-check
+	$(VENV)/bin/python -m wavestc --configuration $(CONFIGURATION) ibis-check
 
 bench: $(installed)
 	$(VENV)/bin/python -m wavestc bench
@@ -28,8 +30,11 @@ bench: $(installed)
 signoff: $(installed)
 	PATH="$(VENV)/bin:$$PATH" signoff run signoff/wavestc.toml
 
+signoff-sample: $(installed)
+	PATH="$(VENV)/bin:$$PATH" signoff run signoff/wavestc_sample.toml
+
 left-out: $(installed)
-	$(VENV)/bin/python -m wavestc left-out
+	$(VENV)/bin/python -m wavestc --configuration $(CONFIGURATION) left-out
 
 lengths: $(installed)
 	$(VENV)/bin/python -m wavestc lengths

@@ -6,14 +6,21 @@ from wavestc import pending
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_025C_1v80"
+OTHER = "ss_100C_1v60"
+SAMPLE = [CORNER, "ff_n40C_1v95"]
+KNOWN = SAMPLE + [OTHER, "tt_n40C_1v80", "tt_125C_1v80"]
 
 
 def worst():
     return pending.worst_by_edge(pending.read_records(CASES / "records", ["buf_8"], [CORNER]))
 
 
-def row(arc, edge):
-    return pending.LeftOut("buf_8", arc, edge, CORNER, "reason")
+def row(arc, edge, corner=CORNER):
+    return pending.LeftOut("buf_8", arc, edge, corner, "reason")
+
+
+def check(rows):
+    return pending.left_out_check(worst(), rows, [CORNER], KNOWN)
 
 
 def test_worst_keeps_the_larger_ratio_and_its_load():
@@ -37,22 +44,39 @@ def test_just_past_the_bound_misses_and_at_the_bound_passes():
 
 
 def test_listed_miss_is_clean():
-    assert pending.left_out_check(worst(), [row("A", "rise")]) == []
+    assert check([row("A", "rise")]) == []
 
 
 def test_unlisted_miss_is_a_problem():
-    problems = pending.left_out_check(worst(), [])
+    problems = check([])
     assert problems == [f"buf_8/A/rise/{CORNER} misses but is not listed"]
 
 
 def test_listed_edge_that_passes_must_go():
-    problems = pending.left_out_check(worst(), [row("A", "rise"), row("A", "fall")])
+    problems = check([row("A", "rise"), row("A", "fall")])
     assert problems == [f"left_out:buf_8/A/fall/{CORNER} now passes; remove its row"]
 
 
 def test_listed_edge_never_measured_is_a_problem():
-    problems = pending.left_out_check(worst(), [row("A", "rise"), row("B", "rise")])
+    problems = check([row("A", "rise"), row("B", "rise")])
     assert problems == [f"left_out:buf_8/B/rise/{CORNER} was not measured here"]
+
+
+# Rows of corners outside the run
+
+def test_row_of_a_corner_outside_the_run_is_left_alone():
+    # The sample runs tt and ff; a row at ss is the full run's, unmeasured here and not a problem
+    assert check([row("A", "rise"), row("A", "fall", OTHER), row("B", "rise", OTHER)]) == []
+
+
+def test_row_of_a_corner_of_neither_run_is_a_problem():
+    problems = check([row("A", "rise"), row("A", "fall", "tt_026C_1v80")])
+    assert problems == ["left_out:buf_8/A/fall/tt_026C_1v80 names a corner of neither run"]
+
+
+def test_configuration_corner_with_no_records_fails():
+    with pytest.raises(pending.PendingError, match="ff_n40C_1v95/buf_8.csv: missing"):
+        pending.read_records(CASES / "records", ["buf_8"], SAMPLE)
 
 
 def test_garbled_record_fails():

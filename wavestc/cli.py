@@ -2,25 +2,25 @@
 
 import argparse
 import json
+import resource
 import shutil
+import subprocess
 from concurrent.futures import ProcessPoolExecutor
 import sys
 import time
-import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import behavioural, characterise, convergence, ibis, ibis_check, lengths, loads, replay, spice, stc
-from .kit import LIMITS_PATH, Kit, read_corners, read_liberty
-from .pending import (PENDING, left_out_check, left_out_row, left_out_set, misses, read_left_out,
-                      read_records, worst_by_edge)
+from . import (behavioural, characterise, configuration, convergence, ibis, ibis_check, lengths, loads, replay,
+               spice, stc)
+from .kit import Kit, read_liberty
+from .pending import (PENDING, gate_problems, left_out_check, left_out_row, left_out_set, misses,
+                      read_left_out, read_records, read_spec, unreached_rows, worst_by_edge)
 
-CONFIGURATION = Path("signoff/wavestc.toml")
 
 
-def configured_cells(path=CONFIGURATION):
-    with Path(path).open("rb") as handle:
-        cells = tomllib.load(handle)["library"]["cells"]
-    return [characterise.short_name(cell) for cell in cells]
+def configured_cells(path=configuration.FULL):
+    return list(configuration.read(path).cells)
 
 
 def fitted_c_comp(path, lead_in_end):
@@ -115,9 +115,12 @@ def _build_job(job):
 
 def models(arguments, quiet=False):
     kit = Kit()
-    corners = [corner for corner in read_corners(LIMITS_PATH, kit)
+    chosen = configuration.read(arguments.configuration)
+    corners = [corner for corner in chosen.corners(kit)
                if not arguments.corners or corner.name in arguments.corners]
-    cells = arguments.cells or configured_cells()
+    if arguments.corners and len(corners) != len(arguments.corners):
+        raise SystemExit(f"models: {', '.join(arguments.corners)} are not all corners of {chosen.path}")
+    cells = arguments.cells or list(chosen.cells)
     jobs = [(cell, corner, arguments.root, arguments.pending, arguments.c_comp)
             for cell in cells for corner in corners]
 
@@ -133,10 +136,67 @@ def models(arguments, quiet=False):
 
 # Speed report
 
-SIX_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2")
+BRIEF_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2", "inv_2")
 CI_CORES = 2
 FAULTS = 4
 PARTS = ("iv", "ac", "vt", "fit", "plan", "transistor", "model")
+CHARACTERISATION = ("iv", "ac", "vt", "fit")
+REPLAY = ("plan", "transistor", "model")
+
+
+@dataclass
+class Projection:
+    characterisation: float    # CPU seconds
+    replay: float
+    faults: float
+    tests: float               # seconds on one core; the tests run alone
+    estimated: tuple           # (cell, corner) pairs taken at the costliest arc measured
+
+    @property
+    def minutes(self):
+        return (self.tests + (self.characterisation + self.replay + self.faults) / CI_CORES) / 60
+
+
+def project(table, arcs_of, corners, tests_seconds):
+    """The CPU of a configuration's build, replays and faults, and its .ci/run on CI's cores.
+
+    table holds the measured CPU of each part for (cell, corner). A pair not measured, such as
+    a cell not built yet, is taken at the costliest arc measured at any corner.
+    """
+    if not table:
+        raise ValueError("nothing was measured to project from")
+    worst = {"characterisation": 0.0, "replay": 0.0, "model": 0.0}
+    for (cell, _), row in table.items():
+        count = arcs_of[cell]
+        worst["characterisation"] = max(worst["characterisation"], sum(row[p] for p in CHARACTERISATION) / count)
+        worst["replay"] = max(worst["replay"], sum(row[p] for p in REPLAY) / count)
+        worst["model"] = max(worst["model"], row["model"] / count)
+    characterisation = replays = 0.0
+    estimated = []
+    for cell, count in arcs_of.items():
+        for corner in corners:
+            row = table.get((cell, corner))
+            if row is None:
+                estimated.append((cell, corner))
+                characterisation += worst["characterisation"] * count
+                replays += worst["replay"] * count
+            else:
+                characterisation += sum(row[p] for p in CHARACTERISATION)
+                replays += sum(row[p] for p in REPLAY)
+
+    # A fault remakes one cell at one corner and replays only its model halves there
+    faults = FAULTS * max(arcs_of.values()) * (worst["characterisation"] + worst["model"])
+    return Projection(characterisation, replays, faults, tests_seconds, tuple(estimated))
+
+
+def _test_seconds():
+    """CPU of the unit tests, run here as CI runs them."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run([sys.executable, "-m", "pytest", "-q", "tests"], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0:
+        raise SystemExit(f"bench: the unit tests failed\n{done.stdout[-2000:]}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def _part(name):
@@ -196,22 +256,28 @@ def _halving(cells, corners, root, pending):
 
 
 def bench(arguments):
-    """CPU of every part for each cell and corner, the cached rerun, the halving and a projection.
+    """CPU of every part per arc and corner, the cached rerun, the halving, and the 2-core time of
+    .ci/run projected for both configurations.
 
-    Everything runs afresh under its own root, so the ledger holds this run alone.
+    The full configuration runs afresh under its own root, so the ledger holds this run alone.
     """
     kit = Kit()
-    corners = read_corners(LIMITS_PATH, kit)
-    cells = configured_cells()
+    full = configuration.read(configuration.FULL)
+    corners = full.corners(kit)
+    cells = list(full.cells)
     root = Path(arguments.root) / "bench"
     shutil.rmtree(root, ignore_errors=True)
     arguments.root, arguments.cells, arguments.corners, arguments.c_comp = str(root), None, None, "fitted"
+    arguments.configuration = str(full.path)
     start = time.monotonic()
     models(arguments, quiet=True)
     _replays(cells, corners, root, arguments.pending)
     print(f"first build and replay at {len(corners)} corners: {time.monotonic() - start:.1f} s with "
           f"{spice.jobs()} workers")
     ledger = spice.read_ledger(root)
+    arcs_of = {cell: len(characterise.combinational_arcs(
+        read_liberty(kit, corners[0], [characterise.full_name(cell)]).cells[characterise.full_name(cell)]))
+        for cell in BRIEF_CELLS}
 
     # CPU by part
     table = {}
@@ -222,11 +288,12 @@ def bench(arguments):
         row = table.setdefault((cell, corner), {name: 0.0 for name in PARTS} | {"processes": 0})
         row[part] += entry["cpu_seconds"]
         row["processes"] += 0 if entry["cached"] or part == "fit" else 1
-    print("CPU seconds of each part, one core each")
-    print(f"{'cell':8} {'corner':14} " + " ".join(f"{name:>10}" for name in PARTS) + f" {'processes':>9}")
+    print("CPU seconds of each part per arc, one core each")
+    print(f"{'cell':8} {'corner':14} {'arcs':>4} " + " ".join(f"{name:>10}" for name in PARTS)
+          + f" {'processes':>9}")
     for (cell, corner), row in sorted(table.items()):
-        print(f"{cell:8} {corner:14} " + " ".join(f"{row[name]:10.1f}" for name in PARTS)
-              + f" {row['processes']:9d}")
+        print(f"{cell:8} {corner:14} {arcs_of[cell]:4d} "
+              + " ".join(f"{row[name] / arcs_of[cell]:10.2f}" for name in PARTS) + f" {row['processes']:9d}")
 
     # Cached rerun
     before = len(ledger)
@@ -245,55 +312,73 @@ def bench(arguments):
         print(f"halving {cell} at {corner}, {what}: largest change {change.change * 1e12:.4f} ps "
               f"({change.name}), {verdict} the {convergence.LIMIT * 1e12:.2f} ps limit")
 
-    # Six-cell projection
-    arcs_of = {cell: len(characterise.combinational_arcs(
-        read_liberty(kit, corners[0], [characterise.full_name(cell)]).cells[characterise.full_name(cell)]))
-        for cell in SIX_CELLS}
-    per_arc = {"characterisation": 0.0, "replay": 0.0, "model": 0.0}
-    for (cell, corner), row in table.items():
-        count = arcs_of[cell]
-        per_arc["characterisation"] = max(per_arc["characterisation"],
-                                          (row["iv"] + row["ac"] + row["vt"] + row["fit"]) / count)
-        per_arc["replay"] = max(per_arc["replay"], (row["plan"] + row["transistor"] + row["model"]) / count)
-        per_arc["model"] = max(per_arc["model"], row["model"] / count)
-    total_arcs = sum(arcs_of.values())
-    characterisation = per_arc["characterisation"] * total_arcs * len(corners)
-    replays = per_arc["replay"] * total_arcs * len(corners)
-
-    # A fault remakes one cell at one corner and replays only its model halves there
-    faults = FAULTS * max(arcs_of.values()) * (per_arc["characterisation"] + per_arc["model"])
-    print(f"projection for the six cells ({total_arcs} arcs, {len(corners)} corners), from the costliest "
-          f"arc measured here: characterisation {per_arc['characterisation']:.1f} s and replay "
-          f"{per_arc['replay']:.1f} s of CPU per arc and corner")
-    print(f"  characterisation {characterisation / 60:.1f} min, replay {replays / 60:.1f} min, "
-          f"{FAULTS} faults {faults / 60:.1f} min of CPU; about "
-          f"{(characterisation + replays + faults) / CI_CORES / 60:.1f} min on {CI_CORES} cores, before tests")
+    # Projection of .ci/run for each configuration
+    tests = _test_seconds()
+    print(f"unit tests: {tests:.1f} s of CPU")
+    for path in (configuration.FULL, configuration.SAMPLE):
+        chosen = configuration.read(path)
+        names = chosen.corner_names(kit)
+        found = project(table, arcs_of, names, tests)
+        estimated = ", ".join(f"{cell} at {corner}" for cell, corner in found.estimated) or "none"
+        print(f"projection of .ci/run on {CI_CORES} cores for {chosen.name} ({len(arcs_of)} cells, "
+              f"{sum(arcs_of.values())} arcs, {len(names)} corners): characterisation "
+              f"{found.characterisation / 60:.1f} min, replay {found.replay / 60:.1f} min, {FAULTS} faults "
+              f"{found.faults / 60:.1f} min of CPU, tests {found.tests / 60:.1f} min; about "
+              f"{found.minutes:.1f} min")
+        print(f"  taken at the costliest arc measured, not built here: {estimated}")
     return 1 if failed else 0
 
 
+def _arcs_by_cell(kit, cells, corner):
+    found = {}
+    for cell in cells:
+        full = characterise.full_name(cell)
+        liberty = read_liberty(kit, corner, [full])
+        found[cell] = [arc.name for arc in characterise.combinational_arcs(liberty.cells[full])]
+    return found
+
+
+def list_problems(pending_path, chosen, kit):
+    """Rows of the list that may not stand, for the runs of both configurations."""
+    runs = {config.name: config for config in map(configuration.read, (configuration.FULL, configuration.SAMPLE))}
+    runs[chosen.name] = chosen
+    specs = {name: read_spec(config.limits) for name, config in runs.items()}
+    corners = chosen.corners(kit)
+    problems = gate_problems(pending_path, specs[chosen.name], _arcs_by_cell(kit, chosen.cells, corners[0]),
+                             [corner.name for corner in corners], chosen.name)
+    return problems + unreached_rows(pending_path, specs)
+
+
 def left_out(arguments):
-    """Check the left-out rows against the last replay records, or print the rows they call for."""
-    cells = configured_cells()
-    corners = [corner.name for corner in read_corners(LIMITS_PATH)]
-    worst = worst_by_edge(read_records(arguments.root, cells, corners))
+    """Check the list against the last replay records of the configuration's corners, or print the
+    left-out rows that those records call for."""
+    kit = Kit()
+    chosen = configuration.read(arguments.configuration)
+    corners = chosen.corner_names(kit)
+    known = {name for path in (configuration.FULL, configuration.SAMPLE)
+             for name in configuration.read(path).corner_names(kit)}
+    worst = worst_by_edge(read_records(arguments.root, chosen.cells, corners))
     if arguments.rows:
-        run = f"commit {arguments.rows}, signoff run signoff/wavestc.toml"
+        run = f"commit {arguments.rows}, signoff run {arguments.configuration}"
         for key, entry in sorted(misses(worst).items()):
             print(left_out_row(key, entry, run))
         return 0
-    problems = left_out_check(worst, read_left_out(arguments.pending))
+    problems = left_out_check(worst, read_left_out(arguments.pending), corners, known)
+    problems += list_problems(arguments.pending, chosen, kit)
     for problem in problems:
-        print(f"left-out check: {problem}")
-    print(f"left-out check: {len(worst)} edges measured, {len(problems)} problems")
+        print(f"list check: {problem}")
+    print(f"list check: {chosen.name} at {', '.join(corners)}, {len(worst)} edges measured, "
+          f"{len(problems)} problems")
     return 1 if problems else 0
 
 
 def written_files(arguments):
     """Read every IBIS file of the build with the two other parsers, and check what each cell needs."""
     kit = Kit()
-    cells = [characterise.full_name(cell) for cell in configured_cells()]
+    chosen = configuration.read(arguments.configuration)
+    cells = [characterise.full_name(cell) for cell in chosen.cells]
     expected = []
-    for corner in read_corners(LIMITS_PATH, kit):
+    for corner in chosen.corners(kit):
         library = read_liberty(kit, corner, cells)
         for cell in cells:
             short = characterise.short_name(cell)
@@ -312,8 +397,8 @@ def written_files(arguments):
 
 def results(arguments):
     """Markdown tables of the last replay records: judged figures, then every edge."""
-    cells = configured_cells()
-    corners = [corner.name for corner in read_corners(LIMITS_PATH)]
+    chosen = configuration.read(arguments.configuration)
+    cells, corners = list(chosen.cells), chosen.corner_names()
     records = read_records(arguments.root, cells, corners)
     listed = {(row.cell, row.arc, row.edge, row.corner) for row in read_left_out(arguments.pending)}
     print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Released edges | Left out |")
@@ -389,6 +474,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="wavestc")
     parser.add_argument("--root", default="build")
     parser.add_argument("--pending", default=str(PENDING))
+    parser.add_argument("--configuration", default=str(configuration.FULL))
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("models")
     build.add_argument("--cells", nargs="*")

@@ -107,6 +107,31 @@ def _covers(key, name, spec_rows):
     return [row for row in spec_rows if fnmatch.fnmatchcase(row.name, item)]
 
 
+def unreached_rows(pending, runs, prefix="wavestc"):
+    """Sign-off rows of the list that reach no item of a run that their key names.
+
+    runs maps each configuration's name to its spec rows. A key whose NAME starts with the
+    project's prefix is signoff's; it must name at least one run, and a spec key must reach
+    a row of every run that it names.
+    """
+    problems = []
+    for number, key, _ in _rows(pending):
+        parts = key.split(":")
+        if not parts[0].startswith(prefix):
+            continue
+        where = f"{pending}:{number}: {key}"
+        named = [name for name in runs if fnmatch.fnmatchcase(name, parts[0])]
+        if not named:
+            problems.append(f"{where} names neither run ({', '.join(runs)})")
+            continue
+        if len(parts) < 2 or parts[1] != "spec":
+            continue
+        for name in named:
+            if not _covers(key, name, runs[name]):
+                problems.append(f"{where} reaches no spec row of {name}")
+    return problems
+
+
 def _looks_like_spec(key, name, cells):
     parts = key.split(":")
     return (len(parts) == 3 and parts[0] == name and parts[1] == "spec"
@@ -195,12 +220,18 @@ def misses(worst, limit=1.0):
             if entry["delay"][0] > limit or entry["slew"][0] > limit}
 
 
-def left_out_check(worst, rows, limit=1.0):
-    """Problems with the left-out rows: a listed edge that now passes, or a miss that is not listed."""
-    listed = {(row.cell, row.arc, row.edge, row.corner) for row in rows}
+def left_out_check(worst, rows, corners, known_corners, limit=1.0):
+    """Problems with the left-out rows of the run's corners: a listed edge that now passes, a listed
+    edge with no record, or a miss that is not listed.
+
+    Rows of other corners are left alone, but a row of a corner that no configuration has is a problem.
+    """
+    problems = [f"left_out:{row.cell}/{row.arc}/{row.edge}/{row.corner} names a corner of neither run"
+                for row in rows if row.corner not in known_corners]
+    listed = {(row.cell, row.arc, row.edge, row.corner) for row in rows if row.corner in corners}
     missed = misses(worst, limit)
-    problems = [f"left_out:{'/'.join(key)} now passes; remove its row" for key in sorted(listed)
-                if key in worst and key not in missed]
+    problems += [f"left_out:{'/'.join(key)} now passes; remove its row" for key in sorted(listed)
+                 if key in worst and key not in missed]
     problems += [f"left_out:{'/'.join(key)} was not measured here" for key in sorted(listed)
                  if key not in worst]
     problems += [f"{'/'.join(key)} misses but is not listed" for key in sorted(missed)
