@@ -351,3 +351,41 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
      - minor
      - The worst left-out arc of each cell is measured at its worst corner, with one more run whose output is driven by a ramp, and a cause is claimed only for the arcs measured.
      - The study report of Release 2; not built yet.
+
+Review of the Release 3 plan
+----------------------------
+
+The Release 3 sections of the plan (tables from behavioural replays, timing groups, ebufn_4's three-state arcs, pin capacitance, grid refinement, the left-out rules, the kit reference, the seventh cell, mapping, timed paths, CharLib and CI's sample) had one review by a reviewer who saw only the brief and the plan. The reviewer computed from the kit's Liberty files and technology LEF and read the sign-off tool's help. The first two findings come with CI's sample and inv_2. The other four name the Release 3 work that must cover them, and their parts stand in ``signoff/pending`` as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CI's sample as a second configuration beside the shared ``signoff/pending``. Its signoff name is ``wavestc_sample``, so the ``wavestc:`` rows cover nothing there, and the left-out rows of the three corners outside the sample would fail the list check on every landing, because those edges are not measured.
+     - serious
+     - A row that holds in both runs is keyed ``wavestc*:``, and a row of a corner outside the sample ``wavestc:``. The list check takes its corners from the configuration whose records it reads, fails when one of them has no record, and leaves the left-out rows of other corners alone. A key that names neither run, or a spec key that reaches no row of a run it names, is refused.
+     - ``test_row_of_a_corner_outside_the_run_is_left_alone``, ``test_configuration_corner_with_no_records_fails``, ``test_row_of_a_corner_of_neither_run_is_a_problem``, ``test_row_of_a_corner_outside_the_sample_is_left_alone_there``, ``test_row_keyed_for_both_runs_but_outside_the_sample_is_refused``, ``test_row_whose_key_covers_neither_run_is_refused``, ``test_project_list_holds_no_unexplained_gate_in_the_sample``; the first CI run of the sample (``doc/results.md``)
+   * - A sample of tt_025C_1v80 and ss_100C_1v60 on 2 cores. The ss grid runs index_1 to 5 ns and index_2 to 3.5 times max_capacitance, 2.9 times the simulated time of tt, so the sample would land at 58 to 61 minutes once Release 3 comes in, most of it on an ss library that the kit median is expected to drop.
+     - serious
+     - The sample's second corner is ff_n40C_1v95 (0.91 times tt). ``make bench`` projects ``.ci/run`` on 2 cores for both configurations and fails when the sample's projection passes 45 minutes. Liberty replays take their time-step limit from each point's own bound (Release 3).
+     - ``test_projection_against_hand_calculation``, ``test_sample_budget_at_and_just_past``; the ``make bench`` projection and the 2-core CI run in ``doc/results.md``
+   * - ebufn_4's TE_B arcs. An enable edge runs the coefficients from (0, 0) to (1, 0), so the settling rule refuses every enable and disable table, and after a disable the model holds a capacitor through 1e12 Ω, so no table replay on a capacitor crosses anything. ``signoff`` simulates no ``three_state_disable`` entry.
+     - serious
+     - Enable and disable edges are judged against their own end states. The disable delay runs from TE_B's 50 percent crossing to a 10 percent move of the output toward a pull resistor, in the replay and in a direct run alike, and the project's own check compares the disable tables with direct runs at off-grid points.
+     - Unit cases of the settling targets with ebufn_4; the disable check with Release 3. Not built yet.
+   * - A 2 mm metal 2 wire after mux2i_2 at tt. It is 0.16 pF against a max_capacitance of 0.108 pF, so OpenSTA extrapolates the table without a word, and the 10 percent path gate is decided on values that no check covers.
+     - serious
+     - Each stage's wire keeps wire plus receiver within 0.8 of the driver's max_capacitance at every corner that runs, and ``report_check_types -max_capacitance -max_slew`` must be clean.
+     - A unit case of the wire rule just past 0.8 and the path check's own run (Release 3, ``sta:timed_paths``). Not built yet.
+   * - a21oi_4 B1's table misses and only that arc is left out. The cell keeps its function, ABC maps through B1, and OpenSTA drops every path through it without a warning.
+     - serious
+     - A cell with any arc that misses at a corner is left out of that corner's library whole, and the mapping and the paths are built from the cells released there.
+     - A unit test of the writer with one missing arc, and the mapping and path runs (Release 3, ``liberty:whole_cell_left_out``). Not built yet.
+   * - ebufn_4 into an inv_2. OpenSTA adds Z's own 5.2 fF to the net, so tables replayed at index_2 count it twice, and at the lightest point cell_rise moves from 93 to 125 ps.
+     - serious
+     - Z tables are replayed at index_2 minus C_Z. ``signoff``'s arcs deck loads Z with index_2 itself, so its Z items stand as a ``tool:`` row with a direct run at index_2 minus C_Z standing in.
+     - OpenSTA ``report_net`` in the path check, and the ``tool:`` row with its own check (Release 3, with ebufn_4). Not built yet.

@@ -8,12 +8,24 @@ from wavestc.kit import Kit, read_corners, read_liberty
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "wavestc.limits.toml"
+SAMPLE_LIMITS = ROOT / "signoff" / "wavestc_sample.limits.toml"
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "tt_n40C_1v80", "tt_125C_1v80"]
+SAMPLE_CORNERS = ["tt_025C_1v80", "ff_n40C_1v95"]
 BUILT = {"buf_8": ["A"], "nor2_8": ["A", "B"]}
 
 
 def problems(case, arcs=BUILT):
     return pending.gate_problems(CASES / "pending" / case, pending.read_spec(LIMITS), arcs, CORNERS)
+
+
+def sample_problems(case, arcs=BUILT):
+    return pending.gate_problems(CASES / "pending" / case, pending.read_spec(SAMPLE_LIMITS), arcs,
+                                 SAMPLE_CORNERS, "wavestc_sample")
+
+
+def unreached(case):
+    runs = {"wavestc": pending.read_spec(LIMITS), "wavestc_sample": pending.read_spec(SAMPLE_LIMITS)}
+    return pending.unreached_rows(CASES / "pending" / case, runs)
 
 
 def project_arcs():
@@ -114,6 +126,53 @@ def test_unbuilt_cell_is_judged_once_built():
     assert len(problems("clean", BUILT | {"clkbuf_4": ["A"]})) > 0
 
 
+# The full run and CI's sample
+
+def test_project_list_holds_no_unexplained_gate_in_the_sample():
+    arcs, _ = project_arcs()
+    assert pending.gate_problems(ROOT / "signoff" / "pending", pending.read_spec(SAMPLE_LIMITS), arcs,
+                                 SAMPLE_CORNERS, "wavestc_sample") == []
+
+
+def test_project_list_reaches_a_row_of_every_run_it_names():
+    assert unreached(ROOT / "signoff" / "pending") == []
+
+
+def test_rows_of_a_corner_in_both_runs_stand_in_both():
+    assert problems("sample_whole_cell_out") == []
+    assert sample_problems("sample_whole_cell_out") == []
+    assert unreached("sample_whole_cell_out") == []
+
+
+def test_row_of_a_corner_outside_the_sample_is_left_alone_there():
+    assert problems("outside_sample") == []
+    assert sample_problems("outside_sample") == []
+    assert unreached("outside_sample") == []
+
+
+def test_released_edge_is_refused_in_the_sample_as_well():
+    found = sample_problems("sample_released_edge")
+    assert len(found) == 1 and "buf_8 has released edges at ff_n40C_1v95: A fall" in found[0]
+    assert len(problems("sample_released_edge")) == 1
+
+
+def test_row_keyed_for_both_runs_but_outside_the_sample_is_refused():
+    path = CASES / "pending" / "outside_sample_for_both"
+    assert unreached("outside_sample_for_both") == [
+        f"{path}:2: wavestc*:spec:buf_8_two_pair_delay_tt_125C_1v80 reaches no spec row of wavestc_sample"]
+
+
+def test_row_whose_key_covers_neither_run_is_refused():
+    path = CASES / "pending" / "neither_run"
+    assert unreached("neither_run") == [
+        f"{path}:2: wavestc_full:spec:buf_8_two_pair_delay_tt_125C_1v80 names neither run (wavestc, wavestc_sample)",
+        f"{path}:3: wavestc_sample:spec:buf_8_two_pair_slew_tt_125C_1v80 reaches no spec row of wavestc_sample"]
+
+
+def test_own_keys_are_not_judged_as_runs():
+    assert unreached("clean") == []
+
+
 # Garbled and missing inputs
 
 def test_row_without_reason_fails():
@@ -124,6 +183,8 @@ def test_row_without_reason_fails():
 def test_missing_list_fails(tmp_path):
     with pytest.raises(pending.PendingError, match="missing"):
         pending.gate_problems(tmp_path / "pending", pending.read_spec(LIMITS), BUILT, CORNERS)
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.unreached_rows(tmp_path / "pending", {"wavestc": pending.read_spec(LIMITS)})
 
 
 @pytest.mark.parametrize("case, message", [

@@ -138,6 +138,7 @@ def models(arguments, quiet=False):
 
 BRIEF_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2", "inv_2")
 CI_CORES = 2
+CI_MINUTES = 45
 FAULTS = 4
 PARTS = ("iv", "ac", "vt", "fit", "plan", "transistor", "model")
 CHARACTERISATION = ("iv", "ac", "vt", "fit")
@@ -155,6 +156,10 @@ class Projection:
     @property
     def minutes(self):
         return (self.tests + (self.characterisation + self.replay + self.faults) / CI_CORES) / 60
+
+    @property
+    def within(self):
+        return self.minutes <= CI_MINUTES
 
 
 def project(table, arcs_of, corners, tests_seconds):
@@ -326,6 +331,9 @@ def bench(arguments):
               f"{found.faults / 60:.1f} min of CPU, tests {found.tests / 60:.1f} min; about "
               f"{found.minutes:.1f} min")
         print(f"  taken at the costliest arc measured, not built here: {estimated}")
+        if chosen.name == "wavestc_sample":
+            failed |= not found.within
+            print(f"  CI's sample is {'within' if found.within else 'past'} its {CI_MINUTES} min")
     return 1 if failed else 0
 
 
@@ -474,7 +482,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="wavestc")
     parser.add_argument("--root", default="build")
     parser.add_argument("--pending", default=str(PENDING))
-    parser.add_argument("--configuration", default=str(configuration.FULL))
+    parser.add_argument("--configuration", default="signoff/wavestc.toml")
     commands = parser.add_subparsers(dest="command", required=True)
     build = commands.add_parser("models")
     build.add_argument("--cells", nargs="*")

@@ -1,0 +1,4 @@
+include = ["signoff/small.limits.toml"]
+
+[library]
+cells = ["nokit__inv_2"]

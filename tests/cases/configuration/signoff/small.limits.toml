@@ -1,0 +1,15 @@
+# Two corners of the kit, for the configuration reader's tests
+kind = "models"
+kit = "sky130hd"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 25
+
+[[corner]]
+name = "tt_125C_1v80"
+process = "tt"
+vdd = 1.8
+temp = 125

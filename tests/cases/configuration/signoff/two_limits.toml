@@ -1,0 +1,7 @@
+include = ["signoff/small.limits.toml", "signoff/cells.toml"]
+
+[[corner]]
+name = "ff_n40C_1v95"
+process = "ff"
+vdd = 1.95
+temp = -40

@@ -11,7 +11,7 @@ Every number comes from the project's own ngspice runs of the kit netlists with 
 
 Either of them, run first, creates a Python virtual environment under `~/.cache/wavestc/` and installs into it the dependencies of `pyproject.toml`, the `test` extra included. The environment is kept outside the tree because `signoff` copies the whole tree for every planted fault. Its name carries the Python version and a hash of `pyproject.toml`, so clones with the same dependencies share one and a change of dependencies gets a new one. The project itself is not installed, because `python -m wavestc` run from the root of a tree imports the package of that tree.
 
-`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, and projects the six-cell CI time on 2 cores. `make ibis-check` reads every IBIS file of the last `make models` again with pyibis-ami and eda-ibis-parser and fails on any difference from our reader or on a missing file. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks the left-out rows of `signoff/pending` against the last replay records, as CI does after the sign-off.
+`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part per arc and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, runs the unit tests for their CPU, and projects the 2-core time of `.ci/run` for both configurations, with the cells of the brief that are not built yet taken at the costliest arc measured. It fails when CI's sample projects past 45 minutes. `make ibis-check` reads every IBIS file of the last `make models` again with pyibis-ami and eda-ibis-parser and fails on any difference from our reader or on a missing file. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks `signoff/pending` against the last replay records, as CI does after the sign-off. `make models`, `make ibis-check` and `make left-out` work on the corners of `CONFIGURATION`, which is `signoff/wavestc.toml` unless given (`make models CONFIGURATION=signoff/wavestc_sample.toml`).
 
 `make lengths` runs the study that chose the device of the doubled-length fault: for every device whose drain is on the output of a built cell, the transistor cell with that device's `l` doubled on the replay loads at tt_025C_1v80, and the largest delay change against the bound. It needs no build and runs outside CI.
 
@@ -19,13 +19,13 @@ The machine needs ngspice (45 is what we run), the sky130A kit under `$PDK_ROOT`
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. CI runs
+`signoff` is a tool the project needs. It is installed on the machine and is not part of this repository. CI runs ngspice on a fixed sample, every cell at tt_025C_1v80 and ff_n40C_1v95, and then
 
-    signoff run signoff/wavestc.toml
+    signoff run signoff/wavestc_sample.toml
 
-whole on what it has just built, and fails when that fails. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
+whole on what it has just built (`make signoff-sample`), and fails when that fails. The full configuration, `signoff/wavestc.toml`, holds every cell at every corner and signs a release off (`make signoff`). Each change that moves a figure runs it once and names that run in `doc/results.md`. The last line of `signoff` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, the list of what is not met or not built yet, which CI prints.
 
-The specification part of the configuration, `signoff/wavestc.limits.toml`, is locked: it must equal the project's locked copy, which `signoff run` compares.
+The specification parts, `signoff/wavestc.limits.toml` and `signoff/wavestc_sample.limits.toml`, are locked: each must equal the project's locked copy, which `signoff run` compares. Both configurations include `signoff/cells.toml` for the cells, benches and faults.
 
 ## Layout
 
@@ -33,7 +33,7 @@ The specification part of the configuration, `signoff/wavestc.limits.toml`, is l
 |---|---|
 | `wavestc/` | kit and Liberty reading, arc listing, characterisation, IBIS writer and reader, STC extraction, behavioural decks, loads, measurement, benches, and the rules of the open list (`pending.py`) |
 | `decks/` | ngspice deck templates |
-| `signoff/` | sign-off configuration, locked limits, pending list |
+| `signoff/` | the full configuration and CI's sample, the cells, benches and faults that both include, the locked limits of each, the pending list |
 | `tests/` | unit tests; `cases/` for inputs we write, `fixtures/` for files taken from elsewhere, `faults/` for planted test bugs |
 | `doc/` | design review and results |
 

@@ -4,7 +4,7 @@ This note describes the Release 1 chain as it is built, for a colleague who know
 
 ## Cells, arcs and corners
 
-Arcs come from the kit Liberty `function` and `three_state` strings, evaluated over every side state, and are checked against the kit's own timing groups (related pins, senses, enable and disable groups). Release 1 builds five cells, with 15 arcs:
+Arcs come from the kit Liberty `function` and `three_state` strings, evaluated over every side state, and are checked against the kit's own timing groups (related pins, senses, enable and disable groups). Release 1 builds six cells, with 16 arcs:
 
 | Cell | Arcs (key: side state) |
 |---|---|
@@ -13,8 +13,32 @@ Arcs come from the kit Liberty `function` and `three_state` strings, evaluated o
 | sky130_fd_sc_hd__clkbuf_4 | `A` |
 | sky130_fd_sc_hd__a21oi_4 | `A1`: A2=1 B1=0. `A2`: A1=1 B1=0. `B1_A1_0_A2_0`, `B1_A1_0_A2_1`, `B1_A1_1_A2_0` |
 | sky130_fd_sc_hd__mux2i_2 | `A0_A1_0_S_0`, `A0_A1_1_S_0`, `A1_A0_0_S_1`, `A1_A0_1_S_1`, `S_A0_0_A1_1`, `S_A0_1_A1_0` |
+| sky130_fd_sc_hd__inv_2 | `A` |
+
+inv_2 is the replay receiver, and it is also a cell of the chain, because Yosys needs an inverter in any library that it maps with. ebufn_4 follows with its three-state model.
 
 An arc's key is its moving input alone when that input has one side state, and otherwise the input followed by each side pin and its level, in the order of the pin names, joined by `_` (`B1_A1_0_A2_1` is B1 moving with A1=0 and A2=1). The same key names the IBIS `[Model]` (`a21oi_4_B1_A1_0_A2_1`), the behavioural subcircuit, the bench figures, the records and the `left_out` rows, and `arcs.parse_arc_key` reads it back given the cell's input names, which may themselves hold `_` (TE_B). The IBIS `[Notes]` name the side state of every model. The corners are read from `signoff/wavestc.limits.toml`. tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 are checked against their kit Liberty headers. tt_n40C_1v80 and tt_125C_1v80 have no kit Liberty, so their thresholds (50 percent delay, 20 and 80 percent slew) and max_capacitance are taken from tt_025C_1v80.
+
+## Configurations
+
+`signoff` runs one of two configurations. Both include `signoff/cells.toml`, which holds the cells, their arcs and replay benches, the `[spice]` options and every `[[fault]]`, and each includes the locked limits file of its own name.
+
+| Configuration | signoff name | Corners | Run by |
+|---|---|---|---|
+| `signoff/wavestc.toml` | `wavestc` | all five | `make signoff`, and `signoff run signoff/wavestc.toml --release` for a release |
+| `signoff/wavestc_sample.toml` | `wavestc_sample` | tt_025C_1v80 and ff_n40C_1v95 | `make signoff-sample`, in CI |
+
+The sample's limits hold the rows of the full specification for its two corners, and the rows without a corner as they are, so every row of the sample is also a row of the full run. `make models`, `make ibis-check` and `make left-out` take the configuration from `CONFIGURATION`, the full one by default, and `.ci/run` sets it to the sample, so CI builds and checks only the sample's corners. The fault builds remake their cell at tt_025C_1v80, which both runs have.
+
+`signoff` takes a pending row as its own when the first field of the key matches the name of the configuration it runs, so the key says in which run a row holds:
+
+| Key | Holds in |
+|---|---|
+| `wavestc*:spec:ITEM` | both runs, for example the rows of ebufn_4, which is not built yet |
+| `wavestc:spec:ITEM` | the full run alone, as the rows of a corner outside the sample must be |
+| `left_out:`, `one_pair:` and the other keys of the project | the project's list check of each run, for the corners of that run |
+
+The list check, `make left-out`, reads the bench records of the configuration's corners and fails when one of them has no record. It leaves the left-out rows of the other corners alone, and fails on a row whose corner is in neither configuration. It then holds the signoff rows of the list to the rules of the left-out arcs (below) for that run, and refuses a key that names neither run, or a spec key that reaches no row of a run it names. A `wavestc*:` row of ss_100C_1v60 reaches no row of the sample, so it is refused.
 
 ## Characterisation
 
@@ -103,7 +127,7 @@ Both halves are cached like characterisation decks. The `signoff` header and net
 
 ## Time step
 
-Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each deck, and in the `[spice]` options of `signoff/wavestc.toml` for the header that `signoff` writes), and a step limit chosen so that halving it moves no table time and no model-minus-transistor time by more than 0.02 ps, one percent of the 2 ps floor of the bound.
+Every transient that feeds a table or a figure runs with `reltol=1e-4` (in each deck, and in the `[spice]` options of `signoff/cells.toml` for the header that `signoff` writes), and a step limit chosen so that halving it moves no table time and no model-minus-transistor time by more than 0.02 ps, one percent of the 2 ps floor of the bound.
 
 | Transient | Window | Step limit |
 |---|---|---|
@@ -129,12 +153,12 @@ The locked specification writes the two-pair delay and slew rows once for each c
 
 | Row on the list | May stand |
 |---|---|
-| `wavestc:spec:CELL_two_pair_delay_CORNER` or `..._slew_CORNER` | only where the left-out rows of CORNER name every arc and edge of CELL |
+| `wavestc:spec:CELL_two_pair_delay_CORNER` or `..._slew_CORNER` (`wavestc*:` at a corner of the sample) | only where the left-out rows of CORNER name every arc and edge of CELL |
 | a wildcard over two-pair rows | only where it reaches the rows of one corner, under the rule above |
 | `CELL_two_pair_settling`, `CELL_arc_swing` | never |
 | one-pair rows, which are stretch rows | never under a `wavestc:` key; their misses go under `one_pair:METHOD:CELL` |
 
-Settling judges the IBIS file and its coefficients, not the replay, so the bench prints it over every arc and edge at every corner, left-out ones included, and an edge that is not extractable withholds it. After `signoff`, CI runs `python3 -m wavestc left-out`, which reads the bench records of every corner and fails when an edge that is not listed misses, when a listed edge now passes, or when a listed edge was not measured. This check re-judges the bench's own records against the left-out rows, which are the project's keys, and a reviewer counts it as a second judge of what signoff checks.
+Settling judges the IBIS file and its coefficients, not the replay, so the bench prints it over every arc and edge at every corner, left-out ones included, and an edge that is not extractable withholds it. After `signoff`, CI runs `python3 -m wavestc left-out`, which reads the bench records of every corner of its configuration and fails when an edge that is not listed misses, when a listed edge now passes, or when a listed edge was not measured. This check re-judges the bench's own records against the left-out rows, which are the project's keys, and a reviewer counts it as a second judge of what signoff checks.
 
 With five cells, clkbuf_4 is left out whole at ss_100C_1v60 and tt_n40C_1v80 and mux2i_2 at tt_n40C_1v80, so six rows stand on the list.
 
@@ -147,7 +171,7 @@ These come from the second review of the plan and bind the later releases.
 
 ## Planted faults
 
-Each fault of the brief that is built is a patch under `tests/faults/` and a `[[fault]]` entry in `signoff/wavestc.toml`.
+Each fault of the brief that is built is a patch under `tests/faults/` and a `[[fault]]` entry in `signoff/cells.toml`, so both configurations plant it.
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
