@@ -21,6 +21,12 @@ def test_one_include_as_a_string_and_a_name_of_its_own(kit):
     assert found.corner_names(kit) == ["tt_025C_1v80", "tt_125C_1v80"]
 
 
+def test_nested_includes_are_read_once_with_their_faults():
+    found = configuration.read(CASES / "nested.toml")
+    assert found.cells == ("inv_2", "buf_8")
+    assert found.faults == ("first",)
+
+
 def test_project_configurations(kit):
     full, sample = configuration.read(configuration.FULL), configuration.read(configuration.SAMPLE)
     assert (full.name, sample.name) == ("wavestc", "wavestc_sample")
@@ -28,6 +34,7 @@ def test_project_configurations(kit):
     assert "inv_2" in full.cells
     assert sample.corner_names(kit) == ["tt_025C_1v80", "ff_n40C_1v95"]
     assert len(full.corner_names(kit)) == 5
+    assert full.faults == sample.faults and len(full.faults) == 3
 
 
 @pytest.mark.parametrize("case, message", [
@@ -37,6 +44,9 @@ def test_project_configurations(kit):
     ("absent_include.toml", "absent.toml: missing"),
     ("broken.toml", "broken.toml: "),
     ("absent.toml", "absent.toml: missing"),
+    ("vars_name.toml", "name 'small_\\$variant' is not a plain name"),
+    ("include_number.toml", "include is neither a path nor a list of paths"),
+    ("empty_cell.toml", "cell 'sky130_fd_sc_hd__' is not a"),
 ])
 def test_garbled_or_missing_configuration_fails(case, message):
     with pytest.raises(configuration.ConfigurationError, match=message):

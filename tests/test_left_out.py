@@ -79,6 +79,40 @@ def test_configuration_corner_with_no_records_fails():
         pending.read_records(CASES / "records", ["buf_8"], SAMPLE)
 
 
+def test_every_edge_of_the_run_needs_a_record():
+    assert pending.unmeasured(worst(), {"buf_8": ["A"]}, [CORNER]) == []
+    assert pending.unmeasured(worst(), {"buf_8": ["A", "B"]}, [CORNER]) == [
+        f"buf_8/B/rise/{CORNER} has no record", f"buf_8/B/fall/{CORNER} has no record"]
+
+
+def test_a_file_cut_to_its_header_leaves_every_edge_unmeasured(tmp_path):
+    text = (CASES / "records" / "replay" / CORNER / "buf_8.csv").read_text()
+    path = tmp_path / "replay" / CORNER / "buf_8.csv"
+    path.parent.mkdir(parents=True)
+    path.write_text(text.splitlines()[0] + "\n")
+    found = pending.worst_by_edge(pending.read_records(tmp_path, ["buf_8"], [CORNER]))
+    assert pending.unmeasured(found, {"buf_8": ["A"]}, [CORNER]) == [
+        f"buf_8/A/rise/{CORNER} has no record", f"buf_8/A/fall/{CORNER} has no record"]
+
+
+@pytest.mark.parametrize("column, value", [("corner", "ff_n40C_1v95"), ("cell", "nor2_8")])
+def test_record_of_another_cell_or_corner_fails(tmp_path, column, value):
+    import csv
+
+    source = CASES / "records" / "replay" / CORNER / "buf_8.csv"
+    with source.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    rows[1][column] = value
+    path = tmp_path / "replay" / CORNER / "buf_8.csv"
+    path.parent.mkdir(parents=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    with pytest.raises(pending.PendingError, match=f"{path}:3: a record of"):
+        pending.read_records(tmp_path, ["buf_8"], [CORNER])
+
+
 def test_garbled_record_fails():
     with pytest.raises(pending.PendingError, match="garbled"):
         pending.read_records(CASES / "records_garbled", ["buf_8"], [CORNER])

@@ -173,6 +173,33 @@ def test_own_keys_are_not_judged_as_runs():
     assert unreached("clean") == []
 
 
+def test_row_keyed_for_one_run_where_both_hold_it_is_refused():
+    path = CASES / "pending" / "one_run_only"
+    assert unreached("one_run_only") == [
+        f"{path}:2: wavestc_sample:spec:buf_8_two_pair_delay_tt_025C_1v80 reaches "
+        "buf_8_two_pair_delay_tt_025C_1v80, which wavestc also holds, but does not name wavestc",
+        f"{path}:3: wavestc:spec:buf_8_two_pair_slew_tt_025C_1v80 reaches "
+        "buf_8_two_pair_slew_tt_025C_1v80, which wavestc_sample also holds, but does not name wavestc_sample"]
+
+
+def test_keys_are_read_as_signoff_reads_them():
+    path = CASES / "pending" / "odd_keys"
+    assert unreached("odd_keys") == [
+        f"{path}:2: wavestc?sample:spec:buf_8_two_pair_delay_tt_025C_1v80 names neither run "
+        "(wavestc, wavestc_sample)",
+        f"{path}:3: wavestc names no check",
+        f"{path}:4: *:spec:buf_8_two_pair_delay_tt_125C_1v80 reaches no spec row of wavestc_sample",
+        f"{path}:5: wavestc:spec:buf_8_two_pair_delay_tt_125C_1v80:x reaches no spec row of wavestc"]
+
+
+@pytest.mark.parametrize("pattern, text, expected", [
+    ("wavestc*", "wavestc_sample", True), ("wavestc*", "wavestc", True), ("wavestc", "wavestc_sample", False),
+    ("wavestc?sample", "wavestc_sample", False), ("wavestc[_]sample", "wavestc_sample", False),
+    ("*_tt_*", "buf_8_two_pair_delay_tt_125C_1v80", True)])
+def test_only_a_star_is_a_wildcard(pattern, text, expected):
+    assert pending.matches(pattern, text) is expected
+
+
 # Garbled and missing inputs
 
 def test_row_without_reason_fails():

@@ -15,7 +15,7 @@ from . import (behavioural, characterise, configuration, convergence, ibis, ibis
                spice, stc)
 from .kit import Kit, read_liberty
 from .pending import (PENDING, gate_problems, left_out_check, left_out_row, left_out_set, misses,
-                      read_left_out, read_records, read_spec, unreached_rows, worst_by_edge)
+                      read_left_out, read_records, read_spec, unmeasured, unreached_rows, worst_by_edge)
 
 
 
@@ -139,10 +139,10 @@ def models(arguments, quiet=False):
 BRIEF_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2", "inv_2")
 CI_CORES = 2
 CI_MINUTES = 45
-FAULTS = 4
-PARTS = ("iv", "ac", "vt", "fit", "plan", "transistor", "model")
+BRIEF_FAULTS = 4
+PARTS = ("iv", "ac", "vt", "fit", "arcs", "plan", "transistor", "model")
 CHARACTERISATION = ("iv", "ac", "vt", "fit")
-REPLAY = ("plan", "transistor", "model")
+REPLAY = ("arcs", "plan", "transistor", "model")
 
 
 @dataclass
@@ -162,7 +162,7 @@ class Projection:
         return self.minutes <= CI_MINUTES
 
 
-def project(table, arcs_of, corners, tests_seconds):
+def project(table, arcs_of, corners, tests_seconds, faults):
     """The CPU of a configuration's build, replays and faults, and its .ci/run on CI's cores.
 
     table holds the measured CPU of each part for (cell, corner). A pair not measured, such as
@@ -190,8 +190,8 @@ def project(table, arcs_of, corners, tests_seconds):
                 replays += sum(row[p] for p in REPLAY)
 
     # A fault remakes one cell at one corner and replays only its model halves there
-    faults = FAULTS * max(arcs_of.values()) * (worst["characterisation"] + worst["model"])
-    return Projection(characterisation, replays, faults, tests_seconds, tuple(estimated))
+    fault_cpu = faults * max(arcs_of.values()) * (worst["characterisation"] + worst["model"])
+    return Projection(characterisation, replays, fault_cpu, tests_seconds, tuple(estimated))
 
 
 def _test_seconds():
@@ -207,10 +207,10 @@ def _test_seconds():
 def _part(name):
     """Which part of the work a ledger entry is, and its cell and corner."""
     kind, _, rest = name.partition("_")
-    if kind not in ("fit", "plan", "replay"):
+    if kind not in ("fit", "plan", "replay", "arcs"):
         kind, rest = "", name
     words = rest.split("__")
-    part = kind if kind in ("fit", "plan") else words[-1]
+    part = kind if kind in ("fit", "plan", "arcs") else words[-1]
     return part, words[0], words[1] if len(words) > 1 else ""
 
 
@@ -221,6 +221,9 @@ def _replays(cells, corners, root, pending, step_scale=1.0):
         for corner in corners:
             full = characterise.full_name(cell)
             header, netlist = replay.kit_bench_files(kit, corner, full, Path(root) / "signoff_stand_in")
+            folder = Path(root) / "arcs" / f"{cell}__{corner.name}"
+            folder.mkdir(parents=True, exist_ok=True)
+            replay.arc_swings(kit, full, corner, header, netlist, folder, root)
             found, _, _ = replay.replay_points(full, corner, header, netlist, root, pending,
                                                step_scale, out=lambda line: None)
             records[(cell, corner.name)] = found
@@ -323,15 +326,16 @@ def bench(arguments):
     for path in (configuration.FULL, configuration.SAMPLE):
         chosen = configuration.read(path)
         names = chosen.corner_names(kit)
-        found = project(table, arcs_of, names, tests)
+        faults = max(len(chosen.faults), BRIEF_FAULTS)
+        found = project(table, arcs_of, names, tests, faults)
         estimated = ", ".join(f"{cell} at {corner}" for cell, corner in found.estimated) or "none"
         print(f"projection of .ci/run on {CI_CORES} cores for {chosen.name} ({len(arcs_of)} cells, "
               f"{sum(arcs_of.values())} arcs, {len(names)} corners): characterisation "
-              f"{found.characterisation / 60:.1f} min, replay {found.replay / 60:.1f} min, {FAULTS} faults "
+              f"{found.characterisation / 60:.1f} min, replay {found.replay / 60:.1f} min, {faults} faults "
               f"{found.faults / 60:.1f} min of CPU, tests {found.tests / 60:.1f} min; about "
               f"{found.minutes:.1f} min")
         print(f"  taken at the costliest arc measured, not built here: {estimated}")
-        if chosen.name == "wavestc_sample":
+        if path == configuration.SAMPLE:
             failed |= not found.within
             print(f"  CI's sample is {'within' if found.within else 'past'} its {CI_MINUTES} min")
     return 1 if failed else 0
@@ -346,14 +350,15 @@ def _arcs_by_cell(kit, cells, corner):
     return found
 
 
-def list_problems(pending_path, chosen, kit):
-    """Rows of the list that may not stand, for the runs of both configurations."""
-    runs = {config.name: config for config in map(configuration.read, (configuration.FULL, configuration.SAMPLE))}
-    runs[chosen.name] = chosen
-    specs = {name: read_spec(config.limits) for name, config in runs.items()}
-    corners = chosen.corners(kit)
-    problems = gate_problems(pending_path, specs[chosen.name], _arcs_by_cell(kit, chosen.cells, corners[0]),
-                             [corner.name for corner in corners], chosen.name)
+def list_problems(pending_path, chosen, kit, arcs_by_cell):
+    """Rows of the list that may not stand in either run; the chosen configuration is one of them."""
+    configurations = {config.name: config
+                      for config in map(configuration.read, (configuration.FULL, configuration.SAMPLE))}
+    configurations[chosen.name] = chosen
+    specs = {name: read_spec(config.limits) for name, config in configurations.items()}
+    problems = []
+    for name, config in configurations.items():
+        problems += gate_problems(pending_path, specs[name], arcs_by_cell, config.corner_names(kit), name)
     return problems + unreached_rows(pending_path, specs)
 
 
@@ -371,8 +376,10 @@ def left_out(arguments):
         for key, entry in sorted(misses(worst).items()):
             print(left_out_row(key, entry, run))
         return 0
-    problems = left_out_check(worst, read_left_out(arguments.pending), corners, known)
-    problems += list_problems(arguments.pending, chosen, kit)
+    arcs_by_cell = _arcs_by_cell(kit, chosen.cells, chosen.corners(kit)[0])
+    problems = unmeasured(worst, arcs_by_cell, corners)
+    problems += left_out_check(worst, read_left_out(arguments.pending), corners, known)
+    problems += list_problems(arguments.pending, chosen, kit, arcs_by_cell)
     for problem in problems:
         print(f"list check: {problem}")
     print(f"list check: {chosen.name} at {', '.join(corners)}, {len(worst)} edges measured, "

@@ -22,6 +22,7 @@ class Configuration:
     name: str
     cells: tuple           # short names, in the configuration's order
     limits: Path           # the included file that holds kind, corners and spec rows
+    faults: tuple = ()     # names of the [[fault]] entries
 
     def corners(self, kit=None):
         return read_corners(self.limits, kit)
@@ -40,15 +41,34 @@ def _load(path):
         raise ConfigurationError(f"{path}: {error}") from None
 
 
+def _parts(path, root, seen):
+    """The file and every file that it includes, depth first, each once."""
+    path = Path(path)
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    data = _load(path)
+    included = data.get("include", [])
+    if isinstance(included, str):
+        included = [included]
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise ConfigurationError(f"{path}: include is neither a path nor a list of paths")
+    parts = [(path, data)]
+    for name in included:
+        parts += _parts(root / name, root, seen)
+    return parts
+
+
 def read(path=FULL):
     """A configuration and its included files; paths in it are relative to the project's root."""
     path = Path(path)
-    top = _load(path)
     root = path.resolve().parent.parent
-    included = top.get("include", [])
-    if isinstance(included, str):
-        included = [included]
-    parts = [(path, top)] + [(root / name, _load(root / name)) for name in included]
+    parts = _parts(path, root, set())
+
+    # Name, which signoff takes from the file's name unless the file gives one
+    name = parts[0][1].get("name", path.stem)
+    if not isinstance(name, str) or not name or "$" in name:
+        raise ConfigurationError(f"{path}: name {name!r} is not a plain name; vars are not expanded here")
 
     # Limits part
     limits = [part for part, data in parts if "corner" in data]
@@ -61,8 +81,10 @@ def read(path=FULL):
         raise ConfigurationError(f"{path}: no single [library] cells list")
     cells = []
     for cell in listed[0]:
-        if not isinstance(cell, str) or not cell.startswith(CELL_PREFIX):
+        if not isinstance(cell, str) or not cell.startswith(CELL_PREFIX) or cell == CELL_PREFIX:
             raise ConfigurationError(f"{path}: cell {cell!r} is not a {CELL_PREFIX}* name")
         cells.append(cell[len(CELL_PREFIX):])
-    return Configuration(path, top.get("name", path.stem), tuple(cells), limits[0])
 
+    # Planted faults
+    faults = tuple(entry.get("name", entry.get("patch", "")) for _, data in parts for entry in data.get("fault", []))
+    return Configuration(path, name, tuple(cells), limits[0], faults)

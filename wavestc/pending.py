@@ -1,8 +1,8 @@
 """The rules of the open list, signoff/pending, against the bench records and the locked specification."""
 
 import csv
-import fnmatch
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -98,37 +98,53 @@ def read_spec(path):
 
 # Gated rows on the list
 
+def matches(pattern, text):
+    """signoff's key match: * stands for any run of characters, and nothing else is special."""
+    return re.fullmatch(".*".join(re.escape(part) for part in pattern.split("*")), text) is not None
+
+
 def _covers(key, name, spec_rows):
     """Spec rows that a pending key NAME:spec:ITEM reaches; signoff allows * in NAME and ITEM."""
-    parts = key.split(":")
-    if len(parts) < 2 or not fnmatch.fnmatchcase(name, parts[0]) or parts[1] not in ("spec", "*"):
+    parts = key.split(":", 2)
+    if len(parts) < 2 or not matches(parts[0], name) or parts[1] not in ("spec", "*"):
         return []
     item = parts[2] if len(parts) > 2 else "*"
-    return [row for row in spec_rows if fnmatch.fnmatchcase(row.name, item)]
+    return [row for row in spec_rows if matches(item, row.name)]
 
 
 def unreached_rows(pending, runs, prefix="wavestc"):
-    """Sign-off rows of the list that reach no item of a run that their key names.
+    """Sign-off rows of the list that the runs would not read as the key means.
 
-    runs maps each configuration's name to its spec rows. A key whose NAME starts with the
-    project's prefix is signoff's; it must name at least one run, and a spec key must reach
-    a row of every run that it names.
+    runs maps each configuration's name to its spec rows. A key is signoff's when its NAME starts
+    with the project's prefix or matches a run's name. It must name at least one run and a check,
+    and a spec key must reach a row of every run that it names and name every run that holds
+    a row it reaches, so that no row stands in one run and fails in the other.
     """
     problems = []
     for number, key, _ in _rows(pending):
-        parts = key.split(":")
-        if not parts[0].startswith(prefix):
+        parts = key.split(":", 2)
+        named = [name for name in runs if matches(parts[0], name)]
+        if not parts[0].startswith(prefix) and not named:
             continue
         where = f"{pending}:{number}: {key}"
-        named = [name for name in runs if fnmatch.fnmatchcase(name, parts[0])]
         if not named:
             problems.append(f"{where} names neither run ({', '.join(runs)})")
             continue
-        if len(parts) < 2 or parts[1] != "spec":
+        if len(parts) < 2 or not parts[1]:
+            problems.append(f"{where} names no check")
             continue
+        if parts[1] != "spec":
+            continue
+        reached = set()
         for name in named:
-            if not _covers(key, name, runs[name]):
+            rows = _covers(key, name, runs[name])
+            if not rows:
                 problems.append(f"{where} reaches no spec row of {name}")
+            reached |= {row.name for row in rows}
+        for name in runs:
+            held = sorted(reached & {row.name for row in runs[name]})
+            if name not in named and held:
+                problems.append(f"{where} reaches {held[0]}, which {name} also holds, but does not name {name}")
     return problems
 
 
@@ -197,6 +213,9 @@ def read_records(root, cells, corners):
                         raise PendingError(f"{path}:{number}: garbled record") from None
                     if not (math.isfinite(row["delay_ratio"]) and math.isfinite(row["slew_ratio"])):
                         raise PendingError(f"{path}:{number}: garbled record, a ratio is not finite")
+                    if (row.get("cell"), row.get("corner")) != (cell, corner):
+                        raise PendingError(f"{path}:{number}: a record of {row.get('cell')} at "
+                                           f"{row.get('corner')} in the file of {cell} at {corner}")
                     records.append(row)
     return records
 
@@ -212,6 +231,13 @@ def worst_by_edge(records):
             if value > entry[what][0]:
                 entry[what] = (value, record["load"])
     return worst
+
+
+def unmeasured(worst, arcs_by_cell, corners):
+    """Edges of the run that have no scored record, for example after a bench wrote a cut-short file."""
+    return [f"{cell}/{arc}/{edge}/{corner} has no record" for corner in corners
+            for cell, arcs in arcs_by_cell.items() for arc in arcs for edge in EDGES
+            if (cell, arc, edge, corner) not in worst]
 
 
 def misses(worst, limit=1.0):

@@ -128,11 +128,19 @@ def _figure_name(*parts):
 def arcs_bench(cell, root="build"):
     """Least transistor output swing over the declared arcs, as percent of VDD, into a receiver."""
     kit = Kit()
-    cell = characterise.full_name(cell)
     corner = corner_from_environment(kit=kit)
-    header_path = _signoff_file("SIGNOFF_HEADER")
-    netlist_path = _signoff_file("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    swings = arc_swings(kit, cell, corner, _signoff_file("SIGNOFF_HEADER"), _signoff_file("SIGNOFF_NETLIST"),
+                        Path(os.environ.get("SIGNOFF_DIR", ".")), root)
+    least = min(swings.values())
+    for name, value in swings.items():
+        print(f"arc_swing_pct_{name} = {value:.4f}")
+    print(f"arc_swing_pct = {least:.4f}")
+    return least
+
+
+def arc_swings(kit, cell, corner, header_path, netlist_path, folder, root="build"):
+    """Transistor output swing of each declared arc and edge, as percent of VDD, into a receiver."""
+    cell = characterise.full_name(cell)
     arc_list = characterise.combinational_arcs(read_liberty(kit, corner, [cell]).cells[cell])
 
     instances, vectors, cases = [], [], []
@@ -160,11 +168,7 @@ def arcs_bench(cell, root="build"):
     for arc, edge, node in cases:
         wave = table[f"v({node})"]
         swings[_figure_name(arc.name, edge)] = 100 * abs(wave[-1] - wave[0]) / corner.vdd
-    least = min(swings.values())
-    for name, value in swings.items():
-        print(f"arc_swing_pct_{name} = {value:.4f}")
-    print(f"arc_swing_pct = {least:.4f}")
-    return least
+    return swings
 
 
 # Load plan, from the transistor side alone

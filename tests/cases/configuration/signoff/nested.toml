@@ -1,0 +1,1 @@
+include = ["signoff/small.limits.toml", "signoff/via.toml", "signoff/cells.toml"]

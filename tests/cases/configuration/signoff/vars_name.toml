@@ -1,0 +1,5 @@
+include = ["signoff/small.limits.toml", "signoff/cells.toml"]
+name = "small_$variant"
+
+[vars]
+variant = "sample"

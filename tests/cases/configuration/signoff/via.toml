@@ -1,0 +1,6 @@
+include = ["signoff/cells.toml"]
+
+[[fault]]
+name = "first"
+patch = "tests/faults/first.patch"
+fails = "spec:first"

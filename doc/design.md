@@ -38,7 +38,7 @@ The sample's limits hold the rows of the full specification for its two corners,
 | `wavestc:spec:ITEM` | the full run alone, as the rows of a corner outside the sample must be |
 | `left_out:`, `one_pair:` and the other keys of the project | the project's list check of each run, for the corners of that run |
 
-The list check, `make left-out`, reads the bench records of the configuration's corners and fails when one of them has no record. It leaves the left-out rows of the other corners alone, and fails on a row whose corner is in neither configuration. It then holds the signoff rows of the list to the rules of the left-out arcs (below) for that run, and refuses a key that names neither run, or a spec key that reaches no row of a run it names. A `wavestc*:` row of ss_100C_1v60 reaches no row of the sample, so it is refused.
+The list check, `make left-out`, reads the bench records of the configuration's corners and fails when an arc and edge of a configured cell has no record at one of them, or when a file holds a record of another cell or corner. It leaves the left-out rows of the other corners alone, and fails on a row whose corner is in neither configuration. It then holds the signoff rows of the list to the rules of the left-out arcs (below) in both runs, since they need no records, and refuses a key that names neither run or no check, a spec key that reaches no row of a run it names, and a spec key that leaves out a run holding a row it reaches. So a `wavestc*:` row of ss_100C_1v60 is refused, because the sample has no such row, and so is a `wavestc:` row of tt_025C_1v80, because the sample would fail on it. Keys are matched as `signoff` matches them, with `*` as the only wildcard. An edge that is not extractable has no record, so it fails this check as well as the settling row.
 
 ## Characterisation
 
