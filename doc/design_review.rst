@@ -368,7 +368,7 @@ The Release 3 sections of the plan (tables from behavioural replays, timing grou
    * - CI's sample as a second configuration beside the shared ``signoff/pending``. Its signoff name is ``wavestc_sample``, so the ``wavestc:`` rows cover nothing there, and the left-out rows of the three corners outside the sample would fail the list check on every landing, because those edges are not measured.
      - serious
      - A row that holds in both runs is keyed ``wavestc*:``, and a row of a corner outside the sample ``wavestc:``. The list check takes its corners from the configuration whose records it reads, fails when one of them has no record, and leaves the left-out rows of other corners alone. A key that names neither run, or a spec key that reaches no row of a run it names, is refused.
-     - ``test_row_of_a_corner_outside_the_run_is_left_alone``, ``test_configuration_corner_with_no_records_fails``, ``test_row_of_a_corner_of_neither_run_is_a_problem``, ``test_row_of_a_corner_outside_the_sample_is_left_alone_there``, ``test_row_keyed_for_both_runs_but_outside_the_sample_is_refused``, ``test_row_whose_key_covers_neither_run_is_refused``, ``test_project_list_holds_no_unexplained_gate_in_the_sample``; the first CI run of the sample (``doc/results.md``)
+     - ``test_row_of_a_corner_outside_the_run_is_left_alone``, ``test_configuration_corner_with_no_records_fails``, ``test_row_of_a_corner_of_neither_run_is_a_problem``, ``test_row_of_a_corner_outside_the_sample_is_left_alone_there``, ``test_row_keyed_for_both_runs_but_outside_the_sample_is_refused``, ``test_row_whose_key_covers_neither_run_is_refused``, ``test_row_keyed_for_one_run_where_both_hold_it_is_refused``, ``test_project_list_holds_no_unexplained_gate_in_the_sample``; the CI runs of the sample at commit 04bd11d (``doc/results.md``)
    * - A sample of tt_025C_1v80 and ss_100C_1v60 on 2 cores. The ss grid runs index_1 to 5 ns and index_2 to 3.5 times max_capacitance, 2.9 times the simulated time of tt, so the sample would land at 58 to 61 minutes once Release 3 comes in, most of it on an ss library that the kit median is expected to drop.
      - serious
      - The sample's second corner is ff_n40C_1v95 (0.91 times tt). ``make bench`` projects ``.ci/run`` on 2 cores for both configurations and fails when the sample's projection passes 45 minutes. Liberty replays take their time-step limit from each point's own bound (Release 3).
@@ -389,3 +389,41 @@ The Release 3 sections of the plan (tables from behavioural replays, timing grou
      - serious
      - Z tables are replayed at index_2 minus C_Z. ``signoff``'s arcs deck loads Z with index_2 itself, so its Z items stand as a ``tool:`` row with a direct run at index_2 minus C_Z standing in.
      - OpenSTA ``report_net`` in the path check, and the ``tool:`` row with its own check (Release 3, with ebufn_4). Not built yet.
+
+Review of the CI sample build
+-----------------------------
+
+A reviewer who saw a description of the change and the diff of the sample's build (commit 37900af against 3661885) worked cases through the list check, the configuration reader and the projection in a scratch folder, and ran no simulation. Each finding was mended in commit 04bd11d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``wavestc:spec:buf_8_two_pair_settling`` added to the list. The rules of the two-pair rows ran for the chosen configuration alone, so CI's check of the sample passed it, and only a full run would show it.
+     - serious
+     - The list check holds the signoff rows to the rules in both runs, which needs no records.
+     - ``test_project_list_holds_no_unexplained_gate_in_the_sample``; the list check of every CI run
+   * - A records file cut to its header, or holding the records of another corner. The left-out check found no miss and passed with nothing measured.
+     - serious
+     - Every arc and edge of a configured cell must have a record at every corner of the run, and a record must name its file's cell and corner.
+     - ``test_every_edge_of_the_run_needs_a_record``, ``test_a_file_cut_to_its_header_leaves_every_edge_unmeasured``, ``test_record_of_another_cell_or_corner_fails``
+   * - ``wavestc_sample:spec:buf_8_two_pair_delay_tt_025C_1v80``. It stands in the sample and fails in the full run, and no check said so.
+     - minor
+     - A spec key must name every run that holds a row it reaches.
+     - ``test_row_keyed_for_one_run_where_both_hold_it_is_refused``
+   * - Keys matched with ``fnmatch``, where ``signoff`` takes only ``*`` as a wildcard and reads the item after the second colon whole. ``wavestc?sample:...`` passed as a row of the sample, and a key with no check was never judged.
+     - minor
+     - One matcher with ``*`` alone, items split at the first two colons, and a key of the project's name with no check is refused.
+     - ``test_keys_are_read_as_signoff_reads_them``, ``test_only_a_star_is_a_wildcard``
+   * - The configuration reader on ``include = 3``, a nested include, a name with a ``$`` var and the cell ``sky130_fd_sc_hd__``. It raised a ``TypeError``, refused the nesting, kept the var unexpanded and took an empty cell name.
+     - minor
+     - Includes are followed depth first, each once, and a garbled include, a name with a var and an empty cell name are refused.
+     - ``test_nested_includes_are_read_once_with_their_faults``, ``test_garbled_or_missing_configuration_fails``
+   * - The projection. The budget check was chosen by the configuration's name, the fault count was fixed in code, and the arcs bench that ``signoff`` runs for every cell and corner was not timed.
+     - minor
+     - The budget check is chosen by the sample's path, the fault count is the larger of the configured faults and the brief's four, and ``make bench`` times the arcs bench with the replay.
+     - ``test_arcs_bench_counts_with_the_replay``; the ``make bench`` run of commit 04bd11d

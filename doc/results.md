@@ -1,11 +1,12 @@
 # Release 1 results
 
-The figures below come from a run of commit 4138850 on a clean clone on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores:
+The tables of released arcs, edges and lines come from a run of the full configuration at commit 04bd11d, on a clean clone laid out as CI lays it, on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores beside the 2-core CI run below:
 
-    git clone ... && cd ... && taskset -c 0-5 make models && taskset -c 0-5 signoff run signoff/wavestc.toml
+    git clone ... main && cp -r shared . && cd main
+    taskset -c 2-7 make models && taskset -c 2-7 make signoff && taskset -c 2-7 make left-out
     python3 -m wavestc results
 
-`make models` and `signoff run` are the build and sign-off steps of `.ci/run`. The tables are printed by `python3 -m wavestc results` of commit 78ddd13 and later, which reads the bench records under `build/replay/` and the pending list. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02. It is taken over every arc and edge, left-out ones included, as the replay bench prints it since commit 550a848. That commit's run (`taskset -c 0-5 make models` and `signoff run` on a clean clone) printed the same tables of ratios, released edges and lines as the commit 4138850 run, and the settling column of the first table is from it. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
+It ended SIGNOFF OPEN with 66 of 84 spec items passing, every failed item on the list, the three faults caught, and 160 edges and 0 problems in the list check, in 19 min 55 s. The tables are printed by `python3 -m wavestc results`, which reads the bench records under `build/replay/` and the pending list. The rows of the five cells of Release 1 are the same, figure for figure, as in the runs of commits 4138850 and 550a848, and inv_2 is new. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02, taken over every arc and edge, left-out ones included. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
 
 ## Released arcs
 
@@ -36,18 +37,25 @@ The figures below come from a run of commit 4138850 on a clean clone on this mac
 | mux2i_2 | ff_n40C_1v95 | 0.30 | 0.45 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 | mux2i_2 | tt_n40C_1v80 | none judged | none judged | 0.0110 | none | 12 of 12 |
 | mux2i_2 | tt_125C_1v80 | 0.31 | 0.22 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| inv_2 | tt_025C_1v80 | 0.23 | 0.32 | 0.0017 | A fall | 1 of 2 |
+| inv_2 | ss_100C_1v60 | 0.35 | 0.51 | 0.0014 | A fall | 1 of 2 |
+| inv_2 | ff_n40C_1v95 | 0.89 | 0.51 | 0.0025 | A fall, A rise | 0 of 2 |
+| inv_2 | tt_n40C_1v80 | 0.18 | 0.65 | 0.0028 | A fall | 1 of 2 |
+| inv_2 | tt_125C_1v80 | 0.35 | 0.84 | 0.0024 | A fall | 1 of 2 |
 
-The least arc swing over the corners is 100.0000 percent of VDD on buf_8 and clkbuf_4, 99.9965 on nor2_8, 99.9885 on a21oi_4 and 99.9882 on mux2i_2.
+The least arc swing over the corners is 100.0000 percent of VDD on buf_8, clkbuf_4 and inv_2, 99.9965 on nor2_8, 99.9885 on a21oi_4 and 99.9882 on mux2i_2.
 
-Of the 150 edges (15 arcs, two edges, five corners), 43 are released. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and two to four other edges. mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
+Of the 160 edges (16 arcs, two edges, five corners), 49 are released, 43 of the 150 of the five cells of Release 1 and 6 of inv_2's 10. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and two to four other edges. mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
+
+inv_2 keeps its falling edge at every corner and its rising edge at ff_n40C_1v95 alone, so its two-pair rows gate at every corner. Its rising edge misses on delay on resistor_4, where the edge is short enough for the 2 ps floor to set the bound. At tt_025C_1v80 the transistor output crosses 50 percent 21.05 ps after the input and the model 23.18 ps after it (ratio 1.07), and at ss_100C_1v60 27.58 and 30.35 ps (1.38). The model is late by about 2 ps on both resistor loads at every corner, and its slews are within 0.93 of the bound.
 
 clkbuf_4 at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, are left out whole, so the two-pair delay and slew rows of those corners stand in `signoff/pending`. The locked specification of 2026-12-21 gives every corner its own two rows, so the rows of the other corners of both cells gate in `signoff`.
 
 The misses of the new cells are on the light resistive loads, as on nor2_8. mux2i_2 A0 with A1=0 and S=0 is the worst edge: on resistor_4 at tt_025C_1v80 the transistor output rises in 39.7 ps (50 percent) with a 64.3 ps slew, and the model in 51.6 ps with 52.2 ps. With A1=0 the two A1 p-devices join the output to the inner node of the idle branch, a_361_297#, whose charge follows the output with a lag that no single C_comp holds. The fitted C_comp of that arc moves from 3.62 fF at tt_n40C_1v80 to 5.99 fF at tt_125C_1v80, against 3.65 to 4.05 fF for A0 with A1=1. On the rc loads every mux2i_2 edge stays at or below 0.49.
 
-### C_comp of the five cells
+### C_comp of the six cells
 
-Fitted on the light fixture, in fF, from `build/characterise.log` of the same run:
+Fitted on the light fixture, in fF, from `build/characterise.log` of the commit 4138850 run, and for inv_2 of the commit 04bd11d run:
 
 | Cell | Arc | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 | tt_n40C_1v80 | tt_125C_1v80 |
 |---|---|---|---|---|---|---|
@@ -66,6 +74,7 @@ Fitted on the light fixture, in fF, from `build/characterise.log` of the same ru
 | mux2i_2 | A1_A0_1_S_1 | 3.783 | 3.730 | 3.677 | 3.654 | 4.054 |
 | mux2i_2 | S_A0_0_A1_1 | 3.728 | 3.595 | 3.752 | 3.626 | 3.930 |
 | mux2i_2 | S_A0_1_A1_0 | 3.737 | 3.595 | 3.795 | 3.636 | 3.951 |
+| inv_2 | A | 0.907 | 0.993 | 0.867 | 0.938 | 0.859 |
 
 buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.03 percent.
 
@@ -143,6 +152,16 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | clkbuf_4 | A | rise | tt_025C_1v80 | 0.59 (resistor_4) | 0.91 (resistor_4) |
 | clkbuf_4 | A | rise | tt_125C_1v80 | 0.54 (resistor_4) | 0.46 (line_z1) |
 | clkbuf_4 | A | rise | tt_n40C_1v80 | 0.59 (resistor_4) | 1.03 (resistor_4) |
+| inv_2 | A | fall | ff_n40C_1v95 | 0.20 (line_z1) | 0.51 (resistor_4) |
+| inv_2 | A | fall | ss_100C_1v60 | 0.35 (resistor_4) | 0.51 (line_z3) |
+| inv_2 | A | fall | tt_025C_1v80 | 0.23 (resistor_4) | 0.32 (line_z3) |
+| inv_2 | A | fall | tt_125C_1v80 | 0.35 (resistor_4) | 0.84 (resistor_4) |
+| inv_2 | A | fall | tt_n40C_1v80 | 0.18 (resistor_10) | 0.65 (resistor_4) |
+| inv_2 | A | rise | ff_n40C_1v95 | 0.89 (resistor_4) | 0.41 (resistor_4) |
+| inv_2 | A | rise | ss_100C_1v60 | 1.38 (resistor_4) | 0.93 (resistor_4) |
+| inv_2 | A | rise | tt_025C_1v80 | 1.07 (resistor_4) | 0.33 (resistor_4) |
+| inv_2 | A | rise | tt_125C_1v80 | 1.06 (resistor_4) | 0.28 (resistor_4) |
+| inv_2 | A | rise | tt_n40C_1v80 | 1.08 (resistor_4) | 0.78 (resistor_4) |
 | mux2i_2 | A0_A1_0_S_0 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.50 (resistor_4) |
 | mux2i_2 | A0_A1_0_S_0 | fall | ss_100C_1v60 | 1.33 (resistor_10) | 3.33 (resistor_4) |
 | mux2i_2 | A0_A1_0_S_0 | fall | tt_025C_1v80 | 1.24 (resistor_10) | 2.71 (resistor_4) |
@@ -252,8 +271,12 @@ Final Z0, TD and far-end levels of every line point, over arcs and corners, from
 | mux2i_2 | fall | line_z3 | 21750 to 50250 Ω | 36.2 to 79.3 ps | 0 of 30 | -0.018 to 0.010 | 0.677 to 0.719 | -0.025 to +0.002 |
 | mux2i_2 | rise | line_z1 | 13524 to 23329 Ω | 43.0 to 72.4 ps | 0 of 30 | 1.013 to 1.044 | 0.678 to 0.769 | -0.034 to +0.025 |
 | mux2i_2 | rise | line_z3 | 40571 to 69987 Ω | 73.8 to 125.3 ps | 0 of 30 | 1.006 to 1.019 | 0.343 to 0.429 | +0.006 to +0.024 |
+| inv_2 | fall | line_z1 | 4500 to 9000 Ω | 12.5 to 16.3 ps | 0 of 5 | -0.041 to -0.002 | 0.351 to 0.413 | -0.015 to +0.011 |
+| inv_2 | fall | line_z3 | 13500 to 27000 Ω | 21.6 to 38.1 ps | 0 of 5 | -0.010 to 0.008 | 0.648 to 0.701 | -0.016 to -0.006 |
+| inv_2 | rise | line_z1 | 7404 to 11261 Ω | 24.2 to 29.8 ps | 0 of 5 | 1.019 to 1.028 | 0.782 to 0.806 | -0.008 to -0.004 |
+| inv_2 | rise | line_z3 | 22212 to 33784 Ω | 39.8 to 54.8 ps | 0 of 5 | 1.004 to 1.015 | 0.330 to 0.419 | +0.002 to +0.006 |
 
-Every line's first step passes its last threshold by the 10 percent of VDD, the closest being nor2_8 on line_z1 at 0.098 VDD. One of the 300 line edges (nor2_8 B fall on line_z1 at tt_125C_1v80) needed a longer TD after the transistor run. The weak cells get long, high lines: mux2i_2's rising line_z3 is 40.6 to 70.0 kΩ with a TD of 74 to 125 ps, about 1.8 fF of line, less than the receiver's input pin (4.46 fF in the kit Liberty of inv_2 at tt_025C_1v80).
+Every line's first step passes its last threshold by the 10 percent of VDD, the closest being nor2_8 on line_z1 at 0.098 VDD. One of the 320 line edges (nor2_8 B fall on line_z1 at tt_125C_1v80) needed a longer TD after the transistor run. The weak cells get long, high lines: mux2i_2's rising line_z3 is 40.6 to 70.0 kΩ with a TD of 74 to 125 ps, about 1.8 fF of line, less than the receiver's input pin (4.46 fF in the kit Liberty of inv_2 at tt_025C_1v80).
 
 Two earlier line rules were run and replaced after review (`doc/design_review.rst`). At commit 93f9ee6 the lines were 1 and 3 times R_fix and Z0 was raised after the transistor run. nor2_8's rising lines ended at 3.1 to 6.7 and 3.0 to 7.8 times R_fix, nearly one load, and `make bench` moved nor2_8 A rise slew on line_z1 at ss_100C_1v60 by 0.26 ps on halving. At commit 4dd8c77 the 1 times line was matched to the switching side. It was the heaviest falling load (83 to 121 fF on buf_8), it put the 20 percent crossing on the slow approach to ground, and buf_8 A fall at tt_025C_1v80 and nor2_8 A fall at tt_n40C_1v80 missed on it with slew ratios of 1.43 and 1.51.
 
@@ -261,7 +284,7 @@ A probe at commit c0bf4bf, outside CI, ran every line of both cells at all five 
 
 ## Time step
 
-`taskset -c 2-7 make bench` at commit 78ddd13 halved every step limit on one corner for each cell and compared the figures. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
+`make bench` at commit 04bd11d halved every step limit on one corner for each cell and compared the figures. The five cells of Release 1 moved exactly as in the `taskset -c 2-7 make bench` run of commit 78ddd13. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
 
 | Cell | Corner | Largest change of a table time | Largest change of a model-minus-transistor time |
 |---|---|---|---|
@@ -270,8 +293,9 @@ A probe at commit c0bf4bf, outside CI, ran every line of both cells at all five 
 | clkbuf_4 | ff_n40C_1v95 | 0.0080 ps (A rise, light fixture, 80 percent) | 0.0034 ps (A fall, line_z3, delay) |
 | a21oi_4 | tt_n40C_1v80 | 0.0064 ps (A1 fall, light fixture, 80 percent) | **0.0493 ps** (A2 rise, resistor_4, slew) |
 | mux2i_2 | tt_125C_1v80 | 0.0058 ps (S_A0_1_A1_0 fall, VDD fixture, 80 percent) | **0.0315 ps** (S_A0_1_A1_0 rise, line_z1, slew) |
+| inv_2 | tt_025C_1v80 | 0.0063 ps (A fall, light fixture, 80 percent) | 0.0030 ps (A fall, resistor_10, slew) |
 
-buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures of the new cells are past the limit, and `make bench` exits 1. Outside the bench, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
+buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures, of a21oi_4 and mux2i_2, are past the limit, and `make bench` exits 1. Outside the bench, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
 
 | Point | Transistor, 1 to 0.5 | Transistor, 0.5 to 0.25 | Model, 1 to 0.5 | Model, 0.5 to 0.25 |
 |---|---|---|---|---|
@@ -316,7 +340,7 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 
 ## Faults
 
-`signoff run` of the commit 550a848 run caught the three planted faults, with the figures of the 2-core CI run at commit 78ddd13 (below):
+The full run of commit 04bd11d and CI's sample at the same commit (below) caught the three planted faults with the same figures:
 
 | Fault | Row | Figure under the fault |
 |---|---|---|
@@ -324,49 +348,73 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 | `pullup_milliamps_buf_8` | `spec:buf_8_two_pair_settling` | 0.999 at tt_025C_1v80 (limit 0.02) |
 | `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay_tt_025C_1v80` | 1.4283 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
 
-The same run's left-out check read 150 edges and found 0 problems, so its released and left-out edges are those of the tables above.
+These are the figures of the commit 78ddd13 run as well. The full run's list check read 160 edges and found 0 problems, so its released and left-out edges are those of the tables above.
 
 ## Budget
 
-CPU seconds of each part at commit 78ddd13, from `taskset -c 2-7 make bench` (6 workers, beside a CI run on cores 0 and 1). The replays of buf_8 and nor2_8, whose decks did not change, cost 0.94 to 1.55 times what they cost at commit c0bf4bf with 2 workers and no other load, and their characterisation 0.67 to 1.39 times, so a figure here may be off by that much either way:
+CPU seconds of each part per arc at commit 04bd11d, from `make bench` on eight workers with nothing else running on the machine. The arcs bench, which `signoff` runs for every cell and corner, is timed with the replay since this commit:
 
-| Cell | Corner | I-V | AC | V-t | Fit | Load plan | Transistor halves | Model halves | Processes |
-|---|---|---|---|---|---|---|---|---|---|
-| a21oi_4 | ff_n40C_1v95 | 8.0 | 1.4 | 21.7 | 1.2 | 12.4 | 85.8 | 11.3 | 26 |
-| a21oi_4 | ss_100C_1v60 | 5.7 | 1.4 | 23.3 | 1.8 | 20.1 | 123.1 | 12.5 | 26 |
-| a21oi_4 | tt_025C_1v80 | 7.0 | 1.5 | 23.7 | 1.7 | 27.3 | 153.4 | 17.6 | 26 |
-| a21oi_4 | tt_125C_1v80 | 5.5 | 1.4 | 23.2 | 1.2 | 12.8 | 106.9 | 15.3 | 26 |
-| a21oi_4 | tt_n40C_1v80 | 6.9 | 1.4 | 22.3 | 1.3 | 11.3 | 88.9 | 10.3 | 26 |
-| buf_8 | ff_n40C_1v95 | 1.3 | 0.3 | 3.7 | 0.3 | 3.6 | 26.3 | 3.8 | 18 |
-| buf_8 | ss_100C_1v60 | 1.1 | 0.4 | 3.7 | 0.3 | 2.8 | 25.3 | 3.7 | 18 |
-| buf_8 | tt_025C_1v80 | 0.9 | 0.4 | 3.6 | 0.2 | 3.1 | 24.7 | 3.7 | 18 |
-| buf_8 | tt_125C_1v80 | 0.9 | 0.4 | 4.1 | 0.2 | 3.4 | 25.7 | 3.8 | 18 |
-| buf_8 | tt_n40C_1v80 | 0.7 | 0.4 | 3.6 | 0.3 | 2.9 | 25.5 | 3.8 | 18 |
-| clkbuf_4 | ff_n40C_1v95 | 0.5 | 0.3 | 1.8 | 0.3 | 2.0 | 14.1 | 4.0 | 18 |
-| clkbuf_4 | ss_100C_1v60 | 0.5 | 0.3 | 1.9 | 0.3 | 2.0 | 14.0 | 3.8 | 18 |
-| clkbuf_4 | tt_025C_1v80 | 0.5 | 0.3 | 2.0 | 0.2 | 2.1 | 13.5 | 3.7 | 18 |
-| clkbuf_4 | tt_125C_1v80 | 0.6 | 0.5 | 1.8 | 0.3 | 2.0 | 14.3 | 3.7 | 18 |
-| clkbuf_4 | tt_n40C_1v80 | 0.8 | 0.3 | 2.0 | 0.4 | 2.1 | 14.6 | 4.0 | 18 |
-| mux2i_2 | ff_n40C_1v95 | 11.1 | 1.7 | 27.4 | 2.2 | 26.6 | 149.2 | 20.1 | 28 |
-| mux2i_2 | ss_100C_1v60 | 6.8 | 1.2 | 26.6 | 3.1 | 25.0 | 146.4 | 20.0 | 28 |
-| mux2i_2 | tt_025C_1v80 | 9.3 | 1.1 | 21.9 | 2.0 | 27.7 | 150.0 | 20.9 | 28 |
-| mux2i_2 | tt_125C_1v80 | 8.2 | 1.3 | 29.3 | 2.2 | 25.8 | 133.0 | 17.6 | 28 |
-| mux2i_2 | tt_n40C_1v80 | 8.7 | 1.4 | 27.3 | 2.1 | 25.6 | 145.7 | 19.8 | 28 |
-| nor2_8 | ff_n40C_1v95 | 3.5 | 0.7 | 11.6 | 0.4 | 10.4 | 64.8 | 6.6 | 20 |
-| nor2_8 | ss_100C_1v60 | 2.5 | 0.6 | 12.4 | 0.5 | 8.3 | 67.7 | 6.9 | 20 |
-| nor2_8 | tt_025C_1v80 | 2.7 | 0.7 | 11.3 | 0.6 | 9.7 | 70.6 | 6.9 | 20 |
-| nor2_8 | tt_125C_1v80 | 3.1 | 0.7 | 12.2 | 0.4 | 9.2 | 77.8 | 6.8 | 21 |
-| nor2_8 | tt_n40C_1v80 | 2.9 | 0.7 | 12.4 | 0.8 | 10.5 | 74.2 | 7.0 | 20 |
+| Cell | Corner | Arcs | I-V | AC | V-t | Fit | Arcs bench | Load plan | Transistor halves | Model halves | Processes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| a21oi_4 | ff_n40C_1v95 | 5 | 2.57 | 0.35 | 8.02 | 0.54 | 5.47 | 5.45 | 51.43 | 5.30 | 27 |
+| a21oi_4 | ss_100C_1v60 | 5 | 2.25 | 0.41 | 7.53 | 0.64 | 5.34 | 5.87 | 46.92 | 3.81 | 27 |
+| a21oi_4 | tt_025C_1v80 | 5 | 2.60 | 0.36 | 7.20 | 0.43 | 6.13 | 7.50 | 50.68 | 4.15 | 27 |
+| a21oi_4 | tt_125C_1v80 | 5 | 2.11 | 0.36 | 7.32 | 0.48 | 6.66 | 7.09 | 52.93 | 4.49 | 27 |
+| a21oi_4 | tt_n40C_1v80 | 5 | 2.64 | 0.32 | 7.17 | 0.65 | 6.28 | 7.25 | 53.92 | 5.40 | 27 |
+| buf_8 | ff_n40C_1v95 | 1 | 1.76 | 0.61 | 7.07 | 0.64 | 3.32 | 4.72 | 29.06 | 4.77 | 19 |
+| buf_8 | ss_100C_1v60 | 1 | 1.44 | 0.60 | 6.41 | 0.69 | 4.07 | 3.53 | 29.86 | 4.30 | 19 |
+| buf_8 | tt_025C_1v80 | 1 | 1.42 | 0.59 | 6.55 | 0.43 | 3.17 | 3.28 | 27.41 | 5.05 | 19 |
+| buf_8 | tt_125C_1v80 | 1 | 1.02 | 0.62 | 6.12 | 0.54 | 3.39 | 4.03 | 27.15 | 5.14 | 19 |
+| buf_8 | tt_n40C_1v80 | 1 | 1.47 | 0.60 | 6.35 | 0.68 | 2.96 | 4.04 | 27.68 | 5.02 | 19 |
+| clkbuf_4 | ff_n40C_1v95 | 1 | 1.01 | 0.56 | 3.46 | 0.47 | 2.41 | 2.23 | 17.68 | 5.81 | 19 |
+| clkbuf_4 | ss_100C_1v60 | 1 | 0.92 | 0.49 | 3.32 | 0.81 | 2.04 | 2.48 | 16.26 | 4.95 | 19 |
+| clkbuf_4 | tt_025C_1v80 | 1 | 0.87 | 0.54 | 3.61 | 0.57 | 2.51 | 2.33 | 16.49 | 5.03 | 19 |
+| clkbuf_4 | tt_125C_1v80 | 1 | 0.90 | 0.50 | 3.20 | 0.64 | 1.81 | 2.42 | 14.54 | 4.13 | 19 |
+| clkbuf_4 | tt_n40C_1v80 | 1 | 0.92 | 0.55 | 2.91 | 0.59 | 2.34 | 2.36 | 17.43 | 4.76 | 19 |
+| inv_2 | ff_n40C_1v95 | 1 | 0.35 | 0.38 | 1.05 | 0.27 | 1.52 | 1.50 | 9.28 | 4.62 | 19 |
+| inv_2 | ss_100C_1v60 | 1 | 0.50 | 0.30 | 1.27 | 0.49 | 1.57 | 1.16 | 9.14 | 4.71 | 19 |
+| inv_2 | tt_025C_1v80 | 1 | 0.36 | 0.42 | 1.52 | 0.28 | 1.24 | 1.69 | 8.97 | 4.36 | 19 |
+| inv_2 | tt_125C_1v80 | 1 | 0.33 | 0.27 | 1.60 | 0.48 | 1.27 | 1.60 | 8.45 | 4.35 | 19 |
+| inv_2 | tt_n40C_1v80 | 1 | 0.61 | 0.27 | 1.10 | 0.44 | 1.34 | 1.55 | 8.69 | 4.22 | 19 |
+| mux2i_2 | ff_n40C_1v95 | 6 | 2.70 | 0.34 | 5.20 | 0.38 | 2.71 | 4.17 | 25.27 | 3.14 | 29 |
+| mux2i_2 | ss_100C_1v60 | 6 | 2.36 | 0.34 | 5.38 | 0.47 | 2.95 | 3.90 | 25.40 | 2.93 | 29 |
+| mux2i_2 | tt_025C_1v80 | 6 | 2.43 | 0.21 | 6.04 | 0.51 | 4.83 | 4.76 | 29.25 | 2.96 | 29 |
+| mux2i_2 | tt_125C_1v80 | 6 | 1.63 | 0.28 | 5.19 | 0.38 | 4.26 | 4.18 | 36.17 | 4.49 | 29 |
+| mux2i_2 | tt_n40C_1v80 | 6 | 1.68 | 0.26 | 4.40 | 0.41 | 3.06 | 5.06 | 34.66 | 3.79 | 29 |
+| nor2_8 | ff_n40C_1v95 | 2 | 2.69 | 0.52 | 10.56 | 0.54 | 7.07 | 6.51 | 47.89 | 3.85 | 21 |
+| nor2_8 | ss_100C_1v60 | 2 | 2.26 | 0.50 | 10.82 | 0.69 | 6.73 | 5.83 | 47.89 | 4.26 | 21 |
+| nor2_8 | tt_025C_1v80 | 2 | 2.60 | 0.53 | 10.41 | 0.46 | 5.76 | 5.44 | 45.99 | 4.22 | 21 |
+| nor2_8 | tt_125C_1v80 | 2 | 2.35 | 0.47 | 10.06 | 0.57 | 6.21 | 6.28 | 52.57 | 4.36 | 22 |
+| nor2_8 | tt_n40C_1v80 | 2 | 2.84 | 0.45 | 9.42 | 0.63 | 6.18 | 5.96 | 48.26 | 4.16 | 21 |
 
-| Cell | Arcs | Characterisation with its fit, per arc and corner | Replay with its load plan, per arc and corner |
+| Cell | Arcs | Characterisation with its fit, per arc and corner | Replay with its load plan and arcs bench, per arc and corner |
 |---|---|---|---|
-| buf_8 | 1 | 5.0 to 5.6 s | 31.5 to 33.7 s |
-| nor2_8 | 2 | 7.7 to 8.4 s | 40.9 to 46.9 s |
-| clkbuf_4 | 1 | 2.9 to 3.5 s | 19.3 to 20.7 s |
-| a21oi_4 | 5 | 6.3 to 6.8 s | 21.9 to 39.7 s |
-| mux2i_2 | 6 | 5.7 to 7.1 s | 29.4 to 33.1 s |
+| buf_8 | 1 | 8.3 to 10.1 s | 38.9 to 41.9 s |
+| nor2_8 | 2 | 13.3 to 14.3 s | 61.4 to 69.4 s |
+| clkbuf_4 | 1 | 5.0 to 5.6 s | 22.9 to 28.1 s |
+| a21oi_4 | 5 | 10.3 to 11.5 s | 61.9 to 72.9 s |
+| mux2i_2 | 6 | 6.8 to 9.2 s | 35.2 to 49.1 s |
+| inv_2 | 1 | 2.0 to 2.7 s | 15.7 to 16.9 s |
 
-The first build and replay of the five cells at five corners took 1043 s on the six cores, and a second run of the same build and replays started no ngspice process and took 37.8 s. The five cells cost 8.0 minutes of CPU for characterisation and 39.4 for the replays. The characterisation stays within the 15 s per arc and corner allowed. The replays of five cells are at the plan's 40 CPU minutes for six, and the projection for six cells from the costliest arc (nor2_8) is 62.5, so `ci:replay_cpu` stays in `signoff/pending`.
+The first build and replay of the six cells at five corners took 1835 s on eight cores. The six cells cost 12.3 minutes of CPU for characterisation and 67.0 for the replays, and the sample's two corners 5.1 and 26.1. The same parts of the five cells of Release 1 cost 1.3 to 2 times what the commit 78ddd13 bench measured for V-t and 1.1 to 1.9 times for the transistor halves, though their decks did not change. That bench ran with six workers beside a CI run, and the cause of the difference was not measured, so a figure here may be off by that much. The 2-core CI run of commit 48a040d (below) had measured 67 CPU minutes for the replays of the five cells, nearer this bench than the commit 78ddd13 one. The characterisation stays within the 15 s per arc and corner allowed. The replays are past the plan's 40 CPU minutes for the cells of the brief, so `ci:replay_cpu` stays in `signoff/pending`. A second run of the same build and replays started no ngspice process that has a cache and took 380 s, most of it in the arcs benches, which run afresh every time, as under `signoff`.
+
+`make bench` projects `.ci/run` on 2 cores from these figures, with ebufn_4 (one arc modelled) taken at the costliest arc measured (a21oi_4 at tt_n40C_1v80, 72.9 s) and four faults:
+
+| Configuration | Characterisation | Replay | Faults | Tests | On 2 cores |
+|---|---|---|---|---|---|
+| `wavestc` (five corners) | 13.5 CPU min | 73.1 CPU min | 8.1 CPU min | 1.0 min | 48.3 min |
+| `wavestc_sample` (tt_025C_1v80, ff_n40C_1v95) | 5.6 CPU min | 28.5 CPU min | 8.1 CPU min | 1.0 min | 22.1 min |
+
+The sample is within the 45 minutes that we hold CI to. The projection is an estimate printed by `make bench`, and the measured runs follow.
+
+| Run | Cores | Time |
+|---|---|---|
+| `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside the full run on the other six cores | 24 min 41 s: tests 2 min 16 s with the first install of the environment (538 passed), models 3 min 2 s, IBIS check 23 s, signoff 18 min 58 s (spec 1073 s, 36 of 42 items, three faults 63 s), list check 2 s (64 edges, 0 problems) |
+| `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 8, nothing else running | 8 min 5 s: tests 1 min 51 s with the first install of the environment, models 50 s, IBIS check 15 s, signoff 5 min 7 s (spec 265 s, three faults 39 s), list check 2 s |
+| `make models`, `make signoff`, `make left-out` of the full configuration at 04bd11d, clean clone with the shared folder beside it | 6, `taskset -c 2-7` | 19 min 55 s: SIGNOFF OPEN, spec 66 of 84 items (988 s), three faults 55 s, list check 160 edges, 0 problems |
+| `.ci/run` of the sample at 37900af (the sample before the review of its list check) | 2, `taskset -c 0,1`, beside a full run on the other six cores | 21 min 47 s: spec 981 s, three faults 66 s |
+
+Earlier runs, when CI ran every cell at every corner:
 
 | Run | Cores | Time |
 |---|---|---|
@@ -377,6 +425,4 @@ The first build and replay of the five cells at five corners took 1043 s on the 
 | `.ci/run` at 48a040d (per-corner rows, two-command set-up), empty HOME | 2, `taskset -c 0,1`, nothing else heavy on the machine | 48 min 16 s: models 6 min 35 s with the first install of the environment, tests 2 min 12 s, signoff 39 min 27 s (spec 2280 s, three faults 86 s). The replay decks are those of 78ddd13, and their transistor halves, load plans and model halves used 67 CPU minutes |
 | `.ci/run` at dd237c6 (tests first, `make ibis-check`), empty HOME | 2, `taskset -c 0,1`, unit tests in another tree for part of the run | 33 min 41 s: tests 1 min 43 s with the first install of the environment, models 3 min 57 s, IBIS check 24 s, signoff 27 min 35 s (spec 1591 s, three faults 64 s). The replay decks are those of 78ddd13 |
 
-The last three 2-core runs of the same replay decks took 38 min 45 s, 48 min 16 s and 33 min 41 s, and the cause of that spread was not measured.
-
-The same `make bench` projects the six cells of the brief (16 arcs at five corners) at 11.2 minutes of CPU for characterisation, 62.5 for the replays and 5.0 for four faults, about 39.3 minutes on 2 cores before the tests. The projection is an estimate printed by `make bench`, not a test.
+The last three 2-core runs of the full set took 38 min 45 s, 48 min 16 s and 33 min 41 s, and the cause of that spread was not measured. The full configuration is no longer run by CI.
