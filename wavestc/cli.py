@@ -283,9 +283,7 @@ def bench(arguments):
     print(f"first build and replay at {len(corners)} corners: {time.monotonic() - start:.1f} s with "
           f"{spice.jobs()} workers")
     ledger = spice.read_ledger(root)
-    arcs_of = {cell: len(characterise.combinational_arcs(
-        read_liberty(kit, corners[0], [characterise.full_name(cell)]).cells[characterise.full_name(cell)]))
-        for cell in BRIEF_CELLS}
+    arcs_of = {cell: len(arcs) for cell, arcs in _arcs_by_cell(kit, BRIEF_CELLS, corners[0]).items()}
 
     # CPU by part
     table = {}
