@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from wavestc import characterise, cli, pending
-from wavestc.kit import Kit, read_corners, read_liberty
+from wavestc import cli, configuration, pending
+from wavestc.kit import Kit, read_corners
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -31,12 +31,8 @@ def unreached(case):
 def project_arcs():
     kit = Kit()
     corners = read_corners(LIMITS, kit)
-    cells = {}
-    for cell in cli.configured_cells(ROOT / "signoff" / "wavestc.toml"):
-        full = characterise.full_name(cell)
-        liberty = read_liberty(kit, corners[0], [full])
-        cells[cell] = [arc.name for arc in characterise.combinational_arcs(liberty.cells[full])]
-    return cells, [corner.name for corner in corners]
+    cells = cli.configured_cells(ROOT / "signoff" / "wavestc.toml")
+    return cli._arcs_by_cell(kit, cells, corners[0]), [corner.name for corner in corners]
 
 
 # The project's own list
@@ -44,6 +40,14 @@ def project_arcs():
 def test_project_list_holds_no_unexplained_gate():
     arcs, corners = project_arcs()
     assert pending.gate_problems(ROOT / "signoff" / "pending", pending.read_spec(LIMITS), arcs, corners) == []
+
+
+def test_project_list_passes_the_list_check_of_both_runs():
+    kit = Kit()
+    arcs, _ = project_arcs()
+    runs = cli._runs(configuration.read(configuration.SAMPLE))
+    assert sorted(runs) == ["wavestc", "wavestc_sample"]
+    assert cli.list_problems(ROOT / "signoff" / "pending", runs, kit, arcs) == []
 
 
 def test_locked_rows_are_read_with_cell_quantity_and_corner():

@@ -348,14 +348,19 @@ def _arcs_by_cell(kit, cells, corner):
     return found
 
 
-def list_problems(pending_path, chosen, kit, arcs_by_cell):
-    """Rows of the list that may not stand in either run; the chosen configuration is one of them."""
+def _runs(chosen):
+    """Both configurations by name; the chosen one is one of them."""
     configurations = {config.name: config
                       for config in map(configuration.read, (configuration.FULL, configuration.SAMPLE))}
     configurations[chosen.name] = chosen
-    specs = {name: read_spec(config.limits) for name, config in configurations.items()}
+    return configurations
+
+
+def list_problems(pending_path, runs, kit, arcs_by_cell):
+    """Rows of the list that may not stand in either run."""
+    specs = {name: read_spec(config.limits) for name, config in runs.items()}
     problems = []
-    for name, config in configurations.items():
+    for name, config in runs.items():
         problems += gate_problems(pending_path, specs[name], arcs_by_cell, config.corner_names(kit), name)
     return problems + unreached_rows(pending_path, specs)
 
@@ -365,22 +370,23 @@ def left_out(arguments):
     left-out rows that those records call for."""
     kit = Kit()
     chosen = configuration.read(arguments.configuration)
-    corners = chosen.corner_names(kit)
-    known = {name for path in (configuration.FULL, configuration.SAMPLE)
-             for name in configuration.read(path).corner_names(kit)}
-    worst = worst_by_edge(read_records(arguments.root, chosen.cells, corners))
+    corners = chosen.corners(kit)
+    names = [corner.name for corner in corners]
+    worst = worst_by_edge(read_records(arguments.root, chosen.cells, names))
     if arguments.rows:
         run = f"commit {arguments.rows}, signoff run {arguments.configuration}"
         for key, entry in sorted(misses(worst).items()):
             print(left_out_row(key, entry, run))
         return 0
-    arcs_by_cell = _arcs_by_cell(kit, chosen.cells, chosen.corners(kit)[0])
-    problems = unmeasured(worst, arcs_by_cell, corners)
-    problems += left_out_check(worst, read_left_out(arguments.pending), corners, known)
-    problems += list_problems(arguments.pending, chosen, kit, arcs_by_cell)
+    runs = _runs(chosen)
+    known = {name for config in runs.values() for name in config.corner_names(kit)}
+    arcs_by_cell = _arcs_by_cell(kit, chosen.cells, corners[0])
+    problems = unmeasured(worst, arcs_by_cell, names)
+    problems += left_out_check(worst, read_left_out(arguments.pending), names, known)
+    problems += list_problems(arguments.pending, runs, kit, arcs_by_cell)
     for problem in problems:
         print(f"list check: {problem}")
-    print(f"list check: {chosen.name} at {', '.join(corners)}, {len(worst)} edges measured, "
+    print(f"list check: {chosen.name} at {', '.join(names)}, {len(worst)} edges measured, "
           f"{len(problems)} problems")
     return 1 if problems else 0
 
