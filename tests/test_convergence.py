@@ -62,9 +62,23 @@ def test_flat_waveform_fails():
 
 
 def test_replay_differences_are_model_minus_transistor():
-    record = {"cell": "buf_8", "arc": "A", "edge": "rise", "load": "resistor_4",
+    record = {"method": "two_pair", "cell": "buf_8", "arc": "A", "edge": "rise", "load": "resistor_4",
               "corner": "tt_025C_1v80", "delay_transistor": 40 * PS, "delay_model": 43 * PS,
               "slew_transistor": 20 * PS, "slew_model": 18 * PS}
     figures = convergence.replay_differences([record])
+    assert figures["buf_8 A rise resistor_4 tt_025C_1v80 delay"] * 1e12 == pytest.approx(3, abs=1e-9)
+    assert figures["buf_8 A rise resistor_4 tt_025C_1v80 slew"] * 1e12 == pytest.approx(-2, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_replay_differences_keep_to_the_two_pair_records(order):
+    # The one-pair records of the same point carry other model times under the same name
+    two_pair = {"method": "two_pair", "cell": "buf_8", "arc": "A", "edge": "rise", "load": "resistor_4",
+                "corner": "tt_025C_1v80", "delay_transistor": 40 * PS, "delay_model": 43 * PS,
+                "slew_transistor": 20 * PS, "slew_model": 18 * PS}
+    found = [two_pair] + [two_pair | {"method": method, "delay_model": 60 * PS, "slew_model": 30 * PS}
+                          for method in ("linear", "nonlinear")]
+    figures = convergence.replay_differences(found[::order])
+    assert len(figures) == 2
     assert figures["buf_8 A rise resistor_4 tt_025C_1v80 delay"] * 1e12 == pytest.approx(3, abs=1e-9)
     assert figures["buf_8 A rise resistor_4 tt_025C_1v80 slew"] * 1e12 == pytest.approx(-2, abs=1e-9)

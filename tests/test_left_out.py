@@ -30,11 +30,12 @@ def test_worst_keeps_the_larger_ratio_and_its_load():
 
 
 def test_worst_in_both_orders():
-    records = [{"cell": "c", "arc": "A", "edge": "rise", "corner": CORNER, "load": name,
-                "delay_ratio": value, "slew_ratio": 0.0}
+    records = [{"method": "two_pair", "cell": "c", "arc": "A", "edge": "rise", "corner": CORNER, "load": name,
+                "delay_ratio": value, "slew_ratio": 1.3 - value}
                for name, value in (("first", 0.5), ("second", 0.8))]
-    assert pending.worst_by_edge(records)[("c", "A", "rise", CORNER)]["delay"] == (0.8, "second")
-    assert pending.worst_by_edge(records[::-1])[("c", "A", "rise", CORNER)]["delay"] == (0.8, "second")
+    for order in (records, records[::-1]):
+        assert pending.worst_by_edge(order)[("c", "A", "rise", CORNER)]["delay"] == (0.8, "second")
+        assert pending.worst_by_edge(order)[("c", "A", "rise", CORNER)]["slew"] == (0.8, "first")
 
 
 def test_just_past_the_bound_misses_and_at_the_bound_passes():

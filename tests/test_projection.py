@@ -9,10 +9,10 @@ def row(**values):
     return PARTS | values | {"processes": 0}
 
 
-# Per-arc worst: characterisation 5 s (b), replay 6 s (a), model 1 s
+# Per-arc worst: characterisation 6 s (b, with its one-pair fits), replay 6 s (a), model 1 s
 TABLE = {
     ("a", "x"): row(iv=1, ac=1, vt=2, plan=1, transistor=4, model=1),
-    ("b", "x"): row(iv=10, transistor=6, model=2),
+    ("b", "x"): row(iv=8, onepair=4, transistor=6, model=2),
     ("a", "y"): row(fit=2, transistor=3),
 }
 ARCS = {"a": 1, "b": 2, "c": 3}
@@ -22,11 +22,11 @@ ARCS = {"a": 1, "b": 2, "c": 3}
 def test_projection_against_hand_calculation(order):
     table = dict(list(TABLE.items())[::order])
     found = cli.project(table, ARCS, ["x", "y"], 60.0, 4)
-    # measured 4 + 10 + 2, then b at y and c at both corners at 5 s per arc
-    assert found.characterisation == pytest.approx(16 + 5 * 2 + 5 * 3 * 2, rel=1e-12)
+    # measured 4 + 12 + 2, then b at y and c at both corners at 6 s per arc
+    assert found.characterisation == pytest.approx(18 + 6 * 2 + 6 * 3 * 2, rel=1e-12)
     assert found.replay == pytest.approx(17 + 6 * 2 + 6 * 3 * 2, rel=1e-12)
-    assert found.faults == pytest.approx(4 * 3 * (5 + 1), rel=1e-12)
-    assert found.minutes == pytest.approx((60 + (56 + 65 + 72) / 2) / 60, rel=1e-12)
+    assert found.faults == pytest.approx(4 * 3 * (6 + 1), rel=1e-12)
+    assert found.minutes == pytest.approx((60 + (66 + 65 + 84) / 2) / 60, rel=1e-12)
     assert found.estimated == (("b", "y"), ("c", "x"), ("c", "y"))
 
 
@@ -45,6 +45,13 @@ def test_arcs_bench_counts_with_the_replay():
     assert cli._part("arcs_buf_8__tt_025C_1v80") == ("arcs", "buf_8", "tt_025C_1v80")
     assert cli._part("replay_buf_8__tt_025C_1v80__line_z1__model") == ("model", "buf_8", "tt_025C_1v80")
     assert cli._part("buf_8__tt_025C_1v80__iv") == ("iv", "buf_8", "tt_025C_1v80")
+
+
+def test_one_pair_fits_count_with_the_characterisation():
+    table = {("a", "x"): row(iv=1, fit=2, onepair=3, transistor=4)}
+    found = cli.project(table, {"a": 1}, ["x"], 0.0, 0)
+    assert (found.characterisation, found.replay) == (6.0, 4.0)
+    assert cli._part("onepair_buf_8__tt_025C_1v80") == ("onepair", "buf_8", "tt_025C_1v80")
 
 
 def just(minutes):

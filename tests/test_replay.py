@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from wavestc import behavioural, characterise, cli, ibis, loads, measure, pending, replay, spice, stc
+from wavestc import behavioural, characterise, cli, ibis, loads, measure, onepair, pending, replay, spice, stc
 from wavestc.arcs import Arc
 from wavestc.kit import Corner, Kit, read_corners, read_liberty
 from wavestc.pending import LeftOut, PendingError
@@ -93,6 +93,18 @@ def fake_cell_data(r_up=300.0, r_down=200.0, r_fix=500.0, r_light=15e3):
     arc_data = characterise.ArcData(arc, (v, (VDD - v) / r_up), (v, -v / r_down), r_fix,
                                     r_light, 0.0, 0.0, {"rise": time, "fall": time}, waveforms)
     return characterise.CellData("sky130_fd_sc_hd__buf_8", TT, [arc_data], {"A": 2e-15}, runs=[])
+
+
+@pytest.fixture(scope="module")
+def fits_folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("fits")
+
+
+@pytest.fixture(autouse=True)
+def shared_fits(fits_folder, monkeypatch):
+    # The builds here write the same fake IBIS file, so they share their non-linear fits
+    real = onepair.FitCache
+    monkeypatch.setattr(onepair, "FitCache", lambda folder, ibis_path: real(fits_folder, ibis_path))
 
 
 @pytest.fixture
@@ -188,6 +200,59 @@ def test_build_fails_without_pending_file(tmp_path, monkeypatch):
                         fake_cell_data())
     with pytest.raises(PendingError, match="missing"):
         cli.build_cell("buf_8", TT, tmp_path, None, tmp_path / "absent")
+
+
+# One-pair methods in the build
+
+ONE_PAIR_KEYS = {"subckt", "extractable", "reason", "settling", "ku_min", "ku_max", "beyond_rail", "misfit",
+                 "evaluations", "cpu_seconds"}
+
+
+def test_one_pair_methods_of_every_edge_go_to_their_own_library(built, tmp_path):
+    # A rise is left out of the two-pair library and still gets both one-pair methods
+    lines, index = built(PENDING)
+    one_pair = replay.one_pair_path(tmp_path, TT.name, "buf_8").read_text()
+    released = replay.behavioural_path(tmp_path, TT.name, "buf_8").read_text()
+    assert index["A"]["rise"]["left_out"]
+    for edge in characterise.EDGES:
+        for method in onepair.METHODS:
+            entry = index["A"][edge]["one_pair"][method]
+            name = behavioural.subckt_name("buf_8", "A", edge, method)
+            assert set(entry) == ONE_PAIR_KEYS
+            assert entry["extractable"] and entry["subckt"] == name and entry["reason"] == ""
+            assert (entry["ku_min"], entry["ku_max"]) == (pytest.approx(0.0, abs=1e-6), pytest.approx(1.0, abs=1e-6))
+            assert entry["settling"] < 1e-6 and entry["beyond_rail"] == 0 and entry["cpu_seconds"] >= 0
+            assert f".subckt {name} " in one_pair and name not in released
+            assert sum(line.startswith(f"buf_8 {TT.name} A {edge} {method}: settling ") for line in lines) == 1
+        linear, nonlinear = (index["A"][edge]["one_pair"][method] for method in onepair.METHODS)
+        assert linear["misfit"] is None and nonlinear["misfit"] > 0 and nonlinear["evaluations"] > 0
+    names = [entry["name"] for entry in spice.read_ledger(tmp_path)]
+    assert names.count("onepair_buf_8__tt_025C_1v80") == 1
+
+
+def test_an_edge_a_method_cannot_extract_has_no_subcircuit(built, tmp_path, monkeypatch):
+    real = onepair.linear
+
+    def refused_fall(model, edge, lead_in_end):
+        if edge == "rise":
+            return real(model, edge, lead_in_end)
+        found = stc.STC("linear", edge, np.zeros(3), None, None, 0.0, np.nan, np.inf, False, "refused here")
+        found.extras = onepair.Extras(beyond_rail=3)
+        return found
+
+    monkeypatch.setattr(onepair, "linear", refused_fall)
+    lines, index = built(PENDING)
+    entry = index["A"]["fall"]["one_pair"]["linear"]
+    assert entry == {"subckt": None, "extractable": False, "reason": "refused here", "settling": None,
+                     "ku_min": None, "ku_max": None, "beyond_rail": 3, "misfit": None, "evaluations": 0,
+                     "cpu_seconds": entry["cpu_seconds"]}
+    one_pair = replay.one_pair_path(tmp_path, TT.name, "buf_8").read_text()
+    assert behavioural.subckt_name("buf_8", "A", "fall", "linear") not in one_pair
+    for edge, method in (("rise", "linear"), ("rise", "nonlinear"), ("fall", "nonlinear")):
+        assert f".subckt {behavioural.subckt_name('buf_8', 'A', edge, method)} " in one_pair
+    assert [line for line in lines if " A fall linear:" in line] == [
+        f"buf_8 {TT.name} A fall linear: 3 points beyond a rail, {entry['cpu_seconds']:.2f} s of CPU, "
+        "not extractable: refused here"]
 
 
 # Replay delay on a capacitor
@@ -429,3 +494,164 @@ def test_arcs_bench_prints_each_swing_and_the_least(tmp_path, monkeypatch, capsy
 def test_arcs_bench_without_an_output_vector_fails(tmp_path, monkeypatch):
     with pytest.raises(KeyError, match=r"v\(y1fall\)"):
         arcs_bench_on(tmp_path, monkeypatch, {"y1rise": (0.0, 1.8)})
+
+
+# One-pair instances in the model half
+
+def one_pair_index(refused=()):
+    """buf_8 A with every method named on both edges, less the (method, edge) pairs refused."""
+    index = {"A": {}}
+    for edge in characterise.EDGES:
+        methods = {}
+        for method in onepair.METHODS:
+            made = (method, edge) not in refused
+            methods[method] = {"subckt": f"{method}_{edge}" if made else None, "extractable": made,
+                               "reason": "" if made else "refused here", "settling": 0.00125 if made else None,
+                               "ku_min": -0.0312 if made else None, "ku_max": 1.0405 if made else None,
+                               "beyond_rail": 4, "misfit": 0.01234 if method == "nonlinear" and made else None,
+                               "evaluations": 30, "cpu_seconds": 0.5}
+        index["A"][edge] = {"subckt": f"two_pair_{edge}", "extractable": True, "reason": "", "one_pair": methods}
+    return index
+
+
+def test_one_pair_lines_come_from_the_index():
+    lines, methods = replay.one_pair_lines(one_pair_index({("linear", "fall")}), arc_a())
+    assert methods == {("A", "rise"): ("linear", "nonlinear"), ("A", "fall"): ("nonlinear",)}
+    extracted = ["settling_A_{} = 0.00125", "ku_min_A_{} = -0.0312", "ku_max_A_{} = 1.0405", "beyond_rail_A_{} = 4"]
+    assert lines == (
+        [f"linear_{line.format('rise')}" for line in extracted]
+        + ["note: linear not extractable: A fall: refused here", "linear_beyond_rail_A_fall = 4"]
+        + [f"nonlinear_{line.format('rise')}" for line in extracted] + ["nonlinear_misfit_mv_A_rise = 12.340"]
+        + [f"nonlinear_{line.format('fall')}" for line in extracted] + ["nonlinear_misfit_mv_A_fall = 12.340"])
+
+
+def test_an_index_without_one_pair_entries_fails():
+    index = one_pair_index()
+    del index["A"]["fall"]["one_pair"]
+    with pytest.raises(replay.BenchError, match="no linear entry for A fall, so it was built before"):
+        replay.one_pair_lines(index, arc_a())
+
+
+def model_deck(load, index, modelled=True, libraries=("two.sp", "one.sp")):
+    _, methods = replay.one_pair_lines(index, arc_a())
+    cases = [replay.Case(arc_a()[0], edge, load, edge, f"1{edge[0]}0", False, modelled,
+                         one_pair=methods.get(("A", edge), ())) for edge in characterise.EDGES]
+    decks = replay.replay_decks(None, "sky130_fd_sc_hd__buf_8", TT, load.name, cases, {}, "header.spice",
+                                "buf_8.spice", list(libraries), index, halves=("model",))
+    return cases, decks["model"]
+
+
+@pytest.mark.parametrize("load", [loads.Load("resistor", "resistor_4", r=4e3, v_mid=VDD / 2),
+                                  loads.Load("line", "line_z1", z0=300.0, td=20 * PS, z0_factor=1.0)])
+def test_model_deck_holds_each_method_on_its_own_copy_of_the_load(load):
+    cases, deck = model_deck(load, one_pair_index({("linear", "fall")}))
+    instances = [line.split() for line in deck.splitlines() if line.startswith("x")]
+    assert [(words[0], words[1], words[4]) for words in instances] == [
+        ("xm1r0", "pm1r0", "two_pair_rise"), ("xl1r0", "pl1r0", "linear_rise"),
+        ("xn1r0", "pn1r0", "nonlinear_rise"), ("xm1f0", "pm1f0", "two_pair_fall"),
+        ("xn1f0", "pn1f0", "nonlinear_fall")]
+    pins = [words[1] for words in instances]
+    for pin in pins:
+        assert load.spice(pin, "vpwr", "0", "l" + pin[1:]).rstrip() in deck
+    vectors = " ".join(f"v({load.probe_node(pin, 'l' + pin[1:])})" for pin in pins)
+    assert f"wrdata replay.txt v(in_rise) v(in_fall) {vectors}\n" in deck
+    assert '.include "two.sp"\n.include "one.sp"' in deck
+    assert replay._instanced(cases)
+
+
+def test_model_deck_without_two_pair_holds_the_one_pair_instances():
+    load = loads.Load("resistor", "resistor_4", r=4e3, v_mid=VDD / 2)
+    cases, deck = model_deck(load, one_pair_index({("linear", "rise"), ("linear", "fall")}), modelled=False)
+    assert [line.split()[0] for line in deck.splitlines() if line.startswith("x")] == ["xn1r0", "xn1f0"]
+    assert replay._instanced(cases)
+    every = {(method, edge) for method in onepair.METHODS for edge in characterise.EDGES}
+    cases, _ = model_deck(load, one_pair_index(every), modelled=False)
+    assert not replay._instanced(cases)
+
+
+def shifted(edge, delay, method):
+    # A 20 fF pin with Ku and Kd swapping over SWITCH, delay after the input's 50 percent crossing
+    time = np.array([-60 * PS, delay, delay + SWITCH, 100 * PS + delay])
+    on = np.array([0.0, 0.0, 1.0, 1.0])
+    ku, kd = (on, 1 - on) if edge == "rise" else (1 - on, on)
+    return stc.STC(method, edge, time, ku, kd, 20e-15, 1.0, 0.0, True)
+
+
+def test_each_method_is_scored_on_its_own_instance(tmp_path):
+    # The one-pair instances switch 20 and 40 ps after the two-pair one, so their delays are that much longer
+    model = linear_model()
+    later = {"two_pair": 0.0, "linear": 20 * PS, "nonlinear": 40 * PS}
+    index = one_pair_index()
+    two_pair = tmp_path / "two.sp"
+    two_pair.write_text(behavioural.library("two-pair", [
+        behavioural.subckt(f"two_pair_{edge}", model, shifted(edge, 0.0, "two_pair"))
+        for edge in characterise.EDGES]))
+    one_pair = tmp_path / "one.sp"
+    one_pair.write_text(behavioural.library("one-pair", [
+        behavioural.subckt(f"{method}_{edge}", model, shifted(edge, later[method], method))
+        for method in onepair.METHODS for edge in characterise.EDGES]))
+    load = loads.Load("resistor", "resistor_4", r=4e3, v_mid=VDD / 2)
+    cases, deck = model_deck(load, index, libraries=(two_pair, one_pair))
+    table = replay._increasing(spice.run_here(deck, tmp_path / "model", ["replay.txt"], "model", tmp_path)
+                               .table("replay.txt"))
+
+    # The two-pair pin stands in for the transistor
+    records = []
+    for case in cases:
+        transistor = {"time": table["time"], f"v(in_{case.edge})": table[f"v(in_{case.edge})"],
+                      f"v(pt{case.tag})": table[f"v(pm{case.tag})"]}
+        records.append(replay._score(case, HEADER, TT, "buf_8", transistor, table, print))
+        records += [replay._score(case, HEADER, TT, "buf_8", transistor, table, print, method)
+                    for method in case.one_pair]
+    assert [(record["method"], record["edge"]) for record in records] == [
+        (method, edge) for edge in characterise.EDGES for method in ("two_pair", "linear", "nonlinear")]
+    for record in records:
+        shift = record["delay_model"] - record["delay_transistor"]
+        assert shift / PS == pytest.approx(later[record["method"]] / PS, abs=0.05), record["method"]
+        bound = max(0.05 * record["delay_transistor"], 2 * PS)
+        assert record["delay_ratio"] == pytest.approx(later[record["method"]] / bound, abs=0.05 * PS / bound)
+
+
+# Printed figures of each method
+
+def figure_record(method, edge, load, delay, slew):
+    return {"method": method, "cell": "buf_8", "arc": "A", "edge": edge, "load": load, "kind": "resistor",
+            "corner": TT.name, "left_out": edge == "rise", "delay_ratio": delay, "slew_ratio": slew}
+
+
+# A rise is left out for the two-pair method and counts for the one-pair figures; the worst delay
+# and the worst slew of an edge come from different loads
+FIGURE_RECORDS = [figure_record(*values) for values in (
+    ("two_pair", "rise", "resistor_4", 0.25, 0.15), ("two_pair", "fall", "resistor_4", 0.35, 0.45),
+    ("linear", "rise", "resistor_4", 0.9, 0.2), ("linear", "rise", "resistor_10", 0.3, 0.7),
+    ("linear", "fall", "resistor_4", 0.5, 0.4), ("linear", "fall", "resistor_10", 0.6, 0.1),
+    ("nonlinear", "rise", "resistor_4", 0.2, 0.6), ("nonlinear", "rise", "resistor_10", 0.4, 0.1),
+    ("nonlinear", "fall", "resistor_4", 1.3, 0.2), ("nonlinear", "fall", "resistor_10", 0.1, 0.8))]
+
+LINEAR_EDGES = ["linear_delay_ratio_A_fall = 0.6000", "linear_slew_ratio_A_fall = 0.4000",
+                "linear_delay_ratio_A_rise = 0.9000", "linear_slew_ratio_A_rise = 0.7000"]
+NONLINEAR = ["nonlinear_delay_ratio_A_fall = 1.3000", "nonlinear_slew_ratio_A_fall = 0.8000",
+             "nonlinear_delay_ratio_A_rise = 0.4000", "nonlinear_slew_ratio_A_rise = 0.6000",
+             "nonlinear_delay_ratio = 1.3000", "nonlinear_slew_ratio = 0.8000"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_pair_figures_take_the_worst_load_in_either_order(order):
+    lines = replay.one_pair_figures(FIGURE_RECORDS[::order], {"linear": [], "nonlinear": []})
+    assert lines == LINEAR_EDGES + ["linear_delay_ratio = 0.9000", "linear_slew_ratio = 0.7000"] + NONLINEAR
+
+
+def test_an_edge_not_extractable_withholds_its_method_figures_alone():
+    records = [record for record in FIGURE_RECORDS if (record["method"], record["edge"]) != ("linear", "fall")]
+    lines = replay.one_pair_figures(records, {"linear": [("A", "fall")], "nonlinear": []})
+    assert lines == LINEAR_EDGES[2:] + [
+        "note: linear_delay_ratio and linear_slew_ratio are not printed, because linear could not extract "
+        "A fall"] + NONLINEAR
+
+
+def test_two_pair_figures_ignore_the_one_pair_records(capsys):
+    replay._print_figures(FIGURE_RECORDS, [])
+    assert capsys.readouterr().out.splitlines() == [
+        "two_pair_delay_ratio_A_fall = 0.3500", "two_pair_slew_ratio_A_fall = 0.4500",
+        "left_out_delay_ratio_A_rise = 0.2500", "left_out_slew_ratio_A_rise = 0.1500",
+        "two_pair_delay_ratio = 0.3500", "two_pair_slew_ratio = 0.4500"]

@@ -1,10 +1,11 @@
 """Ku(t)·Ipu(V) + Kd(t)·Ipd(V) subcircuits for ngspice, one per arc, edge and method."""
 
+import time
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import onepair, spice
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 PER_LINE = 4
@@ -59,3 +60,45 @@ def _sorted(v, i):
 
 def library(title, subckts):
     return f"* {title}\n\n" + "\n".join(subckts)
+
+
+def one_pair(model, cell_short, arc_name, edge, lead_in_end, cache=None):
+    """Both one-pair methods of an arc and edge: the index entry of each, the subcircuits of those
+    that are extractable, and a build-log line for each."""
+    entries, subckts, lines = {}, [], []
+    for method in onepair.METHODS:
+        started = time.process_time()
+        if method == "linear":
+            coefficients = onepair.linear(model, edge, lead_in_end)
+        else:
+            coefficients = onepair.nonlinear(model, edge, lead_in_end, cache)
+        cpu = time.process_time() - started
+        extras = coefficients.extras
+        name = subckt_name(cell_short, arc_name, edge, method)
+
+        # Index entry
+        extractable = bool(coefficients.extractable)
+        entries[method] = {
+            "subckt": name if extractable else None, "extractable": extractable, "reason": coefficients.reason,
+            "settling": float(coefficients.settling) if extractable else None,
+            "ku_min": float(np.min(coefficients.ku)) if extractable else None,
+            "ku_max": float(np.max(coefficients.ku)) if extractable else None,
+            "beyond_rail": int(extras.beyond_rail),
+            "misfit": None if extras.misfit is None else float(extras.misfit),
+            "evaluations": int(extras.evaluations), "cpu_seconds": cpu}
+        if extractable:
+            subckts.append(subckt(name, model, coefficients))
+
+        # Log line
+        entry = entries[method]
+        words = [f"{method}:"]
+        if extractable:
+            words.append(f"settling {entry['settling']:.4f}, Ku {entry['ku_min']:.4f} to {entry['ku_max']:.4f},")
+        words.append(f"{entry['beyond_rail']} points beyond a rail,")
+        if entry["misfit"] is not None:
+            words.append(f"misfit {entry['misfit'] * 1e3:.2f} mV after {entry['evaluations']} integrations,")
+        words.append(f"{cpu:.2f} s of CPU")
+        if not extractable:
+            words[-1] += f", not extractable: {coefficients.reason}"
+        lines.append(" ".join(words))
+    return entries, subckts, lines

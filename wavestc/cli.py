@@ -4,6 +4,7 @@ import argparse
 import json
 import resource
 import shutil
+import statistics
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 import sys
@@ -11,11 +12,12 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import (behavioural, characterise, configuration, convergence, ibis, ibis_check, lengths, loads, replay,
-               spice, stc)
+from . import (behavioural, characterise, configuration, convergence, ibis, ibis_check, lengths, loads, onepair,
+               replay, spice, stc)
 from .kit import Kit, read_liberty
-from .pending import (PENDING, gate_problems, left_out_check, left_out_row, left_out_set, misses,
-                      read_left_out, read_records, read_spec, unmeasured, unreached_rows, worst_by_edge)
+from .pending import (ONE_PAIR_METHODS, PENDING, gate_problems, left_out_check, left_out_row, left_out_set,
+                      misses, one_pair_check, one_pair_entry, one_pair_rows, read_index, read_left_out,
+                      read_one_pair, read_records, read_spec, unmeasured, unreached_rows, worst_by_edge)
 
 
 
@@ -68,6 +70,8 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
         raise ibis.IBISError(f"{path}: [Package] {written.package} is not zero, "
                              "and the behavioural model has no package")
     kept, listed, index = [], [], {}
+    one_pair_subckts, one_pair_cpu, one_pair_wall = [], 0.0, 0.0
+    fits = onepair.FitCache(Path(root) / "fits", path)
     for arc_data in data.arcs:
         arc = arc_data.arc
         model = next(model for model in written.models
@@ -91,6 +95,14 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
                          f"{coefficients.condition:.3g}, settling {coefficients.settling:.4f}"
                          + ("" if coefficients.extractable else f", not extractable: {coefficients.reason}")
                          + (", left out" if is_left_out else ""))
+
+            # One-pair methods of every edge, left-out ones included
+            started, wall = time.process_time(), time.monotonic()
+            entry["one_pair"], made, found = behavioural.one_pair(model, short, arc.name, edge, lead_in_end, fits)
+            one_pair_cpu += time.process_time() - started
+            one_pair_wall += time.monotonic() - wall
+            one_pair_subckts += made
+            lines += [f"{short} {corner.name} {arc.name} {edge} {line}" for line in found]
         worst = errors[model.name]
         lines.append(f"{short} {corner.name} {arc.name}: worst resampling error "
                      + ", ".join(f"{table} {value:.3g}" for table, value in worst.items()))
@@ -104,6 +116,9 @@ def build_cell(cell, corner, root, kit, pending, c_comp="fitted"):
         left_out_library.write_text(behavioural.library(title + ", left-out arcs", listed))
     elif left_out_library.exists():
         left_out_library.unlink()
+    replay.one_pair_path(root, corner.name, short).write_text(behavioural.library(
+        f"wavestc one-pair behavioural models of {data.cell} at {corner.name}, from {path.name}", one_pair_subckts))
+    spice.record_work(root, f"onepair_{short}__{corner.name}", one_pair_cpu, one_pair_wall)
     replay.index_path(root, corner.name, short).write_text(json.dumps(index, indent=1) + "\n")
     return lines
 
@@ -140,8 +155,9 @@ BRIEF_CELLS = ("buf_8", "clkbuf_4", "ebufn_4", "nor2_8", "a21oi_4", "mux2i_2", "
 CI_CORES = 2
 CI_MINUTES = 45
 BRIEF_FAULTS = 4
-PARTS = ("iv", "ac", "vt", "fit", "arcs", "plan", "transistor", "model")
-CHARACTERISATION = ("iv", "ac", "vt", "fit")
+PARTS = ("iv", "ac", "vt", "fit", "onepair", "arcs", "plan", "transistor", "model")
+CHARACTERISATION = ("iv", "ac", "vt", "fit", "onepair")
+ONE_PAIR_LIMIT = 2.0       # CPU seconds per edge and corner
 REPLAY = ("arcs", "plan", "transistor", "model")
 
 
@@ -207,10 +223,10 @@ def _test_seconds():
 def _part(name):
     """Which part of the work a ledger entry is, and its cell and corner."""
     kind, _, rest = name.partition("_")
-    if kind not in ("fit", "plan", "replay", "arcs"):
+    if kind not in ("fit", "onepair", "plan", "replay", "arcs"):
         kind, rest = "", name
     words = rest.split("__")
-    part = kind if kind in ("fit", "plan", "arcs") else words[-1]
+    part = kind if kind in ("fit", "onepair", "plan", "arcs") else words[-1]
     return part, words[0], words[1] if len(words) > 1 else ""
 
 
@@ -264,8 +280,8 @@ def _halving(cells, corners, root, pending):
 
 
 def bench(arguments):
-    """CPU of every part per arc and corner, the cached rerun, the halving, and the 2-core time of
-    .ci/run projected for both configurations.
+    """CPU of every part per arc and corner, the one-pair CPU of each cell's costliest edge, the cached
+    rerun, the halving, and the 2-core time of .ci/run projected for both configurations.
 
     The full configuration runs afresh under its own root, so the ledger holds this run alone.
     """
@@ -293,13 +309,25 @@ def bench(arguments):
             continue
         row = table.setdefault((cell, corner), {name: 0.0 for name in PARTS} | {"processes": 0})
         row[part] += entry["cpu_seconds"]
-        row["processes"] += 0 if entry["cached"] or part == "fit" else 1
+        row["processes"] += 0 if entry["cached"] or part in ("fit", "onepair") else 1
     print("CPU seconds of each part per arc, one core each")
     print(f"{'cell':8} {'corner':14} {'arcs':>4} " + " ".join(f"{name:>10}" for name in PARTS)
           + f" {'processes':>9}")
     for (cell, corner), row in sorted(table.items()):
         print(f"{cell:8} {corner:14} {arcs_of[cell]:4d} "
               + " ".join(f"{row[name] / arcs_of[cell]:10.2f}" for name in PARTS) + f" {row['processes']:9d}")
+
+    # One-pair CPU of the costliest edge, from the first build's indexes
+    print(f"one-pair CPU of the costliest edge, both methods, against {ONE_PAIR_LIMIT:g} s per edge and corner")
+    slow = False
+    for cell in cells:
+        for corner in corners:
+            index = json.loads(replay.index_path(root, corner.name, cell).read_text())
+            cpu, arc, edge = max((sum(entry["cpu_seconds"] for entry in edges[edge]["one_pair"].values()), arc, edge)
+                                 for arc, edges in index.items() for edge in edges)
+            verdict = "within" if cpu <= ONE_PAIR_LIMIT else "past"
+            slow |= cpu > ONE_PAIR_LIMIT
+            print(f"{cell:8} {corner.name:14} {arc} {edge}: {cpu:.2f} s, {verdict} the limit")
 
     # Cached rerun
     before = len(ledger)
@@ -311,7 +339,7 @@ def bench(arguments):
     print(f"cached rerun: {time.monotonic() - start:.1f} s, {len(again)} entries, {started} ngspice processes started")
 
     # Halving
-    failed = False
+    failed = slow
     for cell, corner, what, change in _halving(cells, corners, root, arguments.pending):
         verdict = "within" if change.passes else "past"
         failed |= not change.passes
@@ -365,24 +393,40 @@ def list_problems(pending_path, runs, kit, arcs_by_cell):
     return problems + unreached_rows(pending_path, specs)
 
 
+def _indexes(root, cells, corners):
+    """The build's index of each cell and corner that has one; the list check fails on the others."""
+    found = {}
+    for corner in corners:
+        for cell in cells:
+            path = replay.index_path(root, corner, cell)
+            if path.is_file():
+                found[(cell, corner)] = read_index(path)
+    return found
+
+
 def left_out(arguments):
     """Check the list against the last replay records of the configuration's corners, or print the
-    left-out rows that those records call for."""
+    left-out and one_pair rows that those records call for."""
     kit = Kit()
     chosen = configuration.read(arguments.configuration)
     corners = chosen.corners(kit)
     names = [corner.name for corner in corners]
-    worst = worst_by_edge(read_records(arguments.root, chosen.cells, names))
+    records = read_records(arguments.root, chosen.cells, names)
+    worst = worst_by_edge(records)
+    indexes = _indexes(arguments.root, chosen.cells, names)
     if arguments.rows:
         run = f"commit {arguments.rows}, signoff run {arguments.configuration}"
         for key, entry in sorted(misses(worst).items()):
             print(left_out_row(key, entry, run))
+        for row in one_pair_rows(records, indexes, chosen.cells, names, run):
+            print(row)
         return 0
     runs = _runs(chosen)
     known = {name for config in runs.values() for name in config.corner_names(kit)}
     arcs_by_cell = _arcs_by_cell(kit, chosen.cells, corners[0])
     problems = unmeasured(worst, arcs_by_cell, names)
     problems += left_out_check(worst, read_left_out(arguments.pending), names, known)
+    problems += one_pair_check(records, indexes, read_one_pair(arguments.pending), names, known, arcs_by_cell)
     problems += list_problems(arguments.pending, runs, kit, arcs_by_cell)
     for problem in problems:
         print(f"list check: {problem}")
@@ -415,10 +459,11 @@ def written_files(arguments):
 
 
 def results(arguments):
-    """Markdown tables of the last replay records: judged figures, then every edge."""
+    """Markdown tables of the last replay records: judged figures, every edge, the lines, and each one-pair method."""
     chosen = configuration.read(arguments.configuration)
     cells, corners = list(chosen.cells), chosen.corner_names()
-    records = read_records(arguments.root, cells, corners)
+    every_record = read_records(arguments.root, cells, corners)
+    records = [record for record in every_record if record["method"] == "two_pair"]
     listed = {(row.cell, row.arc, row.edge, row.corner) for row in read_left_out(arguments.pending)}
     print("| Cell | Corner | two_pair_delay_ratio | two_pair_slew_ratio | two_pair_settling | Released edges | Left out |")
     print("|---|---|---|---|---|---|---|")
@@ -444,7 +489,37 @@ def results(arguments):
               f"| {entry['slew'][0]:.2f} ({entry['slew'][1]}) |")
     print()
     print(lines_table(records, cells))
+    indexes = _indexes(arguments.root, cells, corners)
+    for method in ONE_PAIR_METHODS:
+        print()
+        print(one_pair_table(every_record, indexes, cells, corners, method))
     return 0
+
+
+def one_pair_table(records, indexes, cells, corners, method):
+    """Edges within the bound, the median and worst ratios and the edges not extractable of a one-pair method."""
+    worst = worst_by_edge(records, method)
+    missed = misses(worst)
+    rows = [f"| Cell | Corner | Edges within the bound ({method}) | Median delay ratio | Worst delay ratio "
+            "| Median slew ratio | Worst slew ratio | Not extractable |",
+            "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for corner in corners:
+            edges = [key for key in worst if (key[0], key[3]) == (cell, corner)]
+            within = sum(1 for key in edges if key not in missed)
+            found = [r for r in records if (r["method"], r["cell"], r["corner"]) == (method, cell, corner)]
+            delay = [r["delay_ratio"] for r in found]
+            slew = [r["slew_ratio"] for r in found]
+            figures = (f"{statistics.median(delay):.2f} | {max(delay):.2f} | {statistics.median(slew):.2f} "
+                       f"| {max(slew):.2f}" if found else " | ".join(["none measured"] * 4))
+
+            # An index written before the one-pair methods has no entry to count
+            index = indexes.get((cell, corner), {})
+            entries = [one_pair_entry(index, arc, edge, method) for arc in index for edge in characterise.EDGES]
+            out = (str(sum(1 for entry in entries if not entry[0])) if index and None not in entries
+                   else "no index entry")
+            rows.append(f"| {cell} | {corner} | {within} of {len(edges)} | {figures} | {out} |")
+    return "\n".join(rows)
 
 
 def lines_table(records, cells):

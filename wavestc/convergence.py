@@ -77,11 +77,11 @@ def table_times(prefix, time, waveforms):
     return figures
 
 
-def replay_differences(records):
-    """Model minus transistor delay and slew of every scored replay point, by name."""
+def replay_differences(records, method="two_pair"):
+    """Model minus transistor delay and slew of one method at every scored replay point, by name."""
     figures = {}
     for record in records:
-        if record.get("delay_model") is None or record.get("slew_model") is None:
+        if record["method"] != method or record.get("delay_model") is None or record.get("slew_model") is None:
             continue
         name = f"{record['cell']} {record['arc']} {record['edge']} {record['load']} {record['corner']}"
         figures[f"{name} delay"] = record["delay_model"] - record["delay_transistor"]

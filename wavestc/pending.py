@@ -1,6 +1,7 @@
 """The rules of the open list, signoff/pending, against the bench records and the locked specification."""
 
 import csv
+import json
 import math
 import re
 import tomllib
@@ -10,6 +11,8 @@ from pathlib import Path
 from .characterise import EDGES
 
 PENDING = Path("signoff/pending")
+ONE_PAIR_METHODS = ("linear", "nonlinear")
+METHODS = ("two_pair",) + ONE_PAIR_METHODS
 CORNER_FIGURES = ("two_pair_delay_ratio", "two_pair_slew_ratio")
 CELL_FIGURES = ("two_pair_settling", "arc_swing_pct")
 
@@ -213,6 +216,9 @@ def read_records(root, cells, corners):
                         raise PendingError(f"{path}:{number}: garbled record") from None
                     if not (math.isfinite(row["delay_ratio"]) and math.isfinite(row["slew_ratio"])):
                         raise PendingError(f"{path}:{number}: garbled record, a ratio is not finite")
+                    if row.get("method") not in METHODS:
+                        raise PendingError(f"{path}:{number}: garbled record, method {row.get('method')} "
+                                           f"is none of {', '.join(METHODS)}")
                     if (row.get("cell"), row.get("corner")) != (cell, corner):
                         raise PendingError(f"{path}:{number}: a record of {row.get('cell')} at "
                                            f"{row.get('corner')} in the file of {cell} at {corner}")
@@ -220,10 +226,12 @@ def read_records(root, cells, corners):
     return records
 
 
-def worst_by_edge(records):
-    """Worst delay and slew ratio of each (cell, arc, edge, corner), with the load that gave it."""
+def worst_by_edge(records, method="two_pair"):
+    """Worst delay and slew ratio of each (cell, arc, edge, corner) of one method, with the load that gave it."""
     worst = {}
     for record in records:
+        if record["method"] != method:
+            continue
         key = (record["cell"], record["arc"], record["edge"], record["corner"])
         entry = worst.setdefault(key, {"delay": (-1.0, ""), "slew": (-1.0, "")})
         for what in ("delay", "slew"):
@@ -265,8 +273,214 @@ def left_out_check(worst, rows, corners, known_corners, limit=1.0):
     return problems
 
 
-def left_out_row(key, entry, run):
+def _ratios(entry):
     delay, delay_load = entry["delay"]
     slew, slew_load = entry["slew"]
-    return (f"left_out:{'/'.join(key)}  worst delay ratio {delay:.2f} ({delay_load}), "
-            f"slew ratio {slew:.2f} ({slew_load}); {run}")
+    return f"delay ratio {delay:.2f} ({delay_load}), slew ratio {slew:.2f} ({slew_load})"
+
+
+def left_out_row(key, entry, run):
+    return f"left_out:{'/'.join(key)}  worst {_ratios(entry)}; {run}"
+
+
+# One-pair rows
+
+@dataclass(frozen=True)
+class OnePair:
+    method: str
+    cell: str
+    corner: str
+    missed: frozenset          # (arc, edge) named with its worst ratios
+    unextractable: frozenset   # (arc, edge) named as not extractable
+    run: str
+
+    @property
+    def key(self):
+        return f"one_pair:{self.method}:{self.cell}/{self.corner}"
+
+
+RATIOS = re.compile(r"delay ratio \d+\.\d+ \([^\s()]+\), slew ratio \d+\.\d+ \([^\s()]+\)")
+UNEXTRACTABLE = "not extractable: "
+
+
+def read_one_pair(path=PENDING):
+    """Rows keyed one_pair:METHOD:CELL/CORNER, one to a method, cell and corner.
+
+    The reason is entries joined by "; ". Each but the last is ARC/EDGE and either the worst ratios,
+    as left_out rows give them, or "not extractable: " and the build's reason. The last names the run.
+    """
+    rows, seen = [], set()
+    for number, key, reason in _rows(path):
+        if not key.startswith("one_pair:"):
+            continue
+        where = f"{path}:{number}: {key}"
+        method, _, place = key[len("one_pair:"):].partition(":")
+        if method not in ONE_PAIR_METHODS:
+            raise PendingError(f"{where}: method {method} is neither {' nor '.join(ONE_PAIR_METHODS)}")
+        parts = place.split("/")
+        if len(parts) != 2 or not all(parts) or ":" in place:
+            raise PendingError(f"{where}: a one_pair row is keyed one_pair:METHOD:CELL/CORNER")
+        if (method, *parts) in seen:
+            raise PendingError(f"{where}: a second row of {method} {parts[0]} at {parts[1]}")
+        seen.add((method, *parts))
+        if not reason:
+            raise PendingError(f"{where}: the row has no reason")
+
+        *entries, run = reason.split("; ")
+        if not run.startswith("commit ") or not run[len("commit "):].strip():
+            raise PendingError(f"{where}: the last entry of the reason names the run, commit COMMIT and the run")
+        if not entries:
+            raise PendingError(f"{where}: the row names no arc and edge")
+        missed, unextractable = set(), set()
+        for entry in entries:
+            edge_key, _, text = entry.partition(" ")
+            arc, slash, edge = edge_key.partition("/")
+            if not arc or not slash or edge not in EDGES:
+                raise PendingError(f"{where}: entry '{entry}' does not start with ARC/EDGE, the edge rise or fall")
+            if (arc, edge) in missed | unextractable:
+                raise PendingError(f"{where}: {arc}/{edge} is named twice")
+            if RATIOS.fullmatch(text):
+                missed.add((arc, edge))
+            elif text.startswith(UNEXTRACTABLE) and text[len(UNEXTRACTABLE):].strip():
+                unextractable.add((arc, edge))
+            else:
+                raise PendingError(f"{where}: entry '{entry}' gives neither the worst ratios nor "
+                                   f"'{UNEXTRACTABLE}REASON'")
+        rows.append(OnePair(method, *parts, frozenset(missed), frozenset(unextractable), run))
+    return rows
+
+
+def one_pair_row(method, cell, corner, misses, unextractable, run):
+    """The row of a method, cell and corner; misses as worst_by_edge gives them, unextractable with the reasons."""
+    entries = []
+    for arc, edge in sorted(set(misses) | set(unextractable)):
+        if (arc, edge) in misses and (arc, edge) in unextractable:
+            raise PendingError(f"{method} {cell}/{arc}/{edge}/{corner} is both a miss and not extractable")
+        if (arc, edge) in misses:
+            entries.append(f"{arc}/{edge} {_ratios(misses[(arc, edge)])}")
+            continue
+        reason = unextractable[(arc, edge)].strip()
+        # The reader splits the row at "; ", so a reason holding one would not read back
+        if not reason or "; " in reason or "\n" in reason:
+            raise PendingError(f"{method} {cell}/{arc}/{edge}/{corner}: the reason '{reason}' cannot stand in a row")
+        entries.append(f"{arc}/{edge} {UNEXTRACTABLE}{reason}")
+    return f"one_pair:{method}:{cell}/{corner}  {'; '.join(entries + [run])}"
+
+
+def read_index(path):
+    """The build's index of one cell and corner (arc, edge and what the build made of it)."""
+    try:
+        index = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise PendingError(f"{path}: missing; make models has not run here") from None
+    except json.JSONDecodeError as error:
+        raise PendingError(f"{path}: {error}") from None
+    if not isinstance(index, dict):
+        raise PendingError(f"{path}: the index is not a table of arcs")
+    return index
+
+
+def one_pair_entry(index, arc, edge, method):
+    """Whether the build could extract the method on an arc and edge, and why not; None where the index has no entry."""
+    entry = index.get(arc, {}).get(edge, {}).get("one_pair", {}).get(method)
+    if not isinstance(entry, dict) or not isinstance(entry.get("extractable"), bool):
+        return None
+    return entry["extractable"], str(entry.get("reason", ""))
+
+
+def one_pair_rows(records, indexes, cells, corners, run, limit=1.0):
+    """The one_pair rows that the records and the build's indexes call for."""
+    rows = []
+    for method in ONE_PAIR_METHODS:
+        missed = misses(worst_by_edge(records, method), limit)
+        for cell in cells:
+            for corner in corners:
+                if (cell, corner) not in indexes:
+                    raise PendingError(f"{cell} at {corner} has no index of the build")
+                index = indexes[(cell, corner)]
+                found = {(arc, edge): entry for (c, arc, edge, k), entry in missed.items()
+                         if (c, k) == (cell, corner)}
+                out = {}
+                for arc in index:
+                    for edge in EDGES:
+                        entry = one_pair_entry(index, arc, edge, method)
+                        if entry is not None and not entry[0]:
+                            out[(arc, edge)] = entry[1]
+                if found or out:
+                    rows.append(one_pair_row(method, cell, corner, found, out, run))
+    return rows
+
+
+def one_pair_check(records, indexes, rows, corners, known_corners, arcs_by_cell, limit=1.0):
+    """Problems with the one_pair rows of the run's corners, as left_out_check finds them for the two-pair method.
+
+    indexes maps (cell, corner) to the build's index; a cell and corner without one fails.
+    """
+    problems = []
+    for row in rows:
+        if row.corner not in known_corners:
+            problems.append(f"{row.key} names a corner of neither run")
+        elif row.corner in corners and row.cell not in arcs_by_cell:
+            problems.append(f"{row.key} names {row.cell}, which is not a configured cell")
+    by_key = {(row.method, row.cell, row.corner): row for row in rows}
+    worst = {method: worst_by_edge(records, method) for method in ONE_PAIR_METHODS}
+
+    for cell, arcs in arcs_by_cell.items():
+        for corner in corners:
+            index = indexes.get((cell, corner))
+            if index is None:
+                problems.append(f"{cell} at {corner} has no index of the build, so no one_pair row is judged")
+                continue
+            for method in ONE_PAIR_METHODS:
+                row = by_key.get((method, cell, corner))
+                problems += _one_pair_problems(method, cell, corner, arcs, index, worst[method], row, limit)
+    return problems
+
+
+def _one_pair_problems(method, cell, corner, arcs, index, worst, row, limit):
+    key = f"one_pair:{method}:{cell}/{corner}"
+    named_missed = row.missed if row else frozenset()
+    named_out = row.unextractable if row else frozenset()
+    problems, listed, undecided = [], False, False
+    for arc in arcs:
+        for edge in EDGES:
+            where = f"{method} {cell}/{arc}/{edge}/{corner}"
+            entry = one_pair_entry(index, arc, edge, method)
+            measured = worst.get((cell, arc, edge, corner))
+            if entry is None:
+                problems.append(f"{where} has no one_pair entry in the index of the build")
+                undecided = True
+                continue
+
+            # Not extractable
+            if not entry[0]:
+                listed = True
+                if (arc, edge) in named_missed:
+                    problems.append(f"{key} names {arc}/{edge} as a miss, but it is not extractable")
+                elif (arc, edge) not in named_out:
+                    problems.append(f"{where} is not extractable but not listed")
+                if measured:
+                    problems.append(f"{where} has records, but the build could not extract it")
+                continue
+
+            # Extractable
+            if (arc, edge) in named_out:
+                problems.append(f"{key} names {arc}/{edge} as not extractable, but the build extracted it")
+            if not measured:
+                undecided = True
+                problems.append(f"{where} was not measured here")
+                if (arc, edge) in named_missed:
+                    problems.append(f"{key} names {arc}/{edge}, which was not measured here")
+                continue
+            if measured["delay"][0] > limit or measured["slew"][0] > limit:
+                listed = True
+                if (arc, edge) not in named_missed:
+                    problems.append(f"{where} misses but is not listed")
+            elif (arc, edge) in named_missed:
+                problems.append(f"{key} names {arc}/{edge} as a miss, but it now passes")
+
+    problems += [f"{key} names {arc}/{edge}, which is not an arc of {cell}"
+                 for arc, edge in sorted(named_missed | named_out) if arc not in arcs]
+    if row and not listed and not undecided:
+        return [f"{key} now passes; remove its row"]
+    return problems

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterise, ibis, loads, measure, spice, stc
+from . import characterise, ibis, loads, measure, onepair, spice, stc
 from .kit import Kit, read_corners, read_liberty
 from .pending import PENDING, left_out_set, records_path
 
@@ -30,6 +30,9 @@ LINE_GAIN = 0.001
 LINE_PLAN_WINDOW = 0.6e-9
 LINE_PLAN_TD = 20e-12
 
+# Node letter of each method's instance in the model half, where the transistor half has t
+SIDES = {METHOD: "m", "linear": "l", "nonlinear": "n"}
+
 
 class BenchError(RuntimeError):
     pass
@@ -44,6 +47,10 @@ def ibis_path(root, corner_name, cell_short):
 def behavioural_path(root, corner_name, cell_short, left_out=False):
     suffix = ".left_out.sp" if left_out else ".sp"
     return Path(root) / "behavioural" / corner_name / f"{cell_short}{suffix}"
+
+
+def one_pair_path(root, corner_name, cell_short):
+    return Path(root) / "behavioural" / corner_name / f"{cell_short}.one_pair.sp"
 
 
 def index_path(root, corner_name, cell_short):
@@ -276,6 +283,12 @@ class Case:
     listed: bool
     modelled: bool
     raises: int = 0
+    one_pair: tuple = ()
+
+    @property
+    def methods(self):
+        """The methods with an instance in the model half: two-pair where modelled, then each one-pair."""
+        return ((METHOD,) if self.modelled else ()) + tuple(self.one_pair)
 
 
 def _stc_of(component, arc_name, edge, lead_in_end):
@@ -309,18 +322,20 @@ def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
     for half in halves:
         instances, vectors = [], ["v(in_rise)", "v(in_fall)"]
         for case in cases:
-            if half == "model" and not case.modelled:
-                continue
-            side = half[0]
-            pin, prefix = f"p{side}{case.tag}", f"l{side}{case.tag}"
             if half == "transistor":
-                ports, _ = _ports(kit, cell, case.arc, case.edge, {0: "in_rise", 1: "in_fall"}, pin)
-                instances.append(f"x{side}{case.tag} {ports} {cell}")
+                ports, _ = _ports(kit, cell, case.arc, case.edge, {0: "in_rise", 1: "in_fall"}, f"pt{case.tag}")
+                connected = [("t", f"{ports} {cell}")]
             else:
-                subckt = index[case.arc.name][case.edge]["subckt"]
-                instances.append(f"x{side}{case.tag} {pin} vpwr 0 {subckt} td={midpoint:.9e}")
-            instances.append(case.load.spice(pin, "vpwr", "0", prefix).rstrip())
-            vectors.append(f"v({case.load.probe_node(pin, prefix)})")
+                connected = [(SIDES[method], f"p{SIDES[method]}{case.tag} vpwr 0 "
+                              f"{_subckt(index, case.arc.name, case.edge, method)} td={midpoint:.9e}")
+                             for method in case.methods]
+
+            # Each instance drives its own copy of the load
+            for side, ports in connected:
+                pin, prefix = f"p{side}{case.tag}", f"l{side}{case.tag}"
+                instances.append(f"x{side}{case.tag} {ports}")
+                instances.append(case.load.spice(pin, "vpwr", "0", prefix).rstrip())
+                vectors.append(f"v({case.load.probe_node(pin, prefix)})")
         includes = []
         if half == "transistor" or load_kind == "line":
             includes.append(f'.include "{header_path}"')
@@ -340,6 +355,11 @@ def replay_decks(kit, cell, corner, load_name, cases, plans_by_arc, header_path,
             "instances": "\n".join(instances), "tstep": min(TIME_STEP, max_step),
             "tstop": window, "tmax": max_step, "vectors": " ".join(vectors)})
     return decks
+
+
+def _subckt(index, arc_name, edge, method):
+    entry = index[arc_name][edge]
+    return entry["subckt"] if method == METHOD else entry["one_pair"][method]["subckt"]
 
 
 def settling_lines(component, index, arc_list, left_out):
@@ -368,10 +388,51 @@ def settling_lines(component, index, arc_list, left_out):
     return lines, unextractable, modelled
 
 
+def _one_pair(index, arc_name, edge, method):
+    entry = index[arc_name][edge].get("one_pair", {}).get(method)
+    if entry is None:
+        raise BenchError(f"the index has no {method} entry for {arc_name} {edge}, so it was built before "
+                         "the one-pair methods")
+    return entry
+
+
+def one_pair_lines(index, arc_list):
+    """Each one-pair method's figures of every arc and edge, as the build wrote them into the index,
+    since the bench never fits.
+
+    Returns the lines to print and the one-pair methods with a subcircuit for each arc and edge.
+    """
+    lines, methods = [], {}
+    for method in onepair.METHODS:
+        for arc in arc_list:
+            for edge in characterise.EDGES:
+                entry = _one_pair(index, arc.name, edge, method)
+                name = _figure_name(arc.name, edge)
+                if entry["extractable"]:
+                    methods[(arc.name, edge)] = methods.get((arc.name, edge), ()) + (method,)
+                    lines += [f"{method}_settling_{name} = {entry['settling']:.5f}",
+                              f"{method}_ku_min_{name} = {entry['ku_min']:.4f}",
+                              f"{method}_ku_max_{name} = {entry['ku_max']:.4f}"]
+                else:
+                    lines.append(f"note: {method} not extractable: {arc.name} {edge}: {entry['reason']}")
+                lines.append(f"{method}_beyond_rail_{name} = {entry['beyond_rail']}")
+                if entry["misfit"] is not None:
+                    lines.append(f"{method}_misfit_mv_{name} = {entry['misfit'] * 1e3:.3f}")
+    return lines, methods
+
+
+def one_pair_unextractable(index):
+    """The arcs and edges of the index that each one-pair method could not extract."""
+    return {method: [(arc, edge) for arc in index for edge in characterise.EDGES
+                     if not _one_pair(index, arc, edge, method)["extractable"]]
+            for method in onepair.METHODS}
+
+
 def replay_points(cell, corner, header_path, netlist_path, root="build", pending=PENDING,
                   step_scale=1.0, workers=None, out=print, transistor_netlist=None, with_model=True,
                   lengthen=True):
-    """Every replay point of a cell at a corner, as records; prints settling before any load is planned.
+    """Every replay point of a cell at a corner, as records, one for each method measured; prints
+    settling and the one-pair figures of the index before any load is planned.
 
     The loads are planned on netlist_path. transistor_netlist, when given, is the cell that the
     transistor halves run instead; without the model (with_model False) no IBIS file is read.
@@ -387,12 +448,13 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     left_out = left_out_set(short, corner.name, pending)
 
     # Coefficients from the IBIS file as written, and their settling over every arc and edge
-    unextractable, modelled, index = [], set(), {}
+    unextractable, modelled, index, one_pair = [], set(), {}, {}
     if with_model:
         component = ibis.read(ibis_path(root, corner.name, short))
         index = json.loads(index_path(root, corner.name, short).read_text())
         lines, unextractable, modelled = settling_lines(component, index, arc_list, left_out)
-        for line in lines:
+        found, one_pair = one_pair_lines(index, arc_list)
+        for line in lines + found:
             out(line)
     sys.stdout.flush()
 
@@ -406,12 +468,14 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
                 _, direction = _ports(kit, cell, arc, edge, {0: "in_rise", 1: "in_fall"}, "probe")
                 by_load.setdefault(load.name, []).append(Case(
                     arc, edge, load, direction, f"{k}{edge[0]}{j}", (arc.name, edge) in left_out,
-                    (arc.name, edge) in modelled))
+                    (arc.name, edge) in modelled, one_pair=one_pair.get((arc.name, edge), ())))
 
     # Two decks for each load; a line whose transistor step falls short gets a longer TD and reruns
     libraries = [behavioural_path(root, corner.name, short).resolve()]
     if left_out and behavioural_path(root, corner.name, short, left_out=True).is_file():
         libraries.append(behavioural_path(root, corner.name, short, left_out=True).resolve())
+    if one_pair:
+        libraries.append(one_pair_path(root, corner.name, short).resolve())
     receiver = {"receiver.spice": kit.subckt(RECEIVER) + "\n"}
 
     def decks(load_name, cases, halves, suffix=""):
@@ -433,7 +497,7 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
     tables, runs = {}, []
     lines = {name: cases for name, cases in by_load.items() if cases[0].load.kind == "line"}
     jobs = [job for name, cases in by_load.items()
-            for job in decks(name, cases, HALVES if name not in lines and with_model else ("transistor",))]
+            for job in decks(name, cases, HALVES if name not in lines and _instanced(cases) else ("transistor",))]
     runs += run(jobs)
     last_step = {}
     for attempt in range(1, LINE_ROUNDS + 1 if lengthen else 1):
@@ -461,21 +525,29 @@ def replay_points(cell, corner, header_path, netlist_path, root="build", pending
                                          for cases in short_steps.values() for case in cases))
         runs += run([job for name, cases in short_steps.items()
                      for job in decks(name, cases, ("transistor",), f"__longer{attempt}")])
-    runs += run([job for name, cases in lines.items() if any(case.modelled for case in cases)
+    runs += run([job for name, cases in lines.items() if _instanced(cases)
                  for job in decks(name, cases, ("model",))])
 
+    # One record for each method measured, and a two-pair record of every case
     records = []
     for cases in by_load.values():
         for case in cases:
-            records.append(_score(case, header, corner, short, tables[(case.tag, "transistor")],
-                                  tables[(case.tag, "model")] if case.modelled else None, out))
+            transistor = tables[(case.tag, "transistor")]
+            model = tables[(case.tag, "model")] if case.methods else None
+            records.append(_score(case, header, corner, short, transistor, model if case.modelled else None, out))
+            records += [_score(case, header, corner, short, transistor, model, out, method)
+                        for method in case.one_pair]
     return records, plan_runs + runs, unextractable
 
 
-def _line_levels(case, header, corner, transistor, model):
+def _instanced(cases):
+    return any(case.methods for case in cases)
+
+
+def _line_levels(case, header, corner, transistor, model, model_side=SIDES[METHOD]):
     """First step and ringback at the far end of a line, as shares of VDD; the model's may be missing."""
     levels = {"z0_factor": case.load.z0_factor, "td_raises": case.raises if case.load.kind == "line" else None}
-    for half, table, side in (("transistor", transistor, "t"), ("model", model, "m")):
+    for half, table, side in (("transistor", transistor, "t"), ("model", model, model_side)):
         levels[f"step_{half}"] = levels[f"ringback_{half}"] = None
         if case.load.kind != "line" or table is None:
             continue
@@ -500,15 +572,16 @@ def line_step(case, table, header, corner, side):
         raise BenchError(f"{case.arc.name} {case.edge} on {case.load.name}: {error}") from None
 
 
-def _score(case, header, corner, short, transistor, model, out):
+def _score(case, header, corner, short, transistor, model, out, method=METHOD):
+    """One record of a case: the transistor half against one method's instance, or alone when model is None."""
     th = thresholds(header, case.edge)
     level = th.delay * corner.vdd
     in_level = input_threshold(header, case.direction) * corner.vdd
-    record = {"method": METHOD, "cell": short, "arc": case.arc.name, "edge": case.edge,
+    record = {"method": method, "cell": short, "arc": case.arc.name, "edge": case.edge,
               "load": case.load.name, "kind": case.load.kind, "r": case.load.r, "c": case.load.c,
               "z0": case.load.z0, "td": case.load.td, "corner": corner.name, "left_out": case.listed}
     times = {}
-    for half, table, side in (("transistor", transistor, "t"), ("model", model, "m")):
+    for half, table, side in (("transistor", transistor, "t"), ("model", model, SIDES[method])):
         if table is None:
             times[half] = (None, None, None)
             continue
@@ -525,16 +598,17 @@ def _score(case, header, corner, short, transistor, model, out):
         raise BenchError(f"{short} {case.arc.name} {case.edge} on {case.load.name}: the transistor output "
                          f"does not cross its thresholds within {end:.3g} s")
     record.update({"delay_transistor": delay_t, "slew_transistor": slew_t})
-    record.update(_line_levels(case, header, corner, transistor, model))
-    if not case.modelled:
+    record.update(_line_levels(case, header, corner, transistor, model, SIDES[method]))
+    if model is None:
         record.update({"delay_model": None, "delay_ratio": math.nan, "slew_model": None, "slew_ratio": math.nan})
         return record
     delay_m, slew_m, _ = times["model"]
     delay_score = measure.score(delay_m, delay_t, end - t_in)
     slew_score = measure.score(slew_m, slew_t, end)
+    label = "model" if method == METHOD else f"{method} model"
     for what, score in (("delay", delay_score), ("slew", slew_score)):
         if score.missing:
-            out(f"note: {case.arc.name} {case.edge} on {case.load.name}: the model's {what} never crossed; "
+            out(f"note: {case.arc.name} {case.edge} on {case.load.name}: the {label}'s {what} never crossed; "
                 f"scored to the window end")
     record.update({"delay_model": delay_m, "delay_ratio": delay_score.ratio,
                    "slew_model": slew_m, "slew_ratio": slew_score.ratio})
@@ -553,6 +627,9 @@ def replay_bench(cell, root="build", pending=PENDING):
     _write_records(records_path(root, corner.name, short), scored)
     _print_lines(records)
     _print_figures(scored, unextractable)
+    index = json.loads(index_path(root, corner.name, short).read_text())
+    for line in one_pair_figures(scored, one_pair_unextractable(index)):
+        print(line)
     started = [run for run in runs if not run.cached]
     print(f"note: {len(runs)} ngspice decks, {len(started)} run here, {sum(run.cpu_seconds for run in runs):.1f} s "
           f"of CPU, {len(runs) - len(started)} from the cache")
@@ -580,7 +657,7 @@ def _print_lines(records):
     """First far-end step and ringback of the transistor on each line, over its arcs and edges."""
     by_load = {}
     for record in records:
-        if record["kind"] == "line":
+        if record["kind"] == "line" and record["method"] == METHOD:
             by_load.setdefault(record["load"], []).append(record)
     for name, found in sorted(by_load.items()):
         rise = [record for record in found if record["edge"] == "rise"]
@@ -598,6 +675,7 @@ def _print_lines(records):
 
 
 def _print_figures(records, unextractable):
+    records = [record for record in records if record["method"] == METHOD]
     by_arc = {}
     for record in records:
         key = (record["arc"], record["edge"], record["left_out"])
@@ -622,3 +700,37 @@ def _print_figures(records, unextractable):
     slew_ratios = {f"{_figure_name(r['arc'], r['edge'])}_{r['load']}": r["slew_ratio"] for r in judged}
     print(f"{METHOD}_delay_ratio = {measure.worst(delay_ratios)[1]:.4f}")
     print(f"{METHOD}_slew_ratio = {measure.worst(slew_ratios)[1]:.4f}")
+
+
+def one_pair_figures(records, unextractable):
+    """Each one-pair method's worst ratios of every arc and edge, and over the cell at the corner,
+    left-out edges included.
+
+    unextractable holds each method's arcs and edges that the build could not extract. Any of
+    them withholds that method's figures over the cell, since they would judge the rest alone.
+    """
+    lines = []
+    for method in onepair.METHODS:
+        by_edge = {}
+        for record in records:
+            if record["method"] != method:
+                continue
+            point = f"{_figure_name(record['arc'], record['edge'])}_{record['load']}"
+            delay, slew = by_edge.setdefault((record["arc"], record["edge"]), ({}, {}))
+            delay[point] = record["delay_ratio"]
+            slew[point] = record["slew_ratio"]
+        for (arc, edge), (delay, slew) in sorted(by_edge.items()):
+            name = _figure_name(arc, edge)
+            lines.append(f"{method}_delay_ratio_{name} = {measure.worst(delay)[1]:.4f}")
+            lines.append(f"{method}_slew_ratio_{name} = {measure.worst(slew)[1]:.4f}")
+
+        if unextractable[method]:
+            edges = ", ".join(f"{arc} {edge}" for arc, edge in unextractable[method])
+            lines.append(f"note: {method}_delay_ratio and {method}_slew_ratio are not printed, because "
+                         f"{method} could not extract {edges}")
+            continue
+        delay_ratios = {point: value for delay, _ in by_edge.values() for point, value in delay.items()}
+        slew_ratios = {point: value for _, slew in by_edge.values() for point, value in slew.items()}
+        lines.append(f"{method}_delay_ratio = {measure.worst(delay_ratios)[1]:.4f}")
+        lines.append(f"{method}_slew_ratio = {measure.worst(slew_ratios)[1]:.4f}")
+    return lines

@@ -48,6 +48,7 @@ class STC:
     settling: float
     extractable: bool
     reason: str = ""
+    extras: object = None
 
 
 def _ascending(v, i):

@@ -40,6 +40,8 @@ The sample's limits hold the rows of the full specification for its two corners,
 
 The list check, `make left-out`, reads the bench records of the configuration's corners and fails when an arc and edge of a configured cell has no record at one of them, or when a file holds a record of another cell or corner. It leaves the left-out rows of the other corners alone, and fails on a row whose corner is in neither configuration. It then holds the signoff rows of the list to the rules of the left-out arcs (below) in both runs, since they need no records, and refuses a key that names neither run or no check, a spec key that reaches no row of a run it names, and a spec key that leaves out a run holding a row it reaches. So a `wavestc*:` row of ss_100C_1v60 is refused, because the sample has no such row, and so is a `wavestc:` row of tt_025C_1v80, because the sample would fail on it. Keys are matched as `signoff` matches them, with `*` as the only wildcard. An edge that is not extractable has no record, so it fails this check as well as the settling row.
 
+The check then reads the one-pair records, apart from the two-pair ones, against the rows `one_pair:METHOD:CELL/CORNER`, one for each method, cell and corner with something to name. The reason of such a row is entries joined by `; `, each `ARC/EDGE` followed by the worst delay and slew ratios or by `not extractable:` and the build's reason, and then the run, as `left-out --rows COMMIT` prints it. The check fails on a garbled row, a miss or an edge not extractable that its row does not name, a named edge that passes, was extracted or was not measured, an extractable edge with no record, a row with nothing left to name, a row of a cell that is not configured, and a cell and corner whose build index is missing.
+
 ## Characterisation
 
 Each cell and corner is characterised by small ngspice decks, each its own process with `set num_threads=1` in its own run folder. The model part of every deck is the list of files that the corner's section of `sky130.lib.spice` includes, read from that section by the kit reader and written as `.include` lines. Loading the section through `.lib` costs about 9 s of CPU in ngspice 45, and the same files included directly cost about 0.5 s.
@@ -80,11 +82,29 @@ is solved with numpy, with dV/dt from second-order differences on the non-unifor
 
 The settling error is the largest distance of Ku and Kd from their rail values over the lead-in and over the last tenth of the table. A lead-in point counts only when the next table point is still at or before the ramp start. On nor2_8 the output moves through the input's gate-drain capacitance the instant the ramp starts, and a derivative taken across the ramp start read that real kick as a 0.16 settling error. It is part of the edge, not of the lead-in.
 
+## One-pair STC
+
+The two one-pair methods of the paper read one fixture of each edge from the same IBIS file, the one that the edge pulls against (R_fix to ground for a rise and to VDD for a fall, as in the paper's Fig. 9), and use the file's C_comp, as a user holding a one-pair file would. Their coefficients are computed by `make models` from the file read back (`wavestc/onepair.py`) and go into `build/behavioural/CORNER/CELL.one_pair.sp` as subcircuits named by method (`wavestc__nor2_8__A__rise__linear`). They never gate, so that file is not part of the released library, and every edge gets them, left-out ones included.
+
+**linear.** With Kd = 1 - Ku the fixture equation has one unknown at each row:
+
+    Ku = (I_fix + C_comp·dV/dt - Ipd(V)) / (Ipu(V) - Ipd(V))
+
+with both tables as currents out of the pin. Between the rails the denominator is the sum of two magnitudes. Below ground the pull-down conducts in reverse, and on a rising edge the input's kick takes the pin there (nor2_8 A rise dips 80 mV at ss), where the denominator can pass through zero. A row beyond a rail therefore takes the rail values of its side of the edge, the start before the 50 percent crossing of the waveform's own swing and the end after it, and the rows taken so are counted and printed. A row between the rails whose denominator is below 5 percent of the larger of |Ipu(V)| and |Ipd(V)| makes the edge not extractable for the method, with the row named. Nothing is clipped.
+
+**nonlinear.** The switching interval runs from t_start, where the waveform has left its first level by 1 percent of VDD in the edge's own direction, to t_end, from which it stays within 1 percent of VDD of its last level. A kick against the edge does not start it. The device that turns on follows a·(t - t_start)² up to a knee and then a line that reaches 1 at t_end, with value and slope continuous at the knee, so a = 1/((t_k - t_start)·(t_k - t_start + 2·(t_end - t_k))). The device that turns off follows the same shape mirrored and compressed into the first half of the interval, from 1 at t_start to 0 at the Pf point, t_start + 0.5·(t_end - t_start), knee included, and stays at 0.
+
+t_start, the knee and t_end are fitted to the fixture waveform over the interval with a quarter of its length added on either side. The forward model integrates the one-node fixture equation with the trapezoidal integrator of the C_comp fit, in 600 steps over that window. A grid of 180 trials (four starts, nine knees, five lengths about the measured interval) is integrated in one vectorised pass, and lmfit's Levenberg-Marquardt refines the best of them. Its Jacobian's three columns are integrated in one pass too, so an iteration costs two integrations instead of four. The fit must converge within 120 evaluations, with relative tolerances of 1e-6 on the parameters and the sum of squares, or the edge is not extractable for the method. The shapes are monotone and cannot make the kick or an overshoot, so the worst misfit against the waveform is printed with each edge. Fits are cached under `build/fits` by the content of the IBIS file and of the fitting code. The subcircuit's time base is the waveform's own rows with the shape's knots and 400 even points over the interval added, so that `pwl()` follows the square-law part.
+
+The settling error of both methods is taken as for two-pair. It is zero for the non-linear shapes by construction unless the fitted interval reaches the lead-in or the last tenth of the table.
+
 ## Behavioural decks
 
 `build/behavioural/CORNER/CELL.sp` holds one subcircuit per released arc and edge (`decks/behavioural.sp`). The pull-down B-source sinks Kd·Ipd from the pin with the IBIS sign, the pull-up sources Ku·Ipu into the pin from its VDD-referenced table, and both use ngspice's `pwl()`, which extrapolates linearly past the table ends (the tables span -VDD to 2·VDD, past any replay). Ku and Kd are table lookups in time, `pwl(time - ...)` B-sources, placed so that table time zero lands on `td`, the replay input's 50 percent crossing. Because `pwl()` extrapolates, each table gets an end knot a second before and after it with the end value, which holds the coefficient flat through any replay window.
 
 The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand knots is a breakpoint, and in a deck with twelve or more models some knot always lands a few femtoseconds from another breakpoint (the input ramp's corner, or a line's delayed edge), where ngspice stops with "timestep too small". The B-source table has no breakpoints of its own, and on buf_8 at tt it gave the same ratios as the PWL sources to within 0.01. A 1 TΩ resistor from the pin to ground gives the DC solution a path when a line load leaves the pin floating.
+
+The one-pair subcircuits go to a library of their own, `build/behavioural/CORNER/CELL.one_pair.sp`, one for each method, arc and edge that the method can extract, so `CELL.sp` stays the released two-pair library. The index `CELL.json` holds, under `one_pair` in each edge's entry, each method's subcircuit or none, the reason when it could not extract the edge, the settling error, the least and greatest Ku, the number of waveform points beyond a rail, the non-linear fit's worst misfit and number of integrations, and the CPU it took. The build log has a line for each method and edge, and the ledger holds the one-pair CPU of each cell and corner as `onepair_CELL__CORNER`.
 
 ## Benches
 
@@ -93,13 +113,15 @@ The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand kn
 | Bench | Deck | Prints |
 |---|---|---|
 | `arcs_CELL` | every declared arc, both edges, into an inv_2 input | `arc_swing_pct`, the least output swing in percent of VDD, and each arc's swing |
-| `replay_CELL` | transistor cell and behavioural model side by side, each with its own copy of every load | `two_pair_delay_ratio`, `two_pair_slew_ratio`, `two_pair_settling`, and each arc and edge's worst ratios |
+| `replay_CELL` | transistor cell and behavioural models side by side, each with its own copy of every load | `two_pair_delay_ratio`, `two_pair_slew_ratio`, `two_pair_settling`, the same ratios of each one-pair method, and each arc and edge's worst ratios |
 
 The replay bench works in three steps.
 
-1. It reads the IBIS file back, solves the two-pair STC of every arc and edge, and prints `two_pair_settling` before anything else, so that a unit or waveform fault in the model is reported even if a later step fails.
+1. It reads the IBIS file back, solves the two-pair STC of every arc and edge, and prints `two_pair_settling` before anything else, so that a unit or waveform fault in the model is reported even if a later step fails. It then prints what the build wrote into the index for each one-pair method and edge, since the bench never fits: `METHOD_settling_ARC_EDGE`, `METHOD_ku_min_ARC_EDGE`, `METHOD_ku_max_ARC_EDGE`, `METHOD_beyond_rail_ARC_EDGE` and `nonlinear_misfit_mv_ARC_EDGE`, with a note and the reason for each edge that a method could not extract.
 2. It plans the loads from the transistor side alone. An I-V deck, built from the characterisation template but with the `signoff` header and netlist, gives R_fix, R_weak and the light fixture, and one deck of the lines' first waves gives the TD of every line (below). The IBIS file under test is never read here, so a fault in the model changes neither the loads nor the transistor decks.
-3. For each load it writes two decks, `replay_CELL__CORNER__LOAD__transistor` and `replay_CELL__CORNER__LOAD__model`, each holding every arc and edge on that load and nothing else, and runs them through the job pool. A model deck on a resistor or rc load holds no transistor, so it loads no device models.
+3. For each load it writes two decks, `replay_CELL__CORNER__LOAD__transistor` and `replay_CELL__CORNER__LOAD__model`, each holding every arc and edge on that load and nothing else, and runs them through the job pool. A model deck on a resistor or rc load holds no transistor, so it loads no device models. For each arc and edge the model deck holds the two-pair instance and one instance of each one-pair method that the build could extract, each with its own copy of the load and its own nodes (`pm`, `pl` and `pn` before the case's tag, where the transistor deck has `pt`). A model deck runs when any method has an instance on its load.
+
+Each arc, edge and load gives one record for each method measured, named in its `method` column (`two_pair`, `linear` or `nonlinear`), and `build/replay/CORNER/CELL.csv` holds them all. The two-pair figures and their rules, the line notes and the halving of `make bench` read the two-pair records alone. After the two-pair figures the bench prints each one-pair method's worst ratios of every arc and edge, `METHOD_delay_ratio_ARC_EDGE` and `METHOD_slew_ratio_ARC_EDGE`, and `linear_delay_ratio`, `linear_slew_ratio`, `nonlinear_delay_ratio` and `nonlinear_slew_ratio`, each the worst over every arc, edge and load of the cell at the corner, two-pair left-out edges included. An edge that a method could not extract has no record of that method, and it withholds that method's two figures over the cell, with a note, rather than letting the other edges stand for the cell. The one-pair figures gate nothing, because their spec rows are stretch rows.
 
 The loads are the paper's test set scaled to the cell, as the plan gives them.
 
@@ -156,7 +178,7 @@ The locked specification writes the two-pair delay and slew rows once for each c
 | `wavestc:spec:CELL_two_pair_delay_CORNER` or `..._slew_CORNER` (`wavestc*:` at a corner of the sample) | only where the left-out rows of CORNER name every arc and edge of CELL |
 | a wildcard over two-pair rows | only where it reaches the rows of one corner, under the rule above |
 | `CELL_two_pair_settling`, `CELL_arc_swing` | never |
-| one-pair rows, which are stretch rows | never under a `wavestc:` key; their misses go under `one_pair:METHOD:CELL` |
+| one-pair rows, which are stretch rows | never under a `wavestc:` key; their misses go under `one_pair:METHOD:CELL/CORNER` |
 
 Settling judges the IBIS file and its coefficients, not the replay, so the bench prints it over every arc and edge at every corner, left-out ones included, and an edge that is not extractable withholds it. After `signoff`, CI runs `python3 -m wavestc left-out`, which reads the bench records of every corner of its configuration and fails when an edge that is not listed misses, when a listed edge now passes, or when a listed edge was not measured. This check re-judges the bench's own records against the left-out rows, which are the project's keys, and a reviewer counts it as a second judge of what signoff checks.
 
