@@ -29,7 +29,7 @@ First review of the plan
    * - A one-pair method that misses keeps its row on the pending list, so Release 2 could never be cut.
      - serious
      - Such rows were to get ``out_of_reach`` with three attempts' records before the release. The review of the Release 2 plan (finding 21) replaced this with stretch rows in the locked specification.
-     - Release 2; not built yet.
+     - The locked stretch rows, and the ``one_pair`` rows with their list check (``tests/test_one_pair_rows.py``).
    * - At slow input slews a table that starts 50 ps before the input's midpoint already holds the edge.
      - serious
      - Every table starts at the input ramp's own start less 20 ps, and the settling error covers the lead-in and the last tenth.
@@ -69,7 +69,7 @@ First review of the plan
    * - 160 non-linear fits per build had no budget.
      - minor
      - The fits are cached by the IBIS file's hash and the first fit is timed.
-     - Release 2; not built yet.
+     - ``test_fit_cache_keys_on_the_file``, ``test_fit_cache_keeps_a_failed_fit``; ``make bench`` prints the one-pair CPU of each cell's costliest edge at every corner and fails past 2 s.
 
 Second review of the plan
 -------------------------
@@ -326,7 +326,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - The first one-pair miss, likely nor2_8 linear on resistor_4. The one-pair rows were gates with ``max = 1``, so the miss could only stand on the list under a signoff key, which accuracy rows may not, although one-pair methods do not gate.
      - serious
      - The 24 one-pair rows are ``stretch = true``. A method, cell and corner that misses stands under the project's own key (``one_pair:linear:nor2_8/ss_100C_1v60``) with its edges and worst ratios, and the list check keeps those rows true. This replaces the ``out_of_reach`` route of the first review.
-     - The locked specification. ``test_stretch_row_never_stands_as_a_signoff_key``; the one-pair rows of ``signoff/pending`` stand as not built yet. The list check of the misses comes with the one-pair methods (Release 2).
+     - The locked specification. ``test_stretch_row_never_stands_as_a_signoff_key``; the list check of the ``one_pair`` rows (``test_miss_with_no_row_is_a_problem``, ``test_row_naming_an_edge_that_passes_is_a_problem``, ``test_row_naming_an_edge_not_measured_is_a_problem``, ``test_garbled_row_fails``) and the Release 2 run of commit RUN_COMMIT.
    * - clkbuf_4 left out whole at ss_100C_1v60. signoff judges a spec row as one item, the worst over its corners, so a row narrowed to one corner covers nothing and the all-corner row on the list hides a regression of clkbuf_4 at tt_025C_1v80.
      - serious
      - One delay row and one slew row for each cell and corner, each with ``corners`` set. Only the two rows of a corner where the cell is left out whole stand on the list, one corner to a row. Settling judges the file, so the bench prints it over every arc and edge at every corner and it never stands.
@@ -338,7 +338,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - The linear method on nor2_8 A rise. The input kick takes the pin to -82 mV at ss_100C_1v60, where the pull-down conducts in reverse, the denominator falls to 0.014 mA and Ku to -27. At tt_n40C_1v80 the denominator passes through zero. A guard of 1 percent of the table's largest current would refuse every rising edge.
      - serious
      - Beyond a rail the method takes the steady coefficients of its side of the edge and counts those points. Between the rails a denominator below 5 percent of the larger current at the same voltage makes the arc not extractable. The range of Ku is printed.
-     - A unit case whose dip passes the zero of the denominator, and the Release 2 run; not built yet.
+     - ``test_dip_past_the_zero_of_the_denominator_takes_the_rail_values``, ``test_overshoot_after_the_midpoint_takes_the_end_values``, ``test_denominator_just_inside_and_past_five_percent``; the Release 2 run of commit RUN_COMMIT prints each edge's Ku range and count of points beyond a rail.
    * - The non-linear fit on nor2_8 at tt. lmfit took 33 to 101 evaluations per edge at 0.45 s each, about 27 CPU minutes with the bench fitting again, so CI would land near 61 minutes on 2 cores.
      - serious
      - A vectorised grid of trials first, then lmfit from the best of them on the window cropped to the edge, with a cap on evaluations. Fits are cached by the IBIS file and the code, and the bench never fits. The budget is 2 s per edge and corner.
@@ -346,7 +346,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - t_start of the non-linear method on every nor2_8 edge at tt. The kick moves the pin 39 to 90 mV against the edge, past a 1 percent trigger, so t_start is -11.9 ps while the edge starts at 34.1 ps.
      - minor
      - t_start is taken in the edge's own direction, and the fit's worst misfit is reported with each edge.
-     - A unit case with a kick before the edge; not built yet (Release 2).
+     - ``test_t_start_is_taken_in_the_edge_direction``, ``test_t_start_of_a_fall_with_a_kick``; the Release 2 run of commit RUN_COMMIT prints each edge's misfit.
    * - The cause of the two-pair misses measured at tt. buf_8 and clkbuf_4 have no left-out edge there, and runs with the output held never see the current that flows only while the output moves, which is the cause given for mux2i_2 A0 with A1 = 0.
      - minor
      - The worst left-out arc of each cell is measured at its worst corner, with one more run whose output is driven by a ramp, and a cause is claimed only for the arcs measured.

@@ -251,3 +251,25 @@ def test_one_pair_table_counts_edges_and_takes_median_and_worst():
     rows = cli.one_pair_table([], {}, ["buf_8"], [CORNER], "linear").splitlines()
     assert rows[2] == f"| buf_8 | {CORNER} | 0 of 0 | none measured | none measured | none measured | none measured " \
                       "| no index entry |"
+
+
+def _fit_entry(ku_min, ku_max, misfit, beyond, cpu):
+    return {"linear": {"extractable": True, "ku_min": ku_min, "ku_max": ku_max, "settling": 0.001,
+                       "beyond_rail": beyond, "misfit": None, "cpu_seconds": 0.01},
+            "nonlinear": {"extractable": True, "ku_min": 0.0, "ku_max": 1.0, "settling": 0.0,
+                          "beyond_rail": beyond, "misfit": misfit, "cpu_seconds": cpu}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_table_takes_least_and_greatest_in_both_orders(order):
+    from wavestc import cli
+    edges = [_fit_entry(-0.2, 1.01, 0.030, 90, 0.5), _fit_entry(-0.1, 1.05, 0.050, 150, 1.5)][::order]
+    index = {"A": {"rise": {"one_pair": edges[0]}, "fall": {"one_pair": edges[1]}}}
+    table = cli.one_pair_fit_table({("nor2_8", "tt_025C_1v80"): index}, ["nor2_8"], ["tt_025C_1v80"])
+    assert "| -0.200 to 1.050 | 90 to 150 |" in table
+    assert "| 30.0 to 50.0 |" in table and "| 0.51 to 1.51 |" in table
+
+
+def test_fit_table_without_an_index_says_so():
+    from wavestc import cli
+    assert "no index" in cli.one_pair_fit_table({}, ["nor2_8"], ["tt_025C_1v80"])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from wavestc import ibis, onepair, stc
+from wavestc import behavioural, ibis, onepair, spice, stc
 from wavestc.stc import STCError
 
 from test_stc import LEAD_IN_END, PS, R_DOWN, R_FIX, R_UP, TIME, VDD, make_model, pulldown_table, pullup_table
@@ -262,3 +262,51 @@ def test_misfit_of_a_shape_that_cannot_follow_is_reported():
 def test_linear_on_a_flat_waveform_is_not_extractable():
     result = linear_rise(np.zeros(len(TIME)))
     assert not result.extractable and "does not switch" in result.reason
+
+
+# Replay of the subcircuits on their own fixture, by ngspice
+
+TD = 1e-9
+
+
+def tanh_rise(time=FIT_TIME):
+    settled = VDD * R_FIX / (R_UP + R_FIX)
+    return settled * (1 + np.tanh((time - 40 * PS) / (12 * PS))) / 2
+
+
+def fixture_replay(tmp_path, model, coefficients):
+    subckts = [behavioural.subckt(method, model, found) for method, found in coefficients.items()]
+    body = []
+    for method in coefficients:
+        body += [f"x{method} p{method} vpwr 0 {method} td={TD}", f"r{method} p{method} 0 {R_FIX}"]
+    probes = " ".join(f"v(p{method})" for method in coefficients)
+    deck = "\n".join(["* wavestc one-pair fixture replay", *subckts, f"vpwr vpwr 0 {VDD}", *body,
+                      ".options reltol=1e-4", ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=10", f"tran 0.1p {TD + 250 * PS} 0 0.1p", f"wrdata fixture.txt {probes}",
+                      ".endc", ".end"]) + "\n"
+    result = spice.run_here(deck, tmp_path / "fixture", ["fixture.txt"], "fixture", tmp_path)
+    table = result.table("fixture.txt")
+    return {method: (table["time"] - TD, table[f"v(p{method})"]) for method in coefficients}
+
+
+def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_path):
+    model = fit_model(tanh_rise())
+    wave = onepair.fixture(model, "rise")
+    coefficients = {"linear": onepair.linear(model, "rise", -50 * PS),
+                    "nonlinear": onepair.nonlinear(model, "rise", -50 * PS)}
+    replayed = fixture_replay(tmp_path, model, coefficients)
+
+    # The linear method solves the fixture itself, so ngspice must give the waveform back
+    time, voltage = replayed["linear"]
+    inside = (time > FIT_TIME[0]) & (time < 200 * PS)
+    assert np.max(np.abs(voltage[inside] - np.interp(time[inside], wave.time, wave.voltage))) < 0.001
+
+    # ngspice's worst distance from the waveform over the fit's window is the misfit that the fit reports
+    extras = coefficients["nonlinear"].extras
+    t_start, t_end = onepair.switching_interval(wave.time, wave.voltage, VDD, "rise")
+    margin = onepair.WINDOW_MARGIN * (t_end - t_start)
+    time, voltage = replayed["nonlinear"]
+    window = (time >= t_start - margin) & (time <= t_end + margin)
+    distance = np.max(np.abs(voltage[window] - np.interp(time[window], wave.time, wave.voltage)))
+    assert extras.misfit > 0.02
+    assert distance == pytest.approx(extras.misfit, rel=0.02)

@@ -493,7 +493,36 @@ def results(arguments):
     for method in ONE_PAIR_METHODS:
         print()
         print(one_pair_table(every_record, indexes, cells, corners, method))
+    print()
+    print(one_pair_fit_table(indexes, cells, corners))
     return 0
+
+
+def one_pair_fit_table(indexes, cells, corners):
+    """What the build wrote for the one-pair coefficients of each cell and corner, over its arcs and edges."""
+    rows = ["| Cell | Corner | Linear Ku | Points beyond a rail | Linear settling | Non-linear misfit (mV) "
+            "| Non-linear settling | One-pair CPU per edge (s) |",
+            "|---|---|---|---|---|---|---|---|"]
+    for cell in cells:
+        for corner in corners:
+            index = indexes.get((cell, corner))
+            if index is None:
+                rows.append(f"| {cell} | {corner} | no index |  |  |  |  |  |")
+                continue
+            edges = [index[arc][edge]["one_pair"] for arc in index for edge in characterise.EDGES]
+            linear = [entry["linear"] for entry in edges if entry["linear"]["extractable"]]
+            nonlinear = [entry["nonlinear"] for entry in edges if entry["nonlinear"]["extractable"]]
+            beyond = [entry["linear"]["beyond_rail"] for entry in edges]
+            cpu = [sum(method["cpu_seconds"] for method in entry.values()) for entry in edges]
+            ku = (f"{min(e['ku_min'] for e in linear):.3f} to {max(e['ku_max'] for e in linear):.3f}"
+                  if linear else "none extracted")
+            settling = f"{max(e['settling'] for e in linear):.4f}" if linear else "none"
+            misfit = (f"{min(e['misfit'] for e in nonlinear) * 1e3:.1f} to "
+                      f"{max(e['misfit'] for e in nonlinear) * 1e3:.1f}" if nonlinear else "none extracted")
+            shaped = f"{max(e['settling'] for e in nonlinear):.4f}" if nonlinear else "none"
+            rows.append(f"| {cell} | {corner} | {ku} | {min(beyond)} to {max(beyond)} | {settling} | {misfit} "
+                        f"| {shaped} | {min(cpu):.2f} to {max(cpu):.2f} |")
+    return "\n".join(rows)
 
 
 def one_pair_table(records, indexes, cells, corners, method):

@@ -20,15 +20,17 @@ INTERVAL_SHARE = 0.01
 PF_SHARE = 0.5
 
 # Fit of the non-linear shapes
-FIT_STEPS = 600
+FIT_STEPS = 400
 JACOBIAN_STEP = 1e-4
 WINDOW_MARGIN = 0.25
 KNEE_TRIALS = np.linspace(0.1, 0.9, 9)
 START_TRIALS = np.array([-0.15, -0.05, 0.05, 0.15])
 LENGTH_TRIALS = np.array([0.6, 0.8, 1.0, 1.25, 1.6])
+REFINED_TRIALS = np.linspace(-0.5, 0.5, 5)
+GRID_LEVELS = 2
 KNEE_BOUNDS = (0.01, 0.99)
 EVALUATION_CAP = 120
-FIT_TOLERANCE = 1e-6
+FIT_TOLERANCE = 1e-5
 SHAPE_POINTS = 400
 PS = 1e-12
 
@@ -219,15 +221,19 @@ def fit_nonlinear(model, edge, cap=EVALUATION_CAP):
               min(wave.time[-1], t_end + WINDOW_MARGIN * length))
     forward = _Forward(model, edge, wave, window)
 
-    # Grid of trials in one vectorised pass
-    starts, knees, lengths = np.meshgrid((t_start + START_TRIALS * length) / PS, KNEE_TRIALS,
-                                         LENGTH_TRIALS * length / PS, indexing="ij")
-    starts, knees, lengths = starts.ravel(), knees.ravel(), lengths.ravel()
-    costs = np.sum(forward.residuals(*_times(starts, knees, lengths)) ** 2, axis=0)
-    costs[~np.isfinite(costs)] = np.inf
-    if not np.isfinite(costs).any():
-        raise STCError(f"{model.name} {edge}: no trial of the grid gives a finite pin voltage")
-    best = int(np.argmin(costs))
+    # Grids of trials, each in one vectorised pass, the second about the best of the first
+    axes = ((t_start + START_TRIALS * length) / PS, KNEE_TRIALS, LENGTH_TRIALS * length / PS)
+    for level in range(GRID_LEVELS):
+        starts, knees, lengths = (grid.ravel() for grid in np.meshgrid(*axes, indexing="ij"))
+        costs = np.sum(forward.residuals(*_times(starts, knees, lengths)) ** 2, axis=0)
+        costs[~np.isfinite(costs)] = np.inf
+        if not np.isfinite(costs).any():
+            raise STCError(f"{model.name} {edge}: no trial of the grid gives a finite pin voltage")
+        best = int(np.argmin(costs))
+        spans = (np.ptp(axis) / (len(axis) - 1) for axis in axes)
+        axes = tuple(centre + span * REFINED_TRIALS for centre, span in zip(
+            (starts[best], knees[best], lengths[best]), spans))
+        axes = (axes[0], np.clip(axes[1], *KNEE_BOUNDS), np.clip(axes[2], 0.1 * length / PS, None))
 
     # Refinement, with the Jacobian's columns integrated in one pass as well
     parameters = lmfit.Parameters()

@@ -94,7 +94,7 @@ with both tables as currents out of the pin. Between the rails the denominator i
 
 **nonlinear.** The switching interval runs from t_start, where the waveform has left its first level by 1 percent of VDD in the edge's own direction, to t_end, from which it stays within 1 percent of VDD of its last level. A kick against the edge does not start it. The device that turns on follows a·(t - t_start)² up to a knee and then a line that reaches 1 at t_end, with value and slope continuous at the knee, so a = 1/((t_k - t_start)·(t_k - t_start + 2·(t_end - t_k))). The device that turns off follows the same shape mirrored and compressed into the first half of the interval, from 1 at t_start to 0 at the Pf point, t_start + 0.5·(t_end - t_start), knee included, and stays at 0.
 
-t_start, the knee and t_end are fitted to the fixture waveform over the interval with a quarter of its length added on either side. The forward model integrates the one-node fixture equation with the trapezoidal integrator of the C_comp fit, in 600 steps over that window. A grid of 180 trials (four starts, nine knees, five lengths about the measured interval) is integrated in one vectorised pass, and lmfit's Levenberg-Marquardt refines the best of them. Its Jacobian's three columns are integrated in one pass too, so an iteration costs two integrations instead of four. The fit must converge within 120 evaluations, with relative tolerances of 1e-6 on the parameters and the sum of squares, or the edge is not extractable for the method. The shapes are monotone and cannot make the kick or an overshoot, so the worst misfit against the waveform is printed with each edge. Fits are cached under `build/fits` by the content of the IBIS file and of the fitting code. The subcircuit's time base is the waveform's own rows with the shape's knots and 400 even points over the interval added, so that `pwl()` follows the square-law part.
+t_start, the knee and t_end are fitted to the fixture waveform over the interval with a quarter of its length added on either side. The forward model integrates the one-node fixture equation with the trapezoidal integrator of the C_comp fit, in 400 steps over that window. A grid of 180 trials (four starts, nine knees, five lengths about the measured interval) is integrated in one vectorised pass, then a grid of 125 about the best of them with half the spacing, and lmfit's Levenberg-Marquardt refines the best of the second. Its Jacobian's three columns are integrated in one pass too, so an iteration costs two integrations instead of four. The fit must converge within 120 evaluations, with relative tolerances of 1e-5 on the parameters and the sum of squares, or the edge is not extractable for the method. With one grid, 600 steps and tolerances of 1e-6, the costliest edges took 2.3 to 2.5 s of CPU in a build of six workers, past the 2 s of the budget, and the present settings move the fitted times by 0.3 ps or less and the misfit by 0.2 mV or less on six of those edges. The shapes are monotone and cannot make the kick or an overshoot, so the worst misfit against the waveform is printed with each edge. Fits are cached under `build/fits` by the content of the IBIS file and of the fitting code. The subcircuit's time base is the waveform's own rows with the shape's knots and 400 even points over the interval added, so that `pwl()` follows the square-law part.
 
 The settling error of both methods is taken as for two-pair. It is zero for the non-linear shapes by construction unless the fitted interval reaches the lead-in or the last tenth of the table.
 
@@ -104,7 +104,7 @@ The settling error of both methods is taken as for two-pair. It is zero for the 
 
 The plan had Ku and Kd as delayed PWL voltage sources. Each of their thousand knots is a breakpoint, and in a deck with twelve or more models some knot always lands a few femtoseconds from another breakpoint (the input ramp's corner, or a line's delayed edge), where ngspice stops with "timestep too small". The B-source table has no breakpoints of its own, and on buf_8 at tt it gave the same ratios as the PWL sources to within 0.01. A 1 TΩ resistor from the pin to ground gives the DC solution a path when a line load leaves the pin floating.
 
-The one-pair subcircuits go to a library of their own, `build/behavioural/CORNER/CELL.one_pair.sp`, one for each method, arc and edge that the method can extract, so `CELL.sp` stays the released two-pair library. The index `CELL.json` holds, under `one_pair` in each edge's entry, each method's subcircuit or none, the reason when it could not extract the edge, the settling error, the least and greatest Ku, the number of waveform points beyond a rail, the non-linear fit's worst misfit and number of integrations, and the CPU it took. The build log has a line for each method and edge, and the ledger holds the one-pair CPU of each cell and corner as `onepair_CELL__CORNER`.
+The index `CELL.json` holds, under `one_pair` in each edge's entry, each method's subcircuit or none, the reason when it could not extract the edge, the settling error, the least and greatest Ku, the number of waveform points beyond a rail, the non-linear fit's worst misfit and number of integrations, and the CPU it took. The build log has a line for each method and edge, and the ledger holds the one-pair CPU of each cell and corner as `onepair_CELL__CORNER`.
 
 ## Benches
 
