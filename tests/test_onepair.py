@@ -310,3 +310,14 @@ def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_pat
     distance = np.max(np.abs(voltage[window] - np.interp(time[window], wave.time, wave.voltage)))
     assert extras.misfit > 0.02
     assert distance == pytest.approx(extras.misfit, rel=0.02)
+
+
+def test_one_trial_integrates_as_the_vectorised_pass():
+    model = fit_model(tanh_rise())
+    wave = onepair.fixture(model, "rise")
+    forward = onepair._Forward(model, "rise", wave, (10 * PS, 80 * PS))
+    trials = [np.array([20, 25]) * PS, np.array([30, 45]) * PS, np.array([60, 70]) * PS]
+    alone = forward.residuals(*trials)
+    together = forward.residuals(*(np.tile(times, 3) for times in trials))[:, :2]
+    assert np.max(np.abs(alone - together)) < 1e-12
+    assert np.ptp(alone) > 0.1

@@ -5,6 +5,7 @@ import hashlib
 import json
 import sys
 import time as clock
+from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -32,6 +33,7 @@ KNEE_BOUNDS = (0.01, 0.99)
 EVALUATION_CAP = 120
 FIT_TOLERANCE = 1e-5
 SHAPE_POINTS = 400
+SCALAR_TRIALS = 4
 PS = 1e-12
 
 
@@ -200,9 +202,43 @@ class _Forward:
         t_start, t_knee, t_end = (np.atleast_1d(np.asarray(x, float))[None, :] for x in (t_start, t_knee, t_end))
         ku, kd = shapes(self.edge, self.time[:, None], t_start, t_knee, t_end)
         self.passes += 1
-        voltages = stc.pin_voltages(self.time, ku, kd, self.model.c_comp, self.drivers, self.wave.r_fixture,
-                                    self.wave.v_fixture, self.v_start, self.step)
+        if ku.shape[1] > SCALAR_TRIALS:
+            voltages = stc.pin_voltages(self.time, ku, kd, self.model.c_comp, self.drivers, self.wave.r_fixture,
+                                        self.wave.v_fixture, self.v_start, self.step)
+        else:
+            voltages = np.column_stack([self._one(ku[:, k], kd[:, k]) for k in range(ku.shape[1])])
         return voltages - self.target[:, None]
+
+    def _one(self, ku, kd):
+        """stc.pin_voltages for one trial on the even grid, in plain floats: numpy's cost per call
+        on one-element arrays made this ten times slower, and lmfit asks for one trial at a time."""
+        breaks = self.drivers.breaks.tolist()
+        up_intercept, up_slope = self.drivers.up_intercept.tolist(), self.drivers.up_slope.tolist()
+        down_intercept, down_slope = self.drivers.down_intercept.tolist(), self.drivers.down_slope.tolist()
+        conductance = 1 / self.wave.r_fixture
+        pulled = conductance * self.wave.v_fixture
+        doubled = self.model.c_comp * 2 / self.step
+        base, carried = doubled + conductance, doubled - conductance
+        ku, kd = ku.tolist(), kd.tolist()
+
+        v = self.v_start
+        index = bisect_left(breaks, v)
+        driven = (ku[0] * (up_intercept[index] + up_slope[index] * v)
+                  + kd[0] * (down_intercept[index] + down_slope[index] * v))
+        voltages = [v]
+        for u, d in zip(ku[1:], kd[1:]):
+            rhs = carried * v + driven + 2 * pulled
+            for _ in range(stc.NEWTON_LIMIT):
+                constant = u * up_intercept[index] + d * down_intercept[index]
+                slope = u * up_slope[index] + d * down_slope[index]
+                x = (rhs + constant) / (base - slope)
+                moved = bisect_left(breaks, x)
+                if moved == index:
+                    break
+                index = moved
+            v, driven, index = x, constant + slope * x, moved
+            voltages.append(v)
+        return np.array(voltages)
 
 
 def _times(start, knee, length):
