@@ -289,8 +289,15 @@ def fixture_replay(tmp_path, model, coefficients):
     return {method: (table["time"] - TD, table[f"v(p{method})"]) for method in coefficients}
 
 
-def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_path):
-    model = fit_model(tanh_rise())
+def kicked_rise(time=FIT_TIME):
+    """tanh_rise with a 60 mV kick against the edge at 4 ps, under way at the fit window's start (3 ps) and
+    over by t_start (15 ps)."""
+    return tanh_rise(time) - 0.06 * np.exp(-(((time - 4 * PS) / (5 * PS)) ** 2))
+
+
+@pytest.mark.parametrize("waveform, least_misfit", [(tanh_rise, 0.02), (kicked_rise, 0.05)])
+def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_path, waveform, least_misfit):
+    model = fit_model(waveform())
     wave = onepair.fixture(model, "rise")
     coefficients = {"linear": onepair.linear(model, "rise", -50 * PS),
                     "nonlinear": onepair.nonlinear(model, "rise", -50 * PS)}
@@ -299,7 +306,8 @@ def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_pat
     # The linear method solves the fixture itself, so ngspice must give the waveform back
     time, voltage = replayed["linear"]
     inside = (time > FIT_TIME[0]) & (time < 200 * PS)
-    assert np.max(np.abs(voltage[inside] - np.interp(time[inside], wave.time, wave.voltage))) < 0.001
+    if waveform is tanh_rise:
+        assert np.max(np.abs(voltage[inside] - np.interp(time[inside], wave.time, wave.voltage))) < 0.001
 
     # ngspice's worst distance from the waveform over the fit's window is the misfit that the fit reports
     extras = coefficients["nonlinear"].extras
@@ -308,7 +316,7 @@ def test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation(tmp_pat
     time, voltage = replayed["nonlinear"]
     window = (time >= t_start - margin) & (time <= t_end + margin)
     distance = np.max(np.abs(voltage[window] - np.interp(time[window], wave.time, wave.voltage)))
-    assert extras.misfit > 0.02
+    assert extras.misfit > least_misfit
     assert distance == pytest.approx(extras.misfit, rel=0.02)
 
 
@@ -321,3 +329,19 @@ def test_one_trial_integrates_as_the_vectorised_pass():
     together = forward.residuals(*(np.tile(times, 3) for times in trials))[:, :2]
     assert np.max(np.abs(alone - together)) < 1e-12
     assert np.ptp(alone) > 0.1
+
+
+def test_fit_cache_keys_on_the_code(tmp_path, monkeypatch):
+    calls = []
+
+    def counted(model, edge):
+        calls.append(edge)
+        return KNOWN, 0.01, 7
+    monkeypatch.setattr(onepair, "fit_nonlinear", counted)
+    path = tmp_path / "a.ibs"
+    path.write_text("[IBIS Ver] 5.0\n")
+    onepair.FitCache(tmp_path / "fits", path).fit(make_model(), "rise")
+    monkeypatch.setattr(onepair, "CODE", onepair.CODE + b" lmfit 0.0")
+    onepair.FitCache(tmp_path / "fits", path).fit(make_model(), "rise")
+    assert calls == ["rise", "rise"]
+    assert not list((tmp_path / "fits").glob("*.partial"))

@@ -205,7 +205,7 @@ def test_build_fails_without_pending_file(tmp_path, monkeypatch):
 # One-pair methods in the build
 
 ONE_PAIR_KEYS = {"subckt", "extractable", "reason", "settling", "ku_min", "ku_max", "beyond_rail", "misfit",
-                 "evaluations", "cpu_seconds"}
+                 "evaluations", "cpu_seconds", "t_start", "t_knee", "t_end"}
 
 
 def test_one_pair_methods_of_every_edge_go_to_their_own_library(built, tmp_path):
@@ -226,6 +226,7 @@ def test_one_pair_methods_of_every_edge_go_to_their_own_library(built, tmp_path)
             assert sum(line.startswith(f"buf_8 {TT.name} A {edge} {method}: settling ") for line in lines) == 1
         linear, nonlinear = (index["A"][edge]["one_pair"][method] for method in onepair.METHODS)
         assert linear["misfit"] is None and nonlinear["misfit"] > 0 and nonlinear["evaluations"] > 0
+        assert linear["t_knee"] is None and nonlinear["t_start"] < nonlinear["t_knee"] < nonlinear["t_end"]
     names = [entry["name"] for entry in spice.read_ledger(tmp_path)]
     assert names.count("onepair_buf_8__tt_025C_1v80") == 1
 
@@ -245,7 +246,7 @@ def test_an_edge_a_method_cannot_extract_has_no_subcircuit(built, tmp_path, monk
     entry = index["A"]["fall"]["one_pair"]["linear"]
     assert entry == {"subckt": None, "extractable": False, "reason": "refused here", "settling": None,
                      "ku_min": None, "ku_max": None, "beyond_rail": 3, "misfit": None, "evaluations": 0,
-                     "cpu_seconds": entry["cpu_seconds"]}
+                     "cpu_seconds": entry["cpu_seconds"], "t_start": None, "t_knee": None, "t_end": None}
     one_pair = replay.one_pair_path(tmp_path, TT.name, "buf_8").read_text()
     assert behavioural.subckt_name("buf_8", "A", "fall", "linear") not in one_pair
     for edge, method in (("rise", "linear"), ("rise", "nonlinear"), ("fall", "nonlinear")):

@@ -85,7 +85,8 @@ def one_pair(model, cell_short, arc_name, edge, lead_in_end, cache=None):
             "ku_max": float(np.max(coefficients.ku)) if extractable else None,
             "beyond_rail": int(extras.beyond_rail),
             "misfit": None if extras.misfit is None else float(extras.misfit),
-            "evaluations": int(extras.evaluations), "cpu_seconds": cpu}
+            "evaluations": int(extras.evaluations), "cpu_seconds": cpu,
+            "t_start": extras.t_start, "t_knee": extras.t_knee, "t_end": extras.t_end}
         if extractable:
             subckts.append(subckt(name, model, coefficients))
 

@@ -4,6 +4,7 @@ Based on IBIS Model", section 2.3, from one fixture of each edge."""
 import hashlib
 import json
 import sys
+import tempfile
 import time as clock
 from bisect import bisect_left
 from dataclasses import dataclass
@@ -11,8 +12,9 @@ from pathlib import Path
 
 import lmfit
 import numpy as np
+import scipy
 
-from . import stc
+from . import ibis, stc
 from .stc import STC, STCError, Drivers, fixture_current, pulldown_out, pullup_out, settling_error
 
 METHODS = ("linear", "nonlinear")
@@ -195,8 +197,13 @@ class _Forward:
         self.time = np.linspace(*window, FIT_STEPS + 1)
         self.step = self.time[1] - self.time[0]
         self.target = np.interp(self.time, wave.time, wave.voltage)
-        self.v_start = float(self.target[0])
         self.passes = 0
+
+        # The subcircuit rests at its start coefficients until t_start, so the fit starts there too and
+        # not at the waveform, whose kick against the edge may already be under way at the window start
+        (ku, kd), _ = rail_values(edge)
+        self.v_start = float(self.drivers.settled(np.array([wave.voltage[0]]), np.array([ku]), np.array([kd]),
+                                                  np.array([1 / wave.r_fixture]), wave.v_fixture)[0])
 
     def residuals(self, t_start, t_knee, t_end):
         t_start, t_knee, t_end = (np.atleast_1d(np.asarray(x, float))[None, :] for x in (t_start, t_knee, t_end))
@@ -273,7 +280,7 @@ def fit_nonlinear(model, edge, cap=EVALUATION_CAP):
 
     # Refinement, with the Jacobian's columns integrated in one pass as well
     parameters = lmfit.Parameters()
-    parameters.add("start", value=starts[best], min=(window[0] - length) / PS, max=window[1] / PS)
+    parameters.add("start", value=starts[best], min=window[0] / PS, max=window[1] / PS)
     parameters.add("knee", value=knees[best], min=KNEE_BOUNDS[0], max=KNEE_BOUNDS[1])
     parameters.add("length", value=lengths[best], min=0.1 * length / PS, max=4 * length / PS)
     names = ("start", "knee", "length")
@@ -338,8 +345,7 @@ class FitCache:
 
     def __init__(self, folder, ibis_path):
         self.folder = Path(folder)
-        code = b"".join(Path(module.__file__).read_bytes() for module in (stc, sys.modules[__name__]))
-        self.stem = hashlib.sha256(Path(ibis_path).read_bytes() + code).hexdigest()
+        self.stem = hashlib.sha256(Path(ibis_path).read_bytes() + CODE).hexdigest()
 
     def _path(self, model, edge):
         key = hashlib.sha256(f"{self.stem} {model.name} {edge}".encode()).hexdigest()[:32]
@@ -363,6 +369,16 @@ class FitCache:
 
 
 def _write(path, entry):
-    partial = path.with_suffix(".partial")
-    partial.write_text(json.dumps(entry) + "\n")
-    partial.replace(path)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, suffix=".partial", delete=False) as handle:
+        handle.write(json.dumps(entry) + "\n")
+    Path(handle.name).replace(path)
+
+
+def _code():
+    """The fitting code as imported, the IBIS reader's included, and the versions of the libraries."""
+    sources = b"".join(Path(module.__file__).read_bytes() for module in (stc, ibis, sys.modules[__name__]))
+    versions = f"numpy {np.__version__} scipy {scipy.__version__} lmfit {lmfit.__version__}".encode()
+    return sources + versions
+
+
+CODE = _code()
