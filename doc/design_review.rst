@@ -326,7 +326,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - The first one-pair miss, likely nor2_8 linear on resistor_4. The one-pair rows were gates with ``max = 1``, so the miss could only stand on the list under a signoff key, which accuracy rows may not, although one-pair methods do not gate.
      - serious
      - The 24 one-pair rows are ``stretch = true``. A method, cell and corner that misses stands under the project's own key (``one_pair:linear:nor2_8/ss_100C_1v60``) with its edges and worst ratios, and the list check keeps those rows true. This replaces the ``out_of_reach`` route of the first review.
-     - The locked specification. ``test_stretch_row_never_stands_as_a_signoff_key``; the list check of the ``one_pair`` rows (``test_miss_with_no_row_is_a_problem``, ``test_row_naming_an_edge_that_passes_is_a_problem``, ``test_row_naming_an_edge_not_measured_is_a_problem``, ``test_garbled_row_fails``) and the Release 2 run of commit RUN_COMMIT.
+     - The locked specification. ``test_stretch_row_never_stands_as_a_signoff_key``; the list check of the ``one_pair`` rows (``test_miss_with_no_row_is_a_problem``, ``test_row_naming_an_edge_that_passes_is_a_problem``, ``test_row_naming_an_edge_not_measured_is_a_problem``, ``test_garbled_row_fails``) and the Release 2 run of commit 10ae6f4.
    * - clkbuf_4 left out whole at ss_100C_1v60. signoff judges a spec row as one item, the worst over its corners, so a row narrowed to one corner covers nothing and the all-corner row on the list hides a regression of clkbuf_4 at tt_025C_1v80.
      - serious
      - One delay row and one slew row for each cell and corner, each with ``corners`` set. Only the two rows of a corner where the cell is left out whole stand on the list, one corner to a row. Settling judges the file, so the bench prints it over every arc and edge at every corner and it never stands.
@@ -338,7 +338,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - The linear method on nor2_8 A rise. The input kick takes the pin to -82 mV at ss_100C_1v60, where the pull-down conducts in reverse, the denominator falls to 0.014 mA and Ku to -27. At tt_n40C_1v80 the denominator passes through zero. A guard of 1 percent of the table's largest current would refuse every rising edge.
      - serious
      - Beyond a rail the method takes the steady coefficients of its side of the edge and counts those points. Between the rails a denominator below 5 percent of the larger current at the same voltage makes the arc not extractable. The range of Ku is printed.
-     - ``test_dip_past_the_zero_of_the_denominator_takes_the_rail_values``, ``test_overshoot_after_the_midpoint_takes_the_end_values``, ``test_denominator_just_inside_and_past_five_percent``; the Release 2 run of commit RUN_COMMIT prints each edge's Ku range and count of points beyond a rail.
+     - ``test_dip_past_the_zero_of_the_denominator_takes_the_rail_values``, ``test_overshoot_after_the_midpoint_takes_the_end_values``, ``test_denominator_just_inside_and_past_five_percent``; the Release 2 run of commit 10ae6f4 prints each edge's Ku range and count of points beyond a rail.
    * - The non-linear fit on nor2_8 at tt. lmfit took 33 to 101 evaluations per edge at 0.45 s each, about 27 CPU minutes with the bench fitting again, so CI would land near 61 minutes on 2 cores.
      - serious
      - A vectorised grid of trials first, then lmfit from the best of them on the window cropped to the edge, with a cap on evaluations. Fits are cached by the IBIS file and the code, and the bench never fits. The budget is 2 s per edge and corner.
@@ -346,7 +346,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - t_start of the non-linear method on every nor2_8 edge at tt. The kick moves the pin 39 to 90 mV against the edge, past a 1 percent trigger, so t_start is -11.9 ps while the edge starts at 34.1 ps.
      - minor
      - t_start is taken in the edge's own direction, and the fit's worst misfit is reported with each edge.
-     - ``test_t_start_is_taken_in_the_edge_direction``, ``test_t_start_of_a_fall_with_a_kick``; the Release 2 run of commit RUN_COMMIT prints each edge's misfit.
+     - ``test_t_start_is_taken_in_the_edge_direction``, ``test_t_start_of_a_fall_with_a_kick``; the Release 2 run of commit 10ae6f4 prints each edge's misfit.
    * - The cause of the two-pair misses measured at tt. buf_8 and clkbuf_4 have no left-out edge there, and runs with the output held never see the current that flows only while the output moves, which is the cause given for mux2i_2 A0 with A1 = 0.
      - minor
      - The worst left-out arc of each cell is measured at its worst corner, with one more run whose output is driven by a ramp, and a cause is claimed only for the arcs measured.
@@ -427,3 +427,33 @@ A reviewer who saw a description of the change and the diff of the sample's buil
      - minor
      - The budget check is chosen by the sample's path, the fault count is the larger of the configured faults and the brief's four, and ``make bench`` times the arcs bench with the replay.
      - ``test_arcs_bench_counts_with_the_replay``; the ``make bench`` run of commit 04bd11d
+
+Review of the one-pair build
+----------------------------
+
+A reviewer who saw the plan, the design note and the commits that build the one-pair methods (d602dee and f598efd) worked cases through the code, the IBIS files, indexes and records of two full runs, and ngspice replays of the written subcircuits on their fixtures, on two cores and in a scratch folder. Signs of the tables, the 5 percent guard (the smallest ratio of denominator to larger current between the rails is 1.000 on all 160 edges), the switching interval after the kick, the written shapes (within 3.2e-4 of the functions on all 160 non-linear subcircuits), one record per method and point, the printed figures against the records, and the rows that ``left-out --rows`` writes held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The non-linear fit started its integration at the waveform's value at the window start, inside the kick (-66.9 mV on nor2_8 A rise at tt), where the written subcircuit rests at 0 V. The misfit in the index was 40.0 mV and ngspice replaying the subcircuit on its fixture was 70.4 mV from the waveform. Over 160 edges ngspice was more than 1.3 times the reported misfit on 75.
+     - serious
+     - The forward model starts from the level at which the subcircuit rests before t_start, and t_start may not leave the fit's window (commit 10ae6f4). The misfit of nor2_8 A rise at tt is now 66.9 mV.
+     - ``test_one_pair_subcircuits_on_their_fixture_match_a_second_simulation`` with a kick under way at the window's start, which fails on the old start (57.2 mV in ngspice against 52.3 mV reported); the full run of commit 10ae6f4.
+   * - mux2i_2 A1_A0_0_S_1 rise at tt_n40C_1v80 took 2.27 s of fit CPU in a build of six workers, past the 2 s budget.
+     - minor
+     - One trial is integrated in plain floats (commit 07706b3), four times faster with the same voltages to 1e-15 V. That edge now takes 0.11 s alone on one core.
+     - ``test_one_trial_integrates_as_the_vectorised_pass``; the one-pair CPU printed by ``make bench``.
+   * - The fit cache hit after a change of the IBIS reader (C_comp scaled by 1.5 in a copy) and returned the old fit, and it read the code from disk when the cache was made rather than as imported.
+     - minor
+     - The key holds the fitting code and the IBIS reader as imported, and the versions of numpy, scipy and lmfit.
+     - ``test_fit_cache_keys_on_the_code``, ``test_fit_cache_keys_on_the_file``
+   * - Two processes writing one cache entry collided on the same partial file (966 and 1815 ``FileNotFoundError`` in 3000 writes each).
+     - minor
+     - Each write goes through a temporary file of its own in the same folder, then replaces the entry.
+     - ``test_fit_cache_keys_on_the_code`` checks that no partial file is left; the collision itself has no test.

@@ -94,7 +94,7 @@ with both tables as currents out of the pin. Between the rails the denominator i
 
 **nonlinear.** The switching interval runs from t_start, where the waveform has left its first level by 1 percent of VDD in the edge's own direction, to t_end, from which it stays within 1 percent of VDD of its last level. A kick against the edge does not start it. The device that turns on follows a·(t - t_start)² up to a knee and then a line that reaches 1 at t_end, with value and slope continuous at the knee, so a = 1/((t_k - t_start)·(t_k - t_start + 2·(t_end - t_k))). The device that turns off follows the same shape mirrored and compressed into the first half of the interval, from 1 at t_start to 0 at the Pf point, t_start + 0.5·(t_end - t_start), knee included, and stays at 0.
 
-t_start, the knee and t_end are fitted to the fixture waveform over the interval with a quarter of its length added on either side, and t_start may not leave that window. The forward model starts from the level at which the subcircuit rests on the fixture before t_start. The waveform's own value at the window start would be wrong there, because on nor2_8 the kick against the edge is already under way (-67 mV on A rise at tt), and a fit started on it reported 40 mV of misfit where ngspice replaying the written subcircuit was 70 mV from the waveform. The forward model integrates the one-node fixture equation with the trapezoidal integrator of the C_comp fit, in 400 steps over that window. A grid of 180 trials (four starts, nine knees, five lengths about the measured interval) is integrated in one vectorised pass, then a grid of 125 about the best of them with half the spacing, and lmfit's Levenberg-Marquardt refines the best of the second. Its Jacobian is taken by forward differences of 1e-4 of the interval on each parameter. A single trial is integrated in plain Python floats, because numpy's cost per call on one-element arrays made each of lmfit's evaluations about ten times slower, and the two paths agree within 1e-15 V. The fit must converge within 120 evaluations, with relative tolerances of 1e-5 on the parameters and the sum of squares, or the edge is not extractable for the method. With one grid, 600 steps, tolerances of 1e-6 and numpy for every trial, the costliest edges took 2.3 to 2.5 s of CPU in a build of six workers, past the 2 s of the budget. A tolerance of 1e-4 saved only 15 percent and moved the knee of mux2i_2 A1 rise at tt_n40C_1v80 by 7.5 ps for a change in misfit of 0.03 mV, so the misfit is flat along the knee on some edges and the tolerance was kept at 1e-5. The shapes are monotone and cannot make the kick or an overshoot, so the worst misfit against the waveform is printed with each edge. Fits are cached under `build/fits` by the content of the IBIS file, of the fitting code and the IBIS reader as imported, and the versions of numpy, scipy and lmfit. The subcircuit's time base is the waveform's own rows with the shape's knots and 400 even points over the interval added, so that `pwl()` follows the square-law part.
+t_start, the knee and t_end are fitted to the fixture waveform over the interval with a quarter of its length added on either side, and t_start may not leave that window. The forward model starts from the level at which the subcircuit rests on the fixture before t_start. The waveform's own value at the window start would be wrong there, because on nor2_8 the kick against the edge is already under way (-67 mV on A rise at tt), and a fit started on it reported 40 mV of misfit where ngspice replaying the written subcircuit was 70 mV from the waveform. The forward model integrates the one-node fixture equation with the trapezoidal integrator of the C_comp fit, in 400 steps over that window. A grid of 180 trials (four starts, nine knees, five lengths about the measured interval) is integrated in one vectorised pass, then a grid of 125 about the best of them with half the spacing, and lmfit's Levenberg-Marquardt refines the best of the second. Its Jacobian is taken by forward differences of 1e-4 of the interval on each parameter. A single trial is integrated in plain Python floats, because numpy's cost per call on one-element arrays made each of lmfit's evaluations about ten times slower, and the two paths agree within 1e-15 V. The fit must converge within 120 evaluations of the residual, with relative tolerances of 1e-5 on the parameters and the sum of squares, or the edge is not extractable for the method. lmfit does not count the Jacobian against that cap, and each Jacobian costs four integrations of one trial. With one grid, 600 steps, tolerances of 1e-6 and numpy for every trial, the costliest edges took 2.3 to 2.5 s of CPU in a build of six workers, past the 2 s of the budget. A tolerance of 1e-4 saved only 15 percent and moved the knee of mux2i_2 A1 rise at tt_n40C_1v80 by 7.5 ps for a change in misfit of 0.03 mV, so the misfit is flat along the knee on some edges and the tolerance was kept at 1e-5. The shapes are monotone and cannot make the kick or an overshoot, so the worst misfit against the waveform is printed with each edge. Fits are cached under `build/fits` by the content of the IBIS file, of the fitting code and the IBIS reader as imported, and the versions of numpy, scipy and lmfit. The subcircuit's time base is the waveform's own rows with the shape's knots and 400 even points over the interval added, so that `pwl()` follows the square-law part.
 
 The settling error of both methods is taken as for two-pair. It is zero for the non-linear shapes by construction unless the fitted interval reaches the lead-in or the last tenth of the table.
 
