@@ -273,3 +273,15 @@ def test_fit_table_takes_least_and_greatest_in_both_orders(order):
 def test_fit_table_without_an_index_says_so():
     from wavestc import cli
     assert "no index" in cli.one_pair_fit_table({}, ["nor2_8"], ["tt_025C_1v80"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_kind_table_takes_the_worse_ratio_in_both_orders(order):
+    from wavestc import cli
+    records = [{"method": "linear", "kind": "resistor", "delay_ratio": 1.5, "slew_ratio": 0.2},
+               {"method": "linear", "kind": "resistor", "delay_ratio": 0.3, "slew_ratio": 0.9},
+               {"method": "linear", "kind": "resistor", "delay_ratio": 0.4, "slew_ratio": 1.0001},
+               {"method": "two_pair", "kind": "line", "delay_ratio": 1.0, "slew_ratio": 0.1}][::order]
+    table = cli.load_kind_table(records)
+    assert "| linear | resistor | 3 | 1 | 1.00 |" in table
+    assert "| two_pair | line | 1 | 1 | 1.00 |" in table

@@ -224,13 +224,19 @@ def test_nonlinear_coefficients_follow_the_fit():
 
 # Fit cache
 
-def test_fit_cache_keys_on_the_file(tmp_path, monkeypatch):
-    calls = []
+@pytest.fixture
+def calls(monkeypatch):
+    """The edges fitted, with the fit itself replaced by a fixed result."""
+    fitted = []
 
     def counted(model, edge):
-        calls.append(edge)
+        fitted.append(edge)
         return KNOWN, 0.01, 7
     monkeypatch.setattr(onepair, "fit_nonlinear", counted)
+    return fitted
+
+
+def test_fit_cache_keys_on_the_file(tmp_path, calls):
     first, second = tmp_path / "a.ibs", tmp_path / "b.ibs"
     first.write_text("[IBIS Ver] 5.0\n")
     second.write_text("[IBIS Ver] 5.0\n[File Rev] 2\n")
@@ -331,13 +337,7 @@ def test_one_trial_integrates_as_the_vectorised_pass():
     assert np.ptp(alone) > 0.1
 
 
-def test_fit_cache_keys_on_the_code(tmp_path, monkeypatch):
-    calls = []
-
-    def counted(model, edge):
-        calls.append(edge)
-        return KNOWN, 0.01, 7
-    monkeypatch.setattr(onepair, "fit_nonlinear", counted)
+def test_fit_cache_keys_on_the_code(tmp_path, monkeypatch, calls):
     path = tmp_path / "a.ibs"
     path.write_text("[IBIS Ver] 5.0\n")
     onepair.FitCache(tmp_path / "fits", path).fit(make_model(), "rise")

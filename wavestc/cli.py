@@ -495,7 +495,22 @@ def results(arguments):
         print(one_pair_table(every_record, indexes, cells, corners, method))
     print()
     print(one_pair_fit_table(indexes, cells, corners))
+    print()
+    print(load_kind_table(every_record))
     return 0
+
+
+def load_kind_table(records):
+    """Points within the bound and the median of the worse of a point's two ratios, by method and load kind."""
+    groups = {}
+    for record in records:
+        groups.setdefault((record["method"], record["kind"]), []).append(
+            max(record["delay_ratio"], record["slew_ratio"]))
+    rows = ["| Method | Load kind | Points | Within the bound | Median of the worse ratio |", "|---|---|---|---|---|"]
+    for (method, kind), worse in sorted(groups.items()):
+        rows.append(f"| {method} | {kind} | {len(worse)} | {sum(1 for value in worse if value <= 1)} "
+                    f"| {statistics.median(worse):.2f} |")
+    return "\n".join(rows)
 
 
 def one_pair_fit_table(indexes, cells, corners):

@@ -11,7 +11,7 @@ Every number comes from the project's own ngspice runs of the kit netlists with 
 
 Either of them, run first, creates a Python virtual environment under `~/.cache/wavestc/` and installs into it the dependencies of `pyproject.toml`, the `test` extra included. The environment is kept outside the tree because `signoff` copies the whole tree for every planted fault. Its name carries the Python version and a hash of `pyproject.toml`, so clones with the same dependencies share one and a change of dependencies gets a new one. The project itself is not installed, because `python -m wavestc` run from the root of a tree imports the package of that tree.
 
-`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part per arc and the number of ngspice processes for each cell and corner, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, runs the unit tests for their CPU, and projects the 2-core time of `.ci/run` for both configurations, with the cells of the brief that are not built yet taken at the costliest arc measured. It fails when CI's sample projects past 45 minutes. `make ibis-check` reads every IBIS file of the last `make models` again with pyibis-ami and eda-ibis-parser and fails on any difference from our reader or on a missing file. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks `signoff/pending` against the last replay records, as CI does after the sign-off. `make models`, `make ibis-check` and `make left-out` work on the corners of `CONFIGURATION`, which is `signoff/wavestc.toml` unless given (`make models CONFIGURATION=signoff/wavestc_sample.toml`).
+`make bench` builds and replays the cells of `signoff/wavestc.toml` at every corner afresh under `build/bench/`, prints the CPU of each part per arc and the number of ngspice processes for each cell and corner, prints the one-pair CPU of each cell's costliest edge at every corner against 2 s, repeats the whole run to time one that hits the cache, halves the time step at one corner for each cell and prints the largest change, runs the unit tests for their CPU, and projects the 2-core time of `.ci/run` for both configurations, with the cells of the brief that are not built yet taken at the costliest arc measured. It fails when an edge's one-pair CPU passes 2 s or CI's sample projects past 45 minutes. `make ibis-check` reads every IBIS file of the last `make models` again with pyibis-ami and eda-ibis-parser and fails on any difference from our reader or on a missing file. `make signoff` runs the sign-off below with the environment's `python3` first on `PATH`, and `make left-out` checks `signoff/pending` against the last replay records, as CI does after the sign-off. `make models`, `make ibis-check` and `make left-out` work on the corners of `CONFIGURATION`, which is `signoff/wavestc.toml` unless given (`make models CONFIGURATION=signoff/wavestc_sample.toml`).
 
 `make lengths` runs the study that chose the device of the doubled-length fault: for every device whose drain is on the output of a built cell, the transistor cell with that device's `l` doubled on the replay loads at tt_025C_1v80, and the largest delay change against the bound. It needs no build and runs outside CI.
 

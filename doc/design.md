@@ -1,6 +1,6 @@
 # wavestc design
 
-This note describes the Release 1 chain as it is built, for a colleague who knows IBIS and Liberty. The method is the one of "Analog SPICE Behavioral Model for Digital I/O Pin Based on IBIS Model" (sections 2.2 and 2.3): the current out of the driver pin is Ku(t)·Ipu(V) + Kd(t)·Ipd(V), plus C_comp, and the two-pair method solves Ku and Kd at every time point from two V-t tables of the same edge.
+This note describes the Release 1 chain and the one-pair methods of Release 2 as they are built, for a colleague who knows IBIS and Liberty. The method is the one of "Analog SPICE Behavioral Model for Digital I/O Pin Based on IBIS Model" (sections 2.2 and 2.3): the current out of the driver pin is Ku(t)·Ipu(V) + Kd(t)·Ipd(V), plus C_comp. The two-pair method solves Ku and Kd at every time point from two V-t tables of the same edge, and its models are the ones we release. The one-pair methods get them from one table and are kept for the comparison.
 
 ## Cells, arcs and corners
 

@@ -1,12 +1,14 @@
-# Release 1 results
+# Results
 
-The tables of released arcs, edges and lines come from a run of the full configuration at commit 04bd11d, on a clean clone laid out as CI lays it, on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores beside the 2-core CI run below:
+Every table here comes from a run of the full configuration at commit 10ae6f4, on a clean clone laid out as CI lays it, on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores:
 
     git clone ... main && cp -r shared . && cd main
     taskset -c 2-7 make models && taskset -c 2-7 make signoff && taskset -c 2-7 make left-out
     python3 -m wavestc results
 
-It ended SIGNOFF OPEN with 66 of 84 spec items passing, every failed item on the list, the three faults caught, and 160 edges and 0 problems in the list check, in 19 min 55 s. The tables are printed by `python3 -m wavestc results`, which reads the bench records under `build/replay/` and the pending list. The rows of the five cells of Release 1 are the same, figure for figure, as in the runs of commits 4138850 and 550a848, and inv_2 is new. A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02, taken over every arc and edge, left-out ones included. C_comp is fitted on the light fixture (30 R_weak to VDD/2).
+It ended SIGNOFF OPEN with 66 of 84 spec items passing, every failed item on the list, the three faults caught and all 24 one-pair stretch rows printed, in 22 min 17 s. Its list check found 285 problems, every one a one-pair miss with no row, because the one-pair rows did not exist yet. They were written from the same records with `python3 -m wavestc left-out --rows 10ae6f4` and committed as f9b32fe, and the list check of that list on the same build found 160 edges and 0 problems in the full configuration and 64 edges and 0 problems in the sample. The tables are printed by `python3 -m wavestc results`, which reads the bench records under `build/replay/`, the build's indexes and the pending list.
+
+A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02, taken over every arc and edge, left-out ones included. C_comp is fitted on the light fixture (30 R_weak to VDD/2). The two-pair figures are those of the run of commit 04bd11d, figure for figure, except two slew ratios that moved by 0.01 (inv_2 A rise at ff_n40C_1v95 and mux2i_2 A0_A1_1_S_0 rise at tt_125C_1v80), because the model decks now hold the one-pair instances as well and ngspice takes other steps. The released and left-out edges are the same.
 
 ## Released arcs
 
@@ -157,7 +159,7 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | inv_2 | A | fall | tt_025C_1v80 | 0.23 (resistor_4) | 0.32 (line_z3) |
 | inv_2 | A | fall | tt_125C_1v80 | 0.35 (resistor_4) | 0.84 (resistor_4) |
 | inv_2 | A | fall | tt_n40C_1v80 | 0.18 (resistor_10) | 0.65 (resistor_4) |
-| inv_2 | A | rise | ff_n40C_1v95 | 0.89 (resistor_4) | 0.41 (resistor_4) |
+| inv_2 | A | rise | ff_n40C_1v95 | 0.89 (resistor_4) | 0.42 (resistor_4) |
 | inv_2 | A | rise | ss_100C_1v60 | 1.38 (resistor_4) | 0.93 (resistor_4) |
 | inv_2 | A | rise | tt_025C_1v80 | 1.07 (resistor_4) | 0.33 (resistor_4) |
 | inv_2 | A | rise | tt_125C_1v80 | 1.06 (resistor_4) | 0.28 (resistor_4) |
@@ -180,7 +182,7 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | mux2i_2 | A0_A1_1_S_0 | rise | ff_n40C_1v95 | 0.43 (rc_10_0p25) | 1.33 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | rise | ss_100C_1v60 | 0.47 (rc_10_0p25) | 1.29 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | rise | tt_025C_1v80 | 0.47 (rc_10_0p25) | 1.51 (resistor_4) |
-| mux2i_2 | A0_A1_1_S_0 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.44 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.43 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | rise | tt_n40C_1v80 | 0.54 (resistor_10) | 1.64 (resistor_4) |
 | mux2i_2 | A1_A0_0_S_1 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.52 (resistor_4) |
 | mux2i_2 | A1_A0_0_S_1 | fall | ss_100C_1v60 | 1.35 (resistor_10) | 3.36 (resistor_4) |
@@ -282,6 +284,133 @@ Two earlier line rules were run and replaced after review (`doc/design_review.rs
 
 A probe at commit c0bf4bf, outside CI, ran every line of both cells at all five corners once more with its final Z0 and TD but fed without reflection from the driver, as the load plan feeds its copy, and compared the transistor's delay and slew with the bench's. The driver's kick against the edge reflects and reaches the far end during the edge, so the real line's slew differs from the copy's by up to 1.18 times the bound (nor2_8 B fall on line_z3 at ss_100C_1v60) and its delay by up to 0.51 times. Both halves of the replay see their own kick's reflection. The design note explains why the rule keeps it.
 
+## One-pair methods
+
+The two one-pair methods were replayed on the same loads as two-pair, each with its own copy of every load, beside the same transistor halves. Every edge of every cell was extractable by both methods at every corner. Neither method gates, and each method, cell and corner with an edge past the bound stands in `signoff/pending` as a `one_pair` row with those edges' worst ratios and loads.
+
+| Method | Edge-corners within the bound |
+|---|---|
+| two_pair | 49 of 160 |
+| linear | 14 of 160 |
+| nonlinear | 21 of 160 |
+
+Each ratio below is taken over every arc, edge and load of the cell at the corner, two-pair left-out edges included, and the median is over the same points.
+
+| Cell | Corner | Edges within the bound (linear) | Median delay ratio | Worst delay ratio | Median slew ratio | Worst slew ratio | Not extractable |
+|---|---|---|---|---|---|---|---|
+| buf_8 | tt_025C_1v80 | 0 of 2 | 0.21 | 1.60 | 0.10 | 1.32 | 0 |
+| buf_8 | ss_100C_1v60 | 0 of 2 | 0.19 | 1.74 | 0.34 | 2.33 | 0 |
+| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.34 | 1.52 | 0.15 | 0.98 | 0 |
+| buf_8 | tt_n40C_1v80 | 0 of 2 | 0.12 | 1.29 | 0.12 | 2.28 | 0 |
+| buf_8 | tt_125C_1v80 | 0 of 2 | 0.37 | 1.75 | 0.09 | 0.95 | 0 |
+| nor2_8 | tt_025C_1v80 | 0 of 4 | 0.35 | 3.35 | 0.49 | 4.31 | 0 |
+| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.44 | 1.97 | 0.77 | 3.55 | 0 |
+| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.41 | 4.00 | 0.32 | 4.64 | 0 |
+| nor2_8 | tt_n40C_1v80 | 0 of 4 | 0.39 | 2.51 | 0.44 | 3.36 | 0 |
+| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.35 | 3.87 | 0.59 | 5.51 | 0 |
+| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.37 | 2.34 | 0.13 | 2.43 | 0 |
+| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.36 | 2.75 | 0.33 | 5.47 | 0 |
+| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.36 | 1.98 | 0.16 | 1.25 | 0 |
+| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.22 | 1.93 | 0.26 | 4.75 | 0 |
+| clkbuf_4 | tt_125C_1v80 | 0 of 2 | 0.46 | 2.49 | 0.23 | 1.70 | 0 |
+| a21oi_4 | tt_025C_1v80 | 1 of 10 | 0.43 | 3.59 | 0.43 | 4.42 | 0 |
+| a21oi_4 | ss_100C_1v60 | 1 of 10 | 0.58 | 2.40 | 0.71 | 3.77 | 0 |
+| a21oi_4 | ff_n40C_1v95 | 2 of 10 | 0.43 | 4.19 | 0.36 | 4.73 | 0 |
+| a21oi_4 | tt_n40C_1v80 | 2 of 10 | 0.48 | 3.03 | 0.47 | 3.42 | 0 |
+| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.43 | 4.13 | 0.45 | 5.64 | 0 |
+| mux2i_2 | tt_025C_1v80 | 1 of 12 | 0.40 | 4.39 | 0.46 | 6.11 | 0 |
+| mux2i_2 | ss_100C_1v60 | 1 of 12 | 0.45 | 3.54 | 0.77 | 6.46 | 0 |
+| mux2i_2 | ff_n40C_1v95 | 1 of 12 | 0.33 | 5.38 | 0.32 | 6.17 | 0 |
+| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.48 | 3.52 | 0.85 | 6.70 | 0 |
+| mux2i_2 | tt_125C_1v80 | 1 of 12 | 0.34 | 4.64 | 0.29 | 5.74 | 0 |
+| inv_2 | tt_025C_1v80 | 0 of 2 | 0.44 | 4.53 | 0.41 | 2.41 | 0 |
+| inv_2 | ss_100C_1v60 | 0 of 2 | 0.49 | 3.86 | 0.59 | 3.76 | 0 |
+| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.58 | 4.64 | 0.34 | 0.95 | 0 |
+| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.40 | 4.15 | 0.37 | 3.03 | 0 |
+| inv_2 | tt_125C_1v80 | 0 of 2 | 0.47 | 4.60 | 0.16 | 1.24 | 0 |
+
+| Cell | Corner | Edges within the bound (nonlinear) | Median delay ratio | Worst delay ratio | Median slew ratio | Worst slew ratio | Not extractable |
+|---|---|---|---|---|---|---|---|
+| buf_8 | tt_025C_1v80 | 0 of 2 | 0.10 | 1.04 | 0.29 | 1.59 | 0 |
+| buf_8 | ss_100C_1v60 | 0 of 2 | 0.10 | 1.21 | 0.42 | 2.28 | 0 |
+| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.06 | 0.97 | 0.37 | 1.25 | 0 |
+| buf_8 | tt_n40C_1v80 | 1 of 2 | 0.12 | 0.76 | 0.35 | 1.79 | 0 |
+| buf_8 | tt_125C_1v80 | 0 of 2 | 0.12 | 1.12 | 0.56 | 1.82 | 0 |
+| nor2_8 | tt_025C_1v80 | 1 of 4 | 0.39 | 1.70 | 0.54 | 4.83 | 0 |
+| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.38 | 1.47 | 0.60 | 3.15 | 0 |
+| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.25 | 2.26 | 0.56 | 6.16 | 0 |
+| nor2_8 | tt_n40C_1v80 | 1 of 4 | 0.35 | 1.52 | 0.57 | 3.62 | 0 |
+| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.37 | 2.13 | 0.61 | 6.47 | 0 |
+| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.15 | 1.74 | 0.57 | 3.48 | 0 |
+| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.23 | 2.05 | 0.69 | 7.20 | 0 |
+| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.11 | 1.39 | 0.39 | 1.99 | 0 |
+| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.20 | 1.42 | 0.62 | 3.16 | 0 |
+| clkbuf_4 | tt_125C_1v80 | 0 of 2 | 0.18 | 1.72 | 0.40 | 2.67 | 0 |
+| a21oi_4 | tt_025C_1v80 | 2 of 10 | 0.51 | 1.70 | 0.34 | 4.82 | 0 |
+| a21oi_4 | ss_100C_1v60 | 0 of 10 | 0.53 | 1.64 | 0.59 | 3.08 | 0 |
+| a21oi_4 | ff_n40C_1v95 | 4 of 10 | 0.35 | 2.10 | 0.45 | 6.17 | 0 |
+| a21oi_4 | tt_n40C_1v80 | 0 of 10 | 0.44 | 1.48 | 0.26 | 3.66 | 0 |
+| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.48 | 1.99 | 0.51 | 6.53 | 0 |
+| mux2i_2 | tt_025C_1v80 | 2 of 12 | 0.49 | 5.27 | 0.50 | 4.29 | 0 |
+| mux2i_2 | ss_100C_1v60 | 2 of 12 | 0.57 | 5.66 | 0.71 | 4.96 | 0 |
+| mux2i_2 | ff_n40C_1v95 | 2 of 12 | 0.40 | 4.55 | 0.48 | 5.69 | 0 |
+| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.53 | 3.86 | 0.45 | 5.46 | 0 |
+| mux2i_2 | tt_125C_1v80 | 2 of 12 | 0.42 | 5.63 | 0.55 | 4.05 | 0 |
+| inv_2 | tt_025C_1v80 | 0 of 2 | 0.22 | 2.85 | 0.28 | 4.85 | 0 |
+| inv_2 | ss_100C_1v60 | 0 of 2 | 0.46 | 2.21 | 0.37 | 5.12 | 0 |
+| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.15 | 3.02 | 0.16 | 4.09 | 0 |
+| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.28 | 2.56 | 0.24 | 4.88 | 0 |
+| inv_2 | tt_125C_1v80 | 0 of 2 | 0.22 | 2.83 | 0.32 | 4.40 | 0 |
+
+By load kind, over every cell and corner, with a point's worse ratio of delay and slew:
+
+| Method | Load kind | Points | Within the bound | Median of the worse ratio |
+|---|---|---|---|---|
+| linear | line | 320 | 216 | 0.72 |
+| linear | rc | 320 | 318 | 0.30 |
+| linear | resistor | 320 | 96 | 1.45 |
+| nonlinear | line | 320 | 203 | 0.79 |
+| nonlinear | rc | 320 | 316 | 0.26 |
+| nonlinear | resistor | 320 | 116 | 1.22 |
+| two_pair | line | 320 | 275 | 0.37 |
+| two_pair | rc | 320 | 320 | 0.16 |
+| two_pair | resistor | 320 | 150 | 1.06 |
+
+What the build wrote for the coefficients. Ku of the linear method leaves 0 to 1 where the input's kick drives the pin against the edge, down to -0.41 on mux2i_2 at ss_100C_1v60. The review of the one-pair build counted 18,727 table rows beyond a rail over the 160 edges of the same IBIS files, all before the waveform's own 50 percent crossing, so every one took the start values. The non-linear misfit is the worst distance of the fitted model from the fixture waveform over the fit's window, kick included, and the CPU is that of both methods for one edge in the build of six workers.
+
+| Cell | Corner | Linear Ku | Points beyond a rail | Linear settling | Non-linear misfit (mV) | Non-linear settling | One-pair CPU per edge (s) |
+|---|---|---|---|---|---|---|---|
+| buf_8 | tt_025C_1v80 | -0.001 to 1.001 | 103 to 123 | 0.0010 | 77.6 to 95.1 | 0.0000 | 0.18 to 0.23 |
+| buf_8 | ss_100C_1v60 | -0.003 to 1.002 | 124 to 161 | 0.0005 | 81.7 to 84.4 | 0.0000 | 0.21 to 0.26 |
+| buf_8 | ff_n40C_1v95 | -0.001 to 1.001 | 86 to 112 | 0.0009 | 47.9 to 102.8 | 0.0000 | 0.17 to 0.22 |
+| buf_8 | tt_n40C_1v80 | -0.001 to 1.001 | 99 to 126 | 0.0008 | 100.6 to 102.6 | 0.0000 | 0.19 to 0.26 |
+| buf_8 | tt_125C_1v80 | -0.001 to 1.001 | 107 to 128 | 0.0008 | 55.3 to 89.0 | 0.0000 | 0.19 to 0.22 |
+| nor2_8 | tt_025C_1v80 | -0.128 to 1.029 | 89 to 151 | 0.0018 | 29.9 to 86.2 | 0.0000 | 0.21 to 0.32 |
+| nor2_8 | ss_100C_1v60 | -0.209 to 1.049 | 103 to 176 | 0.0016 | 40.5 to 100.2 | 0.0000 | 0.17 to 0.24 |
+| nor2_8 | ff_n40C_1v95 | -0.101 to 1.018 | 77 to 136 | 0.0001 | 38.5 to 76.1 | 0.0000 | 0.20 to 0.33 |
+| nor2_8 | tt_n40C_1v80 | -0.138 to 1.026 | 90 to 159 | 0.0016 | 34.9 to 86.9 | 0.0000 | 0.13 to 0.20 |
+| nor2_8 | tt_125C_1v80 | -0.124 to 1.033 | 86 to 140 | 0.0018 | 20.8 to 82.1 | 0.0000 | 0.11 to 0.21 |
+| clkbuf_4 | tt_025C_1v80 | -0.000 to 1.001 | 128 to 147 | 0.0014 | 55.8 to 84.5 | 0.0000 | 0.18 to 0.26 |
+| clkbuf_4 | ss_100C_1v60 | -0.002 to 1.002 | 174 to 200 | 0.0021 | 57.0 to 70.4 | 0.0000 | 0.23 to 0.24 |
+| clkbuf_4 | ff_n40C_1v95 | -0.001 to 1.001 | 106 to 131 | 0.0007 | 52.5 to 93.7 | 0.0000 | 0.21 to 0.25 |
+| clkbuf_4 | tt_n40C_1v80 | -0.001 to 1.001 | 125 to 154 | 0.0007 | 74.6 to 92.2 | 0.0000 | 0.20 to 0.23 |
+| clkbuf_4 | tt_125C_1v80 | -0.001 to 1.001 | 128 to 147 | 0.0004 | 60.4 to 78.9 | 0.0000 | 0.22 to 0.22 |
+| a21oi_4 | tt_025C_1v80 | -0.226 to 1.059 | 88 to 163 | 0.0018 | 28.8 to 88.6 | 0.0000 | 0.17 to 0.39 |
+| a21oi_4 | ss_100C_1v60 | -0.325 to 1.086 | 102 to 190 | 0.0023 | 35.3 to 109.2 | 0.0000 | 0.14 to 0.29 |
+| a21oi_4 | ff_n40C_1v95 | -0.179 to 1.041 | 78 to 146 | 0.0018 | 21.8 to 86.2 | 0.0000 | 0.16 to 0.30 |
+| a21oi_4 | tt_n40C_1v80 | -0.245 to 1.052 | 89 to 172 | 0.0021 | 33.5 to 86.1 | 0.0000 | 0.13 to 0.26 |
+| a21oi_4 | tt_125C_1v80 | -0.212 to 1.071 | 87 to 151 | 0.0019 | 20.0 to 103.7 | 0.0000 | 0.15 to 0.25 |
+| mux2i_2 | tt_025C_1v80 | -0.294 to 1.185 | 97 to 158 | 0.0016 | 51.6 to 111.6 | 0.0000 | 0.15 to 0.24 |
+| mux2i_2 | ss_100C_1v60 | -0.408 to 1.345 | 114 to 186 | 0.0061 | 75.9 to 139.1 | 0.0000 | 0.15 to 0.30 |
+| mux2i_2 | ff_n40C_1v95 | -0.229 to 1.096 | 84 to 142 | 0.0010 | 31.4 to 95.6 | 0.0000 | 0.14 to 0.22 |
+| mux2i_2 | tt_n40C_1v80 | -0.255 to 1.120 | 96 to 165 | 0.0030 | 57.8 to 111.3 | 0.0000 | 0.10 to 0.18 |
+| mux2i_2 | tt_125C_1v80 | -0.337 to 1.254 | 98 to 147 | 0.0015 | 53.8 to 111.9 | 0.0000 | 0.10 to 0.23 |
+| inv_2 | tt_025C_1v80 | -0.049 to 1.025 | 85 to 106 | 0.0010 | 35.2 to 57.7 | 0.0000 | 0.19 to 0.25 |
+| inv_2 | ss_100C_1v60 | -0.074 to 1.040 | 97 to 117 | 0.0008 | 44.5 to 71.5 | 0.0000 | 0.17 to 0.18 |
+| inv_2 | ff_n40C_1v95 | -0.042 to 1.017 | 75 to 96 | 0.0010 | 42.9 to 47.1 | 0.0000 | 0.21 to 0.21 |
+| inv_2 | tt_n40C_1v80 | -0.056 to 1.023 | 87 to 115 | 0.0008 | 42.9 to 62.4 | 0.0000 | 0.23 to 0.25 |
+| inv_2 | tt_125C_1v80 | -0.043 to 1.027 | 83 to 92 | 0.0009 | 33.3 to 52.8 | 0.0000 | 0.25 to 0.34 |
+
 ## Time step
 
 `make bench` at commit 04bd11d halved every step limit on one corner for each cell and compared the figures. The five cells of Release 1 moved exactly as in the `taskset -c 2-7 make bench` run of commit 78ddd13. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
@@ -340,15 +469,15 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 
 ## Faults
 
-The full run of commit 04bd11d and CI's sample at the same commit (below) caught the three planted faults with the same figures:
+The full run of commit 10ae6f4 caught the three planted faults:
 
 | Fault | Row | Figure under the fault |
 |---|---|---|
 | `vt_swapped_nor2_8` | `spec:nor2_8_two_pair_settling` | 1.00726 at tt_025C_1v80 (limit 0.02) |
 | `pullup_milliamps_buf_8` | `spec:buf_8_two_pair_settling` | 0.999 at tt_025C_1v80 (limit 0.02) |
-| `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay_tt_025C_1v80` | 1.4283 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
+| `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay_tt_025C_1v80` | 1.4282 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
 
-These are the figures of the commit 78ddd13 run as well. The full run's list check read 160 edges and found 0 problems, so its released and left-out edges are those of the tables above.
+The runs of commits 78ddd13 and 04bd11d gave the same figures, but 1.4283 for a21oi_4.
 
 ## Budget
 
