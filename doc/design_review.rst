@@ -342,7 +342,7 @@ The Release 2 sections of the plan (the two one-pair methods, the stretch rows, 
    * - The non-linear fit on nor2_8 at tt. lmfit took 33 to 101 evaluations per edge at 0.45 s each, about 27 CPU minutes with the bench fitting again, so CI would land near 61 minutes on 2 cores.
      - serious
      - A vectorised grid of trials first, then lmfit from the best of them on the window cropped to the edge, with a cap on evaluations. Fits are cached by the IBIS file and the code, and the bench never fits. The budget is 2 s per edge and corner.
-     - ``make bench`` fit time and the 2-core ``.ci/run`` of Release 2; not built yet.
+     - ``make bench`` at commit f9b32fe printed 0.11 to 0.31 s of one-pair CPU for the costliest edge of each cell and corner, and the 2-core ``.ci/run`` of the same commit took 25 min 8 s. The fits are two grids and lmfit with one trial integrated in plain floats (commits f598efd and 07706b3).
    * - t_start of the non-linear method on every nor2_8 edge at tt. The kick moves the pin 39 to 90 mV against the edge, past a 1 percent trigger, so t_start is -11.9 ps while the edge starts at 34.1 ps.
      - minor
      - t_start is taken in the edge's own direction, and the fit's worst misfit is reported with each edge.

@@ -230,13 +230,14 @@ A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 
 
 ## Budget
 
-The measured figures are in `doc/results.md`, with their runs (`make bench` and the CI runs of commit 04bd11d). CI runs the sample, every cell at tt_025C_1v80 and ff_n40C_1v95 with the three faults, and we hold the whole `.ci/run` under 45 minutes on 2 cores. At commit 04bd11d it took 24 min 41 s with `taskset -c 0,1` (beside a full run on the other six cores) and 8 min 5 s on eight cores. The full configuration is no longer part of CI. It took 38 to 48 minutes on 2 cores for five cells, and it now runs once for each change that moves a figure, on as many cores as the machine has.
+The measured figures are in `doc/results.md`, with their runs (`make bench` and the 2-core CI run of commit f9b32fe). CI runs the sample, every cell at tt_025C_1v80 and ff_n40C_1v95 with the three faults, and we hold the whole `.ci/run` under 45 minutes on 2 cores. With the one-pair methods, at commit f9b32fe, it took 25 min 8 s with `taskset -c 0,1` from a clean clone with an empty HOME, beside `make bench` on the other six cores. At commit 04bd11d, before them, it took 24 min 41 s the same way beside a full run, and 8 min 5 s on eight cores. The full configuration is no longer part of CI. It took 38 to 48 minutes on 2 cores for five cells, and it now runs once for each change that moves a figure, on as many cores as the machine has.
 
 | Work | CPU per arc and corner | Allowed |
 |---|---|---|
-| characterisation with the C_comp fit | 2.0 to 14.3 s | 15 s |
-| replay with its load plan and arcs bench | 15.7 to 72.9 s | 40 CPU minutes for the cells of the brief at five corners; 67.0 measured for the six built cells, 73.1 projected with ebufn_4 (listed as `ci:replay_cpu`) |
+| characterisation with the C_comp and one-pair fits | 2.3 to 12.5 s | 15 s |
+| one-pair fits of one edge, both methods | 0.11 to 0.31 s for the costliest edge of each cell and corner | 2 s |
+| replay with its load plan and arcs bench | 19.2 to 80.6 s | 40 CPU minutes for the cells of the brief at five corners; 75.2 measured for the six built cells, 81.9 projected with ebufn_4 (listed as `ci:replay_cpu`) |
 
-`make bench` projects `.ci/run` on 2 cores for both configurations, taking the cells of the brief that are not built yet (ebufn_4) at the costliest arc measured, and fails when the sample's projection passes 45 minutes.
+`make bench` projects `.ci/run` on 2 cores for both configurations, taking the cells of the brief that are not built yet (ebufn_4) at the costliest arc measured, and fails when an edge's one-pair fits pass 2 s or the sample's projection passes 45 minutes.
 
 In the full `signoff run` a fault takes seconds, because its copy carries every transistor half. In a reviewer's `signoff run --only faults` at commit 44fb51e the copy held no replay decks and reran the transistor halves of the four untouched corners, about 330 s of CPU.

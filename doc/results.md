@@ -413,7 +413,7 @@ What the build wrote for the coefficients. Ku of the linear method leaves 0 to 1
 
 ## Time step
 
-`make bench` at commit 04bd11d halved every step limit on one corner for each cell and compared the figures. The five cells of Release 1 moved exactly as in the `taskset -c 2-7 make bench` run of commit 78ddd13. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
+`make bench` at commit f9b32fe halved every step limit on one corner for each cell and compared the two-pair figures. Every figure moved exactly as in the run of commit 04bd11d but mux2i_2's model-minus-transistor time, whose largest change was 0.0315 ps (S_A0_1_A1_0 rise, line_z1, slew) there. The model decks now hold the one-pair instances too, and ngspice steps them together. The five cells of Release 1 had moved exactly as in the `taskset -c 2-7 make bench` run of commit 78ddd13. The halving judges the two-pair records alone, so the one-pair replays have no halving figure. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
 
 | Cell | Corner | Largest change of a table time | Largest change of a model-minus-transistor time |
 |---|---|---|---|
@@ -421,10 +421,10 @@ What the build wrote for the coefficients. Ku of the linear method leaves 0 to 1
 | nor2_8 | ss_100C_1v60 | 0.0055 ps (A fall, light fixture, 80 percent) | 0.0067 ps (B rise, line_z1, delay) |
 | clkbuf_4 | ff_n40C_1v95 | 0.0080 ps (A rise, light fixture, 80 percent) | 0.0034 ps (A fall, line_z3, delay) |
 | a21oi_4 | tt_n40C_1v80 | 0.0064 ps (A1 fall, light fixture, 80 percent) | **0.0493 ps** (A2 rise, resistor_4, slew) |
-| mux2i_2 | tt_125C_1v80 | 0.0058 ps (S_A0_1_A1_0 fall, VDD fixture, 80 percent) | **0.0315 ps** (S_A0_1_A1_0 rise, line_z1, slew) |
+| mux2i_2 | tt_125C_1v80 | 0.0058 ps (S_A0_1_A1_0 fall, VDD fixture, 80 percent) | **0.0246 ps** (A0_A1_0_S_0 fall, line_z3, slew) |
 | inv_2 | tt_025C_1v80 | 0.0063 ps (A fall, light fixture, 80 percent) | 0.0030 ps (A fall, resistor_10, slew) |
 
-buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures, of a21oi_4 and mux2i_2, are past the limit, and `make bench` exits 1. Outside the bench, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
+buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures, of a21oi_4 and mux2i_2, are past the limit, and `make bench` exits 1. Outside the bench, at commit 04bd11d, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
 
 | Point | Transistor, 1 to 0.5 | Transistor, 0.5 to 0.25 | Model, 1 to 0.5 | Model, 0.5 to 0.25 |
 |---|---|---|---|---|
@@ -481,65 +481,67 @@ The runs of commits 78ddd13 and 04bd11d gave the same figures, but 1.4283 for a2
 
 ## Budget
 
-CPU seconds of each part per arc at commit 04bd11d, from `make bench` on eight workers with nothing else running on the machine. The arcs bench, which `signoff` runs for every cell and corner, is timed with the replay since this commit:
+CPU seconds of each part per arc at commit f9b32fe, from `make bench` on six workers (`taskset -c 2-7`) beside the 2-core CI run below. One-pair is both one-pair methods of every edge in the build, and the model halves hold the two-pair and both one-pair instances:
 
-| Cell | Corner | Arcs | I-V | AC | V-t | Fit | Arcs bench | Load plan | Transistor halves | Model halves | Processes |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| a21oi_4 | ff_n40C_1v95 | 5 | 2.57 | 0.35 | 8.02 | 0.54 | 5.47 | 5.45 | 51.43 | 5.30 | 27 |
-| a21oi_4 | ss_100C_1v60 | 5 | 2.25 | 0.41 | 7.53 | 0.64 | 5.34 | 5.87 | 46.92 | 3.81 | 27 |
-| a21oi_4 | tt_025C_1v80 | 5 | 2.60 | 0.36 | 7.20 | 0.43 | 6.13 | 7.50 | 50.68 | 4.15 | 27 |
-| a21oi_4 | tt_125C_1v80 | 5 | 2.11 | 0.36 | 7.32 | 0.48 | 6.66 | 7.09 | 52.93 | 4.49 | 27 |
-| a21oi_4 | tt_n40C_1v80 | 5 | 2.64 | 0.32 | 7.17 | 0.65 | 6.28 | 7.25 | 53.92 | 5.40 | 27 |
-| buf_8 | ff_n40C_1v95 | 1 | 1.76 | 0.61 | 7.07 | 0.64 | 3.32 | 4.72 | 29.06 | 4.77 | 19 |
-| buf_8 | ss_100C_1v60 | 1 | 1.44 | 0.60 | 6.41 | 0.69 | 4.07 | 3.53 | 29.86 | 4.30 | 19 |
-| buf_8 | tt_025C_1v80 | 1 | 1.42 | 0.59 | 6.55 | 0.43 | 3.17 | 3.28 | 27.41 | 5.05 | 19 |
-| buf_8 | tt_125C_1v80 | 1 | 1.02 | 0.62 | 6.12 | 0.54 | 3.39 | 4.03 | 27.15 | 5.14 | 19 |
-| buf_8 | tt_n40C_1v80 | 1 | 1.47 | 0.60 | 6.35 | 0.68 | 2.96 | 4.04 | 27.68 | 5.02 | 19 |
-| clkbuf_4 | ff_n40C_1v95 | 1 | 1.01 | 0.56 | 3.46 | 0.47 | 2.41 | 2.23 | 17.68 | 5.81 | 19 |
-| clkbuf_4 | ss_100C_1v60 | 1 | 0.92 | 0.49 | 3.32 | 0.81 | 2.04 | 2.48 | 16.26 | 4.95 | 19 |
-| clkbuf_4 | tt_025C_1v80 | 1 | 0.87 | 0.54 | 3.61 | 0.57 | 2.51 | 2.33 | 16.49 | 5.03 | 19 |
-| clkbuf_4 | tt_125C_1v80 | 1 | 0.90 | 0.50 | 3.20 | 0.64 | 1.81 | 2.42 | 14.54 | 4.13 | 19 |
-| clkbuf_4 | tt_n40C_1v80 | 1 | 0.92 | 0.55 | 2.91 | 0.59 | 2.34 | 2.36 | 17.43 | 4.76 | 19 |
-| inv_2 | ff_n40C_1v95 | 1 | 0.35 | 0.38 | 1.05 | 0.27 | 1.52 | 1.50 | 9.28 | 4.62 | 19 |
-| inv_2 | ss_100C_1v60 | 1 | 0.50 | 0.30 | 1.27 | 0.49 | 1.57 | 1.16 | 9.14 | 4.71 | 19 |
-| inv_2 | tt_025C_1v80 | 1 | 0.36 | 0.42 | 1.52 | 0.28 | 1.24 | 1.69 | 8.97 | 4.36 | 19 |
-| inv_2 | tt_125C_1v80 | 1 | 0.33 | 0.27 | 1.60 | 0.48 | 1.27 | 1.60 | 8.45 | 4.35 | 19 |
-| inv_2 | tt_n40C_1v80 | 1 | 0.61 | 0.27 | 1.10 | 0.44 | 1.34 | 1.55 | 8.69 | 4.22 | 19 |
-| mux2i_2 | ff_n40C_1v95 | 6 | 2.70 | 0.34 | 5.20 | 0.38 | 2.71 | 4.17 | 25.27 | 3.14 | 29 |
-| mux2i_2 | ss_100C_1v60 | 6 | 2.36 | 0.34 | 5.38 | 0.47 | 2.95 | 3.90 | 25.40 | 2.93 | 29 |
-| mux2i_2 | tt_025C_1v80 | 6 | 2.43 | 0.21 | 6.04 | 0.51 | 4.83 | 4.76 | 29.25 | 2.96 | 29 |
-| mux2i_2 | tt_125C_1v80 | 6 | 1.63 | 0.28 | 5.19 | 0.38 | 4.26 | 4.18 | 36.17 | 4.49 | 29 |
-| mux2i_2 | tt_n40C_1v80 | 6 | 1.68 | 0.26 | 4.40 | 0.41 | 3.06 | 5.06 | 34.66 | 3.79 | 29 |
-| nor2_8 | ff_n40C_1v95 | 2 | 2.69 | 0.52 | 10.56 | 0.54 | 7.07 | 6.51 | 47.89 | 3.85 | 21 |
-| nor2_8 | ss_100C_1v60 | 2 | 2.26 | 0.50 | 10.82 | 0.69 | 6.73 | 5.83 | 47.89 | 4.26 | 21 |
-| nor2_8 | tt_025C_1v80 | 2 | 2.60 | 0.53 | 10.41 | 0.46 | 5.76 | 5.44 | 45.99 | 4.22 | 21 |
-| nor2_8 | tt_125C_1v80 | 2 | 2.35 | 0.47 | 10.06 | 0.57 | 6.21 | 6.28 | 52.57 | 4.36 | 22 |
-| nor2_8 | tt_n40C_1v80 | 2 | 2.84 | 0.45 | 9.42 | 0.63 | 6.18 | 5.96 | 48.26 | 4.16 | 21 |
+| Cell | Corner | Arcs | I-V | AC | V-t | Fit | One-pair | Arcs bench | Load plan | Transistor halves | Model halves | Processes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| a21oi_4 | ff_n40C_1v95 | 5 | 1.78 | 0.29 | 4.80 | 0.36 | 0.33 | 5.44 | 6.41 | 48.11 | 20.65 | 27 |
+| a21oi_4 | ss_100C_1v60 | 5 | 1.17 | 0.28 | 5.10 | 0.43 | 0.36 | 3.76 | 4.94 | 41.63 | 17.48 | 27 |
+| a21oi_4 | tt_025C_1v80 | 5 | 1.55 | 0.27 | 5.07 | 0.37 | 0.36 | 3.49 | 4.69 | 32.60 | 17.29 | 27 |
+| a21oi_4 | tt_125C_1v80 | 5 | 1.47 | 0.29 | 4.82 | 0.37 | 0.27 | 4.66 | 5.37 | 41.29 | 17.27 | 27 |
+| a21oi_4 | tt_n40C_1v80 | 5 | 1.65 | 0.27 | 4.93 | 0.44 | 0.25 | 5.30 | 6.74 | 46.64 | 17.94 | 27 |
+| buf_8 | ff_n40C_1v95 | 1 | 1.68 | 0.43 | 5.46 | 0.66 | 0.44 | 2.57 | 2.78 | 22.88 | 7.94 | 19 |
+| buf_8 | ss_100C_1v60 | 1 | 1.27 | 0.54 | 5.87 | 0.78 | 0.55 | 2.95 | 2.55 | 20.10 | 8.52 | 19 |
+| buf_8 | tt_025C_1v80 | 1 | 1.32 | 0.40 | 5.87 | 0.67 | 0.51 | 3.76 | 2.51 | 25.57 | 9.52 | 19 |
+| buf_8 | tt_125C_1v80 | 1 | 1.22 | 0.44 | 5.36 | 0.54 | 0.49 | 2.76 | 2.83 | 26.17 | 9.56 | 19 |
+| buf_8 | tt_n40C_1v80 | 1 | 0.93 | 0.40 | 5.37 | 0.41 | 0.40 | 2.47 | 2.72 | 21.89 | 7.75 | 19 |
+| clkbuf_4 | ff_n40C_1v95 | 1 | 0.59 | 0.51 | 2.17 | 0.49 | 0.31 | 2.72 | 1.42 | 12.60 | 8.56 | 19 |
+| clkbuf_4 | ss_100C_1v60 | 1 | 0.77 | 0.31 | 2.77 | 0.58 | 0.37 | 1.61 | 1.41 | 11.48 | 7.80 | 19 |
+| clkbuf_4 | tt_025C_1v80 | 1 | 0.65 | 0.40 | 2.62 | 0.42 | 0.29 | 1.56 | 1.66 | 12.90 | 7.99 | 19 |
+| clkbuf_4 | tt_125C_1v80 | 1 | 0.53 | 0.32 | 2.10 | 0.35 | 0.25 | 2.03 | 1.78 | 13.88 | 8.37 | 19 |
+| clkbuf_4 | tt_n40C_1v80 | 1 | 0.53 | 0.32 | 2.01 | 0.39 | 0.29 | 1.91 | 2.10 | 14.10 | 11.64 | 19 |
+| inv_2 | ff_n40C_1v95 | 1 | 0.45 | 0.32 | 1.25 | 0.38 | 0.28 | 0.96 | 1.09 | 7.45 | 12.41 | 19 |
+| inv_2 | ss_100C_1v60 | 1 | 0.33 | 0.27 | 1.21 | 0.30 | 0.24 | 1.15 | 1.09 | 8.97 | 8.98 | 19 |
+| inv_2 | tt_025C_1v80 | 1 | 0.34 | 0.31 | 1.07 | 0.49 | 0.43 | 0.98 | 1.10 | 8.34 | 8.81 | 19 |
+| inv_2 | tt_125C_1v80 | 1 | 0.54 | 0.48 | 1.07 | 0.25 | 0.35 | 1.09 | 1.05 | 8.32 | 8.73 | 19 |
+| inv_2 | tt_n40C_1v80 | 1 | 0.35 | 0.45 | 1.24 | 0.31 | 0.42 | 1.46 | 1.52 | 7.77 | 11.49 | 19 |
+| mux2i_2 | ff_n40C_1v95 | 6 | 1.81 | 0.23 | 3.93 | 0.61 | 0.31 | 3.14 | 5.08 | 28.36 | 16.55 | 29 |
+| mux2i_2 | ss_100C_1v60 | 6 | 1.26 | 0.23 | 3.68 | 0.80 | 0.30 | 4.20 | 4.54 | 32.19 | 18.88 | 29 |
+| mux2i_2 | tt_025C_1v80 | 6 | 1.59 | 0.20 | 3.89 | 0.41 | 0.27 | 4.15 | 5.49 | 40.33 | 19.75 | 29 |
+| mux2i_2 | tt_125C_1v80 | 6 | 1.37 | 0.19 | 4.17 | 0.71 | 0.34 | 3.96 | 4.75 | 34.01 | 16.69 | 29 |
+| mux2i_2 | tt_n40C_1v80 | 6 | 1.64 | 0.19 | 4.01 | 0.47 | 0.32 | 3.26 | 5.06 | 27.97 | 15.85 | 29 |
+| nor2_8 | ff_n40C_1v95 | 2 | 2.23 | 0.38 | 8.02 | 0.29 | 0.28 | 4.86 | 4.86 | 36.94 | 10.60 | 21 |
+| nor2_8 | ss_100C_1v60 | 2 | 2.12 | 0.58 | 8.04 | 0.39 | 0.33 | 5.12 | 4.99 | 41.77 | 10.44 | 21 |
+| nor2_8 | tt_025C_1v80 | 2 | 1.96 | 0.51 | 9.19 | 0.50 | 0.33 | 4.60 | 5.22 | 39.12 | 12.80 | 21 |
+| nor2_8 | tt_125C_1v80 | 2 | 1.90 | 0.50 | 7.00 | 0.31 | 0.30 | 3.93 | 4.53 | 37.01 | 9.37 | 22 |
+| nor2_8 | tt_n40C_1v80 | 2 | 2.18 | 0.45 | 7.47 | 0.46 | 0.32 | 3.87 | 4.11 | 30.54 | 9.34 | 21 |
 
-| Cell | Arcs | Characterisation with its fit, per arc and corner | Replay with its load plan and arcs bench, per arc and corner |
+| Cell | Arcs | Characterisation with its fits, per arc and corner | Replay with its load plan and arcs bench, per arc and corner |
 |---|---|---|---|
-| buf_8 | 1 | 8.3 to 10.1 s | 38.9 to 41.9 s |
-| nor2_8 | 2 | 13.3 to 14.3 s | 61.4 to 69.4 s |
-| clkbuf_4 | 1 | 5.0 to 5.6 s | 22.9 to 28.1 s |
-| a21oi_4 | 5 | 10.3 to 11.5 s | 61.9 to 72.9 s |
-| mux2i_2 | 6 | 6.8 to 9.2 s | 35.2 to 49.1 s |
-| inv_2 | 1 | 2.0 to 2.7 s | 15.7 to 16.9 s |
+| buf_8 | 1 | 7.5 to 9.0 s | 34.1 to 41.4 s |
+| nor2_8 | 2 | 10.0 to 12.5 s | 47.9 to 62.3 s |
+| clkbuf_4 | 1 | 3.5 to 4.8 s | 22.3 to 29.8 s |
+| a21oi_4 | 5 | 7.2 to 7.6 s | 58.1 to 80.6 s |
+| mux2i_2 | 6 | 6.3 to 6.9 s | 52.1 to 69.7 s |
+| inv_2 | 1 | 2.3 to 2.8 s | 19.2 to 22.2 s |
 
-The first build and replay of the six cells at five corners took 1835 s on eight cores. The six cells cost 12.3 minutes of CPU for characterisation and 67.0 for the replays, and the sample's two corners 5.1 and 26.1. The same parts of the five cells of Release 1 cost 1.3 to 2 times what the commit 78ddd13 bench measured for V-t and 1.1 to 1.9 times for the transistor halves, though their decks did not change. That bench ran with six workers beside a CI run, and the cause of the difference was not measured, so a figure here may be off by that much. The 2-core CI run of commit 48a040d (below) had measured 67 CPU minutes for the replays of the five cells, nearer this bench than the commit 78ddd13 one. The characterisation stays within the 15 s per arc and corner allowed. The replays are past the plan's 40 CPU minutes for the cells of the brief, so `ci:replay_cpu` stays in `signoff/pending`. A second run of the same build and replays started no ngspice process that has a cache and took 380 s, most of it in the arcs benches, which run afresh every time, as under `signoff`.
+The first build and replay of the six cells at five corners took 2135 s on six cores. The six cells cost 9.5 minutes of CPU for characterisation, 0.4 of them in the one-pair fits, and 75.2 for the replays, 20.4 of them in the model halves. The sample's two corners cost 3.9 and 30.6. The costliest one-pair edge of any cell and corner took 0.31 s (mux2i_2 A0_A1_0_S_0 rise at tt_125C_1v80) against the 2 s allowed. The model halves cost 2 to 4 times what they did at commit 04bd11d (a21oi_4 17.3 to 20.7 s per arc and corner against 3.8 to 5.4), more than the fifth that the plan expected for two more instances. Each instance on a line drives its own copy of the line into a transistor inv_2, and on inv_2 at tt_025C_1v80 the model decks cost 8.69 s with the one-pair instances and 5.01 s with them taken out of the index. The cause of the rest was not measured. The characterisation and the transistor halves cost less than at commit 04bd11d with the same decks, on six workers beside a CI run instead of eight alone, and that difference was not measured either. The characterisation stays within the 15 s per arc and corner allowed. The replays are past the plan's 40 CPU minutes for the cells of the brief, so `ci:replay_cpu` stays in `signoff/pending`. A second run of the same build and replays started no ngspice process that has a cache and refitted nothing, and took 419 s, most of it in the arcs benches, which run afresh every time, as under `signoff`.
 
-`make bench` projects `.ci/run` on 2 cores from these figures, with ebufn_4 (one arc modelled) taken at the costliest arc measured (a21oi_4 at tt_n40C_1v80, 72.9 s) and four faults:
+`make bench` projects `.ci/run` on 2 cores from these figures, with ebufn_4 (one arc modelled) taken at the costliest arc measured (a21oi_4 at ff_n40C_1v95, 80.6 s) and four faults:
 
 | Configuration | Characterisation | Replay | Faults | Tests | On 2 cores |
 |---|---|---|---|---|---|
-| `wavestc` (five corners) | 13.5 CPU min | 73.1 CPU min | 8.1 CPU min | 1.0 min | 48.3 min |
-| `wavestc_sample` (tt_025C_1v80, ff_n40C_1v95) | 5.6 CPU min | 28.5 CPU min | 8.1 CPU min | 1.0 min | 22.1 min |
+| `wavestc` (five corners) | 10.6 CPU min | 81.9 CPU min | 13.3 CPU min | 1.4 min | 54.3 min |
+| `wavestc_sample` (tt_025C_1v80, ff_n40C_1v95) | 4.3 CPU min | 33.3 CPU min | 13.3 CPU min | 1.4 min | 26.8 min |
 
-The sample is within the 45 minutes that we hold CI to. The projection is an estimate printed by `make bench`, and the measured runs follow.
+The run of commit 04bd11d had projected 48.3 and 22.1 minutes. The sample is within the 45 minutes that we hold CI to. The projection is an estimate printed by `make bench`, and the measured runs follow.
 
 | Run | Cores | Time |
 |---|---|---|
+| `.ci/run` of the sample at f9b32fe (the one-pair methods), empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside `make bench` on the other six cores | 25 min 8 s: tests 1 min 40 s with the first install of the environment (630 passed), models 2 min 4 s, IBIS check 16 s, signoff 21 min 5 s (spec 1142 s, 36 of 42 items, three faults 121 s), list check 3 s (64 edges, 0 problems) |
 | `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside the full run on the other six cores | 24 min 41 s: tests 2 min 16 s with the first install of the environment (538 passed), models 3 min 2 s, IBIS check 23 s, signoff 18 min 58 s (spec 1073 s, 36 of 42 items, three faults 63 s), list check 2 s (64 edges, 0 problems) |
 | `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 8, nothing else running | 8 min 5 s: tests 1 min 51 s with the first install of the environment, models 50 s, IBIS check 15 s, signoff 5 min 7 s (spec 265 s, three faults 39 s), list check 2 s |
+| `make models`, `make signoff`, `make left-out` of the full configuration at 10ae6f4, clean clone with the shared folder beside it | 6, `taskset -c 2-7` | 22 min 17 s: models 2 min 38 s, SIGNOFF OPEN, spec 66 of 84 items (1099 s), three faults 75 s, list check 285 problems, every one a one-pair miss with no row yet; 0 problems on the same build with the rows of f9b32fe |
 | `make models`, `make signoff`, `make left-out` of the full configuration at 04bd11d, clean clone with the shared folder beside it | 6, `taskset -c 2-7` | 19 min 55 s: SIGNOFF OPEN, spec 66 of 84 items (988 s), three faults 55 s, list check 160 edges, 0 problems |
 | `.ci/run` of the sample at 37900af (the sample before the review of its list check) | 2, `taskset -c 0,1`, beside a full run on the other six cores | 21 min 47 s: spec 981 s, three faults 66 s |
 
