@@ -5,7 +5,6 @@ import hashlib
 import json
 import sys
 import tempfile
-import time as clock
 from bisect import bisect_left
 from dataclasses import dataclass
 from pathlib import Path
@@ -45,7 +44,6 @@ class Extras:
     beyond_rail: int = 0
     misfit: float | None = None
     evaluations: int = 0
-    cpu_seconds: float = 0.0
     t_start: float | None = None
     t_knee: float | None = None
     t_end: float | None = None
@@ -323,20 +321,18 @@ def nonlinear(model, edge, lead_in_end, cache=None):
     wave = fixture(model, edge)
     stc._check_finite(model)
     beyond = int(np.count_nonzero(beyond_rail(wave.voltage, model.vdd)))
-    started = clock.process_time()
     try:
         found, misfit, evaluations = cache.fit(model, edge) if cache else fit_nonlinear(model, edge)
     except STCError as error:
         result = STC("nonlinear", edge, wave.time, None, None, model.c_comp, np.nan, np.inf, False, str(error))
-        result.extras = Extras(beyond_rail=beyond, cpu_seconds=clock.process_time() - started)
+        result.extras = Extras(beyond_rail=beyond)
         return result
     time = shape_table(wave.time, found)
     ku, kd = shapes(edge, time, *found)
     settling = settling_error(edge, time, ku, kd, lead_in_end)
     result = STC("nonlinear", edge, time, ku, kd, model.c_comp, np.nan, settling, True)
-    result.extras = Extras(beyond_rail=beyond, misfit=misfit, evaluations=evaluations,
-                           cpu_seconds=clock.process_time() - started, t_start=found[0], t_knee=found[1],
-                           t_end=found[2])
+    result.extras = Extras(beyond_rail=beyond, misfit=misfit, evaluations=evaluations, t_start=found[0],
+                           t_knee=found[1], t_end=found[2])
     return result
 
 
