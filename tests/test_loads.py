@@ -132,7 +132,7 @@ def test_plan_refuses_resistor_short_of_far_threshold():
     # resistor_4 settles at exactly 0.9 VDD against a linear 1 kohm pull-up
     passing = Thresholds(delay=0.5, slew_low=0.2, slew_high=0.849)
     failing = Thresholds(delay=0.5, slew_low=0.2, slew_high=0.851)
-    assert len(plan(1000, 1000, "rise", passing)) == 6
+    assert len(plan(1000, 1000, "rise", passing)) == 8
     with pytest.raises(LoadError):
         plan(1000, 1000, "rise", failing)
 
@@ -214,7 +214,7 @@ def test_z0_search_goes_up_to_the_first_clear_step():
 
     # From twice the switching side's 1 kohm the steps are 1.33 and 1.71 VDD and need no search
     loads = plan(1000, 250, "rise")
-    line_1, line_3 = loads[4], loads[5]
+    line_1, line_3 = loads[6], loads[7]
     assert (line_1.name, line_1.z0_factor, line_1.z0) == ("line_z1", 1.0, pytest.approx(2000, rel=1e-12, abs=0))
     assert (line_3.name, line_3.z0_factor, line_3.z0) == ("line_z3", 1.0, pytest.approx(6000, rel=1e-12, abs=0))
     assert (line_1.td, line_3.td) == (LINE_TIMES["line_z1"], LINE_TIMES["line_z3"])
@@ -299,13 +299,14 @@ def test_longer_line_keeps_z0():
 def test_plan_values():
     loads = plan(1000, 500, "fall")
     assert [load.name for load in loads] == [
-        "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3",
+        "resistor_4", "resistor_10", "rc_10_0p05", "rc_10_0p1", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3",
     ]
-    assert [load.kind for load in loads] == ["resistor"] * 2 + ["rc"] * 2 + ["line"] * 2
-    assert [load.r for load in loads[:4]] == pytest.approx([4000, 10000, 10000, 10000], rel=1e-6, abs=0)
-    assert [load.c for load in loads[2:4]] == pytest.approx([0.25 * MAX_CAP, MAX_CAP], rel=1e-6, abs=0)
-    assert [load.td for load in loads[4:]] == [LINE_TIMES["line_z1"], LINE_TIMES["line_z3"]]
-    assert [load.z0 for load in loads[4:]] == pytest.approx([1500, 4500], rel=1e-12, abs=0)
+    assert [load.kind for load in loads] == ["resistor"] * 2 + ["rc"] * 4 + ["line"] * 2
+    assert [load.r for load in loads[:6]] == pytest.approx([4000] + [10000] * 5, rel=1e-6, abs=0)
+    assert [load.c for load in loads[2:6]] == pytest.approx([0.05 * MAX_CAP, 0.1 * MAX_CAP, 0.25 * MAX_CAP, MAX_CAP],
+                                                            rel=1e-6, abs=0)
+    assert [load.td for load in loads[6:]] == [LINE_TIMES["line_z1"], LINE_TIMES["line_z3"]]
+    assert [load.z0 for load in loads[6:]] == pytest.approx([1500, 4500], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize(
@@ -388,7 +389,7 @@ def test_light_fixture_of_30_r_weak_leaves_every_load_unseen():
     weak = r_weak(VDD, pullup, pulldown)
     loads = plan_loads(VDD, pullup, pulldown, 630.0, LINE_TIMES, MAX_CAP, TH, "rise",
                        [(630.0, VDD), (630.0, 0.0), (30 * weak, VDD / 2)])
-    assert len(loads) == 6
+    assert len(loads) == 8
 
 
 def test_unseen_check_just_inside_and_just_outside():

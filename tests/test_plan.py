@@ -33,7 +33,7 @@ def test_load_plan_reads_no_model_file(tmp_path, kit, tt, arc_list, monkeypatch)
     rise, fall = (replay.plan_edge_loads(plan, tt, read_liberty(kit, tt, [CELL]).header, edge, 0.5e-12)
                   for edge in characterise.EDGES)
     assert [load.name for load in rise] == [load.name for load in fall] == [
-        "resistor_4", "resistor_10", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3"]
+        "resistor_4", "resistor_10", "rc_10_0p05", "rc_10_0p1", "rc_10_0p25", "rc_10_1", "line_z1", "line_z3"]
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -43,7 +43,7 @@ def test_first_wave_matches_the_line_before_its_reflection(tmp_path, kit, tt, ar
     plans, runs = replay.plan_arcs(kit, CELL, tt, arc_list, header, netlist, tmp_path / "build",
                                    read_liberty(kit, tt, [CELL]).header)
     liberty_header = read_liberty(kit, tt, [CELL]).header
-    line = replay.plan_edge_loads(plans[0], tt, liberty_header, edge, 0.5e-12)[4]
+    line = replay.plan_edge_loads(plans[0], tt, liberty_header, edge, 0.5e-12)[6]
     case = replay.Case(arc_list[0], edge, line, edge, f"1{edge[0]}4", False, False)
     deck = replay.replay_decks(kit, CELL, tt, line.name, [case], {}, header, netlist, [], {},
                                halves=("transistor",))["transistor"]

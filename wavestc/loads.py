@@ -16,7 +16,7 @@ KINDS = ("resistor", "rc", "line")
 
 RESISTOR_SCALES = (4, 10)
 RC_RESISTOR_SCALE = 10
-RC_CAPACITANCE_SCALES = (0.25, 1)
+RC_CAPACITANCE_SCALES = (0.05, 0.1, 0.25, 1)
 LINE_SCALES = (1, 3)
 LINE_SIDE_SCALE = 2
 LINE_FIXTURE_SCALE = 2.5
@@ -341,7 +341,7 @@ def plan_loads(
     edge: str,
     fit_fixtures=(),
 ) -> list[Load]:
-    """The six replay loads of an edge; line_times maps each line's name to its TD."""
+    """The eight replay loads of an edge; line_times maps each line's name to its TD."""
     vdd = _positive("vdd", vdd)
     max_capacitance = _positive("max_capacitance", max_capacitance)
     driver = pullup if _edge(edge) == "rise" else pulldown
