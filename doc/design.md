@@ -72,6 +72,8 @@ C_comp is fitted on the light fixture. For each arc we solve the two-pair STC wi
 
 The plan wrote the AC mean and offered a fixture of R_fix to VDD/2 for a second value. We must say plainly that we moved away from the AC mean after seeing its replay results on buf_8 at tt, where the rising edge missed the light loads. The fixture of R_fix to VDD/2 is as heavy as the two fit fixtures, so its fit follows the model's own residual and gave 17.3 fF. The light fixture's edge is set by the pin's own capacitance. It is 30 R_weak, three times the lightest replay load (10 R_weak), and the load generator refuses any replay load within a factor of two of a fit fixture that ends at the same voltage, so no replay point is one the fit has seen. A first version scaled the fixture from R_fix, and on nor2_8, whose pull-down is about five times its pull-up, 30 R_fix landed within 5 percent of the 10 R_weak replay load. The AC values stay in each IBIS file's notes, and `make models` takes `--c-comp ac` to build with them.
 
+One constant C_comp can't follow a pin capacitance that changes with the output voltage. The two-pair solve puts the difference into Ku and Kd at the fixtures' own dV/dt, so a load that moves the pin at another rate sees it as a drive error. On a21oi_4 A1 fall at ss_100C_1v60 the cell's output capacitance, taken from the pin current with the output held at six levels and moving on the rc loads, is 10 to 12 fF above 0.7 VDD and about 6 fF below mid-rail, against 4.3 fF of C_comp. The model therefore leaves VDD about 4 ps late on the light rc loads. Swept from 4.4 to 4.9 fF, no constant C_comp brings both resistor_4 and rc_10_0p1 within the bound (the worse of the two never drops below 1.03), so the edge is left out at that corner. These figures come from a probe at commit 1c29485, run outside the bench.
+
 ## Two-pair STC
 
 Everything downstream reads the IBIS file back. At every time point of an edge the 2 by 2 system
@@ -128,7 +130,7 @@ The loads are the paper's test set scaled to the cell, as the plan gives them.
 | Kind | Values |
 |---|---|
 | resistor to VDD/2 | 4 and 10 times R_weak |
-| R to VDD/2 with C to ground | 10 times R_weak, C of 0.25 and 1 times max_capacitance |
+| R to VDD/2 with C to ground | 10 times R_weak, C of 0.05, 0.1, 0.25 and 1 times max_capacitance |
 | lossless line into an inv_2 input, as an LC ladder of 20 sections | Z0 of 1 and 3 times the larger of 2.5 R_fix and twice the switching side's own resistance, TD from the first wave, as described below |
 
 R_weak is (VDD/2) over the weaker of |Ipu(VDD/2)| and |Ipd(VDD/2)|, and each resistor and rc load must settle at least 5 percent of VDD past the far slew threshold. The load generator refuses a replay load within a factor of two of a fit fixture that ends at the same voltage, with the fixtures taken from the transistor side too.
