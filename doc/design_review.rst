@@ -457,3 +457,33 @@ A reviewer who saw the plan, the design note and the commits that build the one-
      - minor
      - Each write goes through a temporary file of its own in the same folder, then replaces the entry.
      - ``test_fit_cache_keys_on_the_code`` checks that no partial file is left; the collision itself has no test.
+
+Review of the light rc loads
+----------------------------
+
+The rc loads of 0.05 and 0.1 max_capacitance had one review by a reviewer who saw only the brief, the plan and the change as text. The reviewer ran ngspice on a21oi_4 and buf_8 at ss_100C_1v60 and tt_025C_1v80 on two cores and found that the time step, the load-unseen rule, the thresholds and the windows held. Halving the step moved no transistor time on a21oi_4's new loads by more than 0.001 ps. The first row is the fault that brought the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 30 22
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - a21oi_4 A1 fall at ss_100C_1v60 missed slew on 10 R_weak with 0.05 and 0.1 max_capacitance (1.26, 1.27), loads never replayed.
+     - serious
+     - Loads added. No constant C_comp passes, so the edge is left out.
+     - Full runs of commits 1c29485 and b00e455
+   * - The two loads were costed at a third more replay, but each runs at least 10,000 steps, and the reviewer measured 52 to 56 percent more CPU in a21oi_4's resistor and rc decks.
+     - serious
+     - Measured, not estimated. The light rc loads cost 7.3 of the 42.0 CPU minutes of replay decks in the full run of commit b00e455, 54 percent on top of the other resistor and rc decks. The 4 ns floor of the rc window stays, because shortening it changes the step of loads whose rows hold now.
+     - ``make bench`` at commit f040688 (sample 15.2 min on 2 cores, projected); ``.ci/run`` of the same commit on 2 cores, 13 min 45 s
+   * - The plan's Release 3 "Left out" paragraph keeps the Release 1 left-out rows out of the Liberty because they are misses on resistor and line loads. a21oi_4 A1 fall at ss_100C_1v60 misses on rc_10_0p1 alone.
+     - minor
+     - The plan is not ours to edit, so the reason stands open for Release 3.
+     - ``plan:left_out_loads`` in ``signoff/pending``
+   * - That no constant C_comp serves the edge rested on two limits 0.1 fF apart, with no sweep step given.
+     - minor
+     - A sweep from 4.60 to 4.70 fF in steps of 0.02 fF left the worse of resistor_4 and rc_10_0p1 at 1.04 or more. The design note gives it.
+     - Probe at commit 1c29485, outside the bench

@@ -72,7 +72,7 @@ C_comp is fitted on the light fixture. For each arc we solve the two-pair STC wi
 
 The plan wrote the AC mean and offered a fixture of R_fix to VDD/2 for a second value. We must say plainly that we moved away from the AC mean after seeing its replay results on buf_8 at tt, where the rising edge missed the light loads. The fixture of R_fix to VDD/2 is as heavy as the two fit fixtures, so its fit follows the model's own residual and gave 17.3 fF. The light fixture's edge is set by the pin's own capacitance. It is 30 R_weak, three times the lightest replay load (10 R_weak), and the load generator refuses any replay load within a factor of two of a fit fixture that ends at the same voltage, so no replay point is one the fit has seen. A first version scaled the fixture from R_fix, and on nor2_8, whose pull-down is about five times its pull-up, 30 R_fix landed within 5 percent of the 10 R_weak replay load. The AC values stay in each IBIS file's notes, and `make models` takes `--c-comp ac` to build with them.
 
-One constant C_comp can't follow a pin capacitance that changes with the output voltage. The two-pair solve puts the difference into Ku and Kd at the fixtures' own dV/dt, so a load that moves the pin at another rate sees it as a drive error. On a21oi_4 A1 fall at ss_100C_1v60 the cell's output capacitance, taken from the pin current with the output held at six levels and moving on the rc loads, is 10 to 12 fF above 0.7 VDD and about 6 fF below mid-rail, against 4.3 fF of C_comp. The model therefore leaves VDD about 4 ps late on the light rc loads. Swept from 4.4 to 4.9 fF, no constant C_comp brings both resistor_4 and rc_10_0p1 within the bound (the worse of the two never drops below 1.03), so the edge is left out at that corner. These figures come from a probe at commit 1c29485, run outside the bench.
+One constant C_comp can't follow a pin capacitance that changes with the output voltage. The two-pair solve puts the difference into Ku and Kd at the fixtures' own dV/dt, so a load that moves the pin at another rate sees it as a drive error. On a21oi_4 A1 fall at ss_100C_1v60 the cell's output capacitance, taken from the pin current with the output held at six levels and moving on the rc loads, is 9.6 to 12.6 fF from 0.8 VDD up and 5.6 to 6.6 fF from mid-rail down to 0.3 VDD, against 4.3 fF of C_comp. The model therefore crosses 0.95 VDD 3 to 4 ps after the transistor on the light rc loads. Swept from 4.3 to 10 fF, and in steps of 0.02 fF from 4.60 to 4.70 fF, no constant C_comp brings both resistor_4 and rc_10_0p1 within the bound (the worse of the two never drops below 1.04), so the edge is left out at that corner. These figures come from a probe at commit 1c29485, run outside the bench.
 
 ## Two-pair STC
 
@@ -232,13 +232,13 @@ A fault's build remakes only the cell that it touches, and only at tt_025C_1v80 
 
 ## Budget
 
-The measured figures are in `doc/results.md`, with their runs (`make bench` and the 2-core CI run of commit f9b32fe). CI runs the sample, every cell at tt_025C_1v80 and ff_n40C_1v95 with the three faults, and we hold the whole `.ci/run` under 45 minutes on 2 cores. With the one-pair methods, at commit f9b32fe, it took 25 min 8 s with `taskset -c 0,1` from a clean clone with an empty HOME, beside `make bench` on the other six cores. At commit 04bd11d, before them, it took 24 min 41 s the same way beside a full run, and 8 min 5 s on eight cores. The full configuration is no longer part of CI. It took 38 to 48 minutes on 2 cores for five cells, and it now runs once for each change that moves a figure, on as many cores as the machine has.
+The measured figures are in `doc/results.md`, with their runs (`make bench` and the 2-core CI run of commit f040688). CI runs the sample, every cell at tt_025C_1v80 and ff_n40C_1v95 with the three faults, and we hold the whole `.ci/run` under 45 minutes on 2 cores. With the eight loads, at commit f040688, it took 13 min 45 s with `taskset -c 0,1` from a clean clone with an empty HOME, beside `make bench` on the other six cores. At commit f9b32fe, with six loads, it took 25 min 8 s the same way, before this machine ran the same decks faster. At commit 04bd11d, before them, it took 24 min 41 s the same way beside a full run, and 8 min 5 s on eight cores. The full configuration is no longer part of CI. It took 38 to 48 minutes on 2 cores for five cells, and it now runs once for each change that moves a figure, on as many cores as the machine has.
 
 | Work | CPU per arc and corner | Allowed |
 |---|---|---|
-| characterisation with the C_comp and one-pair fits | 2.3 to 12.5 s | 15 s |
-| one-pair fits of one edge, both methods | 0.11 to 0.31 s for the costliest edge of each cell and corner | 2 s |
-| replay with its load plan and arcs bench | 19.2 to 80.6 s | 40 CPU minutes for the cells of the brief at five corners; 75.2 measured for the six built cells, 81.9 projected with ebufn_4 (listed as `ci:replay_cpu`) |
+| characterisation with the C_comp and one-pair fits | 1.6 to 7.0 s | 15 s |
+| one-pair fits of one edge, both methods | 0.06 to 0.15 s for the costliest edge of each cell and corner | 2 s |
+| replay with its load plan and arcs bench | 15.8 to 45.0 s | 40 CPU minutes for the cells of the brief at five corners; 42.6 measured for the six built cells, 46.4 projected with ebufn_4 (listed as `ci:replay_cpu`) |
 
 `make bench` projects `.ci/run` on 2 cores for both configurations, taking the cells of the brief that are not built yet (ebufn_4) at the costliest arc measured, and fails when an edge's one-pair fits pass 2 s or the sample's projection passes 45 minutes.
 

@@ -1,14 +1,14 @@
 # Results
 
-Every table here comes from a run of the full configuration at commit 10ae6f4, on a clean clone laid out as CI lays it, on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores:
+Every table here comes from a run of the full configuration at commit b00e455, on a clean clone laid out as CI lays it, on this machine (ngspice 45, sky130A with the section files of `libs.tech/combined/sky130.lib.spice` included directly), pinned to six cores:
 
     git clone ... main && cp -r shared . && cd main
     taskset -c 2-7 make models && taskset -c 2-7 make signoff && taskset -c 2-7 make left-out
     python3 -m wavestc results
 
-It ended SIGNOFF OPEN with 66 of 84 spec items passing, every failed item on the list, the three faults caught and all 24 one-pair stretch rows printed, in 22 min 17 s. Its list check found 285 problems, every one a one-pair miss with no row, because the one-pair rows did not exist yet. They were written from the same records with `python3 -m wavestc left-out --rows 10ae6f4` and committed as f9b32fe, and the list check of that list on the same build found 160 edges and 0 problems in the full configuration and 64 edges and 0 problems in the sample. The tables are printed by `python3 -m wavestc results`, which reads the bench records under `build/replay/`, the build's indexes and the pending list.
+It ended SIGNOFF OPEN with 66 of 84 spec items passing, every failed item on the list, the three faults caught and all 24 one-pair stretch rows printed, in 10 min 17 s. Its list check found 160 edges and 0 problems. The run before it, at commit 1c29485, had the same code with the list as it stood before. It failed `a21oi_4_two_pair_slew_ss_100C_1v60` at 1.2662, and its list check found six problems, that edge and five one-pair edges that now miss on the light rc loads. The rows were written from its records with `python3 -m wavestc left-out --rows 1c29485` and committed as b00e455. The tables are printed by `python3 -m wavestc results`, which reads the bench records under `build/replay/`, the build's indexes and the pending list.
 
-A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the six replay loads (two resistors, two rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02, taken over every arc and edge, left-out ones included. C_comp is fitted on the light fixture (30 R_weak to VDD/2). The two-pair figures are those of the run of commit 04bd11d, figure for figure, except two slew ratios that moved by 0.01 (inv_2 A rise at ff_n40C_1v95 and mux2i_2 A0_A1_1_S_0 rise at tt_125C_1v80), because the model decks now hold the one-pair instances as well and ngspice takes other steps. The released and left-out edges are the same.
+A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is the bound. Each figure is the worst over the eight replay loads (two resistors, four rc loads, two lines) of every arc and edge that is not left out. The settling error is the largest distance of the two-pair Ku and Kd from 0 or 1 over the lead-in and the last tenth of the table, with the limit 0.02, taken over every arc and edge, left-out ones included. C_comp is fitted on the light fixture (30 R_weak to VDD/2). Against the run of commit 10ae6f4, which had only the rc loads of 0.25 and 1 max_capacitance, a21oi_4 A1 fall at ss_100C_1v60 is left out, and the light rc loads raised seven released figures, the most a21oi_4's delay at ff_n40C_1v95 (0.44 to 0.73). Every other released edge and figure is the same.
 
 ## Released arcs
 
@@ -28,17 +28,17 @@ A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is t
 | clkbuf_4 | ss_100C_1v60 | none judged | none judged | 0.0038 | none | 2 of 2 |
 | clkbuf_4 | ff_n40C_1v95 | 0.70 | 0.96 | 0.0018 | A fall, A rise | 0 of 2 |
 | clkbuf_4 | tt_n40C_1v80 | none judged | none judged | 0.0019 | none | 2 of 2 |
-| clkbuf_4 | tt_125C_1v80 | 0.54 | 0.46 | 0.0009 | A rise | 1 of 2 |
+| clkbuf_4 | tt_125C_1v80 | 0.54 | 0.48 | 0.0009 | A rise | 1 of 2 |
 | a21oi_4 | tt_025C_1v80 | 0.51 | 0.70 | 0.0073 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 7 of 10 |
-| a21oi_4 | ss_100C_1v60 | 0.64 | 0.98 | 0.0068 | A1 fall, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
-| a21oi_4 | ff_n40C_1v95 | 0.44 | 0.75 | 0.0027 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| a21oi_4 | ss_100C_1v60 | 0.77 | 0.98 | 0.0068 | B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 7 of 10 |
+| a21oi_4 | ff_n40C_1v95 | 0.73 | 0.75 | 0.0027 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
 | a21oi_4 | tt_n40C_1v80 | 0.40 | 0.31 | 0.0078 | B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall | 8 of 10 |
-| a21oi_4 | tt_125C_1v80 | 0.69 | 0.62 | 0.0065 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
-| mux2i_2 | tt_025C_1v80 | 0.31 | 0.67 | 0.0053 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| a21oi_4 | tt_125C_1v80 | 0.69 | 0.73 | 0.0065 | A2 rise, B1_A1_0_A2_0 fall, B1_A1_0_A2_1 fall, B1_A1_1_A2_0 rise | 6 of 10 |
+| mux2i_2 | tt_025C_1v80 | 0.32 | 0.67 | 0.0053 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 | mux2i_2 | ss_100C_1v60 | 0.35 | 0.91 | 0.0090 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
-| mux2i_2 | ff_n40C_1v95 | 0.30 | 0.45 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | ff_n40C_1v95 | 0.37 | 0.45 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 | mux2i_2 | tt_n40C_1v80 | none judged | none judged | 0.0110 | none | 12 of 12 |
-| mux2i_2 | tt_125C_1v80 | 0.31 | 0.22 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
+| mux2i_2 | tt_125C_1v80 | 0.31 | 0.39 | 0.0025 | S_A0_0_A1_1 rise, S_A0_1_A1_0 rise | 10 of 12 |
 | inv_2 | tt_025C_1v80 | 0.23 | 0.32 | 0.0017 | A fall | 1 of 2 |
 | inv_2 | ss_100C_1v60 | 0.35 | 0.51 | 0.0014 | A fall | 1 of 2 |
 | inv_2 | ff_n40C_1v95 | 0.89 | 0.51 | 0.0025 | A fall, A rise | 0 of 2 |
@@ -47,13 +47,13 @@ A ratio is |t_model - t_transistor| / max(0.05·|t_transistor|, 2 ps), so 1 is t
 
 The least arc swing over the corners is 100.0000 percent of VDD on buf_8, clkbuf_4 and inv_2, 99.9965 on nor2_8, 99.9885 on a21oi_4 and 99.9882 on mux2i_2.
 
-Of the 160 edges (16 arcs, two edges, five corners), 49 are released, 43 of the 150 of the five cells of Release 1 and 6 of inv_2's 10. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and two to four other edges. mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
+Of the 160 edges (16 arcs, two edges, five corners), 48 are released, 42 of the 150 of the five cells of Release 1 and 6 of inv_2's 10. buf_8 and nor2_8 keep the edges of the commit c0bf4bf run, with the same ratios. clkbuf_4 keeps both edges at tt_025C_1v80 and ff_n40C_1v95 and its rise at tt_125C_1v80, and loses both at ss_100C_1v60 and tt_n40C_1v80, on slew (2.20 and 1.81 on resistor_4). a21oi_4 keeps the falling edges of B1 with A1=0 at every corner and up to two other edges. Its A1 fall misses at every corner, at ss_100C_1v60 on slew on rc_10_0p1 alone (1.27). mux2i_2 keeps only the rising edges of S, and none at tt_n40C_1v80.
 
 inv_2 keeps its falling edge at every corner and its rising edge at ff_n40C_1v95 alone, so its two-pair rows gate at every corner. Its rising edge misses on delay on resistor_4, where the edge is short enough for the 2 ps floor to set the bound. At tt_025C_1v80 the transistor output crosses 50 percent 21.05 ps after the input and the model 23.18 ps after it (ratio 1.07), and at ss_100C_1v60 27.58 and 30.35 ps (1.38). The model is late by about 2 ps on both resistor loads at every corner, and its slews are within 0.93 of the bound.
 
 clkbuf_4 at ss_100C_1v60 and tt_n40C_1v80, and mux2i_2 at tt_n40C_1v80, are left out whole, so the two-pair delay and slew rows of those corners stand in `signoff/pending`. The locked specification of 2026-12-21 gives every corner its own two rows, so the rows of the other corners of both cells gate in `signoff`.
 
-The misses of the new cells are on the light resistive loads, as on nor2_8. mux2i_2 A0 with A1=0 and S=0 is the worst edge: on resistor_4 at tt_025C_1v80 the transistor output rises in 39.7 ps (50 percent) with a 64.3 ps slew, and the model in 51.6 ps with 52.2 ps. With A1=0 the two A1 p-devices join the output to the inner node of the idle branch, a_361_297#, whose charge follows the output with a lag that no single C_comp holds. The fitted C_comp of that arc moves from 3.62 fF at tt_n40C_1v80 to 5.99 fF at tt_125C_1v80, against 3.65 to 4.05 fF for A0 with A1=1. On the rc loads every mux2i_2 edge stays at or below 0.49.
+Most misses of the new cells are on the light resistive loads, as on nor2_8. mux2i_2 A0 with A1=0 and S=0 is the worst edge: on resistor_4 at tt_025C_1v80 the transistor output rises in 39.7 ps (50 percent) with a 64.3 ps slew, and the model in 51.6 ps with 52.2 ps. With A1=0 the two A1 p-devices join the output to the inner node of the idle branch, a_361_297#, whose charge follows the output with a lag that no single C_comp holds. The fitted C_comp of that arc moves from 3.62 fF at tt_n40C_1v80 to 5.99 fF at tt_125C_1v80, against 3.65 to 4.05 fF for A0 with A1=1. The same edges miss on rc_10_0p05 at every corner (up to 2.34, A1_A0_0_S_1 fall slew at tt_125C_1v80), and on the two heavier rc loads every mux2i_2 edge stays at or below 0.97.
 
 ### C_comp of the six cells
 
@@ -84,11 +84,11 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 
 | Cell | Arc | Edge | Corner | Worst delay ratio (load) | Worst slew ratio (load) |
 |---|---|---|---|---|---|
-| a21oi_4 | A1 | fall | ff_n40C_1v95 | 1.17 (resistor_10) | 1.17 (resistor_4) |
-| a21oi_4 | A1 | fall | ss_100C_1v60 | 0.29 (resistor_10) | 0.96 (rc_10_0p25) |
+| a21oi_4 | A1 | fall | ff_n40C_1v95 | 1.17 (resistor_10) | 1.21 (rc_10_0p1) |
+| a21oi_4 | A1 | fall | ss_100C_1v60 | 0.36 (rc_10_0p05) | 1.27 (rc_10_0p1) |
 | a21oi_4 | A1 | fall | tt_025C_1v80 | 0.83 (resistor_10) | 1.37 (resistor_4) |
 | a21oi_4 | A1 | fall | tt_125C_1v80 | 0.95 (resistor_10) | 1.39 (resistor_4) |
-| a21oi_4 | A1 | fall | tt_n40C_1v80 | 0.71 (resistor_10) | 1.18 (resistor_4) |
+| a21oi_4 | A1 | fall | tt_n40C_1v80 | 0.71 (resistor_10) | 1.20 (rc_10_0p1) |
 | a21oi_4 | A1 | rise | ff_n40C_1v95 | 2.14 (resistor_4) | 1.47 (resistor_4) |
 | a21oi_4 | A1 | rise | ss_100C_1v60 | 1.57 (resistor_4) | 0.98 (resistor_4) |
 | a21oi_4 | A1 | rise | tt_025C_1v80 | 1.73 (resistor_4) | 1.35 (resistor_4) |
@@ -99,21 +99,21 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | a21oi_4 | A2 | fall | tt_025C_1v80 | 0.77 (resistor_4) | 1.32 (resistor_4) |
 | a21oi_4 | A2 | fall | tt_125C_1v80 | 0.40 (resistor_4) | 1.43 (resistor_4) |
 | a21oi_4 | A2 | fall | tt_n40C_1v80 | 0.97 (resistor_4) | 1.16 (resistor_4) |
-| a21oi_4 | A2 | rise | ff_n40C_1v95 | 0.34 (line_z1) | 0.41 (resistor_4) |
+| a21oi_4 | A2 | rise | ff_n40C_1v95 | 0.37 (rc_10_0p05) | 0.41 (resistor_4) |
 | a21oi_4 | A2 | rise | ss_100C_1v60 | 0.40 (line_z1) | 1.06 (resistor_4) |
 | a21oi_4 | A2 | rise | tt_025C_1v80 | 0.38 (line_z1) | 0.70 (resistor_4) |
-| a21oi_4 | A2 | rise | tt_125C_1v80 | 0.45 (resistor_4) | 0.20 (rc_10_0p25) |
+| a21oi_4 | A2 | rise | tt_125C_1v80 | 0.45 (resistor_4) | 0.44 (rc_10_0p05) |
 | a21oi_4 | A2 | rise | tt_n40C_1v80 | 0.57 (resistor_10) | 1.37 (resistor_4) |
 | a21oi_4 | B1_A1_0_A2_0 | fall | ff_n40C_1v95 | 0.12 (resistor_10) | 0.41 (resistor_4) |
 | a21oi_4 | B1_A1_0_A2_0 | fall | ss_100C_1v60 | 0.47 (line_z3) | 0.30 (line_z3) |
 | a21oi_4 | B1_A1_0_A2_0 | fall | tt_025C_1v80 | 0.18 (line_z3) | 0.18 (resistor_4) |
 | a21oi_4 | B1_A1_0_A2_0 | fall | tt_125C_1v80 | 0.27 (line_z3) | 0.35 (resistor_4) |
 | a21oi_4 | B1_A1_0_A2_0 | fall | tt_n40C_1v80 | 0.19 (line_z3) | 0.27 (resistor_4) |
-| a21oi_4 | B1_A1_0_A2_0 | rise | ff_n40C_1v95 | 1.10 (resistor_4) | 0.76 (resistor_4) |
-| a21oi_4 | B1_A1_0_A2_0 | rise | ss_100C_1v60 | 1.68 (resistor_4) | 0.94 (resistor_4) |
-| a21oi_4 | B1_A1_0_A2_0 | rise | tt_025C_1v80 | 1.25 (resistor_4) | 1.03 (resistor_4) |
-| a21oi_4 | B1_A1_0_A2_0 | rise | tt_125C_1v80 | 1.48 (resistor_4) | 1.12 (resistor_4) |
-| a21oi_4 | B1_A1_0_A2_0 | rise | tt_n40C_1v80 | 1.25 (resistor_4) | 0.83 (resistor_4) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | ff_n40C_1v95 | 1.10 (resistor_4) | 1.00 (rc_10_0p05) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | ss_100C_1v60 | 1.68 (resistor_4) | 1.07 (rc_10_0p05) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_025C_1v80 | 1.25 (resistor_4) | 1.26 (rc_10_0p05) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_125C_1v80 | 1.48 (resistor_4) | 1.46 (rc_10_0p05) |
+| a21oi_4 | B1_A1_0_A2_0 | rise | tt_n40C_1v80 | 1.25 (resistor_4) | 0.96 (rc_10_0p05) |
 | a21oi_4 | B1_A1_0_A2_1 | fall | ff_n40C_1v95 | 0.11 (resistor_10) | 0.39 (resistor_4) |
 | a21oi_4 | B1_A1_0_A2_1 | fall | ss_100C_1v60 | 0.64 (line_z3) | 0.39 (line_z3) |
 | a21oi_4 | B1_A1_0_A2_1 | fall | tt_025C_1v80 | 0.51 (line_z3) | 0.25 (line_z3) |
@@ -129,30 +129,30 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | a21oi_4 | B1_A1_1_A2_0 | fall | tt_025C_1v80 | 1.60 (resistor_10) | 2.03 (resistor_4) |
 | a21oi_4 | B1_A1_1_A2_0 | fall | tt_125C_1v80 | 1.71 (resistor_10) | 2.15 (resistor_4) |
 | a21oi_4 | B1_A1_1_A2_0 | fall | tt_n40C_1v80 | 1.52 (resistor_10) | 1.82 (resistor_4) |
-| a21oi_4 | B1_A1_1_A2_0 | rise | ff_n40C_1v95 | 0.44 (rc_10_0p25) | 0.75 (resistor_4) |
-| a21oi_4 | B1_A1_1_A2_0 | rise | ss_100C_1v60 | 0.61 (rc_10_0p25) | 0.98 (resistor_4) |
-| a21oi_4 | B1_A1_1_A2_0 | rise | tt_025C_1v80 | 0.55 (rc_10_0p25) | 1.10 (resistor_4) |
-| a21oi_4 | B1_A1_1_A2_0 | rise | tt_125C_1v80 | 0.69 (resistor_4) | 0.62 (resistor_4) |
-| a21oi_4 | B1_A1_1_A2_0 | rise | tt_n40C_1v80 | 0.60 (resistor_10) | 1.58 (resistor_4) |
-| buf_8 | A | fall | ff_n40C_1v95 | 0.14 (rc_10_0p25) | 1.04 (resistor_4) |
-| buf_8 | A | fall | ss_100C_1v60 | 0.18 (resistor_4) | 1.04 (resistor_10) |
-| buf_8 | A | fall | tt_025C_1v80 | 0.13 (resistor_4) | 0.91 (resistor_10) |
-| buf_8 | A | fall | tt_125C_1v80 | 0.10 (resistor_4) | 0.58 (line_z3) |
-| buf_8 | A | fall | tt_n40C_1v80 | 0.11 (rc_10_0p25) | 1.69 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | ff_n40C_1v95 | 0.73 (rc_10_0p05) | 0.75 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | ss_100C_1v60 | 0.77 (rc_10_0p1) | 0.98 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_025C_1v80 | 0.77 (rc_10_0p05) | 1.10 (resistor_4) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_125C_1v80 | 0.69 (resistor_4) | 0.73 (rc_10_0p05) |
+| a21oi_4 | B1_A1_1_A2_0 | rise | tt_n40C_1v80 | 0.93 (rc_10_0p05) | 1.58 (resistor_4) |
+| buf_8 | A | fall | ff_n40C_1v95 | 0.40 (rc_10_0p05) | 1.04 (resistor_4) |
+| buf_8 | A | fall | ss_100C_1v60 | 0.22 (rc_10_0p05) | 1.04 (resistor_10) |
+| buf_8 | A | fall | tt_025C_1v80 | 0.27 (rc_10_0p05) | 0.91 (resistor_10) |
+| buf_8 | A | fall | tt_125C_1v80 | 0.18 (rc_10_0p05) | 0.58 (line_z3) |
+| buf_8 | A | fall | tt_n40C_1v80 | 0.35 (rc_10_0p05) | 1.69 (resistor_4) |
 | buf_8 | A | rise | ff_n40C_1v95 | 0.88 (resistor_4) | 0.23 (line_z3) |
 | buf_8 | A | rise | ss_100C_1v60 | 0.60 (resistor_4) | 0.43 (line_z3) |
 | buf_8 | A | rise | tt_025C_1v80 | 0.62 (resistor_4) | 0.29 (line_z3) |
 | buf_8 | A | rise | tt_125C_1v80 | 0.65 (resistor_4) | 0.38 (resistor_4) |
 | buf_8 | A | rise | tt_n40C_1v80 | 0.64 (resistor_4) | 0.35 (resistor_10) |
-| clkbuf_4 | A | fall | ff_n40C_1v95 | 0.26 (rc_10_0p25) | 0.96 (line_z1) |
+| clkbuf_4 | A | fall | ff_n40C_1v95 | 0.36 (rc_10_0p1) | 0.96 (line_z1) |
 | clkbuf_4 | A | fall | ss_100C_1v60 | 0.25 (resistor_4) | 1.16 (line_z1) |
-| clkbuf_4 | A | fall | tt_025C_1v80 | 0.17 (resistor_4) | 0.93 (line_z1) |
-| clkbuf_4 | A | fall | tt_125C_1v80 | 0.12 (line_z3) | 1.71 (resistor_4) |
-| clkbuf_4 | A | fall | tt_n40C_1v80 | 0.23 (rc_10_0p25) | 1.81 (resistor_4) |
+| clkbuf_4 | A | fall | tt_025C_1v80 | 0.23 (rc_10_0p1) | 0.93 (line_z1) |
+| clkbuf_4 | A | fall | tt_125C_1v80 | 0.18 (rc_10_0p1) | 1.71 (resistor_4) |
+| clkbuf_4 | A | fall | tt_n40C_1v80 | 0.30 (rc_10_0p1) | 1.81 (resistor_4) |
 | clkbuf_4 | A | rise | ff_n40C_1v95 | 0.70 (resistor_4) | 0.36 (resistor_4) |
 | clkbuf_4 | A | rise | ss_100C_1v60 | 0.63 (resistor_4) | 2.20 (resistor_4) |
 | clkbuf_4 | A | rise | tt_025C_1v80 | 0.59 (resistor_4) | 0.91 (resistor_4) |
-| clkbuf_4 | A | rise | tt_125C_1v80 | 0.54 (resistor_4) | 0.46 (line_z1) |
+| clkbuf_4 | A | rise | tt_125C_1v80 | 0.54 (resistor_4) | 0.48 (rc_10_0p05) |
 | clkbuf_4 | A | rise | tt_n40C_1v80 | 0.59 (resistor_4) | 1.03 (resistor_4) |
 | inv_2 | A | fall | ff_n40C_1v95 | 0.20 (line_z1) | 0.51 (resistor_4) |
 | inv_2 | A | fall | ss_100C_1v60 | 0.35 (resistor_4) | 0.51 (line_z3) |
@@ -162,7 +162,7 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | inv_2 | A | rise | ff_n40C_1v95 | 0.89 (resistor_4) | 0.42 (resistor_4) |
 | inv_2 | A | rise | ss_100C_1v60 | 1.38 (resistor_4) | 0.93 (resistor_4) |
 | inv_2 | A | rise | tt_025C_1v80 | 1.07 (resistor_4) | 0.33 (resistor_4) |
-| inv_2 | A | rise | tt_125C_1v80 | 1.06 (resistor_4) | 0.28 (resistor_4) |
+| inv_2 | A | rise | tt_125C_1v80 | 1.06 (resistor_4) | 0.47 (rc_10_0p05) |
 | inv_2 | A | rise | tt_n40C_1v80 | 1.08 (resistor_4) | 0.78 (resistor_4) |
 | mux2i_2 | A0_A1_0_S_0 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.50 (resistor_4) |
 | mux2i_2 | A0_A1_0_S_0 | fall | ss_100C_1v60 | 1.33 (resistor_10) | 3.33 (resistor_4) |
@@ -179,11 +179,11 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | mux2i_2 | A0_A1_1_S_0 | fall | tt_025C_1v80 | 1.50 (resistor_4) | 2.99 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | fall | tt_125C_1v80 | 1.78 (resistor_4) | 3.44 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | fall | tt_n40C_1v80 | 1.34 (resistor_4) | 2.40 (resistor_4) |
-| mux2i_2 | A0_A1_1_S_0 | rise | ff_n40C_1v95 | 0.43 (rc_10_0p25) | 1.33 (resistor_4) |
-| mux2i_2 | A0_A1_1_S_0 | rise | ss_100C_1v60 | 0.47 (rc_10_0p25) | 1.29 (resistor_4) |
-| mux2i_2 | A0_A1_1_S_0 | rise | tt_025C_1v80 | 0.47 (rc_10_0p25) | 1.51 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | ff_n40C_1v95 | 0.61 (rc_10_0p05) | 1.33 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | ss_100C_1v60 | 0.50 (rc_10_0p1) | 1.29 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_025C_1v80 | 0.59 (rc_10_0p1) | 1.51 (resistor_4) |
 | mux2i_2 | A0_A1_1_S_0 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.43 (resistor_4) |
-| mux2i_2 | A0_A1_1_S_0 | rise | tt_n40C_1v80 | 0.54 (resistor_10) | 1.64 (resistor_4) |
+| mux2i_2 | A0_A1_1_S_0 | rise | tt_n40C_1v80 | 0.74 (rc_10_0p05) | 1.64 (resistor_4) |
 | mux2i_2 | A1_A0_0_S_1 | fall | ff_n40C_1v95 | 0.80 (resistor_10) | 2.52 (resistor_4) |
 | mux2i_2 | A1_A0_0_S_1 | fall | ss_100C_1v60 | 1.35 (resistor_10) | 3.36 (resistor_4) |
 | mux2i_2 | A1_A0_0_S_1 | fall | tt_025C_1v80 | 1.25 (resistor_10) | 2.73 (resistor_4) |
@@ -199,32 +199,32 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | mux2i_2 | A1_A0_1_S_1 | fall | tt_025C_1v80 | 1.51 (resistor_4) | 2.99 (resistor_4) |
 | mux2i_2 | A1_A0_1_S_1 | fall | tt_125C_1v80 | 1.79 (resistor_4) | 3.44 (resistor_4) |
 | mux2i_2 | A1_A0_1_S_1 | fall | tt_n40C_1v80 | 1.35 (resistor_4) | 2.39 (resistor_4) |
-| mux2i_2 | A1_A0_1_S_1 | rise | ff_n40C_1v95 | 0.44 (rc_10_0p25) | 1.31 (resistor_4) |
-| mux2i_2 | A1_A0_1_S_1 | rise | ss_100C_1v60 | 0.47 (rc_10_0p25) | 1.28 (resistor_4) |
-| mux2i_2 | A1_A0_1_S_1 | rise | tt_025C_1v80 | 0.47 (rc_10_0p25) | 1.48 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | ff_n40C_1v95 | 0.62 (rc_10_0p05) | 1.31 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | ss_100C_1v60 | 0.50 (rc_10_0p1) | 1.28 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | tt_025C_1v80 | 0.59 (rc_10_0p1) | 1.48 (resistor_4) |
 | mux2i_2 | A1_A0_1_S_1 | rise | tt_125C_1v80 | 0.47 (resistor_4) | 1.41 (resistor_4) |
-| mux2i_2 | A1_A0_1_S_1 | rise | tt_n40C_1v80 | 0.54 (resistor_10) | 1.62 (resistor_4) |
+| mux2i_2 | A1_A0_1_S_1 | rise | tt_n40C_1v80 | 0.74 (rc_10_0p05) | 1.62 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | fall | ff_n40C_1v95 | 0.47 (resistor_4) | 1.17 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | fall | ss_100C_1v60 | 0.80 (resistor_4) | 1.93 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | fall | tt_025C_1v80 | 0.66 (resistor_4) | 1.47 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | fall | tt_125C_1v80 | 0.27 (resistor_4) | 1.58 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | fall | tt_n40C_1v80 | 0.85 (resistor_4) | 1.24 (resistor_4) |
-| mux2i_2 | S_A0_0_A1_1 | rise | ff_n40C_1v95 | 0.30 (resistor_10) | 0.45 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | ff_n40C_1v95 | 0.37 (rc_10_0p05) | 0.45 (resistor_4) |
 | mux2i_2 | S_A0_0_A1_1 | rise | ss_100C_1v60 | 0.35 (resistor_10) | 0.91 (resistor_4) |
-| mux2i_2 | S_A0_0_A1_1 | rise | tt_025C_1v80 | 0.31 (resistor_10) | 0.67 (resistor_4) |
-| mux2i_2 | S_A0_0_A1_1 | rise | tt_125C_1v80 | 0.31 (resistor_4) | 0.20 (line_z3) |
+| mux2i_2 | S_A0_0_A1_1 | rise | tt_025C_1v80 | 0.32 (rc_10_0p05) | 0.67 (resistor_4) |
+| mux2i_2 | S_A0_0_A1_1 | rise | tt_125C_1v80 | 0.31 (resistor_4) | 0.37 (rc_10_0p05) |
 | mux2i_2 | S_A0_0_A1_1 | rise | tt_n40C_1v80 | 0.55 (resistor_10) | 1.21 (resistor_4) |
 | mux2i_2 | S_A0_1_A1_0 | fall | ff_n40C_1v95 | 0.26 (resistor_4) | 1.27 (resistor_4) |
 | mux2i_2 | S_A0_1_A1_0 | fall | ss_100C_1v60 | 0.29 (resistor_4) | 2.36 (resistor_4) |
 | mux2i_2 | S_A0_1_A1_0 | fall | tt_025C_1v80 | 0.29 (resistor_4) | 1.60 (resistor_4) |
-| mux2i_2 | S_A0_1_A1_0 | fall | tt_125C_1v80 | 0.10 (resistor_10) | 1.65 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | fall | tt_125C_1v80 | 0.13 (rc_10_0p05) | 1.65 (resistor_4) |
 | mux2i_2 | S_A0_1_A1_0 | fall | tt_n40C_1v80 | 0.40 (resistor_4) | 1.38 (resistor_4) |
-| mux2i_2 | S_A0_1_A1_0 | rise | ff_n40C_1v95 | 0.30 (resistor_10) | 0.43 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | ff_n40C_1v95 | 0.33 (rc_10_0p05) | 0.43 (resistor_4) |
 | mux2i_2 | S_A0_1_A1_0 | rise | ss_100C_1v60 | 0.29 (resistor_10) | 0.85 (resistor_4) |
-| mux2i_2 | S_A0_1_A1_0 | rise | tt_025C_1v80 | 0.29 (resistor_10) | 0.61 (resistor_4) |
-| mux2i_2 | S_A0_1_A1_0 | rise | tt_125C_1v80 | 0.14 (rc_10_0p25) | 0.22 (line_z3) |
+| mux2i_2 | S_A0_1_A1_0 | rise | tt_025C_1v80 | 0.31 (rc_10_0p05) | 0.61 (resistor_4) |
+| mux2i_2 | S_A0_1_A1_0 | rise | tt_125C_1v80 | 0.15 (rc_10_0p1) | 0.39 (rc_10_0p05) |
 | mux2i_2 | S_A0_1_A1_0 | rise | tt_n40C_1v80 | 0.51 (resistor_10) | 1.16 (resistor_4) |
-| nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.62 (resistor_4) |
+| nor2_8 | A | fall | ff_n40C_1v95 | 1.11 (resistor_10) | 0.77 (rc_10_0p1) |
 | nor2_8 | A | fall | ss_100C_1v60 | 0.38 (resistor_10) | 1.07 (resistor_4) |
 | nor2_8 | A | fall | tt_025C_1v80 | 0.84 (resistor_10) | 1.11 (resistor_4) |
 | nor2_8 | A | fall | tt_125C_1v80 | 1.02 (resistor_10) | 1.41 (resistor_4) |
@@ -245,7 +245,7 @@ buf_8 and nor2_8 agree with the split build of commit 44fb51e (below) within 0.0
 | nor2_8 | B | rise | tt_125C_1v80 | 2.12 (resistor_4) | 2.41 (resistor_4) |
 | nor2_8 | B | rise | tt_n40C_1v80 | 1.90 (resistor_4) | 1.17 (resistor_4) |
 
-Every miss is on the light loads, the 4 and 10 R_weak resistors and the lines, where the transistor's 20 to 80 percent slew on the resistors is 9 to 87 ps and the bound is the 2 ps floor or little more. The rc loads stay below 1 on every edge of every cell, the highest being 0.97 (mux2i_2 A1_A0_0_S_1 fall slew at tt_125C_1v80). The rising edges through series p-stacks (nor2_8, a21oi_4 B1 with A1=0, mux2i_2 A0 and A1) miss at every corner.
+Most misses are on the 4 and 10 R_weak resistors, where the transistor's 20 to 80 percent slew is 8 to 87 ps and the bound is the 2 ps floor or little more, and on the lines. The rc loads of 0.05 and 0.1 max_capacitance add misses on edges that also miss elsewhere, mostly on slew, with one exception. a21oi_4 A1 fall at ss_100C_1v60 misses on rc_10_0p1 alone (slew 1.27), which the design note traces to the pin capacitance that one C_comp can't follow. The two heavier rc loads stay below 1 on every edge of every cell, the highest being 0.97 (mux2i_2 A1_A0_0_S_1 fall slew at tt_125C_1v80), and no released edge goes past 0.77 on the light ones (a21oi_4 B1_A1_1_A2_0 rise delay on rc_10_0p1 at ss_100C_1v60). The rising edges through series p-stacks (nor2_8, a21oi_4 B1 with A1=0, mux2i_2 A0 and A1) miss at every corner.
 
 ## Lines
 
@@ -290,141 +290,141 @@ The two one-pair methods were replayed on the same loads as two-pair, each with 
 
 | Method | Edge-corners within the bound |
 |---|---|
-| two_pair | 49 of 160 |
-| linear | 14 of 160 |
-| nonlinear | 21 of 160 |
+| two_pair | 48 of 160 |
+| linear | 12 of 160 |
+| nonlinear | 18 of 160 |
 
 Each ratio below is taken over every arc, edge and load of the cell at the corner, two-pair left-out edges included, and the median is over the same points.
 
 | Cell | Corner | Edges within the bound (linear) | Median delay ratio | Worst delay ratio | Median slew ratio | Worst slew ratio | Not extractable |
 |---|---|---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | 0 of 2 | 0.21 | 1.60 | 0.10 | 1.32 | 0 |
-| buf_8 | ss_100C_1v60 | 0 of 2 | 0.19 | 1.74 | 0.34 | 2.33 | 0 |
-| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.34 | 1.52 | 0.15 | 0.98 | 0 |
+| buf_8 | tt_025C_1v80 | 0 of 2 | 0.22 | 1.60 | 0.10 | 1.32 | 0 |
+| buf_8 | ss_100C_1v60 | 0 of 2 | 0.24 | 1.74 | 0.16 | 2.33 | 0 |
+| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.29 | 1.52 | 0.13 | 0.98 | 0 |
 | buf_8 | tt_n40C_1v80 | 0 of 2 | 0.12 | 1.29 | 0.12 | 2.28 | 0 |
-| buf_8 | tt_125C_1v80 | 0 of 2 | 0.37 | 1.75 | 0.09 | 0.95 | 0 |
-| nor2_8 | tt_025C_1v80 | 0 of 4 | 0.35 | 3.35 | 0.49 | 4.31 | 0 |
-| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.44 | 1.97 | 0.77 | 3.55 | 0 |
-| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.41 | 4.00 | 0.32 | 4.64 | 0 |
+| buf_8 | tt_125C_1v80 | 0 of 2 | 0.33 | 1.75 | 0.13 | 0.95 | 0 |
+| nor2_8 | tt_025C_1v80 | 0 of 4 | 0.35 | 3.35 | 0.51 | 4.31 | 0 |
+| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.46 | 1.97 | 0.76 | 3.55 | 0 |
+| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.41 | 4.00 | 0.40 | 4.64 | 0 |
 | nor2_8 | tt_n40C_1v80 | 0 of 4 | 0.39 | 2.51 | 0.44 | 3.36 | 0 |
-| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.35 | 3.87 | 0.59 | 5.51 | 0 |
-| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.37 | 2.34 | 0.13 | 2.43 | 0 |
-| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.36 | 2.75 | 0.33 | 5.47 | 0 |
-| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.36 | 1.98 | 0.16 | 1.25 | 0 |
-| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.22 | 1.93 | 0.26 | 4.75 | 0 |
+| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.35 | 3.87 | 0.57 | 5.51 | 0 |
+| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.37 | 2.34 | 0.18 | 2.43 | 0 |
+| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.34 | 2.75 | 0.32 | 5.47 | 0 |
+| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.36 | 1.98 | 0.14 | 1.25 | 0 |
+| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.22 | 1.93 | 0.20 | 4.75 | 0 |
 | clkbuf_4 | tt_125C_1v80 | 0 of 2 | 0.46 | 2.49 | 0.23 | 1.70 | 0 |
-| a21oi_4 | tt_025C_1v80 | 1 of 10 | 0.43 | 3.59 | 0.43 | 4.42 | 0 |
-| a21oi_4 | ss_100C_1v60 | 1 of 10 | 0.58 | 2.40 | 0.71 | 3.77 | 0 |
-| a21oi_4 | ff_n40C_1v95 | 2 of 10 | 0.43 | 4.19 | 0.36 | 4.73 | 0 |
-| a21oi_4 | tt_n40C_1v80 | 2 of 10 | 0.48 | 3.03 | 0.47 | 3.42 | 0 |
-| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.43 | 4.13 | 0.45 | 5.64 | 0 |
-| mux2i_2 | tt_025C_1v80 | 1 of 12 | 0.40 | 4.39 | 0.46 | 6.11 | 0 |
-| mux2i_2 | ss_100C_1v60 | 1 of 12 | 0.45 | 3.54 | 0.77 | 6.46 | 0 |
-| mux2i_2 | ff_n40C_1v95 | 1 of 12 | 0.33 | 5.38 | 0.32 | 6.17 | 0 |
-| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.48 | 3.52 | 0.85 | 6.70 | 0 |
-| mux2i_2 | tt_125C_1v80 | 1 of 12 | 0.34 | 4.64 | 0.29 | 5.74 | 0 |
-| inv_2 | tt_025C_1v80 | 0 of 2 | 0.44 | 4.53 | 0.41 | 2.41 | 0 |
-| inv_2 | ss_100C_1v60 | 0 of 2 | 0.49 | 3.86 | 0.59 | 3.76 | 0 |
-| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.58 | 4.64 | 0.34 | 0.95 | 0 |
-| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.40 | 4.15 | 0.37 | 3.03 | 0 |
-| inv_2 | tt_125C_1v80 | 0 of 2 | 0.47 | 4.60 | 0.16 | 1.24 | 0 |
+| a21oi_4 | tt_025C_1v80 | 1 of 10 | 0.52 | 3.59 | 0.48 | 4.42 | 0 |
+| a21oi_4 | ss_100C_1v60 | 0 of 10 | 0.62 | 2.40 | 0.71 | 3.77 | 0 |
+| a21oi_4 | ff_n40C_1v95 | 2 of 10 | 0.48 | 4.19 | 0.46 | 4.73 | 0 |
+| a21oi_4 | tt_n40C_1v80 | 1 of 10 | 0.56 | 3.03 | 0.51 | 3.42 | 0 |
+| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.46 | 4.13 | 0.49 | 5.64 | 0 |
+| mux2i_2 | tt_025C_1v80 | 1 of 12 | 0.51 | 4.39 | 0.43 | 6.11 | 0 |
+| mux2i_2 | ss_100C_1v60 | 1 of 12 | 0.50 | 3.54 | 0.73 | 6.46 | 0 |
+| mux2i_2 | ff_n40C_1v95 | 1 of 12 | 0.43 | 5.38 | 0.35 | 6.17 | 0 |
+| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.53 | 3.52 | 0.46 | 6.70 | 0 |
+| mux2i_2 | tt_125C_1v80 | 1 of 12 | 0.36 | 4.64 | 0.32 | 5.74 | 0 |
+| inv_2 | tt_025C_1v80 | 0 of 2 | 0.61 | 4.53 | 0.26 | 2.41 | 0 |
+| inv_2 | ss_100C_1v60 | 0 of 2 | 0.70 | 3.86 | 0.31 | 3.76 | 0 |
+| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.71 | 4.64 | 0.28 | 0.95 | 0 |
+| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.56 | 4.15 | 0.23 | 3.03 | 0 |
+| inv_2 | tt_125C_1v80 | 0 of 2 | 0.75 | 4.60 | 0.16 | 1.24 | 0 |
 
 | Cell | Corner | Edges within the bound (nonlinear) | Median delay ratio | Worst delay ratio | Median slew ratio | Worst slew ratio | Not extractable |
 |---|---|---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | 0 of 2 | 0.10 | 1.04 | 0.29 | 1.59 | 0 |
-| buf_8 | ss_100C_1v60 | 0 of 2 | 0.10 | 1.21 | 0.42 | 2.28 | 0 |
-| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.06 | 0.97 | 0.37 | 1.25 | 0 |
-| buf_8 | tt_n40C_1v80 | 1 of 2 | 0.12 | 0.76 | 0.35 | 1.79 | 0 |
-| buf_8 | tt_125C_1v80 | 0 of 2 | 0.12 | 1.12 | 0.56 | 1.82 | 0 |
-| nor2_8 | tt_025C_1v80 | 1 of 4 | 0.39 | 1.70 | 0.54 | 4.83 | 0 |
-| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.38 | 1.47 | 0.60 | 3.15 | 0 |
-| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.25 | 2.26 | 0.56 | 6.16 | 0 |
+| buf_8 | tt_025C_1v80 | 0 of 2 | 0.14 | 1.04 | 0.23 | 1.59 | 0 |
+| buf_8 | ss_100C_1v60 | 0 of 2 | 0.19 | 1.21 | 0.28 | 2.28 | 0 |
+| buf_8 | ff_n40C_1v95 | 0 of 2 | 0.06 | 0.97 | 0.33 | 1.25 | 0 |
+| buf_8 | tt_n40C_1v80 | 1 of 2 | 0.14 | 0.76 | 0.26 | 1.79 | 0 |
+| buf_8 | tt_125C_1v80 | 0 of 2 | 0.17 | 1.12 | 0.20 | 1.82 | 0 |
+| nor2_8 | tt_025C_1v80 | 1 of 4 | 0.33 | 1.70 | 0.59 | 4.83 | 0 |
+| nor2_8 | ss_100C_1v60 | 0 of 4 | 0.38 | 1.47 | 0.63 | 3.15 | 0 |
+| nor2_8 | ff_n40C_1v95 | 2 of 4 | 0.26 | 2.26 | 0.48 | 6.16 | 0 |
 | nor2_8 | tt_n40C_1v80 | 1 of 4 | 0.35 | 1.52 | 0.57 | 3.62 | 0 |
-| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.37 | 2.13 | 0.61 | 6.47 | 0 |
-| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.15 | 1.74 | 0.57 | 3.48 | 0 |
-| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.23 | 2.05 | 0.69 | 7.20 | 0 |
-| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.11 | 1.39 | 0.39 | 1.99 | 0 |
-| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.20 | 1.42 | 0.62 | 3.16 | 0 |
-| clkbuf_4 | tt_125C_1v80 | 0 of 2 | 0.18 | 1.72 | 0.40 | 2.67 | 0 |
-| a21oi_4 | tt_025C_1v80 | 2 of 10 | 0.51 | 1.70 | 0.34 | 4.82 | 0 |
-| a21oi_4 | ss_100C_1v60 | 0 of 10 | 0.53 | 1.64 | 0.59 | 3.08 | 0 |
-| a21oi_4 | ff_n40C_1v95 | 4 of 10 | 0.35 | 2.10 | 0.45 | 6.17 | 0 |
-| a21oi_4 | tt_n40C_1v80 | 0 of 10 | 0.44 | 1.48 | 0.26 | 3.66 | 0 |
-| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.48 | 1.99 | 0.51 | 6.53 | 0 |
-| mux2i_2 | tt_025C_1v80 | 2 of 12 | 0.49 | 5.27 | 0.50 | 4.29 | 0 |
-| mux2i_2 | ss_100C_1v60 | 2 of 12 | 0.57 | 5.66 | 0.71 | 4.96 | 0 |
-| mux2i_2 | ff_n40C_1v95 | 2 of 12 | 0.40 | 4.55 | 0.48 | 5.69 | 0 |
-| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.53 | 3.86 | 0.45 | 5.46 | 0 |
-| mux2i_2 | tt_125C_1v80 | 2 of 12 | 0.42 | 5.63 | 0.55 | 4.05 | 0 |
-| inv_2 | tt_025C_1v80 | 0 of 2 | 0.22 | 2.85 | 0.28 | 4.85 | 0 |
-| inv_2 | ss_100C_1v60 | 0 of 2 | 0.46 | 2.21 | 0.37 | 5.12 | 0 |
-| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.15 | 3.02 | 0.16 | 4.09 | 0 |
-| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.28 | 2.56 | 0.24 | 4.88 | 0 |
-| inv_2 | tt_125C_1v80 | 0 of 2 | 0.22 | 2.83 | 0.32 | 4.40 | 0 |
+| nor2_8 | tt_125C_1v80 | 0 of 4 | 0.35 | 2.13 | 0.57 | 6.47 | 0 |
+| clkbuf_4 | tt_025C_1v80 | 0 of 2 | 0.18 | 1.74 | 0.57 | 3.48 | 0 |
+| clkbuf_4 | ss_100C_1v60 | 0 of 2 | 0.15 | 2.05 | 0.79 | 7.20 | 0 |
+| clkbuf_4 | ff_n40C_1v95 | 0 of 2 | 0.15 | 1.39 | 0.38 | 1.99 | 0 |
+| clkbuf_4 | tt_n40C_1v80 | 0 of 2 | 0.20 | 1.42 | 0.57 | 3.16 | 0 |
+| clkbuf_4 | tt_125C_1v80 | 0 of 2 | 0.23 | 1.72 | 0.53 | 2.67 | 0 |
+| a21oi_4 | tt_025C_1v80 | 2 of 10 | 0.51 | 1.70 | 0.39 | 4.82 | 0 |
+| a21oi_4 | ss_100C_1v60 | 0 of 10 | 0.54 | 1.64 | 0.63 | 3.08 | 0 |
+| a21oi_4 | ff_n40C_1v95 | 3 of 10 | 0.36 | 2.10 | 0.45 | 6.17 | 0 |
+| a21oi_4 | tt_n40C_1v80 | 0 of 10 | 0.46 | 1.48 | 0.34 | 3.66 | 0 |
+| a21oi_4 | tt_125C_1v80 | 1 of 10 | 0.46 | 1.99 | 0.53 | 6.53 | 0 |
+| mux2i_2 | tt_025C_1v80 | 2 of 12 | 0.56 | 5.27 | 0.55 | 4.29 | 0 |
+| mux2i_2 | ss_100C_1v60 | 0 of 12 | 0.62 | 5.66 | 0.78 | 4.96 | 0 |
+| mux2i_2 | ff_n40C_1v95 | 2 of 12 | 0.46 | 4.55 | 0.42 | 5.69 | 0 |
+| mux2i_2 | tt_n40C_1v80 | 1 of 12 | 0.57 | 3.86 | 0.42 | 5.46 | 0 |
+| mux2i_2 | tt_125C_1v80 | 2 of 12 | 0.49 | 5.63 | 0.55 | 4.05 | 0 |
+| inv_2 | tt_025C_1v80 | 0 of 2 | 0.28 | 2.85 | 0.24 | 4.85 | 0 |
+| inv_2 | ss_100C_1v60 | 0 of 2 | 0.46 | 2.21 | 0.21 | 5.12 | 0 |
+| inv_2 | ff_n40C_1v95 | 0 of 2 | 0.24 | 3.02 | 0.16 | 4.09 | 0 |
+| inv_2 | tt_n40C_1v80 | 0 of 2 | 0.31 | 2.56 | 0.15 | 4.88 | 0 |
+| inv_2 | tt_125C_1v80 | 0 of 2 | 0.26 | 2.83 | 0.19 | 4.40 | 0 |
 
 By load kind, over every cell and corner, with a point's worse ratio of delay and slew:
 
 | Method | Load kind | Points | Within the bound | Median of the worse ratio |
 |---|---|---|---|---|
 | linear | line | 320 | 216 | 0.72 |
-| linear | rc | 320 | 318 | 0.30 |
+| linear | rc | 640 | 567 | 0.46 |
 | linear | resistor | 320 | 96 | 1.45 |
 | nonlinear | line | 320 | 203 | 0.79 |
-| nonlinear | rc | 320 | 316 | 0.26 |
+| nonlinear | rc | 640 | 561 | 0.46 |
 | nonlinear | resistor | 320 | 116 | 1.22 |
 | two_pair | line | 320 | 275 | 0.37 |
-| two_pair | rc | 320 | 320 | 0.16 |
+| two_pair | rc | 640 | 596 | 0.24 |
 | two_pair | resistor | 320 | 150 | 1.06 |
 
 What the build wrote for the coefficients. Ku of the linear method leaves 0 to 1 where the input's kick drives the pin against the edge, down to -0.41 on mux2i_2 at ss_100C_1v60. The review of the one-pair build counted 18,727 table rows beyond a rail over the 160 edges of the same IBIS files, all before the waveform's own 50 percent crossing, so every one took the start values. The non-linear misfit is the worst distance of the fitted model from the fixture waveform over the fit's window, kick included, and the CPU is that of both methods for one edge in the build of six workers.
 
 | Cell | Corner | Linear Ku | Points beyond a rail | Linear settling | Non-linear misfit (mV) | Non-linear settling | One-pair CPU per edge (s) |
 |---|---|---|---|---|---|---|---|
-| buf_8 | tt_025C_1v80 | -0.001 to 1.001 | 103 to 123 | 0.0010 | 77.6 to 95.1 | 0.0000 | 0.18 to 0.23 |
-| buf_8 | ss_100C_1v60 | -0.003 to 1.002 | 124 to 161 | 0.0005 | 81.7 to 84.4 | 0.0000 | 0.21 to 0.26 |
-| buf_8 | ff_n40C_1v95 | -0.001 to 1.001 | 86 to 112 | 0.0009 | 47.9 to 102.8 | 0.0000 | 0.17 to 0.22 |
-| buf_8 | tt_n40C_1v80 | -0.001 to 1.001 | 99 to 126 | 0.0008 | 100.6 to 102.6 | 0.0000 | 0.19 to 0.26 |
-| buf_8 | tt_125C_1v80 | -0.001 to 1.001 | 107 to 128 | 0.0008 | 55.3 to 89.0 | 0.0000 | 0.19 to 0.22 |
-| nor2_8 | tt_025C_1v80 | -0.128 to 1.029 | 89 to 151 | 0.0018 | 29.9 to 86.2 | 0.0000 | 0.21 to 0.32 |
-| nor2_8 | ss_100C_1v60 | -0.209 to 1.049 | 103 to 176 | 0.0016 | 40.5 to 100.2 | 0.0000 | 0.17 to 0.24 |
-| nor2_8 | ff_n40C_1v95 | -0.101 to 1.018 | 77 to 136 | 0.0001 | 38.5 to 76.1 | 0.0000 | 0.20 to 0.33 |
-| nor2_8 | tt_n40C_1v80 | -0.138 to 1.026 | 90 to 159 | 0.0016 | 34.9 to 86.9 | 0.0000 | 0.13 to 0.20 |
-| nor2_8 | tt_125C_1v80 | -0.124 to 1.033 | 86 to 140 | 0.0018 | 20.8 to 82.1 | 0.0000 | 0.11 to 0.21 |
-| clkbuf_4 | tt_025C_1v80 | -0.000 to 1.001 | 128 to 147 | 0.0014 | 55.8 to 84.5 | 0.0000 | 0.18 to 0.26 |
-| clkbuf_4 | ss_100C_1v60 | -0.002 to 1.002 | 174 to 200 | 0.0021 | 57.0 to 70.4 | 0.0000 | 0.23 to 0.24 |
-| clkbuf_4 | ff_n40C_1v95 | -0.001 to 1.001 | 106 to 131 | 0.0007 | 52.5 to 93.7 | 0.0000 | 0.21 to 0.25 |
-| clkbuf_4 | tt_n40C_1v80 | -0.001 to 1.001 | 125 to 154 | 0.0007 | 74.6 to 92.2 | 0.0000 | 0.20 to 0.23 |
-| clkbuf_4 | tt_125C_1v80 | -0.001 to 1.001 | 128 to 147 | 0.0004 | 60.4 to 78.9 | 0.0000 | 0.22 to 0.22 |
-| a21oi_4 | tt_025C_1v80 | -0.226 to 1.059 | 88 to 163 | 0.0018 | 28.8 to 88.6 | 0.0000 | 0.17 to 0.39 |
-| a21oi_4 | ss_100C_1v60 | -0.325 to 1.086 | 102 to 190 | 0.0023 | 35.3 to 109.2 | 0.0000 | 0.14 to 0.29 |
-| a21oi_4 | ff_n40C_1v95 | -0.179 to 1.041 | 78 to 146 | 0.0018 | 21.8 to 86.2 | 0.0000 | 0.16 to 0.30 |
-| a21oi_4 | tt_n40C_1v80 | -0.245 to 1.052 | 89 to 172 | 0.0021 | 33.5 to 86.1 | 0.0000 | 0.13 to 0.26 |
-| a21oi_4 | tt_125C_1v80 | -0.212 to 1.071 | 87 to 151 | 0.0019 | 20.0 to 103.7 | 0.0000 | 0.15 to 0.25 |
-| mux2i_2 | tt_025C_1v80 | -0.294 to 1.185 | 97 to 158 | 0.0016 | 51.6 to 111.6 | 0.0000 | 0.15 to 0.24 |
-| mux2i_2 | ss_100C_1v60 | -0.408 to 1.345 | 114 to 186 | 0.0061 | 75.9 to 139.1 | 0.0000 | 0.15 to 0.30 |
-| mux2i_2 | ff_n40C_1v95 | -0.229 to 1.096 | 84 to 142 | 0.0010 | 31.4 to 95.6 | 0.0000 | 0.14 to 0.22 |
-| mux2i_2 | tt_n40C_1v80 | -0.255 to 1.120 | 96 to 165 | 0.0030 | 57.8 to 111.3 | 0.0000 | 0.10 to 0.18 |
-| mux2i_2 | tt_125C_1v80 | -0.337 to 1.254 | 98 to 147 | 0.0015 | 53.8 to 111.9 | 0.0000 | 0.10 to 0.23 |
-| inv_2 | tt_025C_1v80 | -0.049 to 1.025 | 85 to 106 | 0.0010 | 35.2 to 57.7 | 0.0000 | 0.19 to 0.25 |
-| inv_2 | ss_100C_1v60 | -0.074 to 1.040 | 97 to 117 | 0.0008 | 44.5 to 71.5 | 0.0000 | 0.17 to 0.18 |
-| inv_2 | ff_n40C_1v95 | -0.042 to 1.017 | 75 to 96 | 0.0010 | 42.9 to 47.1 | 0.0000 | 0.21 to 0.21 |
-| inv_2 | tt_n40C_1v80 | -0.056 to 1.023 | 87 to 115 | 0.0008 | 42.9 to 62.4 | 0.0000 | 0.23 to 0.25 |
-| inv_2 | tt_125C_1v80 | -0.043 to 1.027 | 83 to 92 | 0.0009 | 33.3 to 52.8 | 0.0000 | 0.25 to 0.34 |
+| buf_8 | tt_025C_1v80 | -0.001 to 1.001 | 103 to 123 | 0.0010 | 77.6 to 95.1 | 0.0000 | 0.05 to 0.07 |
+| buf_8 | ss_100C_1v60 | -0.003 to 1.002 | 124 to 161 | 0.0005 | 81.7 to 84.4 | 0.0000 | 0.06 to 0.08 |
+| buf_8 | ff_n40C_1v95 | -0.001 to 1.001 | 86 to 112 | 0.0009 | 47.9 to 102.8 | 0.0000 | 0.05 to 0.07 |
+| buf_8 | tt_n40C_1v80 | -0.001 to 1.001 | 99 to 126 | 0.0008 | 100.6 to 102.6 | 0.0000 | 0.06 to 0.07 |
+| buf_8 | tt_125C_1v80 | -0.001 to 1.001 | 107 to 128 | 0.0008 | 55.3 to 89.0 | 0.0000 | 0.07 to 0.09 |
+| nor2_8 | tt_025C_1v80 | -0.128 to 1.029 | 89 to 151 | 0.0018 | 29.9 to 86.2 | 0.0000 | 0.06 to 0.09 |
+| nor2_8 | ss_100C_1v60 | -0.209 to 1.049 | 103 to 176 | 0.0016 | 40.5 to 100.2 | 0.0000 | 0.05 to 0.08 |
+| nor2_8 | ff_n40C_1v95 | -0.101 to 1.018 | 77 to 136 | 0.0001 | 38.5 to 76.1 | 0.0000 | 0.06 to 0.09 |
+| nor2_8 | tt_n40C_1v80 | -0.138 to 1.026 | 90 to 159 | 0.0016 | 34.9 to 86.9 | 0.0000 | 0.05 to 0.08 |
+| nor2_8 | tt_125C_1v80 | -0.124 to 1.033 | 86 to 140 | 0.0018 | 20.8 to 82.1 | 0.0000 | 0.07 to 0.13 |
+| clkbuf_4 | tt_025C_1v80 | -0.000 to 1.001 | 128 to 147 | 0.0014 | 55.8 to 84.5 | 0.0000 | 0.06 to 0.09 |
+| clkbuf_4 | ss_100C_1v60 | -0.002 to 1.002 | 174 to 200 | 0.0021 | 57.0 to 70.4 | 0.0000 | 0.06 to 0.07 |
+| clkbuf_4 | ff_n40C_1v95 | -0.001 to 1.001 | 106 to 131 | 0.0007 | 52.5 to 93.7 | 0.0000 | 0.06 to 0.07 |
+| clkbuf_4 | tt_n40C_1v80 | -0.001 to 1.001 | 125 to 154 | 0.0007 | 74.6 to 92.2 | 0.0000 | 0.06 to 0.06 |
+| clkbuf_4 | tt_125C_1v80 | -0.001 to 1.001 | 128 to 147 | 0.0004 | 60.4 to 78.9 | 0.0000 | 0.06 to 0.06 |
+| a21oi_4 | tt_025C_1v80 | -0.226 to 1.059 | 88 to 163 | 0.0018 | 28.8 to 88.6 | 0.0000 | 0.05 to 0.09 |
+| a21oi_4 | ss_100C_1v60 | -0.325 to 1.086 | 102 to 190 | 0.0023 | 35.3 to 109.2 | 0.0000 | 0.05 to 0.09 |
+| a21oi_4 | ff_n40C_1v95 | -0.179 to 1.041 | 78 to 146 | 0.0018 | 21.8 to 86.2 | 0.0000 | 0.05 to 0.10 |
+| a21oi_4 | tt_n40C_1v80 | -0.245 to 1.052 | 89 to 172 | 0.0021 | 33.5 to 86.1 | 0.0000 | 0.04 to 0.07 |
+| a21oi_4 | tt_125C_1v80 | -0.212 to 1.071 | 87 to 151 | 0.0019 | 20.0 to 103.7 | 0.0000 | 0.05 to 0.07 |
+| mux2i_2 | tt_025C_1v80 | -0.294 to 1.185 | 97 to 158 | 0.0016 | 51.6 to 111.6 | 0.0000 | 0.04 to 0.06 |
+| mux2i_2 | ss_100C_1v60 | -0.408 to 1.345 | 114 to 186 | 0.0061 | 75.9 to 139.1 | 0.0000 | 0.05 to 0.08 |
+| mux2i_2 | ff_n40C_1v95 | -0.229 to 1.096 | 84 to 142 | 0.0010 | 31.4 to 95.6 | 0.0000 | 0.05 to 0.07 |
+| mux2i_2 | tt_n40C_1v80 | -0.255 to 1.120 | 96 to 165 | 0.0030 | 57.8 to 111.3 | 0.0000 | 0.04 to 0.08 |
+| mux2i_2 | tt_125C_1v80 | -0.337 to 1.254 | 98 to 147 | 0.0015 | 53.8 to 111.9 | 0.0000 | 0.05 to 0.06 |
+| inv_2 | tt_025C_1v80 | -0.049 to 1.025 | 85 to 106 | 0.0010 | 35.2 to 57.7 | 0.0000 | 0.11 to 0.14 |
+| inv_2 | ss_100C_1v60 | -0.074 to 1.040 | 97 to 117 | 0.0008 | 44.5 to 71.5 | 0.0000 | 0.05 to 0.06 |
+| inv_2 | ff_n40C_1v95 | -0.042 to 1.017 | 75 to 96 | 0.0010 | 42.9 to 47.1 | 0.0000 | 0.06 to 0.07 |
+| inv_2 | tt_n40C_1v80 | -0.056 to 1.023 | 87 to 115 | 0.0008 | 42.9 to 62.4 | 0.0000 | 0.07 to 0.07 |
+| inv_2 | tt_125C_1v80 | -0.043 to 1.027 | 83 to 92 | 0.0009 | 33.3 to 52.8 | 0.0000 | 0.07 to 0.10 |
 
 ## Time step
 
-`make bench` at commit f9b32fe halved every step limit on one corner for each cell and compared the two-pair figures. Every figure moved exactly as in the run of commit 04bd11d but mux2i_2's model-minus-transistor time, whose largest change was 0.0315 ps (S_A0_1_A1_0 rise, line_z1, slew) there. The model decks now hold the one-pair instances too, and ngspice steps them together. The five cells of Release 1 had moved exactly as in the `taskset -c 2-7 make bench` run of commit 78ddd13. The halving judges the two-pair records alone, so the one-pair replays have no halving figure. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
+`make bench` at commit f040688 halved every step limit on one corner for each cell and compared the two-pair figures, on the eight loads. Two largest changes moved to the light rc loads, nor2_8's (0.0099 ps, A rise slew on rc_10_0p1) and inv_2's (0.0034 ps, A fall slew on rc_10_0p05), both within the limit. Every other figure is that of the run of commit f9b32fe, which matched commit 04bd11d but for mux2i_2, whose model decks then gained the one-pair instances. The halving judges the two-pair records alone, so the one-pair replays have no halving figure. A table time is the 20, 50 or 80 percent crossing of a V-t waveform on its own swing. A model-minus-transistor time is the delay or slew difference of a replay point. The limit is 0.02 ps.
 
 | Cell | Corner | Largest change of a table time | Largest change of a model-minus-transistor time |
 |---|---|---|---|
 | buf_8 | tt_025C_1v80 | 0.0082 ps (A rise, light fixture, 80 percent) | 0.0084 ps (A fall, rc_10_1, delay) |
-| nor2_8 | ss_100C_1v60 | 0.0055 ps (A fall, light fixture, 80 percent) | 0.0067 ps (B rise, line_z1, delay) |
+| nor2_8 | ss_100C_1v60 | 0.0055 ps (A fall, light fixture, 80 percent) | 0.0099 ps (A rise, rc_10_0p1, slew) |
 | clkbuf_4 | ff_n40C_1v95 | 0.0080 ps (A rise, light fixture, 80 percent) | 0.0034 ps (A fall, line_z3, delay) |
 | a21oi_4 | tt_n40C_1v80 | 0.0064 ps (A1 fall, light fixture, 80 percent) | **0.0493 ps** (A2 rise, resistor_4, slew) |
 | mux2i_2 | tt_125C_1v80 | 0.0058 ps (S_A0_1_A1_0 fall, VDD fixture, 80 percent) | **0.0246 ps** (A0_A1_0_S_0 fall, line_z3, slew) |
-| inv_2 | tt_025C_1v80 | 0.0063 ps (A fall, light fixture, 80 percent) | 0.0030 ps (A fall, resistor_10, slew) |
+| inv_2 | tt_025C_1v80 | 0.0063 ps (A fall, light fixture, 80 percent) | 0.0034 ps (A fall, rc_10_0p05, slew) |
 
-buf_8 and nor2_8 moved as at commit c0bf4bf. Two figures, of a21oi_4 and mux2i_2, are past the limit, and `make bench` exits 1. Outside the bench, at commit 04bd11d, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
+buf_8 moved as at commit c0bf4bf. Two figures, of a21oi_4 and mux2i_2, are past the limit, and `make bench` exits 1. Outside the bench, at commit 04bd11d, the replays of those two cells and corners were run once more at a quarter of the step (`cli._replays` with step scales 1, 0.5 and 0.25, under the bench's root), with these moves in fs:
 
 | Point | Transistor, 1 to 0.5 | Transistor, 0.5 to 0.25 | Model, 1 to 0.5 | Model, 0.5 to 0.25 |
 |---|---|---|---|---|
@@ -469,7 +469,7 @@ with the `SIGNOFF_*` variables set in the shell to the tt_025C_1v80 header and n
 
 ## Faults
 
-The full run of commit 10ae6f4 caught the three planted faults:
+The full run of commit b00e455 caught the three planted faults:
 
 | Fault | Row | Figure under the fault |
 |---|---|---|
@@ -477,67 +477,70 @@ The full run of commit 10ae6f4 caught the three planted faults:
 | `pullup_milliamps_buf_8` | `spec:buf_8_two_pair_settling` | 0.999 at tt_025C_1v80 (limit 0.02) |
 | `length_doubled_a21oi_4` | `spec:a21oi_4_two_pair_delay_tt_025C_1v80` | 1.4282 at tt_025C_1v80 (limit 1; 0.51 without the fault) |
 
-The runs of commits 78ddd13 and 04bd11d gave the same figures, but 1.4283 for a21oi_4.
+The runs of commits 78ddd13, 04bd11d and 10ae6f4 gave the same figures, but 1.4283 for a21oi_4 at the first two.
 
 ## Budget
 
-CPU seconds of each part per arc at commit f9b32fe, from `make bench` on six workers (`taskset -c 2-7`) beside the 2-core CI run below. One-pair is both one-pair methods of every edge in the build, and the model halves hold the two-pair and both one-pair instances:
+CPU seconds of each part per arc at commit f040688, from `make bench` on six workers (`taskset -c 2-7`) beside the 2-core CI run below. One-pair is both one-pair methods of every edge in the build, and the model halves hold the two-pair and both one-pair instances:
 
 | Cell | Corner | Arcs | I-V | AC | V-t | Fit | One-pair | Arcs bench | Load plan | Transistor halves | Model halves | Processes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| a21oi_4 | ff_n40C_1v95 | 5 | 1.78 | 0.29 | 4.80 | 0.36 | 0.33 | 5.44 | 6.41 | 48.11 | 20.65 | 27 |
-| a21oi_4 | ss_100C_1v60 | 5 | 1.17 | 0.28 | 5.10 | 0.43 | 0.36 | 3.76 | 4.94 | 41.63 | 17.48 | 27 |
-| a21oi_4 | tt_025C_1v80 | 5 | 1.55 | 0.27 | 5.07 | 0.37 | 0.36 | 3.49 | 4.69 | 32.60 | 17.29 | 27 |
-| a21oi_4 | tt_125C_1v80 | 5 | 1.47 | 0.29 | 4.82 | 0.37 | 0.27 | 4.66 | 5.37 | 41.29 | 17.27 | 27 |
-| a21oi_4 | tt_n40C_1v80 | 5 | 1.65 | 0.27 | 4.93 | 0.44 | 0.25 | 5.30 | 6.74 | 46.64 | 17.94 | 27 |
-| buf_8 | ff_n40C_1v95 | 1 | 1.68 | 0.43 | 5.46 | 0.66 | 0.44 | 2.57 | 2.78 | 22.88 | 7.94 | 19 |
-| buf_8 | ss_100C_1v60 | 1 | 1.27 | 0.54 | 5.87 | 0.78 | 0.55 | 2.95 | 2.55 | 20.10 | 8.52 | 19 |
-| buf_8 | tt_025C_1v80 | 1 | 1.32 | 0.40 | 5.87 | 0.67 | 0.51 | 3.76 | 2.51 | 25.57 | 9.52 | 19 |
-| buf_8 | tt_125C_1v80 | 1 | 1.22 | 0.44 | 5.36 | 0.54 | 0.49 | 2.76 | 2.83 | 26.17 | 9.56 | 19 |
-| buf_8 | tt_n40C_1v80 | 1 | 0.93 | 0.40 | 5.37 | 0.41 | 0.40 | 2.47 | 2.72 | 21.89 | 7.75 | 19 |
-| clkbuf_4 | ff_n40C_1v95 | 1 | 0.59 | 0.51 | 2.17 | 0.49 | 0.31 | 2.72 | 1.42 | 12.60 | 8.56 | 19 |
-| clkbuf_4 | ss_100C_1v60 | 1 | 0.77 | 0.31 | 2.77 | 0.58 | 0.37 | 1.61 | 1.41 | 11.48 | 7.80 | 19 |
-| clkbuf_4 | tt_025C_1v80 | 1 | 0.65 | 0.40 | 2.62 | 0.42 | 0.29 | 1.56 | 1.66 | 12.90 | 7.99 | 19 |
-| clkbuf_4 | tt_125C_1v80 | 1 | 0.53 | 0.32 | 2.10 | 0.35 | 0.25 | 2.03 | 1.78 | 13.88 | 8.37 | 19 |
-| clkbuf_4 | tt_n40C_1v80 | 1 | 0.53 | 0.32 | 2.01 | 0.39 | 0.29 | 1.91 | 2.10 | 14.10 | 11.64 | 19 |
-| inv_2 | ff_n40C_1v95 | 1 | 0.45 | 0.32 | 1.25 | 0.38 | 0.28 | 0.96 | 1.09 | 7.45 | 12.41 | 19 |
-| inv_2 | ss_100C_1v60 | 1 | 0.33 | 0.27 | 1.21 | 0.30 | 0.24 | 1.15 | 1.09 | 8.97 | 8.98 | 19 |
-| inv_2 | tt_025C_1v80 | 1 | 0.34 | 0.31 | 1.07 | 0.49 | 0.43 | 0.98 | 1.10 | 8.34 | 8.81 | 19 |
-| inv_2 | tt_125C_1v80 | 1 | 0.54 | 0.48 | 1.07 | 0.25 | 0.35 | 1.09 | 1.05 | 8.32 | 8.73 | 19 |
-| inv_2 | tt_n40C_1v80 | 1 | 0.35 | 0.45 | 1.24 | 0.31 | 0.42 | 1.46 | 1.52 | 7.77 | 11.49 | 19 |
-| mux2i_2 | ff_n40C_1v95 | 6 | 1.81 | 0.23 | 3.93 | 0.61 | 0.31 | 3.14 | 5.08 | 28.36 | 16.55 | 29 |
-| mux2i_2 | ss_100C_1v60 | 6 | 1.26 | 0.23 | 3.68 | 0.80 | 0.30 | 4.20 | 4.54 | 32.19 | 18.88 | 29 |
-| mux2i_2 | tt_025C_1v80 | 6 | 1.59 | 0.20 | 3.89 | 0.41 | 0.27 | 4.15 | 5.49 | 40.33 | 19.75 | 29 |
-| mux2i_2 | tt_125C_1v80 | 6 | 1.37 | 0.19 | 4.17 | 0.71 | 0.34 | 3.96 | 4.75 | 34.01 | 16.69 | 29 |
-| mux2i_2 | tt_n40C_1v80 | 6 | 1.64 | 0.19 | 4.01 | 0.47 | 0.32 | 3.26 | 5.06 | 27.97 | 15.85 | 29 |
-| nor2_8 | ff_n40C_1v95 | 2 | 2.23 | 0.38 | 8.02 | 0.29 | 0.28 | 4.86 | 4.86 | 36.94 | 10.60 | 21 |
-| nor2_8 | ss_100C_1v60 | 2 | 2.12 | 0.58 | 8.04 | 0.39 | 0.33 | 5.12 | 4.99 | 41.77 | 10.44 | 21 |
-| nor2_8 | tt_025C_1v80 | 2 | 1.96 | 0.51 | 9.19 | 0.50 | 0.33 | 4.60 | 5.22 | 39.12 | 12.80 | 21 |
-| nor2_8 | tt_125C_1v80 | 2 | 1.90 | 0.50 | 7.00 | 0.31 | 0.30 | 3.93 | 4.53 | 37.01 | 9.37 | 22 |
-| nor2_8 | tt_n40C_1v80 | 2 | 2.18 | 0.45 | 7.47 | 0.46 | 0.32 | 3.87 | 4.11 | 30.54 | 9.34 | 21 |
+| a21oi_4 | ff_n40C_1v95 | 5 | 1.10 | 0.20 | 3.65 | 0.17 | 0.16 | 3.65 | 3.78 | 25.08 | 9.56 | 31 |
+| a21oi_4 | ss_100C_1v60 | 5 | 0.87 | 0.19 | 3.52 | 0.22 | 0.14 | 2.06 | 2.16 | 21.40 | 9.18 | 31 |
+| a21oi_4 | tt_025C_1v80 | 5 | 1.04 | 0.18 | 3.58 | 0.19 | 0.14 | 2.45 | 2.84 | 24.85 | 9.67 | 31 |
+| a21oi_4 | tt_125C_1v80 | 5 | 1.18 | 0.24 | 3.42 | 0.23 | 0.18 | 2.51 | 2.44 | 20.93 | 8.24 | 31 |
+| a21oi_4 | tt_n40C_1v80 | 5 | 1.07 | 0.22 | 3.54 | 0.20 | 0.13 | 2.47 | 2.92 | 22.54 | 8.22 | 31 |
+| buf_8 | ff_n40C_1v95 | 1 | 1.44 | 0.31 | 2.67 | 0.18 | 0.23 | 1.75 | 1.79 | 17.07 | 5.72 | 23 |
+| buf_8 | ss_100C_1v60 | 1 | 1.09 | 0.33 | 3.08 | 0.24 | 0.16 | 1.73 | 1.55 | 16.54 | 5.50 | 23 |
+| buf_8 | tt_025C_1v80 | 1 | 0.65 | 0.26 | 3.89 | 0.33 | 0.15 | 1.73 | 1.75 | 17.56 | 5.63 | 23 |
+| buf_8 | tt_125C_1v80 | 1 | 0.72 | 0.41 | 3.56 | 0.19 | 0.14 | 1.86 | 1.67 | 18.20 | 5.75 | 23 |
+| buf_8 | tt_n40C_1v80 | 1 | 1.17 | 0.38 | 4.00 | 0.26 | 0.30 | 1.73 | 1.71 | 16.89 | 5.97 | 23 |
+| clkbuf_4 | ff_n40C_1v95 | 1 | 0.44 | 0.26 | 1.91 | 0.38 | 0.25 | 1.49 | 1.69 | 11.37 | 7.47 | 23 |
+| clkbuf_4 | ss_100C_1v60 | 1 | 0.38 | 0.26 | 1.61 | 0.28 | 0.16 | 1.26 | 1.09 | 10.27 | 6.07 | 23 |
+| clkbuf_4 | tt_025C_1v80 | 1 | 0.67 | 0.23 | 1.53 | 0.33 | 0.15 | 2.14 | 1.67 | 14.38 | 8.37 | 23 |
+| clkbuf_4 | tt_125C_1v80 | 1 | 0.41 | 0.22 | 1.83 | 0.37 | 0.23 | 1.47 | 1.13 | 12.63 | 6.33 | 23 |
+| clkbuf_4 | tt_n40C_1v80 | 1 | 0.40 | 0.39 | 1.60 | 0.22 | 0.15 | 1.07 | 1.28 | 12.02 | 8.06 | 23 |
+| inv_2 | ff_n40C_1v95 | 1 | 0.25 | 0.22 | 0.97 | 0.20 | 0.16 | 0.69 | 0.87 | 6.82 | 7.45 | 23 |
+| inv_2 | ss_100C_1v60 | 1 | 0.25 | 0.20 | 0.89 | 0.14 | 0.13 | 1.05 | 1.26 | 7.34 | 7.47 | 23 |
+| inv_2 | tt_025C_1v80 | 1 | 0.39 | 0.25 | 1.06 | 0.15 | 0.15 | 0.66 | 0.87 | 5.49 | 8.77 | 23 |
+| inv_2 | tt_125C_1v80 | 1 | 0.27 | 0.22 | 0.91 | 0.14 | 0.19 | 0.98 | 1.23 | 8.05 | 7.98 | 23 |
+| inv_2 | tt_n40C_1v80 | 1 | 0.27 | 0.21 | 0.85 | 0.15 | 0.17 | 0.72 | 0.74 | 9.03 | 7.20 | 23 |
+| mux2i_2 | ff_n40C_1v95 | 6 | 1.14 | 0.14 | 2.44 | 0.19 | 0.13 | 1.83 | 2.38 | 17.35 | 7.88 | 33 |
+| mux2i_2 | ss_100C_1v60 | 6 | 0.93 | 0.16 | 2.63 | 0.30 | 0.17 | 2.16 | 2.96 | 15.58 | 8.39 | 33 |
+| mux2i_2 | tt_025C_1v80 | 6 | 1.08 | 0.17 | 2.56 | 0.22 | 0.13 | 1.80 | 2.55 | 18.96 | 8.25 | 33 |
+| mux2i_2 | tt_125C_1v80 | 6 | 0.87 | 0.15 | 2.57 | 0.21 | 0.13 | 2.05 | 2.16 | 21.38 | 7.66 | 33 |
+| mux2i_2 | tt_n40C_1v80 | 6 | 1.10 | 0.14 | 2.46 | 0.21 | 0.12 | 1.93 | 2.04 | 14.96 | 7.88 | 33 |
+| nor2_8 | ff_n40C_1v95 | 2 | 1.11 | 0.27 | 4.49 | 0.22 | 0.16 | 2.55 | 2.65 | 26.06 | 7.50 | 25 |
+| nor2_8 | ss_100C_1v60 | 2 | 1.18 | 0.27 | 4.99 | 0.29 | 0.24 | 2.51 | 2.16 | 24.14 | 6.89 | 25 |
+| nor2_8 | tt_025C_1v80 | 2 | 1.17 | 0.27 | 4.37 | 0.20 | 0.17 | 2.62 | 2.45 | 25.07 | 5.98 | 25 |
+| nor2_8 | tt_125C_1v80 | 2 | 0.93 | 0.28 | 5.20 | 0.18 | 0.13 | 3.25 | 2.41 | 28.79 | 7.43 | 26 |
+| nor2_8 | tt_n40C_1v80 | 2 | 1.26 | 0.32 | 4.57 | 0.18 | 0.16 | 2.64 | 2.86 | 30.42 | 9.06 | 25 |
 
 | Cell | Arcs | Characterisation with its fits, per arc and corner | Replay with its load plan and arcs bench, per arc and corner |
 |---|---|---|---|
-| buf_8 | 1 | 7.5 to 9.0 s | 34.1 to 41.4 s |
-| nor2_8 | 2 | 10.0 to 12.5 s | 47.9 to 62.3 s |
-| clkbuf_4 | 1 | 3.5 to 4.8 s | 22.3 to 29.8 s |
-| a21oi_4 | 5 | 7.2 to 7.6 s | 58.1 to 80.6 s |
-| mux2i_2 | 6 | 6.3 to 6.9 s | 52.1 to 69.7 s |
-| inv_2 | 1 | 2.3 to 2.8 s | 19.2 to 22.2 s |
+| buf_8 | 1 | 4.8 to 6.1 s | 25.3 to 27.5 s |
+| nor2_8 | 2 | 6.2 to 7.0 s | 35.7 to 45.0 s |
+| clkbuf_4 | 1 | 2.7 to 3.2 s | 18.7 to 26.6 s |
+| a21oi_4 | 5 | 4.9 to 5.3 s | 34.1 to 42.1 s |
+| mux2i_2 | 6 | 3.9 to 4.2 s | 26.8 to 33.2 s |
+| inv_2 | 1 | 1.6 to 2.0 s | 15.8 to 18.2 s |
 
-The first build and replay of the six cells at five corners took 2135 s on six cores. The six cells cost 9.5 minutes of CPU for characterisation, 0.4 of them in the one-pair fits, and 75.2 for the replays, 20.4 of them in the model halves. The sample's two corners cost 3.9 and 30.6. The costliest one-pair edge of any cell and corner took 0.31 s (mux2i_2 A0_A1_0_S_0 rise at tt_125C_1v80) against the 2 s allowed. The model halves cost 2 to 4 times what they did at commit 04bd11d (a21oi_4 17.3 to 20.7 s per arc and corner against 3.8 to 5.4), more than the fifth that the plan expected for two more instances. Each instance on a line drives its own copy of the line into a transistor inv_2, and on inv_2 at tt_025C_1v80 the model decks cost 8.69 s with the one-pair instances and 5.01 s with them taken out of the index. The cause of the rest was not measured. The characterisation and the transistor halves cost less than at commit 04bd11d with the same decks, on six workers beside a CI run instead of eight alone, and that difference was not measured either. The characterisation stays within the 15 s per arc and corner allowed. The replays are past the plan's 40 CPU minutes for the cells of the brief, so `ci:replay_cpu` stays in `signoff/pending`. A second run of the same build and replays started no ngspice process that has a cache and refitted nothing, and took 419 s, most of it in the arcs benches, which run afresh every time, as under `signoff`.
+The first build and replay of the six cells at five corners took 1191 s on six cores. The six cells cost 6.1 minutes of CPU for characterisation and 42.6 for the replays, 10.7 of them in the model halves. The sample's two corners cost 2.4 and 17.6. The costliest one-pair edge of any cell and corner took 0.15 s (buf_8 A rise at tt_n40C_1v80) against the 2 s allowed. Every part costs less than at commit f9b32fe, where the replays of the six cells took 75.2 CPU minutes with six loads, because this machine now runs the same work faster. The characterisation, whose decks and fits did not change, cost 6.1 CPU minutes against 9.5, so the two budgets can't be compared run for run. Within the full run of commit b00e455 the two light rc loads cost 7.3 of the 42.0 CPU minutes of replay decks (ledger of `build/run`), 54 percent on top of the other resistor and rc decks. The characterisation stays within the 15 s per arc and corner allowed. The replays, with ebufn_4 at the costliest arc measured, project to 46.4 CPU minutes for the seven cells, past the plan's 40, so `ci:replay_cpu` stays in `signoff/pending`. A second run of the same build and replays started no ngspice process that has a cache and refitted nothing, and took 216 s, most of it in the arcs benches, which run afresh every time, as under `signoff`.
 
-`make bench` projects `.ci/run` on 2 cores from these figures, with ebufn_4 (one arc modelled) taken at the costliest arc measured (a21oi_4 at ff_n40C_1v95, 80.6 s) and four faults:
+`make bench` projects `.ci/run` on 2 cores from these figures, with ebufn_4 (one arc modelled) taken at the costliest arc measured (nor2_8 at tt_n40C_1v80, 45.0 s) and four faults:
 
 | Configuration | Characterisation | Replay | Faults | Tests | On 2 cores |
 |---|---|---|---|---|---|
-| `wavestc` (five corners) | 10.6 CPU min | 81.9 CPU min | 13.3 CPU min | 1.4 min | 54.3 min |
-| `wavestc_sample` (tt_025C_1v80, ff_n40C_1v95) | 4.3 CPU min | 33.3 CPU min | 13.3 CPU min | 1.4 min | 26.8 min |
+| `wavestc` (five corners) | 6.7 CPU min | 46.4 CPU min | 6.7 CPU min | 0.9 min | 30.8 min |
+| `wavestc_sample` (tt_025C_1v80, ff_n40C_1v95) | 2.7 CPU min | 19.1 CPU min | 6.7 CPU min | 0.9 min | 15.2 min |
 
-The run of commit 04bd11d had projected 48.3 and 22.1 minutes. The sample is within the 45 minutes that we hold CI to. The projection is an estimate printed by `make bench`, and the measured runs follow.
+The runs of commits 04bd11d and f9b32fe had projected 48.3 and 22.1 minutes, and 54.3 and 26.8, when the same decks ran more slowly. The sample is within the 45 minutes that we hold CI to. The projection is an estimate printed by `make bench`, and the measured runs follow.
 
 | Run | Cores | Time |
 |---|---|---|
+| `.ci/run` of the sample at f040688 (the light rc loads), empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside `make bench` on the other six cores | 13 min 45 s: tests 1 min 6 s with the first install of the environment (632 passed), models 1 min 7 s, IBIS check 8 s, signoff 11 min 23 s (spec 614 s, 36 of 42 items, three faults 68 s), list check 1 s (64 edges, 0 problems) |
+| `make models`, `make signoff`, `make left-out` of the full configuration at b00e455, clean clone with the shared folder beside it | 6, `taskset -c 2-7` | 10 min 17 s: models 1 min 6 s, SIGNOFF OPEN, spec 66 of 84 items (503 s), three faults 45 s, list check 160 edges, 0 problems |
+| the same at 1c29485 (the light rc loads with the rows of 10ae6f4) | 6, `taskset -c 2-7` | 9 min 37 s: models 1 min 11 s, SIGNOFF FAIL on `a21oi_4_two_pair_slew_ss_100C_1v60` (1.2662), spec 65 of 84 items (461 s), three faults 43 s, list check 6 problems |
 | `.ci/run` of the sample at f9b32fe (the one-pair methods), empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside `make bench` on the other six cores | 25 min 8 s: tests 1 min 40 s with the first install of the environment (630 passed), models 2 min 4 s, IBIS check 16 s, signoff 21 min 5 s (spec 1142 s, 36 of 42 items, three faults 121 s), list check 3 s (64 edges, 0 problems) |
 | `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 2, `taskset -c 0,1`, beside the full run on the other six cores | 24 min 41 s: tests 2 min 16 s with the first install of the environment (538 passed), models 3 min 2 s, IBIS check 23 s, signoff 18 min 58 s (spec 1073 s, 36 of 42 items, three faults 63 s), list check 2 s (64 edges, 0 problems) |
 | `.ci/run` of the sample at 04bd11d, empty HOME, clean clone with the shared folder beside it | 8, nothing else running | 8 min 5 s: tests 1 min 51 s with the first install of the environment, models 50 s, IBIS check 15 s, signoff 5 min 7 s (spec 265 s, three faults 39 s), list check 2 s |
