@@ -2,7 +2,7 @@
 
 wavestc turns sky130_fd_sc_hd cells into IBIS I-V and V-t tables and into SPICE behavioural models built from switching time coefficients, Ku(t)·Ipu(V) + Kd(t)·Ipd(V), as in "Analog SPICE Behavioral Model for Digital I/O Pin Based on IBIS Model" (sections 2.2 and 2.3). It then plays each model back in ngspice against the transistor netlist, on loads that the fit never saw, and reports how far board-style IBIS practice holds for on-chip drivers over the automotive temperature range.
 
-Every number comes from the project's own ngspice runs of the kit netlists with `libs.tech/combined/sky130.lib.spice`.
+Every number comes from the project's own ngspice runs of the kit netlists with `libs.tech/combined/sky130.lib.spice`. These are the kit's plain SPICE netlists, with no layout parasitics. Against netlists extracted from the cells' layouts, the released models are early and miss the bound at every corner.
 
 ## Set-up
 

@@ -44,7 +44,7 @@ The check then reads the one-pair records, apart from the two-pair ones, against
 
 ## Characterisation
 
-Each cell and corner is characterised by small ngspice decks, each its own process with `set num_threads=1` in its own run folder. The model part of every deck is the list of files that the corner's section of `sky130.lib.spice` includes, read from that section by the kit reader and written as `.include` lines. Loading the section through `.lib` costs about 9 s of CPU in ngspice 45, and the same files included directly cost about 0.5 s.
+Each cell and corner is characterised by small ngspice decks, each its own process with `set num_threads=1` in its own run folder. The cell in every deck is its netlist from `libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`. These are the kit's plain SPICE netlists, with no layout parasitics. Against netlists extracted from the cells' layouts, the released models are early and miss the bound at every corner. The model part of every deck is the list of files that the corner's section of `sky130.lib.spice` includes, read from that section by the kit reader and written as `.include` lines. Loading the section through `.lib` costs about 9 s of CPU in ngspice 45, and the same files included directly cost about 0.5 s.
 
 | Deck | Copies of the cell | Gives |
 |---|---|---|
@@ -116,6 +116,8 @@ The index `CELL.json` holds, under `one_pair` in each edge's entry, each method'
 |---|---|---|
 | `arcs_CELL` | every declared arc, both edges, into an inv_2 input | `arc_swing_pct`, the least output swing in percent of VDD, and each arc's swing |
 | `replay_CELL` | transistor cell and behavioural models side by side, each with its own copy of every load | `two_pair_delay_ratio`, `two_pair_slew_ratio`, `two_pair_settling`, the same ratios of each one-pair method, and each arc and edge's worst ratios |
+
+Every replay drives the cell input with the ideal ramp of the V-t decks (50 ps from 20 to 80 percent), and the bound is claimed for that input alone. Driven through a kit buffer instead, the released models miss it.
 
 The replay bench works in three steps.
 
